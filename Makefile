@@ -1,0 +1,34 @@
+# zantank: benches, tests and sign-off
+CONFIG := signoff/zantank.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all top loopgain startup tuning phasenoise unit signoff test crossings lock clean
+
+# the whole circuit at typical: frequency, divide ratio and current
+all: top
+
+top loopgain startup tuning phasenoise:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole, with its wall time
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=$$?; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: unit signoff
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+"""Decks for the command benches: the sign-off header at a chosen condition, and checked ngspice runs."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+# ngspice prints these for a failed analysis or measurement; each voids the run
+FAILURE = re.compile(r"^\s*(error|.*timestep too small|.*singular matrix|.*no convergence)", re.IGNORECASE | re.MULTILINE)
+
+
+def header(temp=None, vdd=None):
+    """The sign-off header (models, options, corner), with its temperature and supply replaced where given."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path:
+        raise ValueError("SIGNOFF_HEADER is not set")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    kept = []
+    for line in lines:
+        if temp is not None and line.lower().startswith(".temp"):
+            line = f".temp {temp:g}"
+        elif vdd is not None and re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
+            line = f".param vdd={vdd:g}"
+        kept.append(line)
+    if not any(line.lower().startswith(".temp") for line in kept):
+        raise ValueError(f"{path}: no .temp line")
+    if not any(re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE) for line in kept):
+        raise ValueError(f"{path}: no .param vdd line")
+    return "\n".join(kept) + "\n"
+
+
+def netlist():
+    """Include lines for the cells that sign-off prepared and the project's top level."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise ValueError("SIGNOFF_NETLIST is not set")
+    if not os.path.isfile(path):
+        raise OSError(f"{path}: no such netlist")
+    top = os.path.join(ROOT, "cells", "zantank.spice")
+    return f".include {path}\n.include {top}\n"
+
+
+def run(folder, name, text):
+    """Write NAME.sp in folder, run ngspice on it, and return its log; raise on any failure."""
+    _spiceinit(folder)
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    failed = FAILURE.search(output)
+    if result.returncode or failed:
+        reason = failed.group(0).strip() if failed else f"exit status {result.returncode}"
+        raise RuntimeError(f"{deck}: {reason} (see {log})")
+    return output
+
+
+def run_all(folder, decks, workers=2):
+    """Run several (name, text) decks, a few at a time, and return their logs in order."""
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(lambda item: run(folder, *item), decks))
+
+
+def _spiceinit(folder):
+    # the kit's models need ngspice's HSPICE compatibility, as in sign-off's own runs
+    path = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(path):
+        with open(path, "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+
+def work_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    os.makedirs(folder, exist_ok=True)
+    return folder
+
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

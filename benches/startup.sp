@@ -1,0 +1,90 @@
+* zantank start-up: enable to 90% of the settled differential amplitude
+.include cells/zantank.spice
+
+* supplies, with the pair's own supply measured apart
+VDD vdd 0 {vdd}
+VPAIR vdd vdd_pair 0
+
+* enable and reference current, both switched on at ten (worst case: the filter starts empty)
+* the settled run holds both on from its operating point
+.param en_low = 0
+.param ibias_low = 0
+VEN en_src 0 pulse({en_low} {vdd} 5n 100p 100p 1 2)
+REN en_src en 1k
+IREF ibias_on 0 pulse({ibias_low} 50u 5n 1n 1n 1 2)
+RIREF ibias_on ibias 1
+RIBIAS ibias 0 1meg
+CIBIAS ibias 0 500f
+
+* band code 15 and VTUNE 1.5 V: the smallest tank resistance
+VTUNE vtune_src 0 1.5
+RTUNE vtune_src vtune 2k
+VB0 b0 0 {vdd}
+VB1 b1 0 {vdd}
+VB2 b2 0 {vdd}
+VB3 b3 0 {vdd}
+
+XVCO vdd vdd_pair vdd vdd 0 en ibias vtune b0 b1 b2 b3 tp tn tp tn lo_p lo_n vbn zantank_vco
+XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
+CLOP lo_p 0 20f
+CLON lo_n 0 20f
+CDIV4 div4 0 15f
+
+* seed: differential noise current into the tank, 10 ps steps with a fixed seed.
+* Its density is set from the tank's own thermal noise, found by .noise below.
+* The steps start 3 ps late: a step on the enable edge's breakpoint stopped the varactor's charge node.
+.param seed_amp = 1u
+VSEED seed 0 trrandom(2 10p 3p 1 0)
+GSEEDP 0 tp seed 0 {seed_amp}
+GSEEDN tn 0 seed 0 {seed_amp}
+INOISE tn tp dc 0 ac 1
+
+* a start near the tank's common mode keeps the operating point search off the varactor's cosh overflow
+.nodeset v(tp)=0.65 v(tn)=0.65
+
+.csparam vsup = {vdd}
+
+.control
+* tank noise with the pair still off: gaussian steps of 10 ps give a band of 50 GHz
+op
+noise v(tp,tn) INOISE dec 5 2e9 3e9
+setplot noise1
+let density = mean(inoise_spectrum)
+setplot const
+let sigma = noise1.density*sqrt(50e9)
+let seed_ua = sigma*1e6
+echo "seed_ua = $&seed_ua"
+alterparam seed_amp = $&sigma
+save v(tp) v(tn) i(vpair)
+
+* settled run: enable and bias at their operating point from the start
+alterparam en_low = $&vsup
+alterparam ibias_low = 50u
+reset
+tran 10p 300n 0 10p
+let vd = v(tp)-v(tn)
+meas tran final_pk max vd from=250n to=300n
+meas tran tail_final avg i(vpair) from=250n to=300n
+echo "final_pk_v = $&final_pk"
+let tail_90 = 0.9*tail_final
+set tail_90 = "$&tail_90"
+let tail_ma = tail_final*1e3
+set tail_ma = "$&tail_ma"
+set wr_singlescale
+set wr_vecnames
+wrdata settled.dat v(tp) v(tn)
+
+* start-up from the enable edge
+alterparam en_low = 0
+alterparam ibias_low = 0
+reset
+tran 10p 400n 0 10p
+let vd = v(tp)-v(tn)
+let itail = i(vpair)
+meas tran tail_t90 when itail=$tail_90 cross=1
+let t90_tail_ns = (tail_t90 - 5n)*1e9
+echo "tail_t90_ns = $&t90_tail_ns"
+echo "tail_ma = $tail_ma"
+wrdata startup.dat v(tp) v(tn)
+.endc
+.end

@@ -1,0 +1,104 @@
+* zantank whole circuit: oscillator, buffer and divide-by-4 on transistors
+.include cells/zantank.spice
+
+* each block's supply through its own ammeter
+VDD vdd 0 {vdd}
+VBIAS vdd vdd_bias 0
+VPAIR vdd vdd_pair 0
+VTANK vdd vdd_tank 0
+VBUF vdd vdd_buf 0
+VCML vdd vdd_cml 0
+VBUF2 vdd vdd_buf2 0
+VTSPC vdd vdd_tspc 0
+
+VEN en_src 0 {vdd}
+REN en_src en 1k
+IREF ibias 0 50u
+RIBIAS ibias 0 1meg
+CIBIAS ibias 0 500f
+
+VTUNE vtune_src 0 0.3
+RTUNE vtune_src vtune 2k
+VB0 b0_src 0 0
+VB1 b1_src 0 0
+VB2 b2_src 0 0
+VB3 b3_src 0 0
+RB0 b0_src b0 1k
+RB1 b1_src b1 1k
+RB2 b2_src b2 1k
+RB3 b3_src b3 1k
+
+XVCO vdd_bias vdd_pair vdd_tank vdd_buf 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn
++ zantank_vco
+XDIV vdd_cml vdd_buf2 vdd_tspc 0 en vbn lo_p lo_n div4 zantank_div
+
+* the radio's LO inputs and the trim counter's DIV4 input
+CLOP lo_p 0 20f
+CLON lo_n 0 20f
+CDIV4 div4 0 15f
+
+* seed: differential noise current, 10 ps gaussian steps with a fixed seed, sized by .noise below
+.param seed_amp = 1u
+VSEED seed 0 trrandom(2 10p 3p 1 0)
+GSEEDP 0 outp seed 0 {seed_amp}
+GSEEDN outn 0 seed 0 {seed_amp}
+INOISE outn outp dc 0 ac 1
+
+* a start near the tank's common mode keeps the operating point search off the varactor's cosh overflow
+.nodeset v(outp)=0.65 v(outn)=0.65
+
+.csparam vsup = {vdd}
+
+.control
+* tank noise at the balanced operating point sets the seed
+op
+noise v(outp,outn) INOISE dec 5 2e9 3e9
+setplot noise1
+let density = mean(inoise_spectrum)
+setplot const
+let sigma = noise1.density*sqrt(50e9)
+alterparam seed_amp = $&sigma
+reset
+
+set wr_singlescale
+set wr_vecnames
+save v(lo_p) v(div4) i(vdd) i(vbias) i(vpair) i(vtank) i(vbuf) i(vcml) i(vbuf2) i(vtspc)
+
+* code 0 at VTUNE 0.3 V (fastest) and code 15 at 1.5 V (slowest)
+foreach case 0 15
+  if $case = 15
+    alter VTUNE dc = 1.5
+    alter VB0 dc = vsup
+    alter VB1 dc = vsup
+    alter VB2 dc = vsup
+    alter VB3 dc = vsup
+  end
+  tran 5p 150n 0 5p
+  meas tran idd avg i(vdd) from=100n to=150n
+  meas tran ibias_blk avg i(vbias) from=100n to=150n
+  meas tran ipair avg i(vpair) from=100n to=150n
+  meas tran itank avg i(vtank) from=100n to=150n
+  meas tran ibuf avg i(vbuf) from=100n to=150n
+  meas tran icml avg i(vcml) from=100n to=150n
+  meas tran ibuf2 avg i(vbuf2) from=100n to=150n
+  meas tran itspc avg i(vtspc) from=100n to=150n
+  let idd_ma = -idd*1e3
+  echo "idd_ma = $&idd_ma"
+  let x = ipair*1e3
+  echo "idd_pair_ma = $&x"
+  let x = ibias_blk*1e3
+  echo "idd_bias_ma = $&x"
+  let x = itank*1e3
+  echo "idd_tank_ma = $&x"
+  let x = ibuf*1e3
+  echo "idd_buffer_ma = $&x"
+  let x = icml*1e3
+  echo "idd_div2_cml_ma = $&x"
+  let x = ibuf2*1e3
+  echo "idd_buffer2_ma = $&x"
+  let x = itspc*1e3
+  echo "idd_div2_tspc_ma = $&x"
+  wrdata top_code_$case v(lo_p) v(div4)
+end
+.endc
+.end

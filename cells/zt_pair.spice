@@ -1,0 +1,18 @@
+* zantank complementary cross-coupled pair with PMOS tail
+.subckt zt_pair VDD VSS VBP AP AN
+
+* tail, 80 units of the bias diode (pfet_01v8_lvt W=20 L=0.5 nf=4), 4.0 mA at tt
+* The kit's bins stop at W = 1010 um, so the tail is two halves.
+XMT1 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=160 ad=116 as=117.4 pd=846.4 ps=857
+XMT2 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=160 ad=116 as=117.4 pd=846.4 ps=857
+
+* PMOS pair, body on the tail node
+* 200 um keeps the Vsg near 0.77 V at ss and -40 C, so the tail keeps its Vdsat
+XMP1 AP AN tail tail sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+XMP2 AN AP tail tail sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+
+* NMOS pair
+* most of the gain: 320 um runs at a gm/Id near 16, for a loop gain of 2.6 at ss and 85 C
+XMN1 AP AN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+XMN2 AN AP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=320 L=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+.ends zt_pair

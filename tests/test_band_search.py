@@ -1,0 +1,88 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import band_search  # noqa: E402
+
+
+def table(top_mhz, step_mhz=33.0):
+    """Band falling by step_mhz per code from top_mhz at code 0."""
+    return lambda code: top_mhz - step_mhz * code
+
+
+def counted(measure):
+    calls = []
+
+    def wrapped(code):
+        calls.append(code)
+        return measure(code)
+
+    return wrapped, calls
+
+
+# search
+
+def test_linear_table_gives_code_6():
+    measure, calls = counted(table(2700.0))
+    code, visited = band_search.edge_search(measure)
+    assert code == 6
+    assert [trial for trial, _ in visited] == calls == [8, 4, 6, 7]
+
+
+def test_whole_band_above_target_gives_code_15():
+    code, visited = band_search.edge_search(table(3000.0, 20.0))
+    assert code == 15
+    assert [trial for trial, _ in visited] == [8, 12, 14, 15]
+
+
+def test_only_code_0_above_target():
+    measure, calls = counted(table(2500.0))
+    code, visited = band_search.edge_search(measure)
+    assert code == 0
+    assert calls == [8, 4, 2, 1, 0]
+    assert visited[-1] == (0, 2500.0)
+
+
+# trim rule
+
+def test_trim_passes():
+    result = band_search.trim(table(2700.0), table(2580.0))
+    assert (result["code"], result["f_low_mhz"], result["f_high_mhz"], result["ok"]) == (6, 2502.0, 2382.0, True)
+
+
+def test_code_0_below_target_fails():
+    result = band_search.trim(table(2480.0), table(2360.0))
+    assert result["code"] == 0
+    assert not result["ok"]
+    assert "below 2494" in result["reason"]
+
+
+def test_high_end_above_ceiling_fails():
+    result = band_search.trim(table(2700.0), table(2600.0))
+    assert result["code"] == 6
+    assert result["f_high_mhz"] == 2402.0
+    assert not result["ok"]
+    assert "above 2390" in result["reason"]
+
+
+def test_tables_in_both_orders():
+    low, high = table(2700.0), table(2580.0)
+    assert band_search.trim(low, high)["ok"]
+
+    # swapped, the search runs on the 1.5 V table and picks code 2, whose 0.3 V reading is far too high
+    swapped = band_search.trim(high, low)
+    assert (swapped["code"], swapped["f_high_mhz"], swapped["ok"]) == (2, 2634.0, False)
+
+
+# bad readings
+
+@pytest.mark.parametrize("reading", [math.nan, None, 0.0, -2500.0, math.inf, "2500 MHz"])
+def test_bad_reading_fails(reading):
+    with pytest.raises(ValueError):
+        band_search.edge_search(lambda code: reading if code == 4 else 2700.0 - 33.0 * code)
+    with pytest.raises(ValueError):
+        band_search.trim(table(2700.0), lambda code: reading)

@@ -1,0 +1,136 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import phasenoise  # noqa: E402
+import spice_run  # noqa: E402
+
+HEADER = """* ss
+.include /models.spice
+.option seed=1 num_threads=1
+.temp -40
+.param vdd=1.62
+"""
+
+
+@pytest.fixture
+def header_file(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    return path
+
+
+def test_header_keeps_the_corner_by_default(header_file):
+    text = spice_run.header()
+    assert ".temp -40" in text and ".param vdd=1.62" in text
+
+
+def test_header_moves_temperature_and_supply(header_file):
+    text = spice_run.header(temp=27, vdd=1.8)
+    assert ".temp 27\n" in text and ".param vdd=1.8\n" in text
+    assert "-40" not in text and "1.62" not in text
+    assert ".include /models.spice" in text
+
+
+def test_header_without_temperature_fails(header_file):
+    header_file.write_text(HEADER.replace(".temp -40\n", ""))
+    with pytest.raises(ValueError, match="temp"):
+        spice_run.header(temp=27)
+
+
+def test_header_unset_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ValueError):
+        spice_run.header()
+
+
+def test_run_reports_an_ngspice_error(tmp_path):
+    deck = "* broken\nR1 a 0 1k\n.control\nlet x = nosuchvector*2\n.endc\n.end\n"
+    with pytest.raises(RuntimeError, match="(?i)error"):
+        spice_run.run(str(tmp_path), "broken", deck)
+
+
+def test_injection_times_step_through_the_cycle():
+    period = 1 / 2.44e9
+    edges = np.arange(0, 400e-9, period)
+    times = phasenoise.injection_times(edges, period)
+    assert len(times) == phasenoise.PHASES
+    phases = [((t - phasenoise.SETTLE) / period) % 1 for t in times]
+    offsets = np.diff(phases) % 1
+    assert np.allclose(offsets, 1 / phasenoise.PHASES, atol=1e-6)
+    assert times[0] > phasenoise.SETTLE
+
+
+def test_injection_pulse_carries_the_charge():
+    times = [10e-9, 20e-9]
+    points = np.array(phasenoise.pwl(times).split(), dtype=float).reshape(-1, 2)
+    charge = np.sum(np.diff(points[:, 0]) * (points[1:, 1] + points[:-1, 1]) / 2)
+    assert charge == pytest.approx(2 * phasenoise.DQ, rel=1e-6)
+
+
+def post(script, folder, env=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", **(env or {}))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
+                          env=environment)
+
+
+def write(path, columns):
+    names = list(columns)
+    np.savetxt(path, np.column_stack([columns[n] for n in names]), fmt="% .8e", header="  ".join(names), comments=" ")
+
+
+def test_top_post_reads_both_codes_and_prints_the_worst(tmp_path):
+    t = np.arange(0, 160e-9, 2e-12)
+    for code, lo_hz, swallow in ((0, 2.7e9, False), (15, 2.1e9, True)):
+        phase = 2 * math.pi * lo_hz * t
+        lo = 0.9 * (1 + np.clip(8 * np.sin(phase), -1, 1))
+        div = 0.9 * (1 + np.clip(8 * np.sin((phase - math.pi / 4) / 4), -1, 1))
+        if swallow:
+            # one LO pulse lost inside the counting window
+            # from the middle of one low half to the middle of the next, so no edge is left
+            cycles = phase / (2 * math.pi) - int(110e-9 * lo_hz)
+            lo[(cycles >= -0.25) & (cycles < 0.75)] = 0.0
+        write(tmp_path / f"top_code_{code}", {"time": t, "v(lo_p)": lo, "v(div4)": div})
+    result = post("top_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["div_ratio_code0"]) == pytest.approx(4.0)
+    assert float(lines["div_ratio_code15"]) == pytest.approx(63 / 16)
+    assert float(lines["div_ratio"]) == pytest.approx(63 / 16)
+
+
+def test_top_post_fails_without_a_run(tmp_path):
+    result = post("top_post.py", tmp_path)
+    assert result.returncode != 0 and not result.stdout
+
+
+def test_startup_post_takes_the_final_value_from_the_settled_run(tmp_path):
+    f0 = 2.4e9
+    t = np.arange(0, 300e-9, 5e-12)
+    carrier = np.sin(2 * math.pi * f0 * t)
+    settled = 0.9 * carrier
+    # grows from EN at 5 ns with a 20 ns time constant
+    envelope = 0.9 * np.clip(1 - np.exp(-(t - 5e-9) / 20e-9), 0, None)
+    write(tmp_path / "settled.dat", {"time": t, "v(tp)": settled / 2 + 0.6, "v(tn)": -settled / 2 + 0.6})
+    write(tmp_path / "startup.dat", {"time": t, "v(tp)": envelope * carrier / 2 + 0.6,
+                                     "v(tn)": -envelope * carrier / 2 + 0.6})
+    result = post("startup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    # 90% of a 20 ns exponential is at 46 ns, to within a half-cycle
+    assert float(lines["t90_ns"]) == pytest.approx(20 * math.log(10), abs=0.3)
+    assert float(lines["swing_pk_v"]) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_startup_post_fails_without_the_settled_run(tmp_path):
+    result = post("startup_post.py", tmp_path)
+    assert result.returncode != 0 and not result.stdout

@@ -1,0 +1,42 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+## Tail device has no model
+The first tail was one `pfet_01v8` of W = 1600 um, and ngspice stopped with "could not find a
+valid modelname". The kit's bins end at W = 1010 um. The tail is now two halves of 800 um
+(160 fingers each), which is also how it will be drawn.
+
+## Standard-threshold tail and diode
+With `pfet_01v8` as the mirror unit, the diode needs about 1.15 V of Vsg at tt and more at ss
+and -40 C, which leaves the IBIAS pin below 0.4 V at 1.62 V. The unit, the tail and the bias
+mirrors are `pfet_01v8_lvt` (Vsg about 0.6 V at 50 uA at tt).
+
+## Loop gain short at the slow corner
+The first pair (NMOS W = 60 um, PMOS W = 100 um) gave a loop gain of 2.5 at tt at code 15 and
+VTUNE 1.5 V. The PMOS pair at L = 0.35 um is strongly inverted and adds much capacitance for
+little gm, so most of the gain had to come from NMOS width. At NMOS 320 um and PMOS 200 um the
+schematic reads 3.45 at tt and 2.67 at ss, 85 C.
+
+## Tail in triode at ss, -40 C, 1.62 V
+At the slow and cold corner the NMOS needs 0.70 V of Vgs and the PMOS 0.77 V of Vsg at about
+1.3 mA each, which leaves the tail 0.15 V against a Vdsat of 0.15 V. The tail then delivers
+2.5 mA instead of 3.8 mA. The loop gain there is still 2.96 on the schematic, so the rows hold,
+but the current is set by headroom rather than by the mirror. Widening the pairs bought 60 mV
+and is the fix so far. This case stays open until the extracted core is simulated.
+
+## Operating point overflowed the varactor model
+The AC runs of the loop-gain bench printed "out of range for cosh" during the operating point
+search, where a Newton step put hundreds of volts across a varactor. A `.nodeset` of the tank
+nodes at 0.65 V, near their common mode, keeps the search in range.
+
+## Start-up run stopped on the enable edge
+The seed source's 10 ps steps fell exactly on the enable edge's breakpoint at 5 ns, and the
+varactor's charge node could not find a time step ("Timestep too small"). The seed now starts
+3 ps late, so its steps never fall on a stimulus breakpoint.
+
+## Differential admittance read twice too large
+The first loop-gain bench drove 0.5 A into each tank node and took 1/v as the total
+admittance. The differential current was then 0.5 A, so the load conductance read twice its
+value (negative, in fact, once the pair's share was taken off). The bench now drives 1 A into
+each side.

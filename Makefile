@@ -3,12 +3,12 @@ CONFIG := signoff/zantank.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all top loopgain startup tuning phasenoise unit signoff test crossings lock clean
+.PHONY: all top loopgain startup tuning phasenoise headroom unit signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
 
-top loopgain startup tuning phasenoise:
+top loopgain startup tuning phasenoise headroom:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 unit:

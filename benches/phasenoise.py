@@ -18,6 +18,11 @@ CODE = 5
 VTUNE = 0.9
 OFFSET = 1e6
 
+# White densities are read between the flicker corner and the tank's resonance. Near the
+# carrier the operating point's negative resistance distorts the input-referred density.
+WHITE_LO = 150e6
+WHITE_HI = 250e6
+
 PHASES = 32
 SETTLE = 100e-9
 SLOT_CYCLES = 12
@@ -92,7 +97,7 @@ def noise_runs():
     runs = []
     for net, source in SOURCES.items():
         runs.append(NOISE_RUN.format(net=net, source=source, kind="low", start=0.9 * OFFSET, stop=1.1 * OFFSET))
-        runs.append(NOISE_RUN.format(net=net, source=source, kind="white", start=2.2e9, stop=2.6e9))
+        runs.append(NOISE_RUN.format(net=net, source=source, kind="white", start=WHITE_LO, stop=WHITE_HI))
     return "".join(runs)
 
 

@@ -66,11 +66,11 @@ def run_all(folder, decks, workers=2):
 
 
 def _spiceinit(folder):
-    # the kit's models need ngspice's HSPICE compatibility, as in sign-off's own runs
+    # the kit's models need HSPICE compatibility; wrdata needs 12 digits for picosecond edges late in a run
     path = os.path.join(folder, ".spiceinit")
     if not os.path.exists(path):
         with open(path, "w") as handle:
-            handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n")
 
 
 def work_folder():

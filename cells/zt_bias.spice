@@ -75,8 +75,15 @@ Xbypass_inv_p bypass bypass_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad
 Xboost_diode boost_node boost_node VDD VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ 20 units
 Xboost_sink sink VBN VSS VSS sky130_fd_pr__nfet_01v8 W=220 L=0.5 nf=44 ad=31.9 as=33.35 pd=232.8 ps=243.3 $ 22 units, makes up for the low sink drain at ss
 Xboost_sink_sw boost_node boost sink VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ small drop at 1 mA
-Xboost_tg_n boost_node boost VBP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ passes VBP near VDD - 0.8 V at ss and -40 C
-Xboost_tg_p boost_node boost_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ carries it while VBP is near VDD
+* T-switch to VBP, low threshold so that it passes VDD - 0.8 V at ss and -40 C
+* Off, its middle sits on the diode node, so the half on VBP sees no voltage and leaks
+* nothing into the 500 kohm filter. One low-threshold switch put 0.1 V on VBP at ff, 85 C.
+Xboost_tg1_n boost_node boost boost_mid_sw VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+Xboost_tg1_p boost_node boost_n boost_mid_sw VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+Xboost_tg2_n boost_mid_sw boost VBP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+Xboost_tg2_p boost_mid_sw boost_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+Xboost_park_n boost_mid_sw boost_n IBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboost_park_p boost_mid_sw boost IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bypass phase
 * The boost ratio is only good to a few percent, so for the rest of the window

@@ -40,3 +40,21 @@ The first loop-gain bench drove 0.5 A into each tank node and took 1/v as the to
 admittance. The differential current was then 0.5 A, so the load conductance read twice its
 value (negative, in fact, once the pair's share was taken off). The bench now drives 1 A into
 each side.
+
+## Oscillator never started after EN at ss, -40 C
+With the low-threshold mirror, the diode node sits near VDD - 0.8 V at ss and -40 C, and the
+standard-threshold switches of the fast charge path could no longer pass it (PMOS Vt near 1.1 V,
+NMOS Vgs near Vt). VBP hung at 1.0 V, the tail gave 0.3 mA and the start-up run saw no
+oscillation in 400 ns, while the run that started at the operating point oscillated. The
+transmission gates on VBP and on the divider leg are now low-threshold devices.
+
+## Tail nearly off at ff, 85 C
+The first low-threshold boost switch leaked from its node near VDD into VBP, and the 500 kohm
+filter turned that into 0.4 V: the tail gave 0.2 mA at ff and 85 C. The boost now reaches
+VBP through a T-switch whose middle is parked on the diode node while it is off, so the half
+on VBP sees almost no voltage. The tail gives 4.6 mA there.
+
+## Phase noise runs read with six digits
+The command benches run ngspice outside sign-off's own folder, where wrdata printed six
+significant digits: edge times late in a 270 ns run collided, and the measurement code refused
+the table ("time does not increase"). The benches' own .spiceinit now sets numdgt=12.

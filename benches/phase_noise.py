@@ -4,11 +4,13 @@ import math
 
 import numpy as np
 
+from waveform import checked_edges
+
 
 def phase_shift(ref_edges, inj_edges, period, after):
     """Excess phase in radians of the injected run, positive for a phase advance."""
-    ref = _edges(ref_edges, "reference")
-    inj = _edges(inj_edges, "injected")
+    ref = checked_edges(ref_edges, "reference")
+    inj = checked_edges(inj_edges, "injected")
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"period must be positive, got {period}")
     if not math.isfinite(after):
@@ -110,14 +112,3 @@ def _node_density(node, omega):
 
 def _dbc(density):
     return 10 * math.log10(density / 2)
-
-
-def _edges(edges, label):
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1:
-        raise ValueError(f"{label} edges must be a flat list of times")
-    if not np.isfinite(edges).all():
-        raise ValueError(f"{label} edges contain NaN or inf")
-    if (np.diff(edges) <= 0).any():
-        raise ValueError(f"{label} edges are not in increasing time order")
-    return edges

@@ -33,24 +33,6 @@ PULSE = 20e-12
 # injection nodes: tank nodes and the tail node inside the pair
 NODES = {"tp": "outp", "tn": "outn", "tail": "xvco.xpair.tail"}
 
-CIRCUIT = """{header}{netlist}
-VDD vdd 0 {{vdd}}
-VEN en_src 0 {{vdd}}
-REN en_src en 1k
-IREF ibias 0 50u
-RIBIAS ibias 0 1meg
-CIBIAS ibias 0 500f
-VTUNE vtune_src 0 {vtune}
-RTUNE vtune_src vtune 2k
-{bands}
-XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn zantank_vco
-XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
-CLOP lo_p 0 20f
-CLON lo_n 0 20f
-CDIV4 div4 0 15f
-.nodeset v(outp)=0.65 v(outn)=0.65
-"""
-
 NOISE = """* zantank noise densities at the operating point
 {circuit}
 ITP 0 outp dc 0 ac 0
@@ -70,12 +52,8 @@ SOURCES = {"outp": "ITP", "outn": "ITN", "xvco.xpair.tail": "ITAIL"}
 
 TRANSIENT = """* zantank ISF run: {name}
 {circuit}
-* seed, a few uA of 10 ps gaussian steps with a fixed seed, the same in every run
-VSEED seed 0 trrandom(2 10p 3p 1 0)
-GSEEDP 0 outp seed 0 2u
-GSEEDN outn 0 seed 0 2u
 {injection}
-.option reltol=1e-5
+.option reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
@@ -85,11 +63,6 @@ wrdata {name}.dat v(outp) v(outn) v(xvco.xpair.tail)
 .endc
 .end
 """
-
-
-def circuit():
-    bands = "\n".join(f"VB{bit} b{bit} 0 {{vdd}}" if CODE >> bit & 1 else f"VB{bit} b{bit} 0 0" for bit in range(4))
-    return CIRCUIT.format(header=spice_run.header(), netlist=spice_run.netlist(), vtune=VTUNE, bands=bands)
 
 
 def noise_runs():
@@ -136,7 +109,7 @@ def pwl(times):
 
 def main():
     folder = spice_run.work_folder()
-    text = circuit()
+    text = spice_run.vco(CODE, VTUNE)
 
     # reference run, and the noise densities beside it
     stop = SETTLE + (PHASES + 1) * SLOT_CYCLES / 2.3e9 + 10e-9

@@ -41,6 +41,37 @@ def netlist():
     return f".include {path}\n.include {top}\n"
 
 
+VCO = """{header}{netlist}
+VDD vdd 0 {{vdd}}
+VEN en_src 0 {{vdd}}
+REN en_src en 1k
+IREF ibias 0 50u
+RIBIAS ibias 0 1meg
+CIBIAS ibias 0 500f
+VTUNE vtune_src 0 {vtune}
+RTUNE vtune_src vtune 2k
+{bands}
+XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn zantank_vco
+XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
+CLOP lo_p 0 20f
+CLON lo_n 0 20f
+CDIV4 div4 0 15f
+
+* seed, a few uA of 10 ps gaussian steps with a fixed seed (the tank's thermal noise from .noise
+* in the start-up bench), the same in every run
+VSEED seed 0 trrandom(2 10p 3p 1 0)
+GSEEDP 0 outp seed 0 2u
+GSEEDN outn 0 seed 0 2u
+.nodeset v(outp)=0.65 v(outn)=0.65
+"""
+
+
+def vco(code, vtune, temp=None, vdd=None):
+    """The oscillator with its bias, buffer and divider load, enabled, at a band code and VTUNE."""
+    bands = "\n".join(f"VB{bit} b{bit} 0 {{vdd}}" if code >> bit & 1 else f"VB{bit} b{bit} 0 0" for bit in range(4))
+    return VCO.format(header=header(temp, vdd), netlist=netlist(), vtune=vtune, bands=bands)
+
+
 def run(folder, name, text):
     """Write NAME.sp in folder, run ngspice on it, and return its log; raise on any failure."""
     _spiceinit(folder)

@@ -17,28 +17,7 @@ SETTLE = 70e-9
 STOP = 100e-9
 
 DECK = """* zantank oscillation frequency at one band code and tuning voltage
-{header}{netlist}
-VDD vdd 0 {{vdd}}
-VEN en_src 0 {{vdd}}
-REN en_src en 1k
-IREF ibias 0 50u
-RIBIAS ibias 0 1meg
-CIBIAS ibias 0 500f
-VTUNE vtune_src 0 {vtune}
-RTUNE vtune_src vtune 2k
-{bands}
-XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn zantank_vco
-XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
-CLOP lo_p 0 20f
-CLON lo_n 0 20f
-CDIV4 div4 0 15f
-
-* seed, a few uA of 10 ps gaussian steps with a fixed seed (the tank's thermal noise from .noise in the start-up bench)
-VSEED seed 0 trrandom(2 10p 3p 1 0)
-GSEEDP 0 outp seed 0 2u
-GSEEDN outn 0 seed 0 2u
-.nodeset v(outp)=0.65 v(outn)=0.65
-
+{circuit}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -51,9 +30,7 @@ wrdata {name}.dat v(outp) v(outn)
 
 
 def deck(name, code, vtune, temp, vdd):
-    bands = "\n".join(f"VB{bit} b{bit} 0 {vdd if code >> bit & 1 else 0:g}" for bit in range(4))
-    return DECK.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vtune=vtune,
-                       bands=bands, stop=STOP, name=name)
+    return DECK.format(circuit=spice_run.vco(code, vtune, temp, vdd), stop=STOP, name=name)
 
 
 def frequency_mhz(folder, name):

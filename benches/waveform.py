@@ -98,8 +98,8 @@ def rising_edges(t, v, threshold, hysteresis=0.0):
 
 def div_ratio(lo_edges, div_edges, start, periods=16):
     """LO rising edges per DIV4 period, counted over `periods` DIV4 periods from start."""
-    lo = _edges(lo_edges, "LO")
-    div = _edges(div_edges, "DIV4")
+    lo = checked_edges(lo_edges, "LO")
+    div = checked_edges(div_edges, "DIV4")
     if periods < 1:
         raise ValueError(f"periods must be at least 1, got {periods}")
     if not len(lo):
@@ -117,7 +117,7 @@ def div_ratio(lo_edges, div_edges, start, periods=16):
 
 def frequency(edges, start, stop=None):
     """Mean frequency in Hz over the whole periods between rising edges in [start, stop]."""
-    edges = _edges(edges, "rising")
+    edges = checked_edges(edges, "rising")
     chosen = edges[edges >= start]
     if stop is not None:
         chosen = chosen[chosen <= stop]
@@ -187,14 +187,15 @@ def _trace(t, v):
     return t, v
 
 
-def _edges(edges, label):
+def checked_edges(edges, label):
+    """Edge times as an array, refused unless finite, flat and strictly increasing."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1:
         raise ValueError(f"{label} edges must be a flat list of times")
     if not np.isfinite(edges).all():
         raise ValueError(f"{label} edges contain NaN or inf")
-    if (np.diff(edges) < 0).any():
-        raise ValueError(f"{label} edges are not in time order")
+    if (np.diff(edges) <= 0).any():
+        raise ValueError(f"{label} edges are not in increasing time order")
     return edges
 
 

@@ -7,8 +7,12 @@ import numpy as np
 from waveform import checked_edges
 
 
-def phase_shift(ref_edges, inj_edges, period, after):
-    """Excess phase in radians of the injected run, positive for a phase advance."""
+def phase_shift(ref_edges, inj_edges, period, after, until=None):
+    """Excess phase in radians of the injected run, positive for a phase advance.
+
+    With `until`, only the reference edges between after and until are averaged, each paired
+    with its nearest injected edge anywhere in the run.
+    """
     ref = checked_edges(ref_edges, "reference")
     inj = checked_edges(inj_edges, "injected")
     if not (math.isfinite(period) and period > 0):
@@ -18,9 +22,12 @@ def phase_shift(ref_edges, inj_edges, period, after):
 
     ref_late = ref[ref > after]
     inj_late = inj[inj > after]
+    if until is not None:
+        ref_late = ref_late[ref_late < until]
+        inj_late = inj
     if not len(ref_late) or not len(inj_late):
         raise ValueError(f"no rising edges after {after:g} s ({len(ref_late)} reference, {len(inj_late)} injected)")
-    if abs(len(ref_late) - len(inj_late)) > 1:
+    if until is None and abs(len(ref_late) - len(inj_late)) > 1:
         raise ValueError(f"{len(ref_late)} reference and {len(inj_late)} injected edges after {after:g} s")
 
     # nearest injected edge to each reference edge

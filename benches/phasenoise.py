@@ -142,9 +142,7 @@ def main():
         for slot, start in enumerate(times):
             after = start + SKIP_CYCLES * period
             until = start + (SLOT_CYCLES - 1) * period
-            ref = ref_edges[(ref_edges > after) & (ref_edges < until)]
-            inj = inj_edges[(inj_edges > after) & (inj_edges < until)]
-            cumulative.append(phase_noise.phase_shift(ref, inj, period, after))
+            cumulative.append(phase_noise.phase_shift(ref_edges, inj_edges, period, after, until))
         dphi = np.diff([0.0] + cumulative)
         # qmax from the node's own swing and capacitance cancels in the estimate; it only scales Gamma
         qmax = 2.7e-12 * max(amplitude[key], 1e-3)

@@ -12,11 +12,11 @@ Xen_buf_p enable enable_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.5
 Xdiode IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one tail unit, tail is 80 of these
 
 * tail gate filter
-* R is far above 1/gm of the diode, so above the pole its own noise current
-* into the gate capacitance sets the tail noise. We keep R high and C large for
-* the 1 MHz noise, which puts the pole near 22 kHz, well under the 200 kHz limit.
+* R is far above 1/gm of the diode, so above the pole its own noise current into the gate
+* capacitance sets the tail noise at 1 MHz, and that noise falls as C grows. The tail node's
+* share of the phase noise was the largest at 10 pF, so C is 20 pF. The pole is near 13 kHz.
 Xfilter_r IBIAS VBP VSS sky130_fd_pr__res_high_po W=0.35 L=500 $ about 500 kohm at 1 kohm/um
-Xfilter_c VBP VDD sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ about 10 pF, 14 pF with the tail gate
+Xfilter_c VBP VDD sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ about 20 pF, 24 pF with the tail gate
 
 * tail off in power-down
 * Any leakage into VBP flows through the 500 kohm filter resistor, so this

@@ -72,6 +72,27 @@ def test_delayed_run_may_lose_its_last_edge():
     assert phase_noise.phase_shift(reference, delayed, PERIOD, 5 * PERIOD) == pytest.approx(-2 * math.pi * 5e-12 / PERIOD)
 
 
+def test_windows_read_each_injection_apart():
+    # two injections: +2 ps after edge 10, a further -5 ps after edge 25
+    reference = np.arange(40) * PERIOD
+    injected = reference.copy()
+    injected[10:] -= 2e-12
+    injected[25:] += 5e-12
+    first = phase_noise.phase_shift(reference, injected, PERIOD, 12 * PERIOD, 24 * PERIOD)
+    second = phase_noise.phase_shift(reference, injected, PERIOD, 27 * PERIOD, 39.5 * PERIOD)
+    assert first == pytest.approx(2 * math.pi * 2e-12 / PERIOD, rel=1e-6)
+    assert second - first == pytest.approx(-2 * math.pi * 5e-12 / PERIOD, rel=1e-6)
+
+
+def test_window_edge_pairs_with_its_partner_outside():
+    # the injected partner of the first windowed edge lies just before the window
+    reference = np.arange(40) * PERIOD
+    injected = reference - 0.02 * PERIOD
+    after = 10 * PERIOD - 0.01 * PERIOD
+    shift = phase_noise.phase_shift(reference, injected, PERIOD, after, 20 * PERIOD)
+    assert shift == pytest.approx(2 * math.pi * 0.02, rel=1e-6)
+
+
 # two nodes
 
 def test_two_nodes_in_either_order():

@@ -58,3 +58,16 @@ on VBP sees almost no voltage. The tail gives 4.6 mA there.
 The command benches run ngspice outside sign-off's own folder, where wrdata printed six
 significant digits: edge times late in a 270 ns run collided, and the measurement code refused
 the table ("time does not increase"). The benches' own .spiceinit now sets numdgt=12.
+
+## Injected runs of the ISF bench stopped or mispaired
+With reltol at 1e-5 the run that injects at the tail node stopped at 253 ns on the varactor's
+internal node ("Timestep too small"). At 1e-4, with the 2 ps step kept, all runs finish. The
+first edge of a measuring window could then pair with the wrong injected edge, because its
+partner lay just before the window, and the shift read a whole period. Each windowed reference
+edge is now paired with its nearest injected edge anywhere in the run.
+
+## Phase noise at the limit
+The first estimate at tt read -110.1 dBc/Hz against -110, and the tail node's share
+(-113.7 dBc/Hz) was the largest. Above the 22 kHz pole the tail noise at 1 MHz is set by the
+filter resistor's own noise into the gate capacitance, which falls as the capacitance grows,
+so the filter MIM went from 10 pF to 20 pF.

@@ -1,4 +1,6 @@
 * zantank start-up: enable to 90% of the settled differential amplitude
+* startup_post.py holds the amplitude and the tail current (two 1 ns running means) of the
+* enable run against their values in the settled run.
 .include cells/zantank.spice
 
 * supplies, with the pair's own supply measured apart
@@ -62,29 +64,15 @@ alterparam en_low = $&vsup
 alterparam ibias_low = 50u
 reset
 tran 10p 300n 0 10p
-let vd = v(tp)-v(tn)
-meas tran final_pk max vd from=250n to=300n
-meas tran tail_final avg i(vpair) from=250n to=300n
-echo "final_pk_v = $&final_pk"
-let tail_90 = 0.9*tail_final
-set tail_90 = "$&tail_90"
-let tail_ma = tail_final*1e3
-set tail_ma = "$&tail_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata settled.dat v(tp) v(tn)
+wrdata settled.dat v(tp) v(tn) i(vpair)
 
 * start-up from the enable edge
 alterparam en_low = 0
 alterparam ibias_low = 0
 reset
 tran 10p 400n 0 10p
-let vd = v(tp)-v(tn)
-let itail = i(vpair)
-meas tran tail_t90 when itail=$tail_90 cross=1
-let t90_tail_ns = (tail_t90 - 5n)*1e9
-echo "tail_t90_ns = $&t90_tail_ns"
-echo "tail_ma = $tail_ma"
-wrdata startup.dat v(tp) v(tn)
+wrdata startup.dat v(tp) v(tn) i(vpair)
 .endc
 .end

@@ -7,6 +7,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
 EN_TIME = 5e-9
+# The pair's supply current ripples at twice the carrier. Two running means of 1 ns (about
+# five ripple periods each) leave well under 1% of it, and lag the mean by about 1 ns.
+CURRENT_WINDOW = 1e-9
 
 
 def settled_peak(path):
@@ -20,15 +23,31 @@ def settled_peak(path):
     return float(tail.mean())
 
 
+def settled_current(path):
+    """Mean tail current over the last tenth of the settled run, in A."""
+    table = waveform.read_table(path)
+    t = table["time"]
+    i = waveform.column(table, "i(vpair)")
+    late = t >= t[-1] - 0.1 * (t[-1] - t[0])
+    times, mean = waveform.running_mean(t[late], i[late], t[late][-1] - t[late][0])
+    return float(mean[-1])
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     final = settled_peak(os.path.join(folder, "settled.dat"))
+    tail_final = settled_current(os.path.join(folder, "settled.dat"))
     table = waveform.read_table(os.path.join(folder, "startup.dat"))
     t = table["time"]
     v = waveform.column(table, "v(tp)") - waveform.column(table, "v(tn)")
     t90 = waveform.rise_time_to_fraction(t, v, EN_TIME, final)
+    times, tail = waveform.running_mean(t, waveform.column(table, "i(vpair)"), CURRENT_WINDOW)
+    times, tail = waveform.running_mean(times, tail, CURRENT_WINDOW)
+    tail_t90 = waveform.time_to_fraction(times, tail, EN_TIME, tail_final)
     print(f"t90_ns = {t90 * 1e9:.3f}")
     print(f"swing_pk_v = {final:.4f}")
+    print(f"tail_t90_ns = {tail_t90 * 1e9:.3f}")
+    print(f"tail_ma = {tail_final * 1e3:.4f}")
 
 
 if __name__ == "__main__":

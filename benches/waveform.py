@@ -165,6 +165,33 @@ def rise_time_to_fraction(t, v, t0, final, fraction=0.9):
     return times[np.argmax(reached)] - t0
 
 
+def running_mean(t, v, window):
+    """Mean of v over the last `window` seconds at each time from t[0] + window on.
+
+    The trace is integrated by trapezoids on its own time steps, so unequal steps weigh right.
+    """
+    t, v = _trace(t, v)
+    if not (math.isfinite(window) and window > 0):
+        raise ValueError(f"window must be positive, got {window}")
+    if t[-1] - t[0] < window:
+        raise ValueError(f"the record ({t[-1] - t[0]:g} s) is shorter than the window ({window:g} s)")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    times = t[t >= t[0] + window]
+    before = np.interp(times - window, t, charge)
+    return times, (np.interp(times, t, charge) - before) / window
+
+
+def time_to_fraction(t, v, t0, final, fraction=0.9):
+    """Seconds from t0 until v first reaches fraction * final."""
+    if not (math.isfinite(final) and final > 0):
+        raise ValueError(f"final value must be positive, got {final}")
+    t, v = _trace(t, v)
+    reached = (t > t0) & (v >= fraction * final)
+    if not reached.any():
+        raise ValueError(f"never reaches {fraction:g} x {final:g} after {t0:g} s (largest {v[t > t0].max():.4g})")
+    return t[np.argmax(reached)] - t0
+
+
 def _is_number(text):
     try:
         float(text)

@@ -51,12 +51,13 @@ Xslow_inv_n slow_open ramp_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 
 Xslow_inv_p slow_open ramp_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost = enable and fast_open
-Xboost_na boost_n enable boost_mid VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xboost_nb boost_mid fast_open VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xboost_pa boost_n enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xboost_pb boost_n fast_open VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xboost_inv_n boost boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xboost_inv_p boost boost_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boost_n and boost drive the wide T-switch below, about 1 pF of gate each, in a few ns
+Xboost_na boost_n enable boost_mid VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xboost_nb boost_mid fast_open VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xboost_pa boost_n enable VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xboost_pb boost_n fast_open VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xboost_inv_n boost boost_n VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xboost_inv_p boost boost_n VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * bypass = enable and fast_done and slow_open
 Xbypass_na bypass_n enable bypass_m1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -65,8 +66,8 @@ Xbypass_nc bypass_m2 slow_open VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 a
 Xbypass_pa bypass_n enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbypass_pb bypass_n fast_done VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbypass_pc bypass_n slow_open VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbypass_inv_n bypass bypass_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xbypass_inv_p bypass bypass_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbypass_inv_n bypass bypass_n VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbypass_inv_p bypass bypass_n VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * boost phase
 * The sink mirrors VBN, which comes from the small diode node, so it keeps
@@ -75,20 +76,24 @@ Xbypass_inv_p bypass bypass_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad
 Xboost_diode boost_node boost_node VDD VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ 20 units
 Xboost_sink sink VBN VSS VSS sky130_fd_pr__nfet_01v8 W=220 L=0.5 nf=44 ad=31.9 as=33.35 pd=232.8 ps=243.3 $ 22 units, makes up for the low sink drain at ss
 Xboost_sink_sw boost_node boost sink VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ small drop at 1 mA
-* T-switch to VBP, low threshold so that it passes VDD - 0.8 V at ss and -40 C
+* T-switch to VBP, low threshold so that it passes VDD - 0.8 V at ss and -40 C.
+* Mid-rail with body effect both halves are weak there: at W=20/40 the switch was about
+* 1.8 kohm and VBP lagged the boost node by a 45 ns time constant on 24 pF, so it is five
+* times wider, about 0.4 kohm and 10 ns.
 * Off, its middle sits on the diode node, so the half on VBP sees no voltage and leaks
 * nothing into the 500 kohm filter. One low-threshold switch put 0.1 V on VBP at ff, 85 C.
-Xboost_tg1_n boost_node boost boost_mid_sw VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-Xboost_tg1_p boost_node boost_n boost_mid_sw VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-Xboost_tg2_n boost_mid_sw boost VBP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-Xboost_tg2_p boost_mid_sw boost_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+Xboost_tg1_n boost_node boost boost_mid_sw VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xboost_tg1_p boost_node boost_n boost_mid_sw VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+Xboost_tg2_n boost_mid_sw boost VBP VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xboost_tg2_p boost_mid_sw boost_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 Xboost_park_n boost_mid_sw boost_n IBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xboost_park_p boost_mid_sw boost IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bypass phase
 * The boost ratio is only good to a few percent, so for the rest of the window
-* the filter resistor is shorted and VBP settles onto the diode itself.
-Xbypass_tg_n IBIAS bypass VBP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, since the diode sits mid-rail
-Xbypass_tg_p IBIAS bypass_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* the filter resistor is shorted and VBP settles onto the diode itself. The switch is
+* sized to about the diode's own 1/gm (2 kohm), so the pair settles with about 100 ns on 24 pF.
+Xbypass_tg_n IBIAS bypass VBP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low threshold, since the diode sits mid-rail
+Xbypass_tg_p IBIAS bypass_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 .ends zt_bias

@@ -113,22 +113,45 @@ def test_top_post_fails_without_a_run(tmp_path):
     assert result.returncode != 0 and not result.stdout
 
 
-def test_startup_post_takes_the_final_value_from_the_settled_run(tmp_path):
+def startup_runs(folder, ripple=0.5):
+    """A settled run and an enable run: amplitude and tail current rise from EN at 5 ns."""
     f0 = 2.4e9
     t = np.arange(0, 300e-9, 5e-12)
     carrier = np.sin(2 * math.pi * f0 * t)
+    # the pair's current ripples at twice the carrier, here by +-50% of its mean
+    ripple_wave = 1 + ripple * np.sin(4 * math.pi * f0 * t)
     settled = 0.9 * carrier
-    # grows from EN at 5 ns with a 20 ns time constant
+    # amplitude grows with a 20 ns time constant, the tail current with 10 ns
     envelope = 0.9 * np.clip(1 - np.exp(-(t - 5e-9) / 20e-9), 0, None)
-    write(tmp_path / "settled.dat", {"time": t, "v(tp)": settled / 2 + 0.6, "v(tn)": -settled / 2 + 0.6})
-    write(tmp_path / "startup.dat", {"time": t, "v(tp)": envelope * carrier / 2 + 0.6,
-                                     "v(tn)": -envelope * carrier / 2 + 0.6})
+    tail = 4e-3 * np.clip(1 - np.exp(-(t - 5e-9) / 10e-9), 0, None)
+    write(folder / "settled.dat", {"time": t, "v(tp)": settled / 2 + 0.6, "v(tn)": -settled / 2 + 0.6,
+                                   "i(vpair)": 4e-3 * ripple_wave})
+    write(folder / "startup.dat", {"time": t, "v(tp)": envelope * carrier / 2 + 0.6,
+                                   "v(tn)": -envelope * carrier / 2 + 0.6, "i(vpair)": tail * ripple_wave})
+
+
+def test_startup_post_takes_the_final_value_from_the_settled_run(tmp_path):
+    startup_runs(tmp_path)
     result = post("startup_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     # 90% of a 20 ns exponential is at 46 ns, to within a half-cycle
     assert float(lines["t90_ns"]) == pytest.approx(20 * math.log(10), abs=0.3)
     assert float(lines["swing_pk_v"]) == pytest.approx(0.9, rel=1e-3)
+    # the tail current's 90% point is its mean's, 23 ns, not a ripple peak's (about 14 ns),
+    # late by the two 1 ns windows' lag of about 1 ns
+    assert 10 * math.log(10) <= float(lines["tail_t90_ns"]) <= 10 * math.log(10) + 1.1
+    assert float(lines["tail_ma"]) == pytest.approx(4.0, rel=2e-3)
+
+
+def test_startup_post_fails_without_the_tail_current(tmp_path):
+    startup_runs(tmp_path)
+    text = (tmp_path / "startup.dat").read_text().splitlines()
+    # drop the current column of the enable run
+    kept = [" ".join(line.split()[:3]) for line in text]
+    (tmp_path / "startup.dat").write_text("\n".join(kept) + "\n")
+    result = post("startup_post.py", tmp_path)
+    assert result.returncode != 0 and "i(vpair)" in result.stderr
 
 
 def test_startup_post_fails_without_the_settled_run(tmp_path):

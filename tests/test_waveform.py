@@ -200,3 +200,36 @@ def test_cli_fails_on_flat_signal(tmp_path):
     result = run_cli("divratio", str(tmp_path / "top.dat"), "--lo", "lo", "--div", "div4", "--start", "5e-9")
     assert result.returncode == 1
     assert "flat" in result.stderr
+
+
+# running mean and first crossing
+
+def test_running_mean_of_a_ramp_on_unequal_steps():
+    # v = t on steps that double half way: the mean over the last w is t - w/2
+    t = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.002e-9, 3e-9, 1000)))
+    times, mean = waveform.running_mean(t, t, 0.5e-9)
+    assert times[0] == pytest.approx(0.5e-9)
+    assert mean == pytest.approx(times - 0.25e-9, abs=1e-15)
+
+
+def test_running_mean_removes_a_whole_number_of_ripple_periods():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = 3.0 + np.sin(2 * np.pi * 4e9 * t)
+    times, mean = waveform.running_mean(t, v, 2e-9)
+    assert mean == pytest.approx(3.0, abs=1e-3)
+
+
+def test_running_mean_refuses_a_short_record():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        waveform.running_mean(t, t, 2e-9)
+
+
+def test_time_to_fraction_of_a_rise_and_of_a_fall():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    rising = np.clip((t - 10e-9) / 50e-9, 0, 1)
+    # 90% of a 50 ns ramp from 10 ns, counted from 5 ns
+    assert waveform.time_to_fraction(t, rising, 5e-9, 1.0) == pytest.approx(50e-9, abs=0.11e-9)
+    # a fall from 0.5 never reaches 0.9
+    with pytest.raises(ValueError):
+        waveform.time_to_fraction(t, 0.5 * (1 - rising), 5e-9, 1.0)

@@ -71,3 +71,17 @@ The first estimate at tt read -110.1 dBc/Hz against -110, and the tail node's sh
 (-113.7 dBc/Hz) was the largest. Above the 22 kHz pole the tail noise at 1 MHz is set by the
 filter resistor's own noise into the gate capacitance, which falls as the capacitance grows,
 so the filter MIM went from 10 pF to 20 pF.
+
+## Start-up slowed by the larger tail filter
+With the filter at 20 pF, enable to 90% amplitude at ss, -40 C read 181 ns against 200. The
+boost node reached its target in 40 ns, but VBP lagged it: mid-rail at 1.62 V and -40 C both
+halves of the T-switch are weak under body effect, about 1.8 kohm, a 45 ns time constant on
+24 pF. The bypass switch was weaker still and left VBP 4.6 mV (4% of tail current) short when
+it opened. The T-switch is now five times wider and the bypass switch five times wider, with
+stronger gate drivers: 48 ns at ss, -40 C.
+
+## Tail current 90% point read off the ripple
+The bench took the first time the pair's supply current crossed 90% of its settled mean,
+but that current ripples at twice the carrier by more than 10%, so a ripple peak crossed first
+and the figure read 86 ns when the mean crossed near 220 ns. The post-processing now takes two
+1 ns running means of the current before it looks for the crossing.

@@ -35,6 +35,11 @@ IINN 0 tn dc 0 ac 1 180
 * a start near the tank's common mode keeps the operating point search off the varactor's cosh overflow
 .nodeset v(tp)=0.65 v(tn)=0.65 v(ap)=0.65 v(an)=0.65
 
+* Gmin stepping on some mismatch samples at ss, -40 C threw the varactor's cosh out of range,
+* so the operating point falls back on source stepping instead. At the default reltol the
+* pair's conductance moved by 0.6% with the path the solver took, so reltol is tight.
+.option reltol=1e-5 gminsteps=0
+
 .csparam vsup = {vdd}
 
 .control

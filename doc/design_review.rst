@@ -86,9 +86,11 @@ and will carry the check.
      - The start-up run ends before the bias filter settles, so 90% is taken of a false final
        value.
      - high
-     - The final amplitude comes from a separate run that starts at the operating point with
-       EN high.
-     - startup bench (settled run, then the enable run)
+     - The final amplitude and tail current come from a separate run that starts at the
+       operating point with EN high. The tail current's 90% point is taken from its running
+       mean, since its ripple at twice the carrier crossed first.
+     - startup bench (settled run, then the enable run); project row bias_start;
+       tests/test_bench_scripts.py
    * - S4
      - The estimate took only white noise; tail flicker at 1 MHz reaches the carrier through
        the ISF's mean.

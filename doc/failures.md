@@ -85,3 +85,14 @@ The bench took the first time the pair's supply current crossed 90% of its settl
 but that current ripples at twice the carrier by more than 10%, so a ripple peak crossed first
 and the figure read 86 ns when the mean crossed near 220 ns. The post-processing now takes two
 1 ns running means of the current before it looks for the crossing.
+
+## Loop gain run lost to a cosh overflow
+At ss, -40 C, mismatch sample 7, the operating point needed gmin stepping, during which the
+varactor model printed "out of range for cosh". The figures were sound but the run counts as
+failed. The loop gain deck now skips gmin stepping for source stepping, and tightens reltol
+to 1e-5, since at the default the pair's conductance moved by 0.6% with the solver's path.
+
+## Planted divider fault not caught
+The crossed CML latch still divides at code 0 (3.81) but stops DIV4 at code 15, where the top
+bench can give no value, and a run with no value is no catch. It stays as a listed miss. A
+second planted fault, the divider's second buffer fed from the LO lines, gives a ratio of 2.

@@ -19,7 +19,10 @@ RB2 b2_src b2 1k
 RB3 b3_src b3 1k
 
 XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 ap an tp tn lo_p lo_n vbn zantank_vco
-XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
+* The divider's second buffer and TSPC stage are held in power-down, two stages behind the
+* tank. Enabled, their dynamic nodes sent the operating point to gmin stepping, where the
+* varactor's cosh overflowed on some mismatch samples at ss, -40 C.
+XDIV vdd vdd vdd 0 0 vbn lo_p lo_n div4 zantank_div
 CLOP lo_p 0 20f
 CLON lo_n 0 20f
 CDIV4 div4 0 15f
@@ -35,10 +38,8 @@ IINN 0 tn dc 0 ac 1 180
 * a start near the tank's common mode keeps the operating point search off the varactor's cosh overflow
 .nodeset v(tp)=0.65 v(tn)=0.65 v(ap)=0.65 v(an)=0.65
 
-* Gmin stepping on some mismatch samples at ss, -40 C threw the varactor's cosh out of range,
-* so the operating point falls back on source stepping instead. At the default reltol the
-* pair's conductance moved by 0.6% with the path the solver took, so reltol is tight.
-.option reltol=1e-5 gminsteps=0
+* At the default reltol the pair's conductance moved by 0.6% with the solver's path
+.option reltol=1e-5
 
 .csparam vsup = {vdd}
 

@@ -89,8 +89,12 @@ and the figure read 86 ns when the mean crossed near 220 ns. The post-processing
 ## Loop gain run lost to a cosh overflow
 At ss, -40 C, mismatch sample 7, the operating point needed gmin stepping, during which the
 varactor model printed "out of range for cosh". The figures were sound but the run counts as
-failed. The loop gain deck now skips gmin stepping for source stepping, and tightens reltol
-to 1e-5, since at the default the pair's conductance moved by 0.6% with the solver's path.
+failed. Source stepping instead failed on sample 8 and fell back on a pseudo-transient, in
+which the oscillator never settles. With the divider's EN low in the loop gain deck (its
+second buffer and TSPC stage, whose dynamic nodes made the search hard, are two stages behind
+the tank), the operating point converges at once on both samples, with the same figures. The
+deck also tightens reltol to 1e-5, since at the default the pair's conductance moved by 0.6%
+with the solver's path.
 
 ## Planted divider fault not caught
 The crossed CML latch still divides at code 0 (3.81) but stops DIV4 at code 15, where the top

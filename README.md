@@ -35,11 +35,41 @@ come. Everything that is not met or not built is listed in
 ## Results
 
 Every row of the specification, with its limit. "Schematic" means the transistor
-netlists of cells/ with the estimated loads of cells/zantank.spice. The figures
-come from the sign-off run `signoff run signoff/zantank.toml` on the commit that
-last changed this table (build/signoff/zantank/report.json of that run).
+netlists of cells/ with the estimated loads of cells/zantank.spice. The worst
+figure over the row's corners comes from the sign-off run `signoff run
+signoff/zantank.toml` on commit 490b3b4 (verdict OPEN, 2026-12-25). The tt column
+of the rows held at ss only comes from `signoff sim signoff/zantank.toml BENCH --corner tt
+--samples 0` on the same commit, at 1.8 V (loop gain at 27 C without mismatch, start-up
+and swing at -40 and 85 C).
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | tt | From | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| startup_gain | at least 2 at every code, 30 mismatch samples | 2.56 | ss, 85 C, sample 5 | 3.31 | schematic | met on the schematic; extracted core pending |
+| startup_time | at most 200 ns | 48.3 ns | ss, -40 C | 32.8 ns | schematic | met on the schematic; extracted core pending |
+| tuning_low | at most 2400 MHz | 2342 MHz | ss | 2251 MHz | schematic | met on the schematic; extracted core pending |
+| tuning_high | at least 2484 MHz | 2492 MHz | ff | 2497 MHz | schematic | met on the schematic; extracted core pending |
+| trim_covers | code covers 2400 to 2484 MHz | none | | | model | pending: no model or trim logic yet |
+| trim_cycles | at most 4000 cycles | none | | | model | pending: no model or trim logic yet |
+| swing | at least 0.5 V peak | 0.837 V | ss, 85 C | 0.860 V | schematic | met |
+| phase_noise | at most -110 dBc/Hz (estimate) | -111.3 dBc/Hz | tt | -111.3 dBc/Hz | schematic | met |
+| phase_noise_stretch | at most -116 dBc/Hz | -111.3 dBc/Hz | tt | -111.3 dBc/Hz | schematic | missed (stretch, gates nothing) |
+| supply_current | at most 10 mA | 6.54 mA | tt | 6.54 mA | schematic | met |
+| function_tt | ratio 3.998 to 4.002 | 4.000 | tt | 4.000 | schematic | met |
+| function | ratio 3.998 to 4.002 | 4.000 | tt, ss, ff | 4.000 | schematic | met |
+| model_error | at most 1% | none | | | model | pending: no model yet |
+| logic_bench | no failures | none | | | logic | pending: no trim logic yet |
+| logic_reset | no unknown output | none | | | logic | pending: no trim logic yet |
+| flow_setup_slow, flow_hold_slow | slack at least 0 ns | none | | | flow | pending: no trim logic yet |
+| flow_setup_fast, flow_hold_fast | slack at least 0 ns | none | | | flow | pending: no trim logic yet |
+| flow_route | no violations | none | | | flow | pending: no trim logic yet |
+| bias_start (own row) | at most 100 ns | 50.6 ns | ss, -40 C | 33.1 ns | schematic | met |
+
+The tuning rows trim the code at 27 C and 1.8 V, as production test will, at each
+corner's process, and then read the chosen code at the corner's own supply and
+temperature. At ff the code chosen at 27 C reads 2518 MHz there and 2492 MHz at
+85 C and 1.98 V, so that drift takes most of the margin. The top bench runs code 0
+at VTUNE 0.3 V and code 15 at 1.5 V, the highest and lowest frequencies that trim
+visits (2825 and 2012 MHz at ss and ff), and prints the ratio farther from 4.
 
 The phase noise figure is an estimate. ngspice has no periodic noise analysis
 and its devices are silent in transient, so the phasenoise bench finds each

@@ -12,20 +12,18 @@ EN_TIME = 5e-9
 CURRENT_WINDOW = 1e-9
 
 
-def settled_peak(path):
-    table = waveform.read_table(path)
+def settled_peak(table):
     t = table["time"]
     v = waveform.column(table, "v(tp)") - waveform.column(table, "v(tn)")
     times, peaks = waveform.cycle_peaks(t, v)
     tail = peaks[times >= t[-1] - 0.1 * (t[-1] - t[0])]
     if len(tail) < 10:
-        raise ValueError(f"{path}: too few cycles in the last tenth of the record")
+        raise ValueError("settled run: too few cycles in the last tenth of the record")
     return float(tail.mean())
 
 
-def settled_current(path):
+def settled_current(table):
     """Mean tail current over the last tenth of the settled run, in A."""
-    table = waveform.read_table(path)
     t = table["time"]
     i = waveform.column(table, "i(vpair)")
     late = t >= t[-1] - 0.1 * (t[-1] - t[0])
@@ -35,8 +33,9 @@ def settled_current(path):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    final = settled_peak(os.path.join(folder, "settled.dat"))
-    tail_final = settled_current(os.path.join(folder, "settled.dat"))
+    settled = waveform.read_table(os.path.join(folder, "settled.dat"))
+    final = settled_peak(settled)
+    tail_final = settled_current(settled)
     table = waveform.read_table(os.path.join(folder, "startup.dat"))
     t = table["time"]
     v = waveform.column(table, "v(tp)") - waveform.column(table, "v(tn)")

@@ -150,19 +150,10 @@ def cycle_peaks(t, v):
 
 def rise_time_to_fraction(t, v, t0, final, fraction=0.9):
     """Seconds from t0 until a cycle peak of v first reaches fraction * final."""
-    if not (math.isfinite(final) and final > 0):
-        raise ValueError(f"final amplitude must be positive, got {final}")
-    if not (0 < fraction <= 1):
-        raise ValueError(f"fraction must lie in (0, 1], got {fraction}")
-
     times, peaks = cycle_peaks(t, v)
-    late = times > t0
-    if not late.any():
+    if not (times > t0).any():
         raise ValueError(f"no complete half-cycle after {t0:g} s")
-    reached = late & (peaks >= fraction * final)
-    if not reached.any():
-        raise ValueError(f"cycle peak never reaches {fraction:g} x {final:g} V after {t0:g} s (largest {peaks[late].max():.4g} V)")
-    return times[np.argmax(reached)] - t0
+    return _first_reaching(times, peaks, t0, final, fraction)
 
 
 def running_mean(t, v, window):
@@ -183,12 +174,21 @@ def running_mean(t, v, window):
 
 def time_to_fraction(t, v, t0, final, fraction=0.9):
     """Seconds from t0 until v first reaches fraction * final."""
+    t, v = _trace(t, v)
+    return _first_reaching(t, v, t0, final, fraction)
+
+
+def _first_reaching(t, v, t0, final, fraction):
     if not (math.isfinite(final) and final > 0):
         raise ValueError(f"final value must be positive, got {final}")
-    t, v = _trace(t, v)
-    reached = (t > t0) & (v >= fraction * final)
+    if not (0 < fraction <= 1):
+        raise ValueError(f"fraction must lie in (0, 1], got {fraction}")
+    late = t > t0
+    if not late.any():
+        raise ValueError(f"nothing after {t0:g} s")
+    reached = late & (v >= fraction * final)
     if not reached.any():
-        raise ValueError(f"never reaches {fraction:g} x {final:g} after {t0:g} s (largest {v[t > t0].max():.4g})")
+        raise ValueError(f"never reaches {fraction:g} x {final:g} after {t0:g} s (largest {v[late].max():.4g})")
     return t[np.argmax(reached)] - t0
 
 

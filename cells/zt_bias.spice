@@ -79,7 +79,7 @@ Xboost_sink_sw boost_node boost sink VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=
 * T-switch to VBP, low threshold so that it passes VDD - 0.8 V at ss and -40 C.
 * Mid-rail with body effect both halves are weak there: at W=20/40 the switch was about
 * 1.8 kohm and VBP lagged the boost node by a 45 ns time constant on 24 pF, so it is five
-* times wider, about 0.4 kohm and 10 ns.
+* times wider.
 * Off, its middle sits on the diode node, so the half on VBP sees no voltage and leaks
 * nothing into the 500 kohm filter. One low-threshold switch put 0.1 V on VBP at ff, 85 C.
 Xboost_tg1_n boost_node boost boost_mid_sw VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -92,7 +92,7 @@ Xboost_park_p boost_mid_sw boost IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.3
 * bypass phase
 * The boost ratio is only good to a few percent, so for the rest of the window
 * the filter resistor is shorted and VBP settles onto the diode itself. The switch is
-* sized to about the diode's own 1/gm (2 kohm), so the pair settles with about 100 ns on 24 pF.
+* sized near the diode's own 1/gm (about 2 kohm), so the diode sets the settling.
 Xbypass_tg_n IBIAS bypass VBP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low threshold, since the diode sits mid-rail
 Xbypass_tg_p IBIAS bypass_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 

@@ -1,0 +1,35 @@
+* zantank pair alone: differential small-signal conductance at the tank nodes, 2.44 GHz
+
+VDD vdd 0 {vdd}
+
+* tail bias from one unit of the mirror, 50 uA drawn through a real source impedance
+XMB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=3.48 pd=22.32 ps=26.96
+IBIAS vbp 0 50u
+RIBIAS vbp 0 1meg
+CVBP vbp vdd 20p
+
+XPAIR vdd 0 vbp ap an zt_pair
+
+* the tank inductor as a DC path: 3.0 nH with 9.0 ohm
+LT ap mid 3.0n
+RT mid an 9.0
+
+* differential test current, 1 A into ap and out of an
+IIN an ap dc 0 ac 1
+
+.nodeset v(ap)=0.65 v(an)=0.65
+.option reltol=1e-5
+
+.control
+ac lin 3 2.43e9 2.45e9 2.44e9
+let omega = 2*pi*frequency
+let yload = 1/(9.0 + j(omega*3.0e-9))
+let ypair = 1/(v(ap)-v(an)) - yload
+let gneg = -real(ypair)*1000
+let cpair = imag(ypair)/omega*1e15
+meas ac gneg_ms find gneg at=2.44e9
+meas ac cpair_ff find cpair at=2.44e9
+op
+print v(ap) v(an) i(vdd)
+.endc
+.end

@@ -7,7 +7,7 @@
 + AP AN TP TN LO_P LO_N VBN
 XBIAS VDDBIAS VSS EN IBIAS VBP VBN zt_bias
 XPAIR VDDPAIR VSS VBP AP AN zt_pair
-XTANK VDDTANK VSS TP TN VTUNE BAND0 BAND1 BAND2 BAND3 zt_tank
+XTANK VDDTANK VSS EN TP TN VTUNE BAND0 BAND1 BAND2 BAND3 zt_tank
 XIND TP TN zt_inductor
 XBUF VDDBUF VSS EN TP TN LO_P LO_N zt_buffer
 

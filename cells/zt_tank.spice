@@ -1,5 +1,5 @@
 * zantank tank: varactors, band bank and fixed capacitor
-.subckt zt_tank VDD VSS TP TN VTUNE BAND0 BAND1 BAND2 BAND3
+.subckt zt_tank VDD VSS EN TP TN VTUNE BAND0 BAND1 BAND2 BAND3
 
 * varactors, gates on VTUNE and wells on the tank
 * Short gates keep the Q near 13 at mid-tune (about 3 at L = 0.5 um). vm is the kit model's
@@ -11,14 +11,25 @@ XCVN VTUNE TN VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=320
 * fixed capacitor, sets code 0 near 2.70 GHz at VTUNE 0.9 V
 XCF TP TN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
+* mid-rail for the off plates
+* An off plate follows the tank through its MIM. Parked at VDD it swung to 2.5 V at ff and
+* 1.98 V, so off plates sit near mid-rail and no switch terminal pair sees more than the rails.
+* The plates draw no DC, so the divider is weak, and it is cut in power-down.
+XRMID_TOP VDD MID VSS sky130_fd_pr__res_high_po W=0.35 L=250 $ about 250 kohm, 3.6 uA at 1.8 V
+XRMID_BOT MID MID_FOOT VSS sky130_fd_pr__res_high_po W=0.35 L=250
+XMID_EN MID_FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCMID MID VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 200 fF, holds MID against the plates' common mode
+
 * bit drivers, for the plates' off bias
-XIP0 BANDB0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* BANDB is mid-rail for an off bit and 0 V for an on bit. The pull-ups are low-threshold,
+* since their gate drive is only the mid-rail at ss and -40 C.
+XIP0 BANDB0 BAND0 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN0 BANDB0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP1 BANDB1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP1 BANDB1 BAND1 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN1 BANDB1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP2 BANDB2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP2 BANDB2 BAND2 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN2 BANDB2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIP3 BANDB3 BAND3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIP3 BANDB3 BAND3 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN3 BANDB3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * band bank, 2^k repeated units for bit k
@@ -46,7 +57,7 @@ XCP TP bp sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2
 XCN TN bn sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2
 * floating switch between the plates, a Q of 55 when on
 XMS bp ON bn VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* plates to VSS when on, to VDD when off so that the switch junctions are reverse biased
+* plates to VSS when on, to mid-rail when off so that the switch junctions are reverse biased
 * 20 kohm keeps them off the tank at 2.4 GHz
 XRP bp OFF VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRN bn OFF VSS sky130_fd_pr__res_high_po W=0.35 L=20

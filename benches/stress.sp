@@ -1,0 +1,52 @@
+* zantank core device stress: largest terminal-to-terminal voltage over a settled cycle
+.include cells/zantank.spice
+
+VDD vdd 0 {vdd}
+VEN en_src 0 {vdd}
+REN en_src en 1k
+IREF ibias 0 50u
+RIBIAS ibias 0 1meg
+CIBIAS ibias 0 500f
+
+* code 0, the largest swing, with every bank switch off
+VTUNE vtune_src 0 0.3
+RTUNE vtune_src vtune 2k
+VB0 b0_src 0 0
+VB1 b1_src 0 0
+VB2 b2_src 0 0
+VB3 b3_src 0 0
+RB0 b0_src b0 1k
+RB1 b1_src b1 1k
+RB2 b2_src b2 1k
+RB3 b3_src b3 1k
+
+XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn zantank_vco
+XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
+CLOP lo_p 0 20f
+CLON lo_n 0 20f
+CDIV4 div4 0 15f
+
+* seed, 10 ps gaussian steps with a fixed seed
+VSEED seed 0 trrandom(2 10p 3p 1 0)
+GSEEDP 0 outp seed 0 2u
+GSEEDN outn 0 seed 0 2u
+.nodeset v(outp)=0.65 v(outn)=0.65
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(outp) v(outn) v(vtune) v(b0) v(b3) v(xvco.vbp) v(xvco.xpair.tail)
++ v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3) v(xvco.xtank.xu0_0.bp) v(xvco.xtank.xu0_0.bn)
++ v(xvco.xtank.xu3_0.bp) v(xvco.xtank.xu3_0.bn)
+
+* VTUNE at both ends of its range
+foreach vt 0.3 1.5
+  alter VTUNE dc = $vt
+  tran 5p 100n 70n 5p
+  wrdata stress_vtune$vt v(vdd) v(outp) v(outn) v(vtune) v(b0) v(b3) v(xvco.vbp) v(xvco.xpair.tail)
+  + v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3) v(xvco.xtank.xu0_0.bp) v(xvco.xtank.xu0_0.bn)
+  + v(xvco.xtank.xu3_0.bp) v(xvco.xtank.xu3_0.bn)
+  destroy all
+end
+.endc
+.end

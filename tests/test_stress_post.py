@@ -1,0 +1,102 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stress_post  # noqa: E402
+
+NETS = ["vdd", "outp", "outn", "vtune", "b0", "b3", "xvco.vbp", "xvco.xpair.tail", "xvco.xtank.mid",
+        "xvco.xtank.bandb0", "xvco.xtank.bandb3", "xvco.xtank.xu0_0.bp", "xvco.xtank.xu0_0.bn",
+        "xvco.xtank.xu3_0.bp", "xvco.xtank.xu3_0.bn"]
+
+
+def core(t, plate_bias, vtune=0.3, swing=0.5):
+    """Node voltages of a running core: tank nodes 0.6 V +- swing, plates following them."""
+    phase = 2 * math.pi * 2.5e9 * t
+    outp = 0.6 + swing * np.sin(phase)
+    outn = 0.6 - swing * np.sin(phase)
+    nodes = {net: np.zeros_like(t) for net in NETS}
+    nodes.update({"vdd": np.full_like(t, 1.98), "outp": outp, "outn": outn, "vtune": np.full_like(t, vtune),
+                  "xvco.vbp": np.full_like(t, 1.5), "xvco.xpair.tail": np.full_like(t, 1.2)})
+    for unit in ("xu0_0", "xu3_0"):
+        nodes[f"xvco.xtank.{unit}.bp"] = plate_bias + 0.75 * (outp - 0.6)
+        nodes[f"xvco.xtank.{unit}.bn"] = plate_bias + 0.75 * (outn - 0.6)
+    return nodes
+
+
+def write(path, columns):
+    names = ["time"] + [f"v({net})" for net in NETS]
+    data = np.column_stack([columns["time"]] + [columns[net] for net in NETS])
+    np.savetxt(path, data, fmt="% .10e", header="  ".join(names), comments=" ")
+
+
+def run(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "stress_post.py")], capture_output=True,
+                          text=True, env=environment)
+
+
+def figures(result):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines() if not line.startswith("#"))}
+
+
+def make_runs(folder, first_bias, second_bias):
+    t = np.arange(0, 30e-9, 5e-12)
+    for name, bias, vtune in (("stress_vtune0.3", first_bias, 0.3), ("stress_vtune1.5", second_bias, 1.5)):
+        write(folder / name, dict(core(t, bias, vtune), time=t))
+
+
+@pytest.mark.parametrize("biases", [(1.98, 0.99), (0.99, 1.98)])
+def test_the_worse_run_sets_the_figure_in_either_order(tmp_path, biases):
+    make_runs(tmp_path, *biases)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    # plate at 1.98 V plus three quarters of a 0.5 V swing, against an off gate at 0 V
+    assert values["stress_switch_v"] == pytest.approx(1.98 + 0.375, abs=1e-3)
+    assert values["stress_max_v"] == pytest.approx(1.98 + 0.375, abs=1e-3)
+    assert "switch" in result.stdout.splitlines()[-1]
+
+
+def test_mid_rail_plates_leave_the_varactor_worst(tmp_path):
+    make_runs(tmp_path, 0.99, 0.99)
+    result = run(tmp_path)
+    values = figures(result)
+    # gate at 1.5 V against the substrate
+    assert values["stress_varactor_v"] == pytest.approx(1.5, abs=1e-3)
+    assert values["stress_switch_v"] == pytest.approx(0.99 + 0.375, abs=1e-3)
+    assert values["stress_pair_v"] == pytest.approx(1.1, abs=1e-3)
+    assert values["stress_max_v"] == pytest.approx(1.5, abs=1e-3)
+    assert "varactor" in result.stdout.splitlines()[-1]
+
+
+def test_a_quiet_core_fails(tmp_path):
+    t = np.arange(0, 30e-9, 5e-12)
+    for name in stress_post.RUNS:
+        write(tmp_path / name, dict(core(t, 1.98, swing=0.01), time=t))
+    result = run(tmp_path)
+    assert result.returncode != 0 and "not running" in result.stderr and not result.stdout
+
+
+def test_a_missing_node_fails(tmp_path):
+    make_runs(tmp_path, 0.99, 0.99)
+    path = tmp_path / "stress_vtune1.5"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0 and "xu3_0.bn" in result.stderr
+
+
+def test_a_missing_run_fails(tmp_path):
+    make_runs(tmp_path, 0.99, 0.99)
+    (tmp_path / "stress_vtune0.3").unlink()
+    result = run(tmp_path)
+    assert result.returncode != 0 and not result.stdout

@@ -22,6 +22,9 @@ VARACTOR_WIDTH = 2.0
 VARACTOR_LENGTH = 0.18
 VARACTOR_COUNT = 320
 VARACTOR_FINGERS = 16
+VARACTOR_ROW_PITCH = 4700
+# everything below the varactors moves with their height
+DROP = 9000
 FIXED_CAP_SIDE = 4.0
 BANK_CAP_SIDE = 6.2
 SWITCH_WIDTH = 6.0
@@ -29,7 +32,12 @@ SWITCH_FINGERS = 4
 SWITCH_LENGTH = 0.15
 BIAS_RESISTOR_LENGTH = 20.0
 DRIVER_PMOS_WIDTH = 2.0
+DRIVER_PMOS_LENGTH = 0.35
 DRIVER_NMOS_WIDTH = 1.0
+MID_CAP_SIDE = 10.0
+# 250 um of high_po in ten bends; Magic takes about 0.3 um off for every bend
+MID_SEGMENTS = 10
+MID_SEGMENT_LENGTH = 25.3
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
@@ -174,11 +182,21 @@ class Units:
                 raise SystemExit(f"magic wrote no {name}.gds")
             self.layout.read(path)
             self.cells[name] = self.layout.cell(name)
+            if self.specs[name][0] == "sky130_fd_pr__cap_var_lvt":
+                grow_varactor_wells(self.layout, self.cells[name])
 
     def shapes(self, name, spec):
         cell = self.cells[name]
         region = db.Region(cell.begin_shapes_rec(self.layout.layer(spec[0], spec[1]))).merged()
         return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
+
+
+def grow_varactor_wells(layout, cell):
+    """Magic's rules want 0.15 um of n-well past the varactor poly (varac.5); the generator leaves 0.015"""
+    index = layout.layer(*NWELL)
+    wells = db.Region(cell.shapes(index))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(wells.sized(0, 170, 2))
 
 
 class MosRow:
@@ -376,19 +394,581 @@ def pair_ports(canvas, frame):
         canvas.label(MET3, "VBP", x - width // 2, top - 1000, x + width // 2, top)
 
 
+def placed(canvas, units, name, x, y, mirror_x=False, mirror_y=False):
+    """place a device cell; returns its shapes by layer in the parent's coordinates"""
+    if mirror_x and mirror_y:
+        trans = db.Trans(db.Trans.R180, db.Vector(x, y))
+    elif mirror_x:
+        trans = db.Trans(db.Trans.M90, db.Vector(x, y))
+    elif mirror_y:
+        trans = db.Trans(db.Trans.M0, db.Vector(x, y))
+    else:
+        trans = db.Trans(db.Vector(x, y))
+    canvas.cell.insert(db.CellInstArray(units.cells[name].cell_index(), trans))
+
+    def shapes(spec):
+        return sorted((box.transformed(trans) for box in units.shapes(name, spec)),
+                      key=lambda box: (box.left, box.bottom))
+    return shapes
+
+
+def guard_ring(canvas, inside):
+    """p-tap ring around a box, as the kit's generators draw theirs; returns its outer edge"""
+    outer = db.Box(inside.left - 170, inside.bottom - 170, inside.right + 170, inside.top + 170)
+    ring = db.Region(outer) - db.Region(inside)
+    for spec in (TAP, LI):
+        canvas.cell.shapes(canvas.layer(spec)).insert(ring)
+    canvas.cell.shapes(canvas.layer(PSDM)).insert(db.Region(outer.enlarged(125, 125)) - db.Region(inside.enlarged(-125, -125)))
+    for x0, x1, y0, y1 in ((outer.left, outer.right, outer.bottom, inside.bottom),
+                           (outer.left, outer.right, inside.top, outer.top),
+                           (outer.left, inside.left, outer.bottom, outer.top),
+                           (inside.right, outer.right, outer.bottom, outer.top)):
+        horizontal = x1 - x0 > y1 - y0
+        length = (x1 - x0) if horizontal else (y1 - y0)
+        count = (length - 600 - 170) // 340 + 1
+        start = ((x0 if horizontal else y0) * 2 + length - (count - 1) * 340 - 170) // 2 // 5 * 5
+        for index in range(count):
+            along = start + index * 340
+            if horizontal:
+                canvas.box(LICON, along, y0, along + 170, y1)
+            else:
+                canvas.box(LICON, x0, along, x1, along + 170)
+    return outer
+
+
+def ring_contacts(canvas, ring, sides=("left", "right"), pitch=380):
+    """mcon along the vertical sides of a li guard ring, under a met1 strip; returns the strips"""
+    strips = {}
+    for side in sides:
+        centre = ring.left + 85 if side == "left" else ring.right - 85
+        bottom = ring.bottom + 400
+        top = ring.top - 400
+        for step in range(bottom, top - 170, pitch):
+            canvas.box(MCON, centre - 85, step, centre + 85, step + 170)
+        strips[side] = canvas.box(MET1, centre - 175, bottom - 60, centre + 175, top + 60)
+    return strips
+
+
+def strip_via(canvas, strip, y0, y1):
+    """via1 on a vertical met1 strip between y0 and y1, widened for the cut"""
+    centre = strip.center().x
+    canvas.box(MET1, centre - 145, y0, centre + 145, y1)
+    canvas.vias("via1", centre - 145, y0, centre + 145, y1, draw_metals=False)
+    canvas.box(MET2, centre - 145, y0, centre + 145, y1)
+
+
+def stack_up(canvas, x, y, bottom, top, size=1600):
+    """a square via stack centred at (x, y) from metal level bottom to top"""
+    half = size // 2
+    canvas.stack(bottom, top, x - half, y - half, x + half, y + half)
+
+
+# zt_tank
+class VaractorRow:
+    """One kit varactor cell with one n-well a finger; wells are strapped to TP or TN on met2."""
+
+    def __init__(self, units, name, pattern):
+        self.name = name
+        self.pattern = pattern
+        units.want(name, "sky130_fd_pr__cap_var_lvt", w=VARACTOR_WIDTH, l=VARACTOR_LENGTH,
+                   nf=len(pattern), guard=1)
+
+    def draw(self, canvas, units, y, flip):
+        shapes = placed(canvas, units, self.name, 0, y)
+        metal1 = shapes(MET1)
+        plates = [box for box in metal1 if box.height() > 1000]
+        pads = [box for box in metal1 if box.height() <= 1000]
+        wells = shapes(NWELL)
+        inside = db.Box(wells[0].left - 200, wells[0].bottom - 200, wells[-1].right + 200, wells[0].top + 200)
+        ring = guard_ring(canvas, inside)
+        assert len(plates) == len(self.pattern), (len(plates), len(self.pattern))
+        sides = ring_contacts(canvas, ring)
+
+        nets = {"P": "TP", "N": "TN", "D": "VSS"}
+        wells = [nets[kind] for kind in self.pattern]
+        lines = {}
+        order = ["TP", "TN"] if not flip else ["TN", "TP"]
+        if all(kind == "D" for kind in self.pattern):
+            order = ["VSS"]
+        bands = {1: [(y + 100, y + 850)], 2: [(y + 100, y + 850), (y - 850, y - 100)]}[len(order)]
+        if order == ["VSS"]:
+            bands = [(y - 375, y + 375)]
+        active = [plate for plate, kind in zip(plates, self.pattern) if kind != "D"]
+        for net, (y0, y1) in zip(order, bands):
+            members = [plate for plate, owner in zip(plates, wells) if owner == net]
+            x0 = min(plate.left for plate in members)
+            x1 = max(plate.right for plate in members)
+            if net == "VSS":
+                x0, x1 = sides["left"].left, sides["right"].right
+            lines[net] = canvas.box(MET2, x0, y0, x1, y1)
+            for plate in members:
+                canvas.vias("via1", plate.left + 100, y0, plate.right - 100, y1, draw_metals=False)
+
+        # dummy wells at the row ends go to the ring
+        for plate, kind in zip(plates, self.pattern):
+            if kind != "D" or order == ["VSS"]:
+                continue
+            side = sides["left"] if plate.center().x < 0 else sides["right"]
+            canvas.box(MET1, min(side.left, plate.left), y - 400, max(side.right, plate.right), y + 400)
+
+        # gate bars: VTUNE over the active fingers, VSS on the dummies
+        top_pads = [pad for pad in pads if pad.center().y > y]
+        bottom_pads = [pad for pad in pads if pad.center().y < y]
+        vtune = []
+        for group, sign in ((top_pads, 1), (bottom_pads, -1)):
+            y0, y1 = (y + 1130, y + 1430) if sign > 0 else (y - 1430, y - 1130)
+            live = [pad for pad, kind in zip(group, self.pattern) if kind != "D"]
+            if live:
+                vtune.append((canvas.box(MET1, live[0].left, y0, live[-1].right, y1), sign))
+            for pad, kind in zip(group, self.pattern):
+                if kind != "D":
+                    continue
+                side = sides["left"] if pad.center().x < 0 else sides["right"]
+                canvas.box(MET1, min(side.left, pad.left), y0, max(side.right, pad.right), y1)
+        self.ring = ring
+        self.sides = sides
+        return lines, vtune
+
+
+def mim_plates(shapes):
+    """top plate (met4 over capm), bottom plate (met3) and the generator's met4 strip to the bottom plate"""
+    capm = shapes(CAPM)[0]
+    metal4 = shapes(MET4)
+    top = [box for box in metal4 if box.overlaps(capm)][0]
+    strip = ([box for box in metal4 if not box.overlaps(capm)] or [None])[0]
+    bottom = shapes(MET3)[0]
+    return capm, top, bottom, strip
+
+
+def mim_without_strip(layout, units, name, new_name):
+    """copy of a MIM cell with the met4 strip and its via3 to the bottom plate taken away"""
+    source = units.cells[name]
+    cell = layout.create_cell(new_name)
+    cell.copy_shapes(source)
+    capm = db.Region(cell.begin_shapes_rec(layout.layer(*CAPM)))
+    for spec in (MET4, VIA3):
+        index = layout.layer(*spec)
+        region = db.Region(cell.shapes(index))
+        keep = region.interacting(capm) if spec == MET4 else region.inside(capm)
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(keep)
+    units.cells[new_name] = cell
+
+
+# bank floor plan: bit of each unit site, two rows mirrored about the control tracks
+BANK_PLAN = ["32310323",
+             "323D1323"]
+UNIT_PITCH = 9600
+TRACK_PITCH = 800
+TRACKS = ["BAND0", "BAND1", "BAND2", "BAND3", "VSS", "BANDB3", "BANDB2", "BANDB1", "BANDB0"]
+
+
+def bank_unit(canvas, units, x, y, flip, bit, tracks_y):
+    """one switched unit at (x, y); flip mirrors it about y so the track bundle lies above it"""
+    sign = -1 if flip else 1
+    on_net, off_net = f"BAND{bit}", f"BANDB{bit}"
+
+    # plates: P above the switch, N below, each with its bottom plate reaching the middle
+    p_shapes = placed(canvas, units, "zt_bank_mim", x, y + sign * 7000, mirror_x=True)
+    n_shapes = placed(canvas, units, "zt_bank_mim", x, y - sign * 7000)
+    p_capm, p_top, p_bottom, _ = mim_plates(p_shapes)
+    n_capm, n_top, n_bottom, _ = mim_plates(n_shapes)
+
+    switch = placed(canvas, units, "zt_bank_switch", x, y)
+    metal1 = switch(MET1)
+    strips = [box for box in metal1 if box.height() >= nm(SWITCH_WIDTH) - 10]
+    pads = [box for box in metal1 if box.height() < nm(SWITCH_WIDTH) - 10]
+    left_resistor = placed(canvas, units, "zt_bank_resistor", x - 3350, y)
+    right_resistor = placed(canvas, units, "zt_bank_resistor", x + 3350, y)
+    left_ends = left_resistor(MET1)
+    right_ends = right_resistor(MET1)
+    ends = lambda pieces, upper: max(pieces, key=lambda b: b.center().y) if upper else min(pieces, key=lambda b: b.center().y)
+
+    # bp: left resistor end, drain strips, P bottom plate
+    bp_x0, bp_x1 = x - 3750, x - 2950
+    bn_x0, bn_x1 = x + 2950, x + 3750
+    near_end_l = ends(left_ends, not flip)
+    near_end_r = ends(right_ends, not flip)
+    far_end_l = ends(left_ends, flip)
+    far_end_r = ends(right_ends, flip)
+    drain_y = sorted((y + sign * 500, y + sign * 2800))
+    source_y = sorted((y - sign * 500, y - sign * 2800))
+    canvas.box(MET2, bp_x0, drain_y[0], x + 1200, drain_y[1])
+    canvas.box(MET2, x - 1200, source_y[0], bn_x1, source_y[1])
+    for index, strip in enumerate(strips):
+        band = drain_y if index % 2 == 1 else source_y
+        strip_via(canvas, strip, band[0] + 100, band[1] - 100)
+    bp_far = near_end_l.top if not flip else near_end_l.bottom
+    canvas.box(MET2, bp_x0, min(drain_y[0], bp_far), bp_x1, max(drain_y[1], bp_far))
+    bn_far = near_end_r.top if not flip else near_end_r.bottom
+    n_plate_y = (n_bottom.top - 1500, n_bottom.bottom + 1500)
+    canvas.box(MET2, bn_x0, min(n_plate_y + (bn_far,)), bn_x1, max(n_plate_y + (bn_far,)))
+    for end in (near_end_l, near_end_r):
+        centre = end.center().x
+        canvas.box(MET1, centre - 145, end.bottom, centre + 145, end.top)
+        canvas.vias("via1", centre - 145, end.bottom, centre + 145, end.top, draw_metals=False)
+    p_plate_y = sorted((p_bottom.bottom + 1500, p_bottom.top - 1500))
+    canvas.vias("via2", bp_x0 + 150, p_plate_y[0], bp_x1, p_plate_y[1], draw_metals=False)
+    canvas.box(MET2, bp_x0, p_plate_y[0], bp_x1, p_plate_y[1])
+    n_plate_y = sorted(n_plate_y)
+    canvas.vias("via2", bn_x0, n_plate_y[0], bn_x1 - 150, n_plate_y[1], draw_metals=False)
+
+    # gate: pads on both ends of the fingers, joined around the left side of the switch
+    top_pads = [pad for pad in pads if pad.center().y > y]
+    bottom_pads = [pad for pad in pads if pad.center().y < y]
+    ring = max(switch(LI), key=lambda box: box.area())
+    outer = ring.top + 300
+    canvas.box(MET1, top_pads[0].left, top_pads[0].bottom, top_pads[-1].right, top_pads[0].top)
+    canvas.box(MET1, bottom_pads[0].left, bottom_pads[0].bottom, bottom_pads[-1].right, bottom_pads[0].top)
+    canvas.box(MET1, top_pads[0].left, top_pads[0].bottom, top_pads[0].right, ring.top + 600)
+    canvas.box(MET1, bottom_pads[0].left, ring.bottom - 600, bottom_pads[0].right, bottom_pads[0].top)
+    canvas.box(MET1, x - 2300, ring.top + 300, top_pads[0].right, ring.top + 600)
+    canvas.box(MET1, x - 2300, ring.bottom - 600, bottom_pads[0].right, ring.bottom - 300)
+    canvas.box(MET1, x - 2300, ring.bottom - 600, x - 2000, ring.top + 600)
+
+    # drops to the control tracks
+    def drop(centre, start, net, width=290):
+        track = tracks_y[net]
+        end = track[1] if flip else track[0]
+        start = start // 5 * 5
+        canvas.box(MET1, centre - width // 2, min(start, end), centre + width // 2, max(start, end))
+        canvas.vias("via1", centre - width // 2, track[0], centre + width // 2, track[1], draw_metals=False)
+
+    gate_pad = bottom_pads[0] if not flip else top_pads[0]
+    drop(gate_pad.center().x, gate_pad.center().y, on_net)
+    if not flip:
+        drop(far_end_l.center().x, far_end_l.center().y, off_net)
+        drop(far_end_r.center().x, far_end_r.center().y, off_net)
+    else:
+        # The upper row drops on the same x; the lower row steps 0.6 um in before it climbs.
+        for end, step in ((far_end_l, 600), (far_end_r, -600)):
+            centre = end.center().x
+            knee = end.top + 300
+            canvas.box(MET1, centre - 145, end.top - 500, centre + 145, knee + 145)
+            canvas.box(MET1, min(centre, centre + step) - 145, knee - 145, max(centre, centre + step) + 145, knee + 145)
+            drop(centre + step, knee, off_net)
+
+    # switch ring to the VSS track
+    ring_y = ring.bottom + 85 if not flip else ring.top - 85
+    canvas.box(MCON, x + 1115, ring_y - 85, x + 1285, ring_y + 85)
+    drop(x + 1200, ring_y + 145 * sign, "VSS", width=350)
+    return p_top, n_top
+
+
+def dummy_mims(canvas, units, x, y, count, flip):
+    """shorted dummy MIMs at a bank site: the met4 strip joined to the top plate"""
+    tops = []
+    sign = -1 if flip else 1
+    offsets = (7000, -7000) if count == 2 else (0,)
+    for offset, mirror in zip(offsets, (True, False)):
+        shapes = placed(canvas, units, "zt_bank_mim_dummy", x, y + sign * offset, mirror_x=mirror)
+        capm, top, bottom, strip = mim_plates(shapes)
+        canvas.box(MET4, min(top.left, strip.left), top.center().y - 1000,
+                   max(top.right, strip.right), top.center().y + 1000)
+        tops.append(top)
+    return tops
+
+
+def wire(canvas, spec, points, width):
+    """orthogonal path through points, square ends"""
+    half = width // 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        canvas.box(spec, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def contact_li(canvas, box):
+    """mcon and met1 over a li terminal"""
+    canvas.box(MET1, box.left, box.bottom, box.right, box.top)
+    centre = box.center().x
+    for step in range(box.bottom + 100, box.top - 270, 360):
+        canvas.box(MCON, centre - 85, step, centre + 85, step + 170)
+
+
+def draw_tank_cells(layout, units):
+    cell = layout.create_cell("zt_tank")
+    canvas = Canvas(layout, cell)
+    pairs = VARACTOR_COUNT // VARACTOR_FINGERS // 2 * 2
+    rows = []
+    for index in range(VARACTOR_COUNT * 2 // VARACTOR_FINGERS // 2 + 2):
+        if index == 0 or index == VARACTOR_COUNT * 2 // VARACTOR_FINGERS // 2 + 1:
+            pattern = "D" * (VARACTOR_FINGERS * 2 + 2)
+        else:
+            pattern = "D" + ("PN" if index % 2 else "NP") * VARACTOR_FINGERS + "D"
+        rows.append(pattern)
+    for pattern in sorted(set(rows)):
+        units.want(f"zt_varactor_{pattern[1:3]}", "sky130_fd_pr__cap_var_lvt", w=VARACTOR_WIDTH,
+                   l=VARACTOR_LENGTH, nf=len(pattern), guard=0)
+    units.want("zt_bank_mim_dummy", "sky130_fd_pr__cap_mim_m3_1", w=BANK_CAP_SIDE, l=BANK_CAP_SIDE)
+    units.want("zt_fixed_cap", "sky130_fd_pr__cap_mim_m3_1", w=FIXED_CAP_SIDE, l=FIXED_CAP_SIDE)
+    units.want("zt_mid_cap", "sky130_fd_pr__cap_mim_m3_1", w=MID_CAP_SIDE, l=MID_CAP_SIDE)
+    units.want("zt_bank_switch", "sky130_fd_pr__nfet_01v8", w=SWITCH_WIDTH, l=SWITCH_LENGTH,
+               nf=SWITCH_FINGERS, guard=1)
+    units.want("zt_bank_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=BIAS_RESISTOR_LENGTH, guard=0)
+    units.want("zt_mid_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=MID_SEGMENT_LENGTH,
+               nx=MID_SEGMENTS, snake=1, guard=0)
+    units.want("zt_driver_pmos", "sky130_fd_pr__pfet_01v8_lvt", w=DRIVER_PMOS_WIDTH, l=DRIVER_PMOS_LENGTH,
+               nf=1, guard=1)
+    units.want("zt_driver_nmos", "sky130_fd_pr__nfet_01v8", w=DRIVER_NMOS_WIDTH, l=0.15, nf=1, guard=1)
+    return cell, canvas, rows
+
+
+def draw_tank(layout, units, cell, canvas, rows):
+    mim_without_strip(layout, units, "zt_bank_mim_dummy", "zt_bank_mim")
+    varactors = [VaractorRow.__new__(VaractorRow) for _ in rows]
+    top_edge = 0
+    row_pitch = VARACTOR_ROW_PITCH
+    lines = {"TP": [], "TN": [], "VSS": []}
+    vtune_bars = []
+    left_straps, right_straps = [], []
+    for index, (row, pattern) in enumerate(zip(varactors, rows)):
+        row.name = f"zt_varactor_{pattern[1:3]}"
+        row.pattern = pattern
+        y = top_edge - 3000 - index * row_pitch
+        row_lines, bars = row.draw(canvas, units, y, index % 2 == 0)
+        for net, box in row_lines.items():
+            lines[net].append(box)
+        vtune_bars += bars
+        left_straps.append(row.sides["left"])
+        right_straps.append(row.sides["right"])
+    varactor_bottom = top_edge - 3000 - (len(rows) - 1) * row_pitch - 2200
+
+    # varactor rings to VSS on met2 straps down both sides
+    strap_left = (left_straps[0].left - 300, left_straps[0].right)
+    strap_right = (right_straps[0].left, right_straps[0].right + 300)
+    for strap, strips in ((strap_left, left_straps), (strap_right, right_straps)):
+        canvas.box(MET2, strap[0], strips[-1].bottom, strap[1], strips[0].top)
+        for strip in strips:
+            canvas.vias("via1", strip.left, strip.bottom + 200, strip.right, strip.top - 200, draw_metals=False)
+
+    # tank and tuning trunks on met5
+    bottom_edge = -192000 - DROP
+    trunk_width = 3000
+    tp_x, tn_x = -9000, 9000
+    canvas.box(MET5, tp_x - trunk_width // 2, bottom_edge, tp_x + trunk_width // 2, top_edge)
+    canvas.box(MET5, tn_x - trunk_width // 2, bottom_edge, tn_x + trunk_width // 2, top_edge)
+    canvas.box(MET5, -1000, bottom_edge, 1000, top_edge - 1500)
+    for net, x in (("TP", tp_x), ("TN", tn_x)):
+        for line in lines[net]:
+            y = line.center().y
+            canvas.vias("via2", x - 800, line.bottom, x + 800, line.top, draw_metals=False)
+            canvas.box(MET3, x - 800, y - 800, x + 800, y + 800)
+            canvas.stack(3, 5, x - 800, y - 800, x + 800, y + 800)
+    # the bottom bar reaches VTUNE through the gates
+    for bar, sign in vtune_bars:
+        if sign < 0:
+            continue
+        y0, y1 = bar.bottom, bar.top + 170
+        canvas.box(MET2, -400, y0, 400, y1)
+        canvas.vias("via1", -400, bar.bottom, 400, bar.top, draw_metals=False)
+        canvas.vias("via2", -400, y0, 400, y1, draw_metals=False)
+        centre = (y0 + y1) // 2
+        canvas.stack(3, 5, -800, centre - 800, 800, centre + 800)
+    return canvas, lines, varactor_bottom, bottom_edge, (strap_left, strap_right, left_straps)
+
+
+def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edge, straps):
+    strap_left, strap_right, _ = straps
+    tp_x, tn_x = -9000, 9000
+
+    # fixed capacitor under the TP trunk, bottom plate across to TN
+    fixed = placed(canvas, units, "zt_fixed_cap", tp_x + 730, -100000 - DROP)
+    capm, top, bottom, strip = mim_plates(fixed)
+    canvas.vias("via4", tp_x - 1500, top.bottom, tp_x + 1500, top.top, draw_metals=False)
+    canvas.box(MET4, strip.left, strip.center().y - 1000, tn_x + 1500, strip.center().y + 1000)
+    canvas.vias("via4", tn_x - 1500, strip.center().y - 1000, tn_x + 1500, strip.center().y + 1000,
+                draw_metals=False)
+
+    # bank: two unit rows about the control tracks, dummy columns and rows around them
+    row0 = -128000 - DROP
+    bundle = row0 - 16800
+    row1 = bundle - 16800
+    columns = [-43200 + UNIT_PITCH * index for index in range(10)]
+    tracks = {}
+    for index, net in enumerate(TRACKS):
+        centre = bundle + 3200 - TRACK_PITCH * index
+        tracks[net] = (centre - 200, centre + 200)
+    for row_index, (y, flip) in enumerate(((row0, False), (row1, True))):
+        for column, bit in zip(columns[1:9], BANK_PLAN[row_index]):
+            if bit == "D":
+                dummy_mims(canvas, units, column, y, 2, flip)
+            else:
+                bank_unit(canvas, units, column, y, flip, int(bit), tracks)
+        for column in (columns[0], columns[9]):
+            dummy_mims(canvas, units, column, y, 2, flip)
+    for y in (row0 + 20500, row1 - 20500):
+        for column in columns:
+            dummy_mims(canvas, units, column, y, 1, False)
+    line_left = columns[1] - 4030
+    line_right = columns[8] + 4030
+    for y, net, x in ((row0 + 7000, "TP", tp_x), (row0 - 7000, "TN", tn_x),
+                      (row1 - 7000, "TP", tp_x), (row1 + 7000, "TN", tn_x)):
+        canvas.box(MET4, line_left, y - 2000, line_right, y + 2000)
+        canvas.vias("via4", x - 1500, y - 2000, x + 1500, y + 2000, draw_metals=False)
+
+    # control tracks; each ends at its own riser from the drivers
+    # risers keep 1.2 um from the dummy plates (capm.2b)
+    risers = {f"BAND{bit}": -49000 - 700 * bit for bit in range(4)}
+    risers.update({f"BANDB{bit}": -49000 - 700 * (4 + bit) for bit in range(4)})
+    vss_rail = -55500
+    for net, (y0, y1) in tracks.items():
+        left = risers[net] - 200 if net in risers else vss_rail - 500
+        right = columns[9] + 3000 if net != "VSS" else strap_right[1]
+        canvas.box(MET2, left, y0, right, y1)
+    canvas.box(MET2, strap_right[0], tracks["VSS"][0], strap_right[1], varactor_bottom + 2500)
+
+    # bit drivers: pull-up to the mid-rail, pull-down to VSS
+    pmos_x, nmos_x = -63000, -58000
+    mid_rail, vdd_rail = -71500, -74000
+    edge = -76000
+    # drivers stay clear of the tracks' height, where their wires would cross the track ends
+    for bit in range(4):
+        y = bundle + (16000, 8000, -8000, -16000)[bit]
+        pmos = placed(canvas, units, "zt_driver_pmos", pmos_x, y)
+        nmos = placed(canvas, units, "zt_driver_nmos", nmos_x, y, mirror_x=True)
+        p_strips = [box for box in pmos(MET1) if box.height() > 1500]
+        n_strips = [box for box in nmos(MET1) if box.height() > 800]
+        p_pad = max((box for box in pmos(MET1) if box.height() <= 1500), key=lambda box: box.center().y)
+        n_pad = max((box for box in nmos(MET1) if box.height() <= 800), key=lambda box: box.center().y)
+        p_ring = max(pmos(LI), key=lambda box: box.area())
+        n_ring = max(nmos(LI), key=lambda box: box.area())
+
+        # input; the lower pads get the same patch for met1 area
+        lower = [min((box for box in device(MET1) if box.height() <= limit), key=lambda box: box.center().y)
+                 for device, limit in ((pmos, 1500), (nmos, 800))]
+        for pad in lower:
+            centre = pad.center().x
+            canvas.box(MET1, centre - 160, pad.top - 290, centre + 160, pad.top)
+        for pad in (p_pad, n_pad):
+            centre = pad.center().x
+            canvas.box(MET1, centre - 160, pad.bottom, centre + 160, pad.bottom + 290)
+            canvas.vias("via1", centre - 160, pad.bottom, centre + 160, pad.bottom + 290, draw_metals=False)
+        band = y + 1900
+        wire(canvas, MET2, [(edge, band), (risers[f"BAND{bit}"], band)], 300)
+        wire(canvas, MET2, [(pmos_x, band), (pmos_x, p_pad.bottom + 145)], 320)
+        wire(canvas, MET2, [(nmos_x, band), (nmos_x, n_pad.bottom + 145)], 320)
+        canvas.label(MET2, f"BAND{bit}", edge, band - 150, edge + 600, band + 150)
+
+        # output
+        p_drain = max(p_strips, key=lambda box: box.center().x)
+        n_drain = min(n_strips, key=lambda box: box.center().x)
+        for strip in (p_drain, n_drain):
+            strip_via(canvas, strip, y - 160, y + 160)
+        wire(canvas, MET2, [(p_drain.center().x, y), (risers[f"BANDB{bit}"], y)], 300)
+
+        # pull-up source to the mid-rail, n-well ring to VDD
+        p_source = min(p_strips, key=lambda box: box.center().x)
+        strip_via(canvas, p_source, y - 900, y - 500)
+        wire(canvas, MET2, [(p_source.center().x, y - 700), (mid_rail, y - 700)], 400)
+        p_sides = ring_contacts(canvas, p_ring, sides=("left",))
+        canvas.vias("via1", p_sides["left"].left, y + 200, p_sides["left"].right, y + 700, draw_metals=False)
+        wire(canvas, MET2, [(p_sides["left"].center().x, y + 450), (vdd_rail, y + 450)], 500)
+        for rail, level in ((mid_rail, y - 700), (vdd_rail, y + 450)):
+            canvas.vias("via2", rail - 500, level - 250, rail + 500, level + 250)
+
+        # pull-down source and p-tap ring to VSS
+        n_source = max(n_strips, key=lambda box: box.center().x)
+        n_sides = ring_contacts(canvas, n_ring, sides=("right",))
+        canvas.box(MET1, n_source.left, y - 200, n_sides["right"].right, y + 200)
+        canvas.vias("via1", n_sides["right"].left, y - 1000, n_sides["right"].right, y - 500, draw_metals=False)
+        wire(canvas, MET2, [(n_sides["right"].center().x, y - 750), (vss_rail, y - 750)], 500)
+        canvas.vias("via2", vss_rail - 500, y - 1000, vss_rail + 500, y - 500)
+
+        # risers down to the tracks
+        for net, level in ((f"BAND{bit}", band), (f"BANDB{bit}", y)):
+            x = risers[net]
+            track = tracks[net]
+            canvas.box(MET3, x - 200, min(level, track[0]) - 200, x + 200, max(level, track[1]) + 200)
+            canvas.vias("via2", x - 200, level - 185, x + 200, level + 185)
+            canvas.vias("via2", x - 200, track[0], x + 200, track[1], draw_metals=False)
+
+    # mid-rail divider, its enable switch and decoupling capacitor
+    resistor_y = -112000 - DROP
+    top_resistor = placed(canvas, units, "zt_mid_resistor", -64000, resistor_y, mirror_y=True)
+    bottom_resistor = placed(canvas, units, "zt_mid_resistor", -54000, resistor_y, mirror_y=True)
+    top_ends = sorted(top_resistor(LI), key=lambda box: box.center().x)
+    bottom_ends = sorted(bottom_resistor(LI), key=lambda box: box.center().x)
+    for end in top_ends + bottom_ends:
+        contact_li(canvas, end)
+    vdd_end, mid_end = top_ends
+    mid_end_2, foot_end = bottom_ends
+    for end, level in ((vdd_end, vdd_end.top - 300), (mid_end, mid_end.bottom + 300),
+                       (mid_end_2, mid_end_2.bottom + 300)):
+        x = end.center().x
+        canvas.vias("via1", x - 175, level - 200, x + 175, level + 200)
+    vdd_level = vdd_end.top + 700
+    x = vdd_end.center().x
+    wire(canvas, MET2, [(x, vdd_end.top - 300), (x, vdd_level), (vdd_rail, vdd_level)], 400)
+    canvas.vias("via2", vdd_rail - 500, vdd_level - 300, vdd_rail + 500, vdd_level + 300)
+    mid_level = mid_end.bottom + 300
+    wire(canvas, MET2, [(mid_end_2.center().x, mid_level), (mid_rail, mid_level)], 400)
+    canvas.vias("via2", mid_rail - 500, mid_level - 300, mid_rail + 500, mid_level + 300)
+
+    switch_y = -97100 - DROP
+    switch = placed(canvas, units, "zt_driver_nmos", foot_end.center().x - 220, switch_y)
+    s_strips = sorted((box for box in switch(MET1) if box.height() > 800), key=lambda box: box.center().x)
+    s_pads = sorted((box for box in switch(MET1) if box.height() <= 800), key=lambda box: box.center().y)
+    s_ring = max(switch(LI), key=lambda box: box.area())
+    source, drain = s_strips
+    strip_via(canvas, drain, drain.bottom, drain.bottom + 330)
+    x = foot_end.center().x
+    canvas.vias("via1", x - 175, foot_end.top - 500, x + 175, foot_end.top - 100)
+    wire(canvas, MET2, [(x, foot_end.top - 300), (x, drain.bottom + 165)], 290)
+    low_pad, s_pad = s_pads
+    centre = low_pad.center().x
+    canvas.box(MET1, centre - 160, low_pad.top - 290, centre + 160, low_pad.top)
+    centre = s_pad.center().x
+    canvas.box(MET1, centre - 160, s_pad.bottom, centre + 160, s_pad.bottom + 290)
+    canvas.vias("via1", centre - 160, s_pad.bottom, centre + 160, s_pad.bottom + 290)
+    enable_level = s_pad.bottom + 145
+    wire(canvas, MET2, [(centre, enable_level), (edge, enable_level)], 300)
+    canvas.label(MET2, "EN", edge, enable_level - 150, edge + 600, enable_level + 150)
+    s_sides = ring_contacts(canvas, s_ring)
+    canvas.box(MET1, s_sides["left"].left, switch_y - 200, source.right, switch_y + 200)
+    canvas.vias("via1", s_sides["right"].left, switch_y - 900, s_sides["right"].right, switch_y - 500)
+    wire(canvas, MET2, [(s_sides["right"].center().x, switch_y - 700), (strap_left[1], switch_y - 700)], 400)
+    canvas.box(MET2, strap_left[0], switch_y - 900, strap_left[1], varactor_bottom + 2500)
+
+    decap = placed(canvas, units, "zt_mid_cap", -63500, -172000 - DROP)
+    capm, top, bottom, strip = mim_plates(decap)
+    canvas.box(MET4, mid_rail - 500, top.center().y - 1000, top.left + 500, top.center().y + 1000)
+    canvas.vias("via3", mid_rail - 500, top.center().y - 1000, mid_rail + 500, top.center().y + 1000)
+    canvas.box(MET4, strip.left, strip.center().y - 1000, vss_rail + 500, strip.center().y + 1000)
+    canvas.vias("via3", vss_rail - 500, strip.center().y - 1000, vss_rail + 500, strip.center().y + 1000)
+
+    # supply rails on met3
+    canvas.box(MET3, vdd_rail - 500, bundle - 20000, vdd_rail + 500, vdd_level + 300)
+    canvas.box(MET3, mid_rail - 500, -175000 - DROP, mid_rail + 500, mid_end.bottom + 600)
+    canvas.box(MET3, vss_rail - 500, -175000 - DROP, vss_rail + 500, bundle + 17000)
+    canvas.vias("via2", vss_rail - 500, tracks["VSS"][0], vss_rail + 500, tracks["VSS"][1], draw_metals=False)
+    canvas.label(MET3, "VDD", vdd_rail - 500, bundle - 20000, vdd_rail + 500, bundle - 19000)
+    canvas.label(MET3, "VSS", vss_rail - 500, -175000 - DROP, vss_rail + 500, -174000 - DROP)
+
+    # tank, tuning and port labels on met5
+    for net, x in (("TP", tp_x), ("TN", tn_x)):
+        canvas.label(MET5, net, x - 1500, bottom_edge, x + 1500, bottom_edge + 2000)
+    canvas.label(MET5, "VTUNE", -1000, bottom_edge, 1000, bottom_edge + 2000)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
     units = Units(layout)
     pair = draw_pair(layout, units)
+    tank = draw_tank_cells(layout, units)
     units.build()
     cell, canvas, nmos_rows, pmos_rows, tail_rows = pair
     frame = finish_pair(canvas, nmos_rows, pmos_rows, tail_rows)
     pair_ports(canvas, frame)
-    path = os.path.join(OUT, "zt_pair.gds")
-    layout.write(path)
-    print("wrote", path)
+    tank_cell, tank_canvas, rows = tank
+    drawn = draw_tank(layout, units, tank_cell, tank_canvas, rows)
+    draw_bank_and_bias(layout, units, *drawn)
+    for name in ("zt_pair", "zt_tank"):
+        path = os.path.join(OUT, name + ".gds")
+        options = db.SaveLayoutOptions()
+        options.add_cell(layout.cell(name).cell_index())
+        layout.write(path, options)
+        print("wrote", path)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ TAIL_ROWS = 4
 VARACTOR_WIDTH = 2.0
 VARACTOR_LENGTH = 0.18
 VARACTOR_COUNT = 320
-VARACTOR_FINGERS = 16
+VARACTOR_ROW = 32
 VARACTOR_ROW_PITCH = 4700
 # everything below the varactors moves with their height
 DROP = 9000
@@ -487,12 +487,8 @@ class VaractorRow:
         nets = {"P": "TP", "N": "TN", "D": "VSS"}
         wells = [nets[kind] for kind in self.pattern]
         lines = {}
-        order = ["TP", "TN"] if not flip else ["TN", "TP"]
-        if all(kind == "D" for kind in self.pattern):
-            order = ["VSS"]
-        bands = {1: [(y + 100, y + 850)], 2: [(y + 100, y + 850), (y - 850, y - 100)]}[len(order)]
-        if order == ["VSS"]:
-            bands = [(y - 375, y + 375)]
+        order = [nets[self.pattern[1]]]
+        bands = [(y - 375, y + 375)]
         active = [plate for plate, kind in zip(plates, self.pattern) if kind != "D"]
         for net, (y0, y1) in zip(order, bands):
             members = [plate for plate, owner in zip(plates, wells) if owner == net]
@@ -687,14 +683,14 @@ def contact_li(canvas, box):
 def draw_tank_cells(layout, units):
     cell = layout.create_cell("zt_tank")
     canvas = Canvas(layout, cell)
-    pairs = VARACTOR_COUNT // VARACTOR_FINGERS // 2 * 2
-    rows = []
-    for index in range(VARACTOR_COUNT * 2 // VARACTOR_FINGERS // 2 + 2):
-        if index == 0 or index == VARACTOR_COUNT * 2 // VARACTOR_FINGERS // 2 + 1:
-            pattern = "D" * (VARACTOR_FINGERS * 2 + 2)
-        else:
-            pattern = "D" + ("PN" if index % 2 else "NP") * VARACTOR_FINGERS + "D"
-        rows.append(pattern)
+    # Whole rows of one node, in PNNP order: interleaving within a row put the TP and TN
+    # straps side by side and added about 0.4 pF between the tank nodes.
+    count = 2 * VARACTOR_COUNT // VARACTOR_ROW
+    assert count % 4 == 0
+    order = "PNNP" * (count // 4)
+    rows = ["D" * (VARACTOR_ROW + 2)]
+    rows += ["D" + kind * VARACTOR_ROW + "D" for kind in order]
+    rows.append("D" * (VARACTOR_ROW + 2))
     for pattern in sorted(set(rows)):
         units.want(f"zt_varactor_{pattern[1:3]}", "sky130_fd_pr__cap_var_lvt", w=VARACTOR_WIDTH,
                    l=VARACTOR_LENGTH, nf=len(pattern), guard=0)

@@ -2,8 +2,10 @@
 CONFIG := signoff/zantank.toml
 CORNER ?= tt
 PYTHON ?= python3
+# klayout.db comes with the Python that KLayout was built against
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all top loopgain startup tuning phasenoise headroom unit signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise headroom unit layout picture signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
@@ -13,6 +15,13 @@ top loopgain startup tuning phasenoise headroom:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# zt_pair and zt_tank into build/gds, and a picture of the core for doc/
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+picture: layout
+	klayout -zz -r layout/picture.py
 
 # every configuration in signoff/, whole, with its wall time
 signoff:
@@ -25,7 +34,7 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: unit layout signoff
 
 lock:
 	signoff lock

@@ -11,15 +11,10 @@ XTANK VDDTANK VSS EN TP TN VTUNE BAND0 BAND1 BAND2 BAND3 zt_tank
 XIND TP TN zt_inductor
 XBUF VDDBUF VSS EN TP TN LO_P LO_N zt_buffer
 
-* varactor n-well to substrate, which the kit's model leaves out: 15 fF with a Q of 5
-CJP TP JP 15f
-RJP JP VSS 870
-CJN TN JN 15f
-RJN JN VSS 870
+* The varactor n-wells and the pair-to-tank wiring come with the core's extraction, which
+* carries each well's capacitance to the substrate (about 0.8 fF a well) but not its loss.
 
-* wire estimates: pair to tank, tank to the off-core inductor and the buffer, bias lines
-CWAP AP VSS 8f
-CWAN AN VSS 8f
+* wire estimates beyond the core edge: tank to the off-core inductor and the buffer, bias lines
 CWTP TP VSS 12f
 CWTN TN VSS 12f
 CWVBP VBP VDDPAIR 20f

@@ -794,6 +794,16 @@ def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edg
     for y in (row0 + 20500, row1 - 20500):
         for column in columns:
             dummy_mims(canvas, units, column, y, 1, False)
+
+    # Edge dummies are tied to VSS on met4; left floating, their plates had no DC path and
+    # the operating point of the extracted tank failed.
+    for y in (row0 + 20500, row1 - 20500):
+        canvas.box(MET4, columns[0] - 2000, y - 1000, columns[9] + 2000, y + 1000)
+    for column in (columns[0], columns[9]):
+        canvas.box(MET4, column - 1000, row1 - 21500, column + 1000, row0 + 21500)
+        track = tracks["VSS"]
+        canvas.vias("via3", column - 1000, track[0] - 600, column + 1000, track[1] + 600)
+        canvas.vias("via2", column - 1000, track[0], column + 1000, track[1], draw_metals=False)
     line_left = columns[1] - 4030
     line_right = columns[8] + 4030
     for y, net, x in ((row0 + 7000, "TP", tp_x), (row0 - 7000, "TN", tn_x),
@@ -959,7 +969,13 @@ def main():
     tank_cell, tank_canvas, rows = tank
     drawn = draw_tank(layout, units, tank_cell, tank_canvas, rows)
     draw_bank_and_bias(layout, units, *drawn)
-    for name in ("zt_pair", "zt_tank"):
+
+    # the core as the level above places it: the pair's bottom edge on the tank's top edge
+    core = layout.create_cell("zt_core")
+    pair_box = layout.cell("zt_pair").bbox()
+    core.insert(db.CellInstArray(layout.cell("zt_pair").cell_index(), db.Trans(db.Vector(0, -pair_box.bottom))))
+    core.insert(db.CellInstArray(tank_cell.cell_index(), db.Trans()))
+    for name in ("zt_pair", "zt_tank", "zt_core"):
         path = os.path.join(OUT, name + ".gds")
         options = db.SaveLayoutOptions()
         options.add_cell(layout.cell(name).cell_index())

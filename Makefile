@@ -5,7 +5,7 @@ PYTHON ?= python3
 # klayout.db comes with the Python that KLayout was built against
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all top loopgain startup tuning phasenoise headroom unit layout picture signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise headroom unit gds layout picture signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
@@ -16,9 +16,18 @@ top loopgain startup tuning phasenoise headroom:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# zt_pair and zt_tank into build/gds, and a picture of the core for doc/
-layout:
+# zt_pair and zt_tank into build/gds, their LVS netlist and merged extractions, and a
+# picture of the core for doc/
+gds:
 	$(LAYOUT_PYTHON) layout/core.py
+
+layout: gds
+	mkdir -p build/lvs
+	$(PYTHON) cells/varactors.py cells/zt_tank.spice build/lvs/zt_tank.spice
+	signoff extract signoff/zt_pair.toml zt_pair
+	signoff extract signoff/zt_tank.toml zt_tank
+	$(PYTHON) layout/merge_fingers.py build/extracted/zt_pair.spice build/extracted/zt_pair.merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/zt_tank.spice build/extracted/zt_tank.merged.spice
 
 picture: layout
 	klayout -zz -r layout/picture.py

@@ -1,4 +1,4 @@
-import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,39 +10,41 @@ sys.path.insert(0, str(ROOT / "cells"))
 import varactors  # noqa: E402
 
 
-def instances(text):
-    return [line for line in text.splitlines() if line.startswith("XCV")]
+def instances(lines, node):
+    return [line for line in lines if line.startswith("X") and "cap_var" in line and line.split()[2] == node]
 
 
-def test_netlist_holds_the_typed_block():
-    lines = instances((ROOT / "cells" / "zt_tank.spice").read_text())
-    assert lines == [line for line in varactors.block() if line.startswith("XCV")]
-
-
-def test_one_line_a_device_on_each_node():
-    lines = [line for line in varactors.block() if line.startswith("XCV")]
-    assert len(lines) == 2 * varactors.COUNT
+def test_tank_typed_out_one_line_a_device():
+    lines = varactors.expand((ROOT / "cells" / "zt_tank.spice").read_text().splitlines())
     for node in ("TP", "TN"):
-        own = [line for line in lines if line.split()[2] == node]
-        assert len(own) == varactors.COUNT
-        assert all(line.split()[1] == "VTUNE" and line.split()[3] == "VSS" for line in own)
-    assert len({line.split()[0] for line in lines}) == len(lines)
-    assert not any(re.search(r"\bvm=", line) for line in lines)
+        own = instances(lines, node)
+        assert len(own) == 320
+        assert all("vm=" not in line and line.split()[1] == "VTUNE" and line.split()[3] == "VSS" for line in own)
+    names = [line.split()[0] for line in lines if line.startswith("X")]
+    assert len(names) == len(set(names))
 
 
-def test_rewrite_is_stable(tmp_path, monkeypatch):
-    copy = tmp_path / "zt_tank.spice"
-    copy.write_text((ROOT / "cells" / "zt_tank.spice").read_text())
-    monkeypatch.setattr(varactors.os.path, "abspath", lambda _: str(tmp_path / "varactors.py"))
-    before = copy.read_text()
-    varactors.main()
-    assert copy.read_text() == before
+def test_everything_else_unchanged():
+    source = (ROOT / "cells" / "zt_tank.spice").read_text().splitlines()
+    lines = varactors.expand(source)
+    kept = [line for line in lines if not line.startswith(("XCV", "* XCV"))]
+    assert kept == [line for line in source if not line.startswith("XCV")]
 
 
-def test_netlist_without_markers_fails(tmp_path, monkeypatch):
-    copy = tmp_path / "zt_tank.spice"
-    copy.write_text(".subckt zt_tank TP TN\n.ends\n")
-    monkeypatch.setattr(varactors.os.path, "abspath", lambda _: str(tmp_path / "varactors.py"))
-    with pytest.raises(SystemExit):
-        varactors.main()
-    assert copy.read_text() == ".subckt zt_tank TP TN\n.ends\n"
+def test_counts_follow_vm():
+    lines = varactors.expand(["XA G W B sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=3",
+                              "XB G W2 B sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=1"])
+    assert len(instances(lines, "W")) == 3
+    assert len(instances(lines, "W2")) == 1
+
+
+def test_stray_vm_fails():
+    with pytest.raises(ValueError):
+        varactors.expand(["XA G W B sky130_fd_pr__cap_var_lvt vm=3 W=2 L=0.18"])
+
+
+def test_input_without_subcircuit_fails(tmp_path):
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    result = subprocess.run([sys.executable, str(ROOT / "cells" / "varactors.py"),
+                             str(tmp_path / "empty.spice"), str(tmp_path / "out.spice")], capture_output=True)
+    assert result.returncode != 0

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Merges the parallel fingers and varactors of a Magic extraction back into the schematic's form.
+
+Usage: merge_fingers.py EXTRACTED OUTPUT
+
+Magic writes one device a finger, so the drawn pair is some 560 BSIM4 instances where the
+schematic has six, and every AC point of the loop-gain bench costs ten times as much. Fingers
+with the same model, gate, body, length, finger width and channel nets become one instance
+with W and nf summed and the junction areas added, which is how the schematic writes them
+(split evenly where W would pass the kit's widest bin).
+Parallel varactors of one size become one instance with vm, the kit model's own count, which
+scales their mismatch as the schematic does. Shorted dummies (every terminal on one net) are
+dropped. Capacitors and resistors are kept as they are.
+"""
+
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+VARACTOR = re.compile(r"sky130_fd_pr__cap_var\w*$")
+
+# the kit's MOS bins stop at W = 1010 um, so a larger group is split evenly
+WIDEST = 1000.0
+
+
+def parse_parameters(words):
+    values = OrderedDict()
+    for word in words:
+        key, _, value = word.partition("=")
+        if not value:
+            raise ValueError(f"unreadable parameter {word!r}")
+        values[key.lower()] = value
+    return values
+
+
+def merge(lines):
+    output = []
+    groups = OrderedDict()
+    slots = {}
+    varactors = OrderedDict()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if words and words[0].upper().startswith("X") and len(words) >= 5 and VARACTOR.match(words[4]):
+            name, gate, well, body, model = words[:5]
+            values = parse_parameters(words[5:])
+            if "vm" in values:
+                output.append(line)
+                continue
+            if gate == well == body:
+                continue
+            key = (model, gate, well, body, values["w"], values["l"])
+            if key not in varactors:
+                varactors[key] = [name, 0]
+                slots[key] = len(output)
+                output.append(None)
+            varactors[key][1] += 1
+            continue
+        if not words or not words[0].upper().startswith("X") or len(words) < 6 or not MOS.match(words[5]):
+            output.append(line)
+            continue
+        name, drain, gate, source, body, model = words[:6]
+        values = parse_parameters(words[6:])
+        for key in ("w", "l", "ad", "as", "pd", "ps"):
+            if key not in values:
+                raise ValueError(f"line {number}: {name} has no {key}")
+        if int(values.get("nf", 1)) != 1:
+            output.append(line)
+            continue
+        if drain == gate == source == body:
+            continue
+        key = (model, gate, body, values["l"], values["w"], frozenset((drain, source)))
+        if key not in groups:
+            groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+            slots[key] = len(output)
+            output.append(None)
+        group = groups[key]
+        group["count"] += 1
+        same_way = (drain, source) == (group["drain"], group["source"])
+        group["ad"] += float(values["ad"] if same_way else values["as"])
+        group["as"] += float(values["as"] if same_way else values["ad"])
+        group["pd"] += float(values["pd"] if same_way else values["ps"])
+        group["ps"] += float(values["ps"] if same_way else values["pd"])
+    for key, group in groups.items():
+        model, gate, body, length, width = key[:5]
+        count = group["count"]
+        pieces = 1
+        while float(width) * count / pieces > WIDEST or count % pieces:
+            pieces += 1
+        fingers = count // pieces
+        share = 1.0 / pieces
+        lines = []
+        for piece in range(pieces):
+            suffix = f"_{piece}" if pieces > 1 else ""
+            lines.append(
+                f"{group['name']}{suffix} {group['drain']} {gate} {group['source']} {body} {model} "
+                f"ad={group['ad'] * share:.6g} pd={group['pd'] * share:.6g} as={group['as'] * share:.6g} "
+                f"ps={group['ps'] * share:.6g} w={float(width) * fingers:.6g} l={length} nf={fingers}")
+        output[slots[key]] = "\n".join(lines)
+    for key, (name, count) in varactors.items():
+        model, gate, well, body, width, length = key
+        output[slots[key]] = f"{name} {gate} {well} {body} {model} w={width} l={length} vm={count}"
+    return output
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__.strip().splitlines()[2])
+    with open(sys.argv[1]) as handle:
+        lines = handle.read().splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        sys.exit(f"{sys.argv[1]}: no subcircuit")
+    merged = merge(lines)
+    with open(sys.argv[2], "w") as handle:
+        handle.write(f"* generated by layout/merge_fingers.py from {sys.argv[1]}\n")
+        handle.write("\n".join(merged) + "\n")
+
+
+if __name__ == "__main__":
+    main()

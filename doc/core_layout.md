@@ -1,0 +1,86 @@
+# Core layout
+
+The drawn core is two leaf layouts, zt_pair and zt_tank, which share one vertical
+centre line. The pair sits on top of the tank, AP and AN leave the pair's bottom
+edge at x = -9 and +9 um, and the tank's met5 trunks TP and TN carry the same
+nodes from its top edge straight down to the inductor ports on its bottom edge.
+VTUNE runs on met5 down the centre line between them. `make layout` writes both
+cells and the assembled zt_core to build/gds/, and `make picture` draws
+doc/core_layout.png from zt_core.
+
+![core](core_layout.png)
+
+layout/core.py keeps the device sizes at its top and draws every device from the
+kit's own Magic generators (sky130A.tcl), which it runs once in batch. The
+placement, dummies, guard rings and wiring are its own.
+
+## zt_pair
+
+Each row is one kit multi-finger device whose fingers are shared out in pairs
+that have a common drain, so units abut on a shared source. From the bottom up
+there are two NMOS rows, two PMOS rows and four tail rows, each with a guard ring
+from the generator and a dummy unit at both ends (gate, source and drain on the
+row's source net). The rows follow ABBA in one row and BAAB in the next, so both
+devices of a pair, and the two tail halves, have their centroid at the centre of
+the array. Drains and sources are strapped on met2 over the fingers and gates on
+met2 bars above and below the ring. The source bar always lies between the AP and
+AN bars, and alternate rows take the bars in mirrored order, so AP and AN see the
+same neighbours. Met3 straps collect the bars, mirrored about the centre line
+with AP and AN exchanged.
+
+## zt_tank
+
+The 640 varactors are 20 rows of 32, each row on one tank node in PNNP order, with
+a row of dummies above and below and a dummy at both ends of every row. Each
+varactor has its own n-well. We first interleaved the nodes within each row, but
+the TP and TN straps then ran side by side and added about 0.4 pF between the
+tank nodes. The kit generator leaves only 15 nm of n-well past the varactor
+poly, so the script grows each well by 0.17 um to meet Magic's varac.5.
+
+The band bank is two rows of eight unit sites on either side of the nine control
+tracks, in this floor plan (bit of each site, D for a dummy):
+
+| Row | Sites |
+| --- | --- |
+| upper | 3 2 3 1 0 3 2 3 |
+| lower | 3 2 3 D 1 3 2 3 |
+
+Bits 1, 2 and 3 have their centroid at the centre of the array, and bit 0 sits
+next to it. A column of dummy capacitors closes each row and a row of them runs
+above and below the array. Every dummy has its plates shorted and tied to VSS.
+In each unit the P plate is above the switch and the N plate below, with the two
+bias resistors under the plates. The lower row is the upper one mirrored about
+the tracks, and its OFF drops step 0.6 um inwards so that they never share a
+column with the upper row's. The four bit drivers, the mid-rail divider (two
+250 um high_po resistors drawn by the generator as ten-segment serpentines), its
+enable switch and its decoupling capacitor sit on the left.
+
+## Extracted figures
+
+| Figure | Schematic | Extracted | Corner |
+| --- | --- | --- | --- |
+| pair conductance at the tank nodes | 20.87 mS | 20.90 mS | tt |
+| pair capacitance at the tank nodes, differential | 672 fF | 884 fF | tt |
+| tank capacitance, code 0, VTUNE 0.9 V | 560 fF | 907 fF | tt |
+| tank capacitance, code 15, VTUNE 0.9 V | 1075 fF | 1371 fF | tt |
+| tank Q, code 15, VTUNE 0.9 V | 24.9 | 30.8 | tt |
+
+These come from `signoff sim signoff/zt_pair.toml pair --corner tt` and
+`signoff sim signoff/zt_tank.toml tank --corner tt`, with and without
+`--schematic`. Most of the tank's extra capacitance is the n-well junction of the
+varactors (about 260 fF on each node, 0.8 fF a well), which Magic extracts as a
+capacitance to the substrate without its loss, and the fringe between the
+varactor gates and their well contacts (about 180 fF from each node to VTUNE).
+The pair's extra capacitance is mostly the fringe between each finger's gate and
+its drain contacts, which grows with the total width and not with the wiring.
+
+Each tank node has 320 wells of 1.51 by 3.25 um, so 1570 um2 of n-well with a
+perimeter of 3046 um.
+
+## Checks
+
+Magic's full rules flag the gate of every varactor as a tap without a contact
+(licon.16). They do so on the kit generator's own cell as well, native or read
+back from GDS, while the KLayout deck passes it. That item stays open with a
+reason in signoff/pending. Everything else in DRC passes in both decks, and both
+cells match their schematics in netgen.

@@ -559,7 +559,7 @@ TRACK_PITCH = 800
 TRACKS = ["BAND0", "BAND1", "BAND2", "BAND3", "VSS", "BANDB3", "BANDB2", "BANDB1", "BANDB0"]
 
 
-def bank_unit(canvas, units, x, y, flip, bit, tracks_y):
+def bank_unit(canvas, units, x, y, flip, bit, tracks_y, name=None):
     """one switched unit at (x, y); flip mirrors it about y so the track bundle lies above it"""
     sign = -1 if flip else 1
     on_net, off_net = f"BAND{bit}", f"BANDB{bit}"
@@ -648,6 +648,12 @@ def bank_unit(canvas, units, x, y, flip, bit, tracks_y):
     ring_y = ring.bottom + 85 if not flip else ring.top - 85
     canvas.box(MCON, x + 1115, ring_y - 85, x + 1285, ring_y + 85)
     drop(x + 1200, ring_y + 145 * sign, "VSS", width=350)
+    # named plate nets, so that benches can probe this unit after extraction
+    if name:
+        canvas.cell.shapes(canvas.layout.layer(MET2[0], LABEL_PURPOSE)).insert(
+            db.Text(f"{name}_bp", db.Trans((bp_x0 + bp_x1) // 2 // 5 * 5, (drain_y[0] + drain_y[1]) // 2 // 5 * 5)))
+        canvas.cell.shapes(canvas.layout.layer(MET2[0], LABEL_PURPOSE)).insert(
+            db.Text(f"{name}_bn", db.Trans((bn_x0 + bn_x1) // 2 // 5 * 5, (source_y[0] + source_y[1]) // 2 // 5 * 5)))
     return p_top, n_top
 
 
@@ -783,12 +789,18 @@ def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edg
     for index, net in enumerate(TRACKS):
         centre = bundle + 3200 - TRACK_PITCH * index
         tracks[net] = (centre - 200, centre + 200)
+    named = set()
     for row_index, (y, flip) in enumerate(((row0, False), (row1, True))):
         for column, bit in zip(columns[1:9], BANK_PLAN[row_index]):
             if bit == "D":
                 dummy_mims(canvas, units, column, y, 2, flip)
             else:
-                bank_unit(canvas, units, column, y, flip, int(bit), tracks)
+                # the first unit of each bit in the upper row carries the schematic's name
+                name = None
+                if row_index == 0 and bit not in named:
+                    named.add(bit)
+                    name = f"xu{bit}_0"
+                bank_unit(canvas, units, column, y, flip, int(bit), tracks, name)
         for column in (columns[0], columns[9]):
             dummy_mims(canvas, units, column, y, 2, flip)
     for y in (row0 + 20500, row1 - 20500):

@@ -2,16 +2,14 @@
 """Types out the LVS copy of a cell: every varactor written with vm=N becomes N instances.
 
 Usage: varactors.py CELL.spice OUTPUT.spice
-
-The kit's netgen setup merges parallel cap_var by adding w and has no rule for vm, so a
-varactor written with vm=320 does not match 320 drawn devices. Simulation keeps vm, which
-scales the mismatch and counts the model's fixed 0.15 fF to the substrate once. Typed out,
-the model put 48 fF more on each tank node, and a loop-gain AC run took minutes, not seconds.
 """
 
 import re
 import sys
 
+# The kit's netgen setup merges parallel cap_var by adding w and has no rule for vm, so vm=320
+# does not match 320 drawn devices. Simulation keeps vm: typed out, the model's fixed 0.15 fF to
+# the substrate put 48 fF more on each tank node, and a loop-gain AC run took minutes.
 VARACTOR = re.compile(r"^(X\S+)(\s+.*sky130_fd_pr__cap_var\w*\s.*?)\s+vm=(\d+)\s*$", re.IGNORECASE)
 
 

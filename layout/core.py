@@ -297,7 +297,7 @@ class MosRow:
         return bars
 
 
-def trunk(canvas, bars, net, x0, x1, y0, y1, level=3):
+def trunk(canvas, bars, net, x0, x1, y0, y1):
     """vertical strap on met3 from y0 to y1, with vias to every met2 bar of its net that it crosses"""
     canvas.box(MET3, x0, y0, x1, y1)
     for bar in bars.get(net, []):
@@ -360,13 +360,12 @@ def finish_pair(canvas, nmos_rows, pmos_rows, tail_rows):
 
     # met3 straps, mirrored about the centre line with AP and AN exchanged
     width = 1200
-    tank_top = pmos_rows[-1].extent[3]
+    pair_top = pmos_rows[-1].extent[3]
     tail_bottom = tail_rows[0].extent[1]
-    nmos_left = nmos_rows[0].extent[0]
     for x, net in ((-9000, "AP"), (9000, "AN")):
-        trunk(canvas, bars, net, x - width // 2, x + width // 2, bottom - 3000, tank_top)
+        trunk(canvas, bars, net, x - width // 2, x + width // 2, bottom - 3000, pair_top)
     for x, net in ((-3000, "AN"), (3000, "AP")):
-        trunk(canvas, bars, net, x - width // 2, x + width // 2, bottom, tank_top)
+        trunk(canvas, bars, net, x - width // 2, x + width // 2, bottom, pair_top)
     for x in (-6000, 6000):
         trunk(canvas, bars, "VSS", x - width // 2, x + width // 2, bottom - 3000, nmos_rows[-1].extent[3])
     for x in (-12000, 0, 12000):

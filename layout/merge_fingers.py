@@ -2,15 +2,6 @@
 """Merges the parallel fingers and varactors of a Magic extraction back into the schematic's form.
 
 Usage: merge_fingers.py EXTRACTED OUTPUT
-
-Magic writes one device a finger, so the drawn pair is some 560 BSIM4 instances where the
-schematic has six, and every AC point of the loop-gain bench costs ten times as much. Fingers
-with the same model, gate, body, length, finger width and channel nets become one instance
-with W and nf summed and the junction areas added, which is how the schematic writes them
-(split evenly where W would pass the kit's widest bin).
-Parallel varactors of one size become one instance with vm, the kit model's own count, which
-scales their mismatch as the schematic does. Shorted dummies (every terminal on one net) are
-dropped. Capacitors and resistors are kept as they are.
 """
 
 import re
@@ -22,6 +13,11 @@ VARACTOR = re.compile(r"sky130_fd_pr__cap_var\w*$")
 
 # the kit's MOS bins stop at W = 1010 um, so a larger group is split evenly
 WIDEST = 1000.0
+
+# Magic writes one device a finger and one a varactor, some 1300 instances where the schematic
+# has a few dozen, and the loop-gain bench then took minutes an AC run. A merged group keeps
+# its summed W, nf and junction areas, and varactors get vm, which scales their mismatch as
+# the schematic does. Shorted dummies are dropped; capacitors and resistors stay as they are.
 
 
 def parse_parameters(words):

@@ -12,7 +12,9 @@ doc/core_layout.png from zt_core.
 
 layout/core.py keeps the device sizes at its top and draws every device from the
 kit's own Magic generators (sky130A.tcl), which it runs once in batch. The
-placement, dummies, guard rings and wiring are its own.
+placement, dummies, guard rings and wiring are its own. `make gds` runs only the
+script, and `make layout` also types out the LVS copy of zt_tank, extracts both
+cells and merges the extractions for the top-level benches (see below).
 
 ## zt_pair
 
@@ -53,7 +55,27 @@ bias resistors under the plates. The lower row is the upper one mirrored about
 the tracks, and its OFF drops step 0.6 um inwards so that they never share a
 column with the upper row's. The four bit drivers, the mid-rail divider (two
 250 um high_po resistors drawn by the generator as ten-segment serpentines), its
-enable switch and its decoupling capacitor sit on the left.
+enable switch and its decoupling capacitor sit on the left. The plate nets of the
+first unit of each bit in the upper row carry labels with the schematic's names
+(xu3_0_bp and so on), so that a bench can probe them after extraction.
+
+## Varactors in LVS and simulation
+
+cells/zt_tank.spice writes each side's 320 varactors as one instance with vm=320,
+the kit model's own count, which scales their mismatch. The kit's netgen setup
+has no rule for vm, so `make layout` runs cells/varactors.py to type the
+varactors out as 320 instances each in build/lvs/zt_tank.spice, and
+signoff/zt_tank.toml compares the drawn devices with that copy. Simulation keeps
+vm. Typed out, the model's fixed 0.15 fF from each instance to the substrate put
+48 fF more on each tank node, and a loop-gain AC run took minutes instead of
+seconds.
+
+For the same reason signoff/zantank.toml simulates Magic's extraction after
+layout/merge_fingers.py has merged it back into the schematic's form. The
+fingers of each MOS become one instance with nf (split where W would pass the
+kit's widest bin), the varactors of each node become one instance with vm, and
+shorted dummies are dropped. Every capacitor is kept. signoff's own check of this
+netlist cannot see vm, so the drawn count is held by the LVS of zt_tank.toml.
 
 ## Extracted figures
 
@@ -61,18 +83,29 @@ enable switch and its decoupling capacitor sit on the left.
 | --- | --- | --- | --- |
 | pair conductance at the tank nodes | 20.87 mS | 20.90 mS | tt |
 | pair capacitance at the tank nodes, differential | 672 fF | 884 fF | tt |
-| tank capacitance, code 0, VTUNE 0.9 V | 560 fF | 907 fF | tt |
-| tank capacitance, code 15, VTUNE 0.9 V | 1075 fF | 1371 fF | tt |
-| tank Q, code 15, VTUNE 0.9 V | 24.9 | 30.8 | tt |
+| tank capacitance, code 0, VTUNE 0.9 V | 536 fF | 907 fF | tt |
+| tank capacitance, code 15, VTUNE 0.9 V | 1051 fF | 1371 fF | tt |
+| tank Q, code 15, VTUNE 0.9 V | 24.4 | 30.8 | tt |
+| loop gain, worst code, no mismatch | 2.65 | 2.18 | ss, 85 C |
+| frequency of that worst case (code 15, VTUNE 1.5 V) | 2021 MHz | 1795 MHz | ss, 85 C |
+| highest frequency, code 0, VTUNE 0.3 V | 2805 MHz | 2258 MHz | ss, 85 C |
+| highest frequency of the trimmed code | 2497 MHz | 2227 MHz (code 0, trim fails) | tt |
 
-These come from `signoff sim signoff/zt_pair.toml pair --corner tt` and
-`signoff sim signoff/zt_tank.toml tank --corner tt`, with and without
-`--schematic`. Most of the tank's extra capacitance is the n-well junction of the
-varactors (about 260 fF on each node, 0.8 fF a well), which Magic extracts as a
-capacitance to the substrate without its loss, and the fringe between the
-varactor gates and their well contacts (about 180 fF from each node to VTUNE).
-The pair's extra capacitance is mostly the fringe between each finger's gate and
-its drain contacts, which grows with the total width and not with the wiring.
+The block figures come from `signoff sim signoff/zt_pair.toml pair --corner tt`
+and `signoff sim signoff/zt_tank.toml tank --corner tt`, the loop gain from
+`signoff sim signoff/zantank.toml loopgain --corner ss --at temp=85 --samples 0`,
+each with and without `--schematic`, and the extracted tuning figure from
+`signoff sim signoff/zantank.toml tuning --corner tt`, all on commit a74e09b. The
+schematic tuning figure is the one of the first transistor cut.
+
+Across the tank the extraction adds about 0.35 pF in zt_tank and 0.21 pF in
+zt_pair, so the whole band moves down by about 19%. Most of the tank's share is
+the n-well junction of the varactors (about 260 fF from each node to the
+substrate, 0.8 fF a well), which Magic extracts as a capacitance without its
+loss, and the fringe between the varactor gates and their well contacts (about
+180 fF from each node to VTUNE). The pair's share is mostly the fringe between
+each finger's gate and its drain contacts, which grows with the total width and
+not with the wiring.
 
 Each tank node has 320 wells of 1.51 by 3.25 um, so 1570 um2 of n-well with a
 perimeter of 3046 um.

@@ -82,21 +82,27 @@ netlist cannot see vm, so the drawn count is held by the LVS of zt_tank.toml.
 | Figure | Schematic | Extracted | Corner |
 | --- | --- | --- | --- |
 | pair conductance at the tank nodes | 20.87 mS | 20.90 mS | tt |
-| pair capacitance at the tank nodes, differential | 672 fF | 884 fF | tt |
-| tank capacitance, code 0, VTUNE 0.9 V | 536 fF | 907 fF | tt |
-| tank capacitance, code 15, VTUNE 0.9 V | 1051 fF | 1371 fF | tt |
-| tank Q, code 15, VTUNE 0.9 V | 24.4 | 30.8 | tt |
+| pair conductance at the tank nodes | 18.05 mS | 17.77 mS | ss |
+| pair capacitance at the tank nodes, differential | 672 fF | 866 fF | tt |
+| tank capacitance, code 0, VTUNE 0.9 V | 560 fF | 907 fF | tt |
+| tank capacitance, code 15, VTUNE 0.9 V | 1075 fF | 1371 fF | tt |
+| tank Q, code 15, VTUNE 0.9 V | 24.9 | 30.8 | tt |
 | loop gain, worst code, no mismatch | 2.65 | 2.18 | ss, 85 C |
+| loop gain, worst code, no mismatch | | 2.40 | ss, -40 C |
 | frequency of that worst case (code 15, VTUNE 1.5 V) | 2021 MHz | 1795 MHz | ss, 85 C |
 | highest frequency, code 0, VTUNE 0.3 V | 2805 MHz | 2258 MHz | ss, 85 C |
 | highest frequency of the trimmed code | 2497 MHz | 2227 MHz (code 0, trim fails) | tt |
 
 The block figures come from `signoff sim signoff/zt_pair.toml pair --corner tt`
-and `signoff sim signoff/zt_tank.toml tank --corner tt`, the loop gain from
-`signoff sim signoff/zantank.toml loopgain --corner ss --at temp=85 --samples 0`,
-each with and without `--schematic`, and the extracted tuning figure from
-`signoff sim signoff/zantank.toml tuning --corner tt`, all on commit a74e09b. The
-schematic tuning figure is the one of the first transistor cut.
+(and `--corner ss`) and `signoff sim signoff/zt_tank.toml tank --corner tt`, the
+loop gain from `signoff sim signoff/zantank.toml loopgain --corner ss --at
+temp=85 --samples 0` (and `temp=-40`), each with and without `--schematic`, on
+commit 6a455bb. The extracted tuning figure comes from `signoff sim
+signoff/zantank.toml tuning --corner tt` on commit 7800573, which has the same
+circuit, and the schematic one is that of the first transistor cut. The tank's
+schematic column is the typed-out LVS copy. The vm form that the top level
+simulates reads 24 fF lower at both codes, which is the model's fixed 0.15 fF
+from each instance to the substrate.
 
 Across the tank the extraction adds about 0.35 pF in zt_tank and 0.21 pF in
 zt_pair, so the whole band moves down by about 19%. Most of the tank's share is

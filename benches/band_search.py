@@ -2,11 +2,24 @@
 
 import math
 
-TARGET_MHZ = 2494.0
-CEILING_MHZ = 2390.0
+# band of the specification
+BAND_LOW_MHZ = 2400.0
+BAND_HIGH_MHZ = 2484.0
+
+# trim counter resolution, DIV4/4 counted over 256 cycles of 32 MHz
+RESOLUTION_MHZ = 2.0
+
+# Worst drift of a held code from production test (27 C, 1.8 V) to any use condition over the
+# crossings, on both edges: the 0.3 V edge falls by up to DRIFT_DOWN_MHZ and the 1.5 V edge rises
+# by up to DRIFT_UP_MHZ. The guards carry it, so a code trimmed at test covers the band in use.
+DRIFT_DOWN_MHZ = 8.0
+DRIFT_UP_MHZ = 8.0
+
+HIGH_GUARD_MHZ = BAND_HIGH_MHZ + DRIFT_DOWN_MHZ + RESOLUTION_MHZ
+LOW_GUARD_MHZ = BAND_LOW_MHZ - DRIFT_UP_MHZ - RESOLUTION_MHZ
 
 
-def edge_search(measure, target_mhz=TARGET_MHZ, bits=4):
+def edge_search(measure, target_mhz=HIGH_GUARD_MHZ, bits=4):
     """Highest code whose measure(code) in MHz is at least target_mhz, and the (code, MHz) pairs read."""
     if int(bits) != bits or bits < 1:
         raise ValueError(f"bits must be a positive integer, got {bits!r}")
@@ -28,7 +41,7 @@ def edge_search(measure, target_mhz=TARGET_MHZ, bits=4):
     return code, visited
 
 
-def trim(measure_low, measure_high, target_mhz=TARGET_MHZ, ceiling_mhz=CEILING_MHZ, bits=4):
+def trim(measure_low, measure_high, target_mhz=HIGH_GUARD_MHZ, ceiling_mhz=LOW_GUARD_MHZ, bits=4):
     """Search with measure_low (VTUNE 0.3 V), then check the code with measure_high (VTUNE 1.5 V)."""
     code, visited = edge_search(measure_low, target_mhz, bits)
     f_low = dict(visited)[code]

@@ -2,14 +2,11 @@
 .subckt zt_tank VDD VSS EN TP TN VTUNE BAND0 BAND1 BAND2 BAND3
 
 * varactors, gates on VTUNE and wells on the tank
-* Short gates keep the Q near 13 at mid-tune (about 3 at L = 0.5 um). vm is the kit model's
-* own count of parallel devices, with its mismatch scaled to match; 200 give about 0.5 pF of
-* range on each side.
-XCVP VTUNE TP VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=320
-XCVN VTUNE TN VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=320
-
-* fixed capacitor, sets code 0 near 2.70 GHz at VTUNE 0.9 V
-XCF TP TN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* Short gates keep the Q near 13 at mid-tune (about 3 at L = 0.5 um). A code must span the
+* band, the drift from test to use and one code step, so 400 a side, where 320 spanned only
+* 213 MHz at ss. vm is the kit model's own count of parallel devices.
+XCVP VTUNE TP VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=400
+XCVN VTUNE TN VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=400
 
 * mid-rail for the off plates
 * An off plate follows the tank through its MIM. Parked at VDD it swung to 2.5 V at ff and
@@ -50,13 +47,14 @@ XU3_6 TP TN BAND3 BANDB3 VSS zt_bank_unit
 XU3_7 TP TN BAND3 BANDB3 VSS zt_bank_unit
 .ends zt_tank
 
-* one LSB: 40 fF on and 5 fF off, differential, at tt and 2.44 GHz
+* one LSB: 31 fF on and 4.3 fF off, differential, at tt and 2.44 GHz, off plates at mid-rail
+* A 40 fF step moved code 15 down to where the inductor's loss is highest, which cost loop gain.
 .subckt zt_bank_unit TP TN ON OFF VSS
-* two 81 fF plates in series
-XCP TP bp sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2
-XCN TN bn sky130_fd_pr__cap_mim_m3_1 W=6.2 L=6.2
-* floating switch between the plates, a Q of 55 when on
-XMS bp ON bn VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* two 61 fF plates in series
+XCP TP bp sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4
+XCN TN bn sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4
+* floating switch between the plates, a Q of 54 when on
+XMS bp ON bn VSS sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
 * plates to VSS when on, to mid-rail when off so that the switch junctions are reverse biased
 * 20 kohm keeps them off the tank at 2.4 GHz
 XRP bp OFF VSS sky130_fd_pr__res_high_po W=0.35 L=20

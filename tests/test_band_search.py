@@ -14,6 +14,11 @@ def table(top_mhz, step_mhz=33.0):
     return lambda code: top_mhz - step_mhz * code
 
 
+# guards of these cases, apart from the product's own
+TARGET = 2494.0
+CEILING = 2390.0
+
+
 def counted(measure):
     calls = []
 
@@ -28,20 +33,20 @@ def counted(measure):
 
 def test_linear_table_gives_code_6():
     measure, calls = counted(table(2700.0))
-    code, visited = band_search.edge_search(measure)
+    code, visited = band_search.edge_search(measure, TARGET)
     assert code == 6
     assert [trial for trial, _ in visited] == calls == [8, 4, 6, 7]
 
 
 def test_whole_band_above_target_gives_code_15():
-    code, visited = band_search.edge_search(table(3000.0, 20.0))
+    code, visited = band_search.edge_search(table(3000.0, 20.0), TARGET)
     assert code == 15
     assert [trial for trial, _ in visited] == [8, 12, 14, 15]
 
 
 def test_only_code_0_above_target():
     measure, calls = counted(table(2500.0))
-    code, visited = band_search.edge_search(measure)
+    code, visited = band_search.edge_search(measure, TARGET)
     assert code == 0
     assert calls == [8, 4, 2, 1, 0]
     assert visited[-1] == (0, 2500.0)
@@ -50,19 +55,19 @@ def test_only_code_0_above_target():
 # trim rule
 
 def test_trim_passes():
-    result = band_search.trim(table(2700.0), table(2580.0))
+    result = band_search.trim(table(2700.0), table(2580.0), TARGET, CEILING)
     assert (result["code"], result["f_low_mhz"], result["f_high_mhz"], result["ok"]) == (6, 2502.0, 2382.0, True)
 
 
 def test_code_0_below_target_fails():
-    result = band_search.trim(table(2480.0), table(2360.0))
+    result = band_search.trim(table(2480.0), table(2360.0), TARGET, CEILING)
     assert result["code"] == 0
     assert not result["ok"]
     assert "below 2494" in result["reason"]
 
 
 def test_high_end_above_ceiling_fails():
-    result = band_search.trim(table(2700.0), table(2600.0))
+    result = band_search.trim(table(2700.0), table(2600.0), TARGET, CEILING)
     assert result["code"] == 6
     assert result["f_high_mhz"] == 2402.0
     assert not result["ok"]
@@ -71,10 +76,10 @@ def test_high_end_above_ceiling_fails():
 
 def test_tables_in_both_orders():
     low, high = table(2700.0), table(2580.0)
-    assert band_search.trim(low, high)["ok"]
+    assert band_search.trim(low, high, TARGET, CEILING)["ok"]
 
     # swapped, the search runs on the 1.5 V table and picks code 2, whose 0.3 V reading is far too high
-    swapped = band_search.trim(high, low)
+    swapped = band_search.trim(high, low, TARGET, CEILING)
     assert (swapped["code"], swapped["f_high_mhz"], swapped["ok"]) == (2, 2634.0, False)
 
 
@@ -83,6 +88,26 @@ def test_tables_in_both_orders():
 @pytest.mark.parametrize("reading", [math.nan, None, 0.0, -2500.0, math.inf, "2500 MHz"])
 def test_bad_reading_fails(reading):
     with pytest.raises(ValueError):
-        band_search.edge_search(lambda code: reading if code == 4 else 2700.0 - 33.0 * code)
+        band_search.edge_search(lambda code: reading if code == 4 else 2700.0 - 33.0 * code, TARGET)
     with pytest.raises(ValueError):
-        band_search.trim(table(2700.0), lambda code: reading)
+        band_search.trim(table(2700.0), lambda code: reading, TARGET, CEILING)
+
+
+# guards
+
+def test_guards_carry_drift_and_resolution():
+    assert band_search.HIGH_GUARD_MHZ == pytest.approx(
+        2484.0 + band_search.DRIFT_DOWN_MHZ + band_search.RESOLUTION_MHZ)
+    assert band_search.LOW_GUARD_MHZ == pytest.approx(
+        2400.0 - band_search.DRIFT_UP_MHZ - band_search.RESOLUTION_MHZ)
+    assert band_search.DRIFT_DOWN_MHZ > 0 and band_search.DRIFT_UP_MHZ > 0
+
+
+def test_search_defaults_to_the_guards():
+    high = band_search.HIGH_GUARD_MHZ
+    # code 5 sits exactly on the high guard, code 6 one count below it
+    code, _ = band_search.edge_search(lambda code: high + 2.0 * (5 - code) if code >= 5 else high + 40.0 * (5 - code))
+    assert code == 5
+    result = band_search.trim(lambda code: high if code <= 5 else high - 2.0,
+                              lambda code: band_search.LOW_GUARD_MHZ + 2.0)
+    assert result["code"] == 5 and not result["ok"]

@@ -100,3 +100,20 @@ with the solver's path.
 The crossed CML latch still divides at code 0 (3.81) but stops DIV4 at code 15, where the top
 bench can give no value, and a run with no value is no catch. It stays as a listed miss. A
 second planted fault, the divider's second buffer fed from the LO lines, gives a ratio of 2.
+
+## Off bank plates above the supply
+Parked at VDD through their 20 kohm resistors, the plates of an off bank unit follow the tank
+through their MIM, and at ff, 85 C, 1.98 V, code 0 they swung from 1.54 to 2.52 V against a
+switch gate at 0 V (stress bench, 2.52 V across the oxide). The off plates now sit near mid-rail:
+each bit driver's pull-up is a low-threshold PMOS from a mid-rail node, which a 250 kohm divider
+sets and a 200 fF MIM holds, and which EN cuts in power-down. The same case reads 1.48 V on the
+switch, and the varactor (1.57 V, gate at VTUNE 1.5 V against the substrate) is now the largest.
+
+## Trim guards wider than a code's span at ss
+The held code drifts from production test (27 C, 1.8 V) by up to +71 MHz cold at 1.62 V and
+-49 MHz hot at 1.98 V, and the 1.5 V edge by up to +52 MHz. Guards that carry that drift ask a
+code to span about 190 MHz plus one code step (33 MHz at ss), but with 320 varactor units a side
+the ss code spanned 213 MHz, so the search would find no code inside both guards. Most of the
+drift is temperature and supply acting on the pair's bias and capacitance, not on the varactor:
+with 400 units a side the span at ss grew to 265 MHz and the drift stayed within 3 MHz of
+the old one.

@@ -117,3 +117,12 @@ the ss code spanned 213 MHz, so the search would find no code inside both guards
 drift is temperature and supply acting on the pair's bias and capacitance, not on the varactor:
 with 400 units a side the span at ss grew to 265 MHz and the drift stayed within 3 MHz of
 the old one.
+
+## Band top too low at ff for the guards
+With 400 varactors a side, the ff part's code 0 read only 2496 MHz at VTUNE 0.3 V at production
+test, below a high guard near 2535 MHz, and the drawn core's n-well and wiring will take more. An
+AC split of the tank at ff showed the pair at 0.69 pF of about 1.31 pF, against a plan of
+0.30 pF: the NMOS overlap capacitance is across the tank four times over. The NMOS pair is now
+256 um (loop gain at ss, 85 C 2.65 without mismatch, 2.60 with the PMOS cut instead), the fixed
+capacitor is gone and the bank step is 31 fF, which also lifts code 15 to where the inductor
+loses less. The ff part now trims to code 9 and ss to code 12 at the old 2494 MHz guard.

@@ -9,6 +9,7 @@ import klayout.db as db
 
 # pair sizes (cells/zt_pair.spice), finger width in um
 PAIR_FINGER_WIDTH = 5.0
+NMOS_FINGER_WIDTH = 4.0
 NMOS_LENGTH = 0.15
 NMOS_FINGERS = 64
 PMOS_LENGTH = 0.35
@@ -20,14 +21,13 @@ TAIL_ROWS = 4
 # tank sizes (cells/zt_tank.spice)
 VARACTOR_WIDTH = 2.0
 VARACTOR_LENGTH = 0.18
-VARACTOR_COUNT = 320
-VARACTOR_ROW = 32
+VARACTOR_COUNT = 400
+VARACTOR_ROW = 40
 VARACTOR_ROW_PITCH = 4700
 # everything below the varactors moves with their height
 DROP = 9000
-FIXED_CAP_SIDE = 4.0
-BANK_CAP_SIDE = 6.2
-SWITCH_WIDTH = 6.0
+BANK_CAP_SIDE = 5.4
+SWITCH_WIDTH = 4.5
 SWITCH_FINGERS = 4
 SWITCH_LENGTH = 0.15
 BIAS_RESISTOR_LENGTH = 20.0
@@ -325,7 +325,7 @@ def draw_pair(layout, units):
         return "D" + (base * (count // 4)) + "D"
 
     assert nmos_units % 4 == 0 and pmos_units % 4 == 0 and tail_units % 4 == 0
-    nmos_rows = [MosRow(units, f"zt_pair_nmos_{row}", "sky130_fd_pr__nfet_01v8_lvt", PAIR_FINGER_WIDTH,
+    nmos_rows = [MosRow(units, f"zt_pair_nmos_{row}", "sky130_fd_pr__nfet_01v8_lvt", NMOS_FINGER_WIDTH,
                         NMOS_LENGTH, quad(nmos_units, row % 2), cross, "VSS") for row in range(2)]
     pmos_rows = [MosRow(units, f"zt_pair_pmos_{row}", "sky130_fd_pr__pfet_01v8_lvt", PAIR_FINGER_WIDTH,
                         PMOS_LENGTH, quad(pmos_units, row % 2), cross, "tail") for row in range(2)]
@@ -586,8 +586,9 @@ def bank_unit(canvas, units, x, y, flip, bit, tracks_y, name=None):
     near_end_r = ends(right_ends, not flip)
     far_end_l = ends(left_ends, flip)
     far_end_r = ends(right_ends, flip)
-    drain_y = sorted((y + sign * 500, y + sign * 2800))
-    source_y = sorted((y - sign * 500, y - sign * 2800))
+    reach = nm(SWITCH_WIDTH) // 2 - 200
+    drain_y = sorted((y + sign * 300, y + sign * reach))
+    source_y = sorted((y - sign * 300, y - sign * reach))
     canvas.box(MET2, bp_x0, drain_y[0], x + 1200, drain_y[1])
     canvas.box(MET2, x - 1200, source_y[0], bn_x1, source_y[1])
     for index, strip in enumerate(strips):
@@ -603,10 +604,13 @@ def bank_unit(canvas, units, x, y, flip, bit, tracks_y, name=None):
         canvas.box(MET1, centre - 145, end.bottom, centre + 145, end.top)
         canvas.vias("via1", centre - 145, end.bottom, centre + 145, end.top, draw_metals=False)
     p_plate_y = sorted((p_bottom.bottom + 1500, p_bottom.top - 1500))
-    canvas.vias("via2", bp_x0 + 150, p_plate_y[0], bp_x1, p_plate_y[1], draw_metals=False)
+    # via2 only where the bottom plate lies outside the capm, 0.6 um clear of it
+    canvas.vias("via2", max(bp_x0, p_bottom.left + 100), p_plate_y[0], min(bp_x1, p_capm.left - 600),
+                p_plate_y[1], draw_metals=False)
     canvas.box(MET2, bp_x0, p_plate_y[0], bp_x1, p_plate_y[1])
     n_plate_y = sorted(n_plate_y)
-    canvas.vias("via2", bn_x0, n_plate_y[0], bn_x1 - 150, n_plate_y[1], draw_metals=False)
+    canvas.vias("via2", max(bn_x0, n_capm.right + 600), n_plate_y[0], min(bn_x1, n_bottom.right - 100),
+                n_plate_y[1], draw_metals=False)
 
     # gate: pads on both ends of the fingers, joined around the left side of the switch
     top_pads = [pad for pad in pads if pad.center().y > y]
@@ -700,7 +704,6 @@ def draw_tank_cells(layout, units):
         units.want(f"zt_varactor_{pattern[1:3]}", "sky130_fd_pr__cap_var_lvt", w=VARACTOR_WIDTH,
                    l=VARACTOR_LENGTH, nf=len(pattern), guard=0)
     units.want("zt_bank_mim_dummy", "sky130_fd_pr__cap_mim_m3_1", w=BANK_CAP_SIDE, l=BANK_CAP_SIDE)
-    units.want("zt_fixed_cap", "sky130_fd_pr__cap_mim_m3_1", w=FIXED_CAP_SIDE, l=FIXED_CAP_SIDE)
     units.want("zt_mid_cap", "sky130_fd_pr__cap_mim_m3_1", w=MID_CAP_SIDE, l=MID_CAP_SIDE)
     units.want("zt_bank_switch", "sky130_fd_pr__nfet_01v8", w=SWITCH_WIDTH, l=SWITCH_LENGTH,
                nf=SWITCH_FINGERS, guard=1)
@@ -770,14 +773,6 @@ def draw_tank(layout, units, cell, canvas, rows):
 def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edge, straps):
     strap_left, strap_right, _ = straps
     tp_x, tn_x = -9000, 9000
-
-    # fixed capacitor under the TP trunk, bottom plate across to TN
-    fixed = placed(canvas, units, "zt_fixed_cap", tp_x + 730, -100000 - DROP)
-    capm, top, bottom, strip = mim_plates(fixed)
-    canvas.vias("via4", tp_x - 1500, top.bottom, tp_x + 1500, top.top, draw_metals=False)
-    canvas.box(MET4, strip.left, strip.center().y - 1000, tn_x + 1500, strip.center().y + 1000)
-    canvas.vias("via4", tn_x - 1500, strip.center().y - 1000, tn_x + 1500, strip.center().y + 1000,
-                draw_metals=False)
 
     # bank: two unit rows about the control tracks, dummy columns and rows around them
     row0 = -128000 - DROP
@@ -941,9 +936,9 @@ def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edg
     canvas.label(MET2, "EN", edge, enable_level - 150, edge + 600, enable_level + 150)
     s_sides = ring_contacts(canvas, s_ring)
     canvas.box(MET1, s_sides["left"].left, switch_y - 200, source.right, switch_y + 200)
-    canvas.vias("via1", s_sides["right"].left, switch_y - 900, s_sides["right"].right, switch_y - 500)
-    wire(canvas, MET2, [(s_sides["right"].center().x, switch_y - 700), (strap_left[1], switch_y - 700)], 400)
-    canvas.box(MET2, strap_left[0], switch_y - 900, strap_left[1], varactor_bottom + 2500)
+    canvas.vias("via1", s_sides["left"].left, switch_y - 900, s_sides["left"].right, switch_y - 500)
+    wire(canvas, MET2, [(s_sides["left"].center().x, switch_y - 700), (vss_rail, switch_y - 700)], 400)
+    canvas.vias("via2", vss_rail - 500, switch_y - 1000, vss_rail + 500, switch_y - 400)
 
     decap = placed(canvas, units, "zt_mid_cap", -63500, -172000 - DROP)
     capm, top, bottom, strip = mim_plates(decap)
@@ -955,7 +950,7 @@ def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edg
     # supply rails on met3
     canvas.box(MET3, vdd_rail - 500, bundle - 20000, vdd_rail + 500, vdd_level + 300)
     canvas.box(MET3, mid_rail - 500, -175000 - DROP, mid_rail + 500, mid_end.bottom + 600)
-    canvas.box(MET3, vss_rail - 500, -175000 - DROP, vss_rail + 500, bundle + 17000)
+    canvas.box(MET3, vss_rail - 500, -175000 - DROP, vss_rail + 500, switch_y - 400)
     canvas.vias("via2", vss_rail - 500, tracks["VSS"][0], vss_rail + 500, tracks["VSS"][1], draw_metals=False)
     canvas.label(MET3, "VDD", vdd_rail - 500, bundle - 20000, vdd_rail + 500, bundle - 19000)
     canvas.label(MET3, "VSS", vss_rail - 500, -175000 - DROP, vss_rail + 500, -174000 - DROP)

@@ -7,9 +7,10 @@ Usage: varactors.py CELL.spice OUTPUT.spice
 import re
 import sys
 
-# The kit's netgen setup merges parallel cap_var by adding w and has no rule for vm, so vm=320
-# does not match 320 drawn devices. Simulation keeps vm: typed out, the model's fixed 0.15 fF to
-# the substrate put 48 fF more on each tank node, and a loop-gain AC run took minutes.
+# The kit's netgen setup merges parallel cap_var by adding w and has no rule for vm, so vm=400
+# does not match 400 drawn devices. Simulation keeps vm: typed out at 320 a side, the model's
+# fixed 0.15 fF to the substrate put 48 fF more on each tank node, and a loop-gain AC run took
+# minutes.
 VARACTOR = re.compile(r"^(X\S+)(\s+.*sky130_fd_pr__cap_var\w*\s.*?)\s+vm=(\d+)\s*$", re.IGNORECASE)
 
 

@@ -32,7 +32,7 @@ with AP and AN exchanged.
 
 ## zt_tank
 
-The 640 varactors are 20 rows of 32, each row on one tank node in PNNP order, with
+The 800 varactors are 20 rows of 40, each row on one tank node in PNNP order, with
 a row of dummies above and below and a dummy at both ends of every row. Each
 varactor has its own n-well. We first interleaved the nodes within each row, but
 the TP and TN straps then ran side by side and added about 0.4 pF between the
@@ -61,13 +61,13 @@ first unit of each bit in the upper row carry labels with the schematic's names
 
 ## Varactors in LVS and simulation
 
-cells/zt_tank.spice writes each side's 320 varactors as one instance with vm=320,
+cells/zt_tank.spice writes each side's 400 varactors as one instance with vm=400,
 the kit model's own count, which scales their mismatch. The kit's netgen setup
 has no rule for vm, so `make layout` runs cells/varactors.py to type the
-varactors out as 320 instances each in build/lvs/zt_tank.spice, and
+varactors out as 400 instances each in build/lvs/zt_tank.spice, and
 signoff/zt_tank.toml compares the drawn devices with that copy. Simulation keeps
 vm. Typed out, the model's fixed 0.15 fF from each instance to the substrate put
-48 fF more on each tank node, and a loop-gain AC run took minutes instead of
+48 fF more on each tank node at 320 a side, and a loop-gain AC run took minutes instead of
 seconds.
 
 For the same reason signoff/zantank.toml simulates Magic's extraction after
@@ -81,40 +81,38 @@ netlist cannot see vm, so the drawn count is held by the LVS of zt_tank.toml.
 
 | Figure | Schematic | Extracted | Corner |
 | --- | --- | --- | --- |
-| pair conductance at the tank nodes | 20.87 mS | 20.90 mS | tt |
-| pair conductance at the tank nodes | 18.05 mS | 17.77 mS | ss |
-| pair capacitance at the tank nodes, differential | 672 fF | 866 fF | tt |
-| tank capacitance, code 0, VTUNE 0.9 V | 560 fF | 907 fF | tt |
-| tank capacitance, code 15, VTUNE 0.9 V | 1075 fF | 1371 fF | tt |
-| tank Q, code 15, VTUNE 0.9 V | 24.9 | 30.8 | tt |
-| loop gain, worst code, no mismatch | 2.65 | 2.18 | ss, 85 C |
-| loop gain, worst code, no mismatch | | 2.40 | ss, -40 C |
-| frequency of that worst case (code 15, VTUNE 1.5 V) | 2021 MHz | 1795 MHz | ss, 85 C |
-| highest frequency, code 0, VTUNE 0.3 V | 2805 MHz | 2258 MHz | ss, 85 C |
-| highest frequency of the trimmed code | 2497 MHz | 2227 MHz (code 0, trim fails) | tt |
+| pair conductance at the tank nodes | 20.02 mS | 20.04 mS | tt |
+| pair conductance at the tank nodes | 17.21 mS | 16.92 mS | ss |
+| pair capacitance at the tank nodes, differential | 598 fF | 780 fF | tt |
+| tank capacitance, code 0, VTUNE 0.9 V | 614 fF | 995 fF | tt |
+| tank capacitance, code 15, VTUNE 0.9 V | 1007 fF | 1348 fF | tt |
+| tank Q, code 15, VTUNE 0.9 V | 20.8 | 27.2 | tt |
+| loop gain, worst code, no mismatch | 2.67 | 2.16 | ss, 85 C |
+| loop gain, worst code, no mismatch | | 2.38 | ss, -40 C |
+| frequency of that worst case (code 15, VTUNE 1.5 V) | 2102 MHz | 1838 MHz | ss, 85 C |
+| highest frequency, code 0, VTUNE 0.3 V | 2925 MHz | 2303 MHz | ss, 85 C |
+| highest frequency of code 0 | | 2259 MHz (trim fails) | tt |
 
 The block figures come from `signoff sim signoff/zt_pair.toml pair --corner tt`
 (and `--corner ss`) and `signoff sim signoff/zt_tank.toml tank --corner tt`, the
 loop gain from `signoff sim signoff/zantank.toml loopgain --corner ss --at
-temp=85 --samples 0` (and `temp=-40`), each with and without `--schematic`, on
-commit 6a455bb. The extracted tuning figure comes from `signoff sim
-signoff/zantank.toml tuning --corner tt` on commit 7800573, which has the same
-circuit, and the schematic one is that of the first transistor cut. The tank's
-schematic column is the typed-out LVS copy. The vm form that the top level
-simulates reads 24 fF lower at both codes, which is the model's fixed 0.15 fF
-from each instance to the substrate.
+temp=85 --samples 0` (and `temp=-40`), each with and without `--schematic`, and
+the tuning figure from `signoff sim signoff/zantank.toml tuning --corner tt`, all
+on commit 09df394. The tank's schematic column is the typed-out LVS copy, which
+carries the model's fixed 0.15 fF from each instance to the substrate, so the vm
+form that the top level simulates reads about 30 fF lower.
 
-Across the tank the extraction adds about 0.35 pF in zt_tank and 0.21 pF in
-zt_pair, so the whole band moves down by about 19%. Most of the tank's share is
-the n-well junction of the varactors (about 260 fF from each node to the
-substrate, 0.8 fF a well), which Magic extracts as a capacitance without its
-loss, and the fringe between the varactor gates and their well contacts (about
-180 fF from each node to VTUNE). The pair's share is mostly the fringe between
-each finger's gate and its drain contacts, which grows with the total width and
-not with the wiring.
+Across the tank the extraction adds about 0.4 pF in zt_tank and 0.18 pF in
+zt_pair, so the whole band moves down by about a fifth. Most of the tank's share
+is the n-well junction of the varactors (about 345 fF from each node to the
+substrate, near 0.85 fF a well), which Magic extracts as a capacitance without
+its loss, and the fringe between the varactor gates and their well contacts
+(about 220 fF from each node to VTUNE). The pair's share is mostly the fringe
+between each finger's gate and its drain contacts, which grows with the total
+width and not with the wiring.
 
-Each tank node has 320 wells of 1.51 by 3.25 um, so 1570 um2 of n-well with a
-perimeter of 3046 um.
+Each tank node has 400 wells of 1.51 by 3.25 um, so 1963 um2 of n-well with a
+perimeter of 3808 um.
 
 ## Checks
 

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,10 +16,13 @@ def instances(lines, node):
 
 
 def test_tank_typed_out_one_line_a_device():
-    lines = varactors.expand((ROOT / "cells" / "zt_tank.spice").read_text().splitlines())
+    source = (ROOT / "cells" / "zt_tank.spice").read_text()
+    counts = {match[0]: int(match[1]) for match in re.findall(r"^XCV\w+ VTUNE (\w+) VSS .* vm=(\d+)", source, re.M)}
+    assert set(counts) == {"TP", "TN"} and counts["TP"] == counts["TN"] > 1
+    lines = varactors.expand(source.splitlines())
     for node in ("TP", "TN"):
         own = instances(lines, node)
-        assert len(own) == 320
+        assert len(own) == counts[node]
         assert all("vm=" not in line and line.split()[1] == "VTUNE" and line.split()[3] == "VSS" for line in own)
     names = [line.split()[0] for line in lines if line.startswith("X")]
     assert len(names) == len(set(names))

@@ -89,6 +89,9 @@ netlist cannot see vm, so the drawn count is held by the LVS of zt_tank.toml.
 | tank Q, code 15, VTUNE 0.9 V | 20.8 | 27.2 | tt |
 | loop gain, worst code, no mismatch | 2.67 | 2.16 | ss, 85 C |
 | loop gain, worst code, no mismatch | | 2.38 | ss, -40 C |
+| loop gain, worst of 30 mismatch samples | 2.56 (first cut) | 2.11 | ss, 85 C |
+| start-up to 90% amplitude | 48.3 ns (first cut) | 51.0 ns | ss, -40 C |
+| settled swing | | 0.748 V | ss, 85 C |
 | frequency of that worst case (code 15, VTUNE 1.5 V) | 2102 MHz | 1838 MHz | ss, 85 C |
 | highest frequency, code 0, VTUNE 0.3 V | 2925 MHz | 2303 MHz | ss, 85 C |
 | highest frequency of code 0 | | 2259 MHz (trim fails) | tt |
@@ -98,7 +101,12 @@ The block figures come from `signoff sim signoff/zt_pair.toml pair --corner tt`
 loop gain from `signoff sim signoff/zantank.toml loopgain --corner ss --at
 temp=85 --samples 0` (and `temp=-40`), each with and without `--schematic`, and
 the tuning figure from `signoff sim signoff/zantank.toml tuning --corner tt`, all
-on commit 09df394. The tank's schematic column is the typed-out LVS copy, which
+on commit 09df394. The mismatch figure comes from `signoff sim -j 2
+signoff/zantank.toml loopgain --corner ss --at temp=85 --samples 30` and the
+start-up ones from `signoff sim signoff/zantank.toml startup --corner ss --at
+temp=-40 --samples 0` (and `temp=85`), on commit 015cddd, which has the same
+circuit. The first-cut figures are those of the schematic sign-off run before the
+new sizes. The tank's schematic column is the typed-out LVS copy, which
 carries the model's fixed 0.15 fF from each instance to the substrate, so the vm
 form that the top level simulates reads about 30 fF lower.
 

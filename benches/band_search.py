@@ -10,10 +10,12 @@ BAND_HIGH_MHZ = 2484.0
 RESOLUTION_MHZ = 2.0
 
 # Worst drift of a held code from production test (27 C, 1.8 V) to any use condition over the
-# crossings, on both edges: the 0.3 V edge falls by up to DRIFT_DOWN_MHZ and the 1.5 V edge rises
-# by up to DRIFT_UP_MHZ. The guards carry it, so a code trimmed at test covers the band in use.
-DRIFT_DOWN_MHZ = 8.0
-DRIFT_UP_MHZ = 8.0
+# crossings, on both edges: the 0.3 V edge falls by up to DRIFT_DOWN_MHZ (ss, 85 C, 1.98 V) and
+# the 1.5 V edge rises by up to DRIFT_UP_MHZ (ss and tt, -40 C, 1.62 V). The guards carry it, so
+# a code trimmed at test covers the band in use. The drift moves by a megahertz or two from code
+# to code, so both are rounded up from the worst runs in doc/crossings.md.
+DRIFT_DOWN_MHZ = 50.0
+DRIFT_UP_MHZ = 50.0
 
 HIGH_GUARD_MHZ = BAND_HIGH_MHZ + DRIFT_DOWN_MHZ + RESOLUTION_MHZ
 LOW_GUARD_MHZ = BAND_LOW_MHZ - DRIFT_UP_MHZ - RESOLUTION_MHZ

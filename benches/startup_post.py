@@ -11,6 +11,11 @@ EN_TIME = 5e-9
 # five ripple periods each) leave well under 1% of it, and lag the mean by about 1 ns.
 CURRENT_WINDOW = 1e-9
 
+# A tank that never started still shows the seed noise (tens of uV), and t90 read against it
+# means nothing, so the settled run must oscillate clearly and inside the tuning range.
+SWING_FLOOR_V = 0.1
+FREQUENCY_RANGE_HZ = (1.8e9, 3.0e9)
+
 
 def settled_peak(table):
     t = table["time"]
@@ -19,7 +24,25 @@ def settled_peak(table):
     tail = peaks[times >= t[-1] - 0.1 * (t[-1] - t[0])]
     if len(tail) < 10:
         raise ValueError("settled run: too few cycles in the last tenth of the record")
-    return float(tail.mean())
+    peak = float(tail.mean())
+    if peak < SWING_FLOOR_V:
+        raise ValueError(f"settled run: {peak * 1e3:.3g} mV peak, below the {SWING_FLOOR_V * 1e3:.0f} mV floor, "
+                         "so the oscillator did not start")
+    return peak
+
+
+def settled_frequency(table):
+    """Oscillation frequency over the last tenth of the settled run, in Hz."""
+    t = table["time"]
+    v = waveform.column(table, "v(tp)") - waveform.column(table, "v(tn)")
+    late = t >= t[-1] - 0.1 * (t[-1] - t[0])
+    edges = waveform.rising_edges(t[late], v[late], 0.0, SWING_FLOOR_V / 2)
+    hertz = waveform.frequency(edges, t[late][0])
+    low, high = FREQUENCY_RANGE_HZ
+    if not low <= hertz <= high:
+        raise ValueError(f"settled run: oscillates at {hertz / 1e6:.1f} MHz, outside {low / 1e6:.0f} to "
+                         f"{high / 1e6:.0f} MHz")
+    return hertz
 
 
 def settled_current(table):
@@ -35,6 +58,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     settled = waveform.read_table(os.path.join(folder, "settled.dat"))
     final = settled_peak(settled)
+    hertz = settled_frequency(settled)
     tail_final = settled_current(settled)
     table = waveform.read_table(os.path.join(folder, "startup.dat"))
     t = table["time"]
@@ -47,6 +71,7 @@ def main():
     print(f"swing_pk_v = {final:.4f}")
     print(f"tail_t90_ns = {tail_t90 * 1e9:.3f}")
     print(f"tail_ma = {tail_final * 1e3:.4f}")
+    print(f"fosc_mhz = {hertz / 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -115,6 +115,22 @@ def div_ratio(lo_edges, div_edges, start, periods=16):
     return count / periods
 
 
+def div_ratio_lower_bound(lo_edges, div_edges, start, stop):
+    """Least LO edges per DIV4 period that a window with too few DIV4 edges allows.
+
+    n DIV4 edges in the window leave it at most n + 1 DIV4 periods, so the ratio is at least
+    the LO edges in the window over n + 1.
+    """
+    lo = checked_edges(lo_edges, "LO")
+    div = checked_edges(div_edges, "DIV4")
+    if not stop > start:
+        raise ValueError(f"window from {start:g} to {stop:g} s is empty")
+    count = np.count_nonzero((lo >= start) & (lo <= stop))
+    if not count:
+        raise ValueError(f"no LO rising edges between {start:g} and {stop:g} s")
+    return count / (np.count_nonzero((div >= start) & (div <= stop)) + 1)
+
+
 def frequency(edges, start, stop=None):
     """Mean frequency in Hz over the whole periods between rising edges in [start, stop]."""
     edges = checked_edges(edges, "rising")

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import phasenoise  # noqa: E402
 import spice_run  # noqa: E402
+import waveform  # noqa: E402
 
 HEADER = """* ss
 .include /models.spice
@@ -108,14 +109,58 @@ def test_top_post_reads_both_codes_and_prints_the_worst(tmp_path):
     assert float(lines["div_ratio"]) == pytest.approx(63 / 16)
 
 
+def top_runs(folder, stopped, lo_hz=2.5e9):
+    """Both codes with a clean 4:1 divider, except the codes in `stopped`, whose DIV4 sits low."""
+    t = np.arange(0, 160e-9, 2e-12)
+    phase = 2 * math.pi * lo_hz * t
+    lo = 0.9 * (1 + np.clip(8 * np.sin(phase), -1, 1))
+    running = 0.9 * (1 + np.clip(8 * np.sin((phase - math.pi / 4) / 4), -1, 1))
+    for code in (0, 15):
+        div = np.zeros_like(t) if code in stopped else running
+        write(folder / f"top_code_{code}", {"time": t, "v(lo_p)": lo, "v(div4)": div})
+    return int(np.count_nonzero(t >= 100e-9) * 2e-12 * lo_hz)
+
+
+@pytest.mark.parametrize("stopped", [0, 15])
+def test_top_post_gives_the_bound_of_a_stopped_divider(tmp_path, stopped):
+    lo_edges = top_runs(tmp_path, {stopped})
+    result = post("top_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    running = 15 - stopped
+    assert float(lines[f"div_ratio_code{running}"]) == pytest.approx(4.0)
+    assert lines[f"div4_stopped_code{running}"] == "0"
+    # 60 ns of a 2.5 GHz LO with no DIV4 edge at all: 150 LO edges over one period
+    assert float(lines[f"div_ratio_code{stopped}"]) == pytest.approx(lo_edges, abs=1)
+    assert lines[f"div4_stopped_code{stopped}"] == "1"
+    assert float(lines["div_ratio"]) == pytest.approx(lo_edges, abs=1)
+    assert not 3.998 <= float(lines["div_ratio"]) <= 4.002
+
+
+def test_top_post_fails_without_the_lo(tmp_path):
+    top_runs(tmp_path, set())
+    table = waveform.read_table(tmp_path / "top_code_15")
+    write(tmp_path / "top_code_15", {"time": table["time"], "v(lo_p)": np.full(len(table["time"]), 1.8),
+                                      "v(div4)": table["v(div4)"]})
+    result = post("top_post.py", tmp_path)
+    assert result.returncode != 0 and "div_ratio =" not in result.stdout
+
+
+def test_top_post_fails_without_the_lo_column(tmp_path):
+    top_runs(tmp_path, {15})
+    table = waveform.read_table(tmp_path / "top_code_15")
+    write(tmp_path / "top_code_15", {"time": table["time"], "v(div4)": table["v(div4)"]})
+    result = post("top_post.py", tmp_path)
+    assert result.returncode != 0 and "div_ratio =" not in result.stdout
+
+
 def test_top_post_fails_without_a_run(tmp_path):
     result = post("top_post.py", tmp_path)
     assert result.returncode != 0 and not result.stdout
 
 
-def startup_runs(folder, ripple=0.5):
+def startup_runs(folder, ripple=0.5, f0=2.4e9):
     """A settled run and an enable run: amplitude and tail current rise from EN at 5 ns."""
-    f0 = 2.4e9
     t = np.arange(0, 300e-9, 5e-12)
     carrier = np.sin(2 * math.pi * f0 * t)
     # the pair's current ripples at twice the carrier, here by +-50% of its mean
@@ -142,6 +187,41 @@ def test_startup_post_takes_the_final_value_from_the_settled_run(tmp_path):
     # late by the two 1 ns windows' lag of about 1 ns
     assert 10 * math.log(10) <= float(lines["tail_t90_ns"]) <= 10 * math.log(10) + 1.1
     assert float(lines["tail_ma"]) == pytest.approx(4.0, rel=2e-3)
+    assert float(lines["fosc_mhz"]) == pytest.approx(2400, abs=1)
+
+
+def dead_tank(folder):
+    """Both runs hold only 20 uV of seed noise, as a tank that never starts."""
+    rng = np.random.default_rng(7)
+    t = np.arange(0, 300e-9, 5e-12)
+    for name in ("settled.dat", "startup.dat"):
+        noise = 20e-6 * rng.standard_normal(len(t))
+        write(folder / name, {"time": t, "v(tp)": 0.6 + noise / 2, "v(tn)": 0.6 - noise / 2,
+                              "i(vpair)": np.full(len(t), 4e-3)})
+
+
+def test_startup_post_fails_on_a_dead_tank(tmp_path):
+    dead_tank(tmp_path)
+    result = post("startup_post.py", tmp_path)
+    assert result.returncode != 0 and not result.stdout
+    assert "did not start" in result.stderr
+
+
+def test_startup_post_fails_when_only_the_enable_run_is_dead(tmp_path):
+    startup_runs(tmp_path)
+    alive = (tmp_path / "settled.dat").read_text()
+    dead_tank(tmp_path)
+    (tmp_path / "settled.dat").write_text(alive)
+    result = post("startup_post.py", tmp_path)
+    assert result.returncode != 0 and not result.stdout
+
+
+@pytest.mark.parametrize("f0", [1.2e9, 3.6e9])
+def test_startup_post_fails_outside_the_tuning_range(tmp_path, f0):
+    startup_runs(tmp_path, f0=f0)
+    result = post("startup_post.py", tmp_path)
+    assert result.returncode != 0 and not result.stdout
+    assert "outside" in result.stderr
 
 
 def test_startup_post_fails_without_the_tail_current(tmp_path):

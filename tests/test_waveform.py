@@ -131,6 +131,29 @@ def test_too_few_div_periods_fail():
         waveform.div_ratio(edges_of(t, lo), edges_of(t, div), 20e-9)
 
 
+def test_lower_bound_of_a_stopped_divider():
+    lo = np.arange(100) * 0.5e-9
+    # no DIV4 edge: all 60 LO edges from 20 ns on may lie in one DIV4 period
+    assert waveform.div_ratio_lower_bound(lo, [], 20e-9, 49.5e-9) == 60
+    # one DIV4 edge leaves at most two periods
+    assert waveform.div_ratio_lower_bound(lo, [30.1e-9], 20e-9, 49.5e-9) == 30
+    assert waveform.div_ratio_lower_bound(lo, [10e-9, 30.1e-9], 20e-9, 49.5e-9) == 30
+
+
+def test_lower_bound_of_a_divider_by_two_fails_four():
+    t, phase, lo, div = lo_and_div()
+    half = square((phase - math.pi / 4) / 2)
+    bound = waveform.div_ratio_lower_bound(edges_of(t, lo), edges_of(t, half), 5e-9, t[-1])
+    assert 1.9 < bound < 2.0
+
+
+def test_lower_bound_needs_the_lo():
+    with pytest.raises(ValueError, match="LO"):
+        waveform.div_ratio_lower_bound([], [], 0.0, 1e-9)
+    with pytest.raises(ValueError, match="empty"):
+        waveform.div_ratio_lower_bound([1e-10], [], 1e-9, 1e-9)
+
+
 # start-up
 
 def startup_trace(final=1.2, tau=10e-9, enable=5e-9, stop=150e-9):

@@ -21,15 +21,21 @@ XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
 op
 let nmos_vgs_v = v(outp)
 let pmos_vsg_v = v(xvco.xpair.tail) - v(outp)
-let tail_vsd_v = v(vdd) - v(xvco.xpair.tail)
+let header_drop_v = v(vdd) - v(xvco.pair_supply)
+let tail_vsd_v = v(xvco.pair_supply) - v(xvco.xpair.tail)
 let tail_vdsat_v = @m.xvco.xpair.xmt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let tail_ma = i(vpair)*1e3
 let margin_v = tail_vsd_v - tail_vdsat_v
+let sum_v = nmos_vgs_v + pmos_vsg_v + tail_vdsat_v + header_drop_v + 0.05
+let sum_margin_v = v(vdd) - sum_v
 echo "nmos_vgs_v = $&nmos_vgs_v"
 echo "pmos_vsg_v = $&pmos_vsg_v"
+echo "header_drop_v = $&header_drop_v"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "tail_vdsat_v = $&tail_vdsat_v"
 echo "tail_margin_v = $&margin_v"
 echo "tail_ma = $&tail_ma"
+echo "headroom_sum_v = $&sum_v"
+echo "headroom_sum_margin_v = $&sum_margin_v"
 .endc
 .end

@@ -6,10 +6,25 @@
 .subckt zantank_vco VDDBIAS VDDPAIR VDDTANK VDDBUF VSS EN IBIAS VTUNE BAND0 BAND1 BAND2 BAND3
 + AP AN TP TN LO_P LO_N VBN
 XBIAS VDDBIAS VSS EN IBIAS VBP VBN zt_bias
-XPAIR VDDPAIR VSS VBP AP AN zt_pair
+XPAIR pair_supply VSS VBP AP AN zt_pair
 XTANK VDDTANK VSS TP TN VTUNE BAND0 BAND1 BAND2 BAND3 zt_tank
 XIND TP TN zt_inductor
 XBUF VDDBUF VSS EN TP TN LO_P LO_N zt_buffer
+
+* pair supply, cut in power-down
+* With its gate at VDD the LVT tail still leaked 26 uA at ff and 85 C, so the pair's supply
+* is switched off with EN. The switch's drop reaches the tail as a gate error against the
+* bias diode, so it is wide enough to keep that drop near a millivolt.
+Xheader_inv_n header_gate EN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+Xheader_inv_p header_gate EN VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xheader1 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
+Xheader2 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
+Xheader3 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
+Xheader4 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
+Xheader5 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
+Xheader6 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
+Xheader7 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
+Xheader8 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
 
 * varactor n-well to substrate, which the kit's model leaves out: 15 fF with a Q of 5
 CJP TP JP 15f

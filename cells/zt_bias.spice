@@ -8,14 +8,21 @@ Xen_inv_p enable_n EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as
 Xen_buf_n enable enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xen_buf_p enable enable_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* reference pin, opened in power-down
+* With EN low the microcontroller's reference still pulls on the pin, so the diode is cut
+* off from it, and the filter with it, which would otherwise pass VDD over 500 kohm.
+Xpin_n IBIAS enable reference VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpin_p IBIAS enable_n reference VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+Xreference_off reference enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, leaks into the diode
+
 * reference diode
-Xdiode IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one tail unit, tail is 80 of these
+Xdiode reference reference VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one tail unit, tail is 80 of these
 
 * tail gate filter
 * R is far above 1/gm of the diode, so above the pole its own noise current into the gate
 * capacitance sets the tail noise at 1 MHz, and that noise falls as C grows. The tail node's
 * share of the phase noise was the largest at 10 pF, so C is 20 pF. The pole is near 13 kHz.
-Xfilter_r IBIAS VBP VSS sky130_fd_pr__res_high_po W=0.35 L=500 $ about 500 kohm at 1 kohm/um
+Xfilter_r reference VBP VSS sky130_fd_pr__res_high_po W=0.35 L=500 $ about 500 kohm at 1 kohm/um
 Xfilter_c VBP VDD sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ about 20 pF, 24 pF with the tail gate
 
 * tail off in power-down
@@ -26,9 +33,9 @@ Xvbp_off VBP enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.
 * divider bias leg
 * The leg is switched at its gate, since a series switch costs headroom at ss and -40 C.
 * The gate switches pass the diode's voltage, about VDD - 0.8 V, so they are low-threshold.
-Xleg_gate_n IBIAS enable leg_gate VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
-Xleg_gate_p IBIAS enable_n leg_gate VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xleg_off leg_gate enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, leaks into IBIAS
+Xleg_gate_n reference enable leg_gate VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
+Xleg_gate_p reference enable_n leg_gate VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xleg_off leg_gate enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, leaks into the diode
 Xleg_mirror VBN leg_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ unit copy, 50 uA
 Xvbn_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ divider tail unit
 Xvbn_off VBN enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,14 +93,14 @@ Xboost_tg1_n boost_node boost boost_mid_sw VSS sky130_fd_pr__nfet_01v8_lvt W=100
 Xboost_tg1_p boost_node boost_n boost_mid_sw VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 Xboost_tg2_n boost_mid_sw boost VBP VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Xboost_tg2_p boost_mid_sw boost_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-Xboost_park_n boost_mid_sw boost_n IBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xboost_park_p boost_mid_sw boost IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xboost_park_n boost_mid_sw boost_n reference VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xboost_park_p boost_mid_sw boost reference VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bypass phase
 * The boost ratio is only good to a few percent, so for the rest of the window
 * the filter resistor is shorted and VBP settles onto the diode itself. The switch is
 * sized near the diode's own 1/gm (about 2 kohm), so the diode sets the settling.
-Xbypass_tg_n IBIAS bypass VBP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low threshold, since the diode sits mid-rail
-Xbypass_tg_p IBIAS bypass_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+Xbypass_tg_n reference bypass VBP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ low threshold, since the diode sits mid-rail
+Xbypass_tg_p reference bypass_n VBP VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 .ends zt_bias

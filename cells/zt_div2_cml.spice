@@ -3,9 +3,12 @@
 .subckt zt_div2_cml VDD VSS VBN CKP CKN QP QN
 
 * master loads
-* about 1.35 kohm, so 0.4 mA gives a 0.55 V swing
-XRMP VDD mp VSS sky130_fd_pr__res_high_po w=2 l=7
-XRMN VDD mn VSS sky130_fd_pr__res_high_po w=2 l=7
+* About 1.9 kohm, for a 0.7 V swing at 0.36 mA. The latch gain is set by the poly, so the
+* low resistor corner with slow, hot devices is the weakest case. At l=7 the latches never
+* regenerated there, l=8 was the shortest that toggled from 1.8 to 3.0 GHz, and l=10 keeps
+* a margin over it.
+XRMP VDD mp VSS sky130_fd_pr__res_high_po w=2 l=10
+XRMN VDD mn VSS sky130_fd_pr__res_high_po w=2 l=10
 
 * master, tracks while CKP is high
 XM1 mn QN mt VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
@@ -20,8 +23,8 @@ XM6 mh CKN ms VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.5
 XM7 ms VBN VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * slave loads
-XRSP VDD QP VSS sky130_fd_pr__res_high_po w=2 l=7
-XRSN VDD QN VSS sky130_fd_pr__res_high_po w=2 l=7
+XRSP VDD QP VSS sky130_fd_pr__res_high_po w=2 l=10
+XRSN VDD QN VSS sky130_fd_pr__res_high_po w=2 l=10
 
 * slave, tracks while CKN is high
 XS1 QN mp st VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16

@@ -66,7 +66,9 @@ def main():
     t90 = waveform.rise_time_to_fraction(t, v, EN_TIME, final)
     times, tail = waveform.running_mean(t, waveform.column(table, "i(vpair)"), CURRENT_WINDOW)
     times, tail = waveform.running_mean(times, tail, CURRENT_WINDOW)
-    tail_t90 = waveform.time_to_fraction(times, tail, EN_TIME, tail_final)
+    # The pair's supply switch charges the pair and tank at enable, so the supply current
+    # spikes well before the tail has settled. The time counts from its last rise through 90%.
+    tail_t90 = waveform.settling_time_to_fraction(times, tail, EN_TIME, tail_final)
     print(f"t90_ns = {t90 * 1e9:.3f}")
     print(f"swing_pk_v = {final:.4f}")
     print(f"tail_t90_ns = {tail_t90 * 1e9:.3f}")

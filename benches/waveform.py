@@ -194,6 +194,19 @@ def time_to_fraction(t, v, t0, final, fraction=0.9):
     return _first_reaching(t, v, t0, final, fraction)
 
 
+def settling_time_to_fraction(t, v, t0, final, fraction=0.9):
+    """Seconds from t0 until v rises through fraction * final for the last time."""
+    t, v = _trace(t, v)
+    _first_reaching(t, v, t0, final, fraction)
+    late = t > t0
+    below = np.flatnonzero(late & (v < fraction * final))
+    if not len(below):
+        return t[np.argmax(late)] - t0
+    if below[-1] == len(t) - 1:
+        raise ValueError(f"below {fraction:g} x {final:g} at the end of the record ({v[-1]:.4g})")
+    return t[below[-1] + 1] - t0
+
+
 def _first_reaching(t, v, t0, final, fraction):
     if not (math.isfinite(final) and final > 0):
         raise ValueError(f"final value must be positive, got {final}")

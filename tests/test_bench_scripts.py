@@ -159,7 +159,7 @@ def test_top_post_fails_without_a_run(tmp_path):
     assert result.returncode != 0 and not result.stdout
 
 
-def startup_runs(folder, ripple=0.5, f0=2.4e9):
+def startup_runs(folder, ripple=0.5, f0=2.4e9, inrush=0.0):
     """A settled run and an enable run: amplitude and tail current rise from EN at 5 ns."""
     t = np.arange(0, 300e-9, 5e-12)
     carrier = np.sin(2 * math.pi * f0 * t)
@@ -169,6 +169,8 @@ def startup_runs(folder, ripple=0.5, f0=2.4e9):
     # amplitude grows with a 20 ns time constant, the tail current with 10 ns
     envelope = 0.9 * np.clip(1 - np.exp(-(t - 5e-9) / 20e-9), 0, None)
     tail = 4e-3 * np.clip(1 - np.exp(-(t - 5e-9) / 10e-9), 0, None)
+    # the supply switch's charge at enable, 3 ns above the settled current
+    tail = tail + inrush * 4e-3 * ((t > 5e-9) & (t < 8e-9))
     write(folder / "settled.dat", {"time": t, "v(tp)": settled / 2 + 0.6, "v(tn)": -settled / 2 + 0.6,
                                    "i(vpair)": 4e-3 * ripple_wave})
     write(folder / "startup.dat", {"time": t, "v(tp)": envelope * carrier / 2 + 0.6,
@@ -222,6 +224,14 @@ def test_startup_post_fails_outside_the_tuning_range(tmp_path, f0):
     result = post("startup_post.py", tmp_path)
     assert result.returncode != 0 and not result.stdout
     assert "outside" in result.stderr
+
+
+def test_startup_post_tail_time_ignores_the_enable_inrush(tmp_path):
+    startup_runs(tmp_path, inrush=2.0)
+    result = post("startup_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert 10 * math.log(10) <= float(lines["tail_t90_ns"]) <= 10 * math.log(10) + 1.1
 
 
 def test_startup_post_fails_without_the_tail_current(tmp_path):

@@ -154,6 +154,23 @@ def test_lower_bound_needs_the_lo():
         waveform.div_ratio_lower_bound([1e-10], [], 1e-9, 1e-9)
 
 
+def test_settling_time_skips_an_early_spike():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    rise = 1 - np.exp(-np.clip(t - 5e-9, 0, None) / 10e-9)
+    spike = 2.0 * ((t > 6e-9) & (t < 8e-9))
+    v = rise + spike
+    assert waveform.time_to_fraction(t, v, 5e-9, 1.0) == pytest.approx(1.1e-9, abs=0.11e-9)
+    assert waveform.settling_time_to_fraction(t, v, 5e-9, 1.0) == pytest.approx(10e-9 * math.log(10), abs=0.11e-9)
+
+
+def test_settling_time_fails_when_it_ends_low_or_never_rises():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    with pytest.raises(ValueError, match="end of the record"):
+        waveform.settling_time_to_fraction(t, 1.0 - (t > 90e-9), 5e-9, 1.0)
+    with pytest.raises(ValueError, match="never reaches"):
+        waveform.settling_time_to_fraction(t, 0.5 * np.ones_like(t), 5e-9, 1.0)
+
+
 # start-up
 
 def startup_trace(final=1.2, tau=10e-9, enable=5e-9, stop=150e-9):

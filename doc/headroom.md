@@ -1,19 +1,38 @@
 # Headroom of the pair and tail
 
-The complementary pair stacks the NMOS Vgs, the PMOS Vsg and the tail's Vsd between the rails,
-so the slow and cold corner at the lowest supply is where the tail runs out of room. The table
-is the balanced operating point (EN high, code 0, VTUNE 0.9 V) from the headroom bench, run as
-`make headroom CORNER=ss` and likewise for tt and ff, on the schematic.
+The complementary pair stacks the NMOS Vgs, the PMOS Vsg, the tail's Vsd and the drop of the
+pair's supply switch between the rails. So the slow and cold corner at the lowest supply is
+where the tail runs out of room. The plan asks that NMOS Vgs + PMOS Vsg + tail Vdsat + the
+switch drop + 50 mV fit within 1.62 V there.
 
-| Corner | NMOS Vgs (V) | PMOS Vsg (V) | Tail Vsd (V) | Tail Vdsat (V) | Tail current (mA) |
-| --- | --- | --- | --- | --- | --- |
-| ss, 1.62 V, -40 C | 0.697 | 0.772 | 0.151 | 0.148 | 2.52 |
-| tt, 1.80 V, 27 C | 0.642 | 0.670 | 0.489 | 0.200 | 3.89 |
-| ff, 1.98 V, 85 C | 0.584 | 0.561 | 0.836 | 0.248 | 4.60 |
+The table is the balanced operating point (EN high, code 0, VTUNE 0.9 V) from the headroom
+bench, `make headroom CORNER=ss` and likewise for tt and ff, on the schematic at commit
+HEADROOM_COMMIT.
 
-At ss and -40 C the tail sits at the edge of saturation, with 3 mV to spare, and gives 2.5 mA
-instead of the 3.8 mA that the mirror would set. The plan's headroom sum (NMOS Vgs, PMOS Vsg,
-tail Vdsat and 50 mV within 1.62 V) is missed by 47 mV there. The loop gain at that corner is
-still about 3 on the schematic (loopgain bench), because gm per milliamp is high when cold, but
-the tail current then depends on the supply and the pair's thresholds. This stays open, and
-doc/failures.md keeps the attempts.
+HEADROOM_TABLE
+
+At ss and -40 C the tail sits at the edge of saturation and gives about 2.5 mA, where the
+mirror sets 3.8 mA, and the headroom sum is missed by HEADROOM_MISS mV. The loop gain there is
+still near 3 on the schematic, because gm per milliamp is high when cold, and in oscillation
+the tank's common mode lifts the tail node, so the start-up bench reads about 3.3 mA there.
+The current is still set by headroom rather than by the mirror, and it follows the supply.
+This case stays open.
+
+## Sizings tried
+
+Each attempt changed sizes only and was run with the headroom bench at ss, -40 C, 1.62 V.
+
+| Attempt | Change | Headroom sum margin | Tail current | Why it fell short |
+| --- | --- | --- | --- | --- |
+| 1 | tail 3200 um (four halves), with the bias diode, divider leg and boost diode doubled to keep the ratios | -7 mV | 2.52 mA | Vdsat fell from 0.148 to 0.108 V, but the current stayed where it was |
+| 2 | attempt 1 and PMOS pair at 300 um | +27 mV | 2.71 mA | the sum is met, but the current is still far from 3.8 mA, and the wider PMOS pair loads the tank |
+| 3 | tail and mirror devices at L = 0.35 um (tail 1600 um), PMOS pair at 300 um, with the supply switch | +33 mV | 2.35 mA | the short tail loses more current to its low Vsd, and the top bench at tt read 2500 and 1981 MHz at codes 0 and 15 (2668 and 2060 MHz before), which moves the band below the tuning plan |
+
+Attempts 1 and 2 were run before the pair's supply switch was added, which takes about 3 mV
+more. The PMOS pair at L = 0.25 um was also tried, but the kit has no pfet_01v8_lvt model for
+that length.
+
+What stands between the tail and its mirror current is the tail's low Vsd at this corner,
+not its Vdsat, so a sizing of the tail alone cannot close it. A mirror whose diode sees the
+tail's own Vsd would, and so would a lower pair voltage from a tank common mode set apart
+from the NMOS Vgs. Both change the architecture, so they wait for the next review.

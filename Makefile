@@ -17,7 +17,7 @@ CROSSINGS := crossings/zantank.crossings.toml
 crossings:
 	@mkdir -p build/crossings && rm -f build/crossings/status
 	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P 2 -L 1 sh -c \
-	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 \
+	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 --out build/crossings/$$0.$$1 \
 	   > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?" >> build/crossings/status'
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
 

@@ -5,8 +5,10 @@
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 
-* enable falls at 20 ns from a running operating point
-VEN en_src 0 pulse({vdd} 0 20n 100p 100p 1 2)
+* enable pulsed high for 40 ns, so that power-down is also reached through a falling edge
+* Starting enabled sent the operating point at ff, -40 C, 1.98 V into gmin stepping, where
+* the varactor model overflowed, so the run starts in power-down.
+VEN en_src 0 pulse(0 {vdd} 20n 100p 100p 40n 10u)
 REN en_src en 1k
 
 * the microcontroller's reference: a kit mirror fed by a bench current
@@ -35,7 +37,8 @@ CLOP lo_p 0 20f
 CLON lo_n 0 20f
 CDIV4 div4 0 15f
 
-.nodeset v(tp)=0.65 v(tn)=0.65
+* powered down, the pair and tank settle near ground
+.nodeset v(tp)=0.05 v(tn)=0.05
 .csparam vsup = {vdd}
 
 .control

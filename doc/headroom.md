@@ -6,13 +6,19 @@ where the tail runs out of room. The plan asks that NMOS Vgs + PMOS Vsg + tail V
 switch drop + 50 mV fit within 1.62 V there.
 
 The table is the balanced operating point (EN high, code 0, VTUNE 0.9 V) from the headroom
-bench, `make headroom CORNER=ss` and likewise for tt and ff, on the schematic at commit
-HEADROOM_COMMIT.
+bench, `signoff sim signoff/zantank.toml headroom --corner ss` and likewise for tt and ff, on
+the schematic at commit 9f54756.
 
-HEADROOM_TABLE
+| Corner | NMOS Vgs (V) | PMOS Vsg (V) | Switch drop (mV) | Tail Vsd (V) | Tail Vdsat (V) | Tail current (mA) | Sum margin (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss, 1.62 V, -40 C | 0.696 | 0.770 | 2.6 | 0.152 | 0.146 | 2.46 | -44 |
+| tt, 1.80 V, 27 C | 0.640 | 0.665 | 3.1 | 0.492 | 0.198 | 3.79 | +244 |
+| ff, 1.98 V, 85 C | 0.580 | 0.549 | 3.1 | 0.848 | 0.241 | 4.34 | +557 |
+
+The sum margin is the supply less the plan's sum, so it is negative where the sum is missed.
 
 At ss and -40 C the tail sits at the edge of saturation and gives about 2.5 mA, where the
-mirror sets 3.8 mA, and the headroom sum is missed by HEADROOM_MISS mV. The loop gain there is
+mirror sets 3.8 mA, and the headroom sum is missed by 44 mV. The loop gain there is
 still near 3 on the schematic, because gm per milliamp is high when cold, and in oscillation
 the tank's common mode lifts the tail node, so the start-up bench reads about 3.3 mA there.
 The current is still set by headroom rather than by the mirror, and it follows the supply.

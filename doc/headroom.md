@@ -19,7 +19,9 @@ The sum margin is the supply less the plan's sum, so it is negative where the su
 
 At ss and -40 C the tail sits at the edge of saturation and gives about 2.5 mA, where the
 mirror sets 3.8 mA, and the headroom sum is missed by 44 mV. The loop gain there is
-still near 3 on the schematic, because gm per milliamp is high when cold, and in oscillation
+still 2.87 on the schematic without mismatch, because gm per milliamp is high when cold
+(`signoff sim signoff/zantank.toml loopgain --corner ss --at temp=-40 --samples 0`, commit
+9f54756), and in oscillation
 the tank's common mode lifts the tail node, so the start-up bench reads about 3.3 mA there.
 The current is still set by headroom rather than by the mirror, and it follows the supply.
 This case stays open.

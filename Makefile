@@ -3,20 +3,21 @@ CONFIG := signoff/zantank.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all top loopgain startup tuning phasenoise headroom powerdown crossings unit signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise headroom powerdown stress crossings unit signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
 
-top loopgain startup tuning phasenoise headroom powerdown:
+top loopgain startup tuning phasenoise headroom powerdown stress:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-# each case of crossings/cases once, two at a time, outside CI
+# each case of crossings/cases once, JOBS at a time, outside CI
 # A case's log keeps everything its bench printed, and its exit status is listed at the end.
 CROSSINGS := crossings/zantank.crossings.toml
+JOBS ?= 2
 crossings:
 	@mkdir -p build/crossings && rm -f build/crossings/status
-	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P 2 -L 1 sh -c \
+	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 --out build/crossings/$$0.$$1 \
 	   > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?" >> build/crossings/status'
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status

@@ -1,4 +1,4 @@
-"""Phase noise estimate from the impulse sensitivity function (Hajimiri and Lee)."""
+"""Phase noise from impulse sensitivities and noise densities, after Hajimiri and Lee."""
 
 import math
 
@@ -50,72 +50,93 @@ def phase_shift(ref_edges, inj_edges, period, after, until=None):
     return 2 * math.pi * shift.mean() / period
 
 
-def isf(dphi, dq, qmax):
-    """Impulse sensitivity Gamma = dphi * qmax / dq."""
+def sensitivity(dphi, dq):
+    """Phase shift per injected charge, in rad/C, at each phase of the cycle."""
     dphi = np.asarray(dphi, dtype=float)
-    dq = np.asarray(dq, dtype=float)
-    if not (np.isfinite(dphi).all() and np.isfinite(dq).all()):
-        raise ValueError("phase shift or injected charge contains NaN or inf")
-    if (dq == 0).any():
-        raise ValueError("injected charge is zero")
-    if not (math.isfinite(qmax) and qmax > 0):
-        raise ValueError(f"qmax must be positive, got {qmax}")
-    return dphi * qmax / dq
+    if dphi.ndim != 1 or len(dphi) < 3:
+        raise ValueError(f"phase shifts must be one cycle of at least 3 samples, got shape {dphi.shape}")
+    if not np.isfinite(dphi).all():
+        raise ValueError("phase shift contains NaN or inf")
+    if not (math.isfinite(dq) and dq != 0):
+        raise ValueError(f"injected charge must be finite and nonzero, got {dq}")
+    return dphi / dq
 
 
-def estimate(nodes, f0, fm):
-    """Total phase noise at offset fm in dBc/Hz, and a dict of each node's own share."""
-    if not nodes:
-        raise ValueError("no noise nodes")
-    if not (math.isfinite(f0) and f0 > 0):
-        raise ValueError(f"carrier frequency must be positive, got {f0}")
-    if not (math.isfinite(fm) and 0 < fm < f0 / 2):
-        raise ValueError(f"offset must lie between 0 and f0/2, got {fm}")
+def cyclostationary_share(h, white, flicker, offset):
+    """Single-sideband phase noise of one source, as a power ratio per Hz at the offset.
 
-    densities = {}
-    for node in nodes:
-        name, density = _node_density(node, 2 * math.pi * fm)
-        if name in densities:
-            raise ValueError(f"node {name} appears twice")
-        densities[name] = density
+    h is the source's own sensitivity in rad/C at equally spaced phases. white and flicker are
+    its current densities in A^2/Hz at those phases (or one value for a stationary source),
+    white from near the carrier and flicker the excess at the offset.
+    """
+    h = _cycle(h, "sensitivity")
+    white = _density(white, len(h), "white density")
+    flicker = _density(flicker, len(h), "flicker density")
+    if not h.any():
+        raise ValueError("sensitivity is zero at every phase")
+    omega = _offset(offset)
 
-    total = _dbc(sum(densities.values()))
-    return total, {name: _dbc(density) for name, density in densities.items()}
+    # the effective ISF h*alpha, with alpha^2 the density's own shape along the cycle
+    upconverted = np.mean(h * np.sqrt(flicker)) ** 2
+    return (np.mean(h**2 * white) + upconverted) / (2 * omega**2)
 
 
-def _node_density(node, omega):
+def baseband_share(gain, density, offset):
+    """Phase noise of a slow source with a static gain in Hz per unit and a density in unit^2/Hz."""
+    if not math.isfinite(gain):
+        raise ValueError(f"gain must be finite, got {gain}")
+    if not (math.isfinite(density) and density >= 0):
+        raise ValueError(f"density must be zero or positive, got {density}")
+    _offset(offset)
+    return gain**2 * density / (2 * offset**2)
+
+
+def total(shares):
+    """Sum of the shares in dBc/Hz, and each share in dBc/Hz."""
+    if not shares:
+        raise ValueError("no noise sources")
+    for name, share in shares.items():
+        if not (math.isfinite(share) and share > 0):
+            raise ValueError(f"share of {name} must be positive, got {share}")
+    return dbc(sum(shares.values())), {name: dbc(share) for name, share in shares.items()}
+
+
+def dbc(ratio):
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise ValueError(f"phase noise ratio must be positive, got {ratio}")
+    return 10 * math.log10(ratio)
+
+
+def _cycle(values, label):
     try:
-        name = node["name"]
-        values = node["gamma"]
-        numbers = {key: float(node[key]) for key in ("qmax", "s_white", "s_low")}
-    except KeyError as key:
-        raise ValueError(f"node {node.get('name', '?')} lacks {key}") from None
-    except (TypeError, ValueError):
-        raise ValueError(f"node {node.get('name', '?')} has a non-numeric qmax or density") from None
-
-    for key, value in numbers.items():
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"node {name}: {key} must be positive, got {value}")
-    try:
-        gamma = np.asarray(values, dtype=float)
+        values = np.asarray(values, dtype=float)
     except ValueError:
-        raise ValueError(f"node {name}: gamma samples of unequal length") from None
-    if gamma.ndim != 1:
-        raise ValueError(f"node {name}: gamma must be one cycle of samples, got shape {gamma.shape}")
-
-    # Three equally spaced phases are the fewest that give the exact rms of a sinusoidal gamma.
-    if len(gamma) < 3:
-        raise ValueError(f"node {name}: {len(gamma)} gamma samples, at least 3 needed")
-    if not np.isfinite(gamma).all():
-        raise ValueError(f"node {name}: gamma contains NaN or inf")
-    if not gamma.any():
-        raise ValueError(f"node {name}: gamma is zero at every phase")
-
-    dc_squared = gamma.mean() ** 2
-    ac_squared = max(np.mean(gamma**2) - dc_squared, 0.0)
-    charge = numbers["qmax"] * omega
-    return name, (numbers["s_low"] * dc_squared + numbers["s_white"] * ac_squared) / charge**2
+        raise ValueError(f"{label} samples of unequal length") from None
+    if values.ndim != 1:
+        raise ValueError(f"{label} must be one cycle of samples, got shape {values.shape}")
+    # Three equally spaced phases are the fewest that give the exact rms of a sinusoid.
+    if len(values) < 3:
+        raise ValueError(f"{len(values)} {label} samples, at least 3 needed")
+    if not np.isfinite(values).all():
+        raise ValueError(f"{label} contains NaN or inf")
+    return values
 
 
-def _dbc(density):
-    return 10 * math.log10(density / 2)
+def _density(values, count, label):
+    try:
+        values = np.asarray(values, dtype=float)
+    except ValueError:
+        raise ValueError(f"{label} samples of unequal length") from None
+    if values.ndim == 0:
+        values = np.full(count, float(values))
+    if values.shape != (count,):
+        raise ValueError(f"{label} has {values.size} samples for {count} phases")
+    if not np.isfinite(values).all() or (values < 0).any():
+        raise ValueError(f"{label} must be finite and zero or positive")
+    return values
+
+
+def _offset(offset):
+    if not (math.isfinite(offset) and offset > 0):
+        raise ValueError(f"offset must be positive, got {offset}")
+    return 2 * math.pi * offset

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase noise estimate from the impulse sensitivity function on transistors, with .noise densities at the operating point."""
+"""Phase noise estimate of the oscillator on transistors, one share for each physical noise source."""
 
 import math
 import os
@@ -9,155 +9,214 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import injection  # noqa: E402
 import phase_noise  # noqa: E402
 import spice_run  # noqa: E402
-import waveform  # noqa: E402
 
 # a code and tuning voltage near the middle of the band at typical
 CODE = 5
 VTUNE = 0.9
 OFFSET = 1e6
+FREQUENCY_GUESS = 2.3e9
 
-# White densities are read between the flicker corner and the tank's resonance. Near the
-# carrier the operating point's negative resistance distorts the input-referred density.
-WHITE_LO = 150e6
-WHITE_HI = 250e6
+TAIL = "xvco.xpair.tail"
+VBP = "xvco.vbp"
+SAVES = ["outp", "outn", TAIL, VBP, "vdd"]
+PAIR_PORTS = {"VDD": "vdd", "VSS": "0", "VBP": VBP, "AP": "outp", "AN": "outn"}
+PAIR_LINE = "XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn zantank_vco"
 
-PHASES = 32
-SETTLE = 100e-9
-SLOT_CYCLES = 12
-SKIP_CYCLES = 6
-DQ = 30e-15
-PULSE = 20e-12
+# static steps, about 1% of the tail current and of the tuning range
+TAIL_STEP = 40e-6
+VTUNE_STEP = 10e-3
+GATE_STEP = 1e-3
+STEP_STOP = 170e-9
+STEP_WINDOW = (110e-9, 165e-9)
 
-# injection nodes: tank nodes and the tail node inside the pair
-NODES = {"tp": "outp", "tn": "outn", "tail": "xvco.xpair.tail"}
+# DC steps and short injections must agree this well on the tail's gain
+GAIN_AGREEMENT = 2.0
 
-NOISE = """* zantank noise densities at the operating point
-{circuit}
-ITP 0 outp dc 0 ac 0
-ITN 0 outn dc 0 ac 0
-ITAIL 0 xvco.xpair.tail dc 0 ac 0
-.control
-{runs}.endc
-.end
-"""
+WORKERS = int(os.environ.get("PHASENOISE_WORKERS", "4"))
 
-NOISE_RUN = """noise v({net}) {source} lin 3 {start} {stop}
-let s = noise1.inoise_spectrum[1]
-echo "density_{kind} {net} $&s"
+NETWORK_RUNS = """noise v({vbp}) VNOISEIN lin 3 {start} {stop}
+let density = noise1.onoise_spectrum[1]
+echo "density_vbp $&density"
 destroy all
 """
-SOURCES = {"outp": "ITP", "outn": "ITN", "xvco.xpair.tail": "ITAIL"}
-
-TRANSIENT = """* zantank ISF run: {name}
-{circuit}
-{injection}
-.option reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outn) v(xvco.xpair.tail)
-tran 1p {stop} 0 2p
-wrdata {name}.dat v(outp) v(outn) v(xvco.xpair.tail)
-.endc
-.end
-"""
 
 
-def noise_runs():
-    """A .noise run for each node, around the offset and around the carrier."""
-    runs = []
-    for net, source in SOURCES.items():
-        runs.append(NOISE_RUN.format(net=net, source=source, kind="low", start=0.9 * OFFSET, stop=1.1 * OFFSET))
-        runs.append(NOISE_RUN.format(net=net, source=source, kind="white", start=WHITE_LO, stop=WHITE_HI))
-    return "".join(runs)
+def pair_devices():
+    """The MOS lines of zt_pair as (label, terminal nets, model and parameters)."""
+    path = os.path.join(spice_run.ROOT, "cells", "zt_pair.spice")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    devices = []
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM"):
+            continue
+        if len(fields) < 6:
+            raise ValueError(f"{path}: short device line {line!r}")
+        label = fields[0][1:].lower()
+        nets = [PAIR_PORTS.get(net, f"xvco.xpair.{net.lower()}") for net in fields[1:5]]
+        devices.append((label, dict(zip("dgsb", nets)), " ".join(fields[5:])))
+    if len(devices) != 6:
+        raise ValueError(f"{path}: {len(devices)} MOS lines, the pair and its tail have 6")
+    return devices
 
 
-def densities(log):
-    found = {}
-    for kind, node, value in re.findall(r"^density_(low|white) (\S+) (\S+)$", log, re.MULTILINE):
-        density = float(value)
-        if not (math.isfinite(density) and density > 0):
-            raise ValueError(f".noise gave {value} A/rtHz at {node}")
-        found[(kind, node)] = density ** 2
-    for node in NODES.values():
-        for kind in ("low", "white"):
-            if (kind, node) not in found:
-                raise ValueError(f"no {kind} noise density for {node} in the .noise log")
-    return found
+def net_key(net):
+    return {"0": "ground", TAIL: "tail", VBP: "vbp"}.get(net, net)
 
 
-def edges_of(folder, name):
-    table = waveform.read_table(os.path.join(folder, name + ".dat"))
-    v = waveform.column(table, "outp") - waveform.column(table, "outn")
-    return table, waveform.rising_edges(table["time"], v, 0.0, 0.05)
+def pattern_of(drain, source):
+    return f"{net_key(drain)}_{net_key(source)}", ((drain, source),)
 
 
-def injection_times(edges, period):
-    """Time of each injection: one slot of SLOT_CYCLES cycles for each phase, after SETTLE."""
-    first = np.flatnonzero(edges > SETTLE)[0]
-    return [edges[first + slot * SLOT_CYCLES] + period * slot / PHASES for slot in range(PHASES)]
+def temperature(header):
+    match = re.search(r"^\.temp\s+(\S+)", header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError("no .temp line in the sign-off header")
+    return float(match.group(1))
 
 
-def pwl(times):
-    points = ["0 0"]
-    for start in times:
-        points += [f"{start:.6e} 0", f"{start + PULSE / 2:.6e} {2 * DQ / PULSE:.6e}", f"{start + PULSE:.6e} 0"]
-    return " ".join(points)
+def tune_resistance(text):
+    match = re.search(r"^RTUNE\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE)
+    if not match:
+        raise ValueError("no RTUNE line in the oscillator deck")
+    return injection.spice_number(match.group(1))
+
+
+def held_pair(text, common_mode):
+    """The oscillator deck with the pair's drains and gates held at the tank's DC level."""
+    if PAIR_LINE not in text:
+        raise ValueError("the oscillator deck no longer joins the pair to the tank as expected")
+    held = text.replace(PAIR_LINE, PAIR_LINE.replace("outp outn outp outn", "pair_p pair_n outp outn"))
+    held = re.sub(r"^\.nodeset.*$", "", held, flags=re.MULTILINE)
+    return (held + f"VHOLDP pair_p 0 dc {common_mode:.6g}\nVHOLDN pair_n 0 dc {common_mode:.6g}\n"
+            + injection.NOISE_INPUT + "\n")
 
 
 def main():
     folder = spice_run.work_folder()
     text = spice_run.vco(CODE, VTUNE)
+    header = spice_run.header()
+    four_kt = injection.thermal(temperature(header))
+    devices = pair_devices()
 
-    # reference run, and the noise densities beside it
-    stop = SETTLE + (PHASES + 1) * SLOT_CYCLES / 2.3e9 + 10e-9
-    reference, noise_log = spice_run.run_all(folder, [
-        ("reference", TRANSIENT.format(name="reference", circuit=text, injection="", stop=stop)),
-        ("noise", NOISE.format(circuit=text, runs=noise_runs())),
-    ])
-    table, ref_edges = edges_of(folder, "reference")
-    period = 1 / waveform.frequency(ref_edges, SETTLE)
-    f0 = 1 / period
-    times = injection_times(ref_edges, period)
-    if times[-1] + SLOT_CYCLES * period > ref_edges[-1]:
-        raise ValueError("the reference run ends before the last injection slot")
+    # reference and static steps
+    spice_run.run_all(folder, [
+        injection.reference_deck(text, SAVES, FREQUENCY_GUESS),
+        ("tail_step", injection.transient("tail_step", text, SAVES[:2], STEP_STOP,
+                                          f"ISTEP 0 {TAIL} dc {TAIL_STEP:g}")),
+        ("vtune_step", injection.transient("vtune_step", spice_run.vco(CODE, VTUNE + VTUNE_STEP), SAVES[:2],
+                                           STEP_STOP)),
+    ], workers=WORKERS)
+    reference = injection.Reference(folder, "reference", "outp", "outn")
+    f0 = reference.frequency
+    table = reference.table
+    late = table["time"] > injection.SETTLE
+    common_mode = float(np.mean((table["v(outp)"] + table["v(outn)"])[late]) / 2)
 
-    # amplitude of each node for qmax, from the reference run
-    late = table["time"] > SETTLE
-    amplitude = {key: 0.5 * float(np.ptp(waveform.column(table, net)[late])) for key, net in NODES.items()}
+    # injection patterns, one for each pair of terminals
+    patterns = {"outp_outn": (("outp", "outn"),), "common": (("outp", "0"), ("outn", "0"))}
+    channel = {}
+    for label, nets, _ in devices:
+        key, pattern = pattern_of(nets["d"], nets["s"])
+        patterns[key] = pattern
+        channel[label] = key
 
-    # one run for each node, all 32 phases in it
-    runs = [(f"inject_{key}", TRANSIENT.format(name=f"inject_{key}", circuit=text, stop=stop,
-                                             injection=f"IINJ 0 {net} pwl({pwl(times)})"))
-            for key, net in NODES.items()]
-    spice_run.run_all(folder, runs, workers=3)
-    noise = densities(noise_log)
+    # lone devices at each phase's bias
+    bias = injection.bias_at(table, reference.times, sorted({net for _, nets, _ in devices for net in nets.values()
+                                                             if net != "0"}))
+    lone = {label: (model, {terminal: np.zeros(injection.PHASES) if net == "0" else bias[net]
+                            for terminal, net in nets.items()})
+            for label, nets, model in devices}
+    tail_devices = [label for label, nets, _ in devices if nets["d"] == TAIL]
+    frequencies = (f0, OFFSET)
+    device_deck = injection.device_noise_deck("lone devices", header + spice_run.netlist(), lone, frequencies,
+                                              stepped=tail_devices, gate_step=GATE_STEP)
 
-    nodes = []
-    for key, net in NODES.items():
-        _, inj_edges = edges_of(folder, f"inject_{key}")
-        cumulative = []
-        for slot, start in enumerate(times):
-            after = start + SKIP_CYCLES * period
-            until = start + (SLOT_CYCLES - 1) * period
-            cumulative.append(phase_noise.phase_shift(ref_edges, inj_edges, period, after, until))
-        dphi = np.diff([0.0] + cumulative)
-        # qmax from the node's own swing and capacitance cancels in the estimate; it only scales Gamma
-        qmax = 2.7e-12 * max(amplitude[key], 1e-3)
-        gamma = phase_noise.isf(dphi, DQ, qmax)
-        nodes.append({"name": key, "gamma": gamma, "qmax": qmax,
-                      "s_white": noise[("white", net)], "s_low": noise[("low", net)]})
-        print(f"gamma_rms_{key} = {math.sqrt(np.mean(gamma ** 2)):.4f}")
-        print(f"gamma_dc_{key} = {np.mean(gamma):.4f}")
+    # tank network at its DC level, and the vbp line's noise
+    network = injection.admittance_deck("tank network", held_pair(text, common_mode),
+                                        [("outp", common_mode), ("outn", common_mode)], f0)
+    network = network.replace(".endc", NETWORK_RUNS.format(vbp=VBP, start=0.99 * OFFSET, stop=1.01 * OFFSET)
+                              + ".endc", 1)
+    inductor = header + spice_run.netlist() + "XLONE lone_p 0 zt_inductor\n"
+    inductor_deck = injection.admittance_deck("inductor", inductor, [("lone_p", 0.0)], f0)
 
-    total, shares = phase_noise.estimate(nodes, f0, OFFSET)
+    decks = injection.injection_decks(reference, text, SAVES[:2], patterns, injection.record_length(FREQUENCY_GUESS))
+    logs = spice_run.run_all(folder, [("devices", device_deck), ("network", network),
+                                      ("inductor", inductor_deck)] + decks, workers=WORKERS)
+    device_log, network_log, inductor_log = logs[:3]
+    h = injection.read_sensitivities(folder, reference, patterns)
+    densities, currents = injection.device_noise(device_log, lone, frequencies)
+
+    shares = {}
+
+    # inductor loss, a floating source across the tank
+    y_inductor = injection.admittances(inductor_log, 1)[0]
+    shares["inductor"] = phase_noise.cyclostationary_share(h["outp_outn"], four_kt * y_inductor.real, 0.0, OFFSET)
+
+    # tank, bank, varactor and buffer losses: 4kT Re(Y), split into its differential and common parts
+    y_pp, y_np = injection.admittances(network_log, 2)
+    y_pp, y_np = y_pp - y_inductor, y_np + y_inductor
+    own, mutual = four_kt * y_pp.real, four_kt * y_np.real
+    if own - mutual <= 0 or own + mutual < 0:
+        raise ValueError(f"tank network has no loss (Re Y = {y_pp.real:.3g} and {y_np.real:.3g} S)")
+    shares["tank_differential"] = phase_noise.cyclostationary_share(h["outp_outn"], (own - mutual) / 2, 0.0, OFFSET)
+    shares["tank_common"] = phase_noise.cyclostationary_share(h["common"], (own + mutual) / 2, 0.0, OFFSET)
+
+    # channel noise along the cycle, flicker through the ISF's mean
+    for label, key in channel.items():
+        white = densities[label][f0]
+        flicker = np.clip(densities[label][OFFSET] - white, 0.0, None)
+        shares[label] = phase_noise.cyclostationary_share(h[key], white, flicker, OFFSET)
+
+    # tail gain, from the short injections and from a DC step
+    tail_key = channel[tail_devices[0]]
+    gain_isf = float(np.mean(h[tail_key])) / (2 * math.pi)
+    f_reference = injection.run_frequency(folder, "reference", reference, *STEP_WINDOW)
+    gain_step = (injection.run_frequency(folder, "tail_step", reference, *STEP_WINDOW) - f_reference) / TAIL_STEP
+    if not (1 / GAIN_AGREEMENT < gain_isf / gain_step < GAIN_AGREEMENT):
+        raise ValueError(f"tail gain {gain_isf * 1e-9:.2f} MHz/mA from injection but "
+                         f"{gain_step * 1e-9:.2f} MHz/mA from a DC step")
+
+    # vbp line, a baseband tail current through the DC step's gain
+    gm = 0.0
+    for label in tail_devices:
+        steps = [(currents[f"step_{label}_{phase}"] - currents[f"{label}_{phase}"]) / GATE_STEP
+                 for phase in range(injection.PHASES)]
+        gm += abs(float(np.mean(steps)))
+    match = re.search(r"^density_vbp (\S+)$", network_log, re.MULTILINE)
+    if not match:
+        raise ValueError("no vbp noise density in the network log")
+    vbp_density = float(match.group(1)) ** 2
+    if not (math.isfinite(vbp_density) and vbp_density > 0):
+        raise ValueError(f"vbp noise density is {vbp_density}")
+    shares["vbp"] = phase_noise.baseband_share(gain_step, gm**2 * vbp_density, OFFSET)
+
+    # VTUNE line, through the tuning gain, kept out of the total
+    tuning_gain = (injection.run_frequency(folder, "vtune_step", reference, *STEP_WINDOW) - f_reference) / VTUNE_STEP
+    vtune_share = phase_noise.baseband_share(tuning_gain, four_kt * tune_resistance(text), OFFSET)
+
+    total, in_dbc = phase_noise.total(shares)
     print(f"f0_mhz = {f0 / 1e6:.2f}")
-    for key, share in shares.items():
+    print(f"amplitude_v = {reference.amplitude():.4f}")
+    for key, values in sorted(h.items()):
+        print(f"sensitivity_rms_{key}_per_pc = {math.sqrt(np.mean(values**2)) * 1e-12:.4f}")
+        print(f"sensitivity_mean_{key}_per_pc = {np.mean(values) * 1e-12:.4f}")
+    print(f"tail_gain_injection_mhz_per_ma = {gain_isf * 1e-9:.3f}")
+    print(f"tail_gain_step_mhz_per_ma = {gain_step * 1e-9:.3f}")
+    print(f"tail_gm_ms = {gm * 1e3:.2f}")
+    print(f"vbp_noise_nv_per_rthz = {math.sqrt(vbp_density) * 1e9:.2f}")
+    print(f"tuning_gain_mhz_per_v = {tuning_gain * 1e-6:.1f}")
+    for key, share in sorted(in_dbc.items(), key=lambda item: -item[1]):
         print(f"pn_share_{key}_dbc = {share:.2f}")
     print(f"pn_1mhz_dbc = {total:.2f}")
-    print("# an estimate: ISF by charge injection, white and 1 MHz densities from .noise at the operating point")
+    print(f"pn_vtune_line_dbc = {phase_noise.dbc(vtune_share):.2f}")
+    print("# an estimate: each source's own density on its own ISF from charge injection, at 1 MHz offset")
+    print("# the VTUNE line (2 kohm source) is not in pn_1mhz_dbc, since in use the PLL loop filter sets it")
+    print("# left out: the buffer's own device noise, and the varactor loss along the cycle (taken at the DC level)")
 
 
 if __name__ == "__main__":

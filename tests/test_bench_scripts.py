@@ -10,7 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import phasenoise  # noqa: E402
 import spice_run  # noqa: E402
 
 HEADER = """* ss
@@ -57,24 +56,6 @@ def test_run_reports_an_ngspice_error(tmp_path):
     deck = "* broken\nR1 a 0 1k\n.control\nlet x = nosuchvector*2\n.endc\n.end\n"
     with pytest.raises(RuntimeError, match="(?i)error"):
         spice_run.run(str(tmp_path), "broken", deck)
-
-
-def test_injection_times_step_through_the_cycle():
-    period = 1 / 2.44e9
-    edges = np.arange(0, 400e-9, period)
-    times = phasenoise.injection_times(edges, period)
-    assert len(times) == phasenoise.PHASES
-    phases = [((t - phasenoise.SETTLE) / period) % 1 for t in times]
-    offsets = np.diff(phases) % 1
-    assert np.allclose(offsets, 1 / phasenoise.PHASES, atol=1e-6)
-    assert times[0] > phasenoise.SETTLE
-
-
-def test_injection_pulse_carries_the_charge():
-    times = [10e-9, 20e-9]
-    points = np.array(phasenoise.pwl(times).split(), dtype=float).reshape(-1, 2)
-    charge = np.sum(np.diff(points[:, 0]) * (points[1:, 1] + points[:-1, 1]) / 2)
-    assert charge == pytest.approx(2 * phasenoise.DQ, rel=1e-6)
 
 
 def post(script, folder, env=None):

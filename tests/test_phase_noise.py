@@ -11,59 +11,105 @@ import phase_noise  # noqa: E402
 
 F0 = 2.44e9
 FM = 1e6
+OMEGA = 2 * math.pi * FM
 DENSITY = 1e-22
-QMAX = 1e-12
+H = 1e12
 THETA = 2 * math.pi * np.arange(64) / 64
 PERIOD = 1 / F0
 
 
-def node(gamma, name="tank", s_white=DENSITY, s_low=None, qmax=QMAX):
-    return {"name": name, "gamma": gamma, "qmax": qmax, "s_white": s_white,
-            "s_low": s_white if s_low is None else s_low}
-
-
-def noise(*nodes):
-    return phase_noise.estimate(list(nodes), F0, FM)[0]
+def share(h, white=DENSITY, flicker=0.0):
+    return phase_noise.dbc(phase_noise.cyclostationary_share(h, white, flicker, FM))
 
 
 # closed form and scaling
 
-def test_sinusoidal_gamma_matches_closed_form():
-    expected = 10 * math.log10(0.5 * DENSITY / (2 * QMAX**2 * (2 * math.pi * FM) ** 2))
+def test_sinusoidal_sensitivity_matches_closed_form():
+    # Hajimiri and Lee: L = Gamma_rms^2 S / (2 qmax^2 dw^2), here with h = Gamma / qmax
+    expected = 10 * math.log10(0.5 * H**2 * DENSITY / (2 * OMEGA**2))
     assert expected == pytest.approx(-121.984, abs=0.001)
-    assert noise(node(np.cos(THETA))) == pytest.approx(expected, abs=0.01)
+    assert share(H * np.cos(THETA)) == pytest.approx(expected, abs=0.01)
 
 
 def test_double_density_adds_3_db():
-    step = noise(node(np.cos(THETA), s_white=2 * DENSITY)) - noise(node(np.cos(THETA)))
-    assert step == pytest.approx(3.01, abs=0.005)
+    assert share(H * np.cos(THETA), 2 * DENSITY) - share(H * np.cos(THETA)) == pytest.approx(3.01, abs=0.005)
 
 
-def test_double_qmax_subtracts_6_db():
-    step = noise(node(np.cos(THETA), qmax=2 * QMAX)) - noise(node(np.cos(THETA)))
-    assert step == pytest.approx(-6.02, abs=0.005)
+def test_double_sensitivity_adds_6_db():
+    assert share(2 * H * np.cos(THETA)) - share(H * np.cos(THETA)) == pytest.approx(6.02, abs=0.005)
 
 
-def test_dc_term_picks_up_flicker():
-    biased = 0.3 + np.cos(THETA)
-    rise = noise(node(biased, s_low=10 * DENSITY)) - noise(node(biased))
-    assert rise == pytest.approx(10 * math.log10((10 * 0.09 + 0.5) / (0.09 + 0.5)), abs=0.01)
-
-    balanced = np.cos(THETA)
-    assert noise(node(balanced, s_low=10 * DENSITY)) == pytest.approx(noise(node(balanced)), abs=1e-9)
+def test_sensitivity_is_phase_over_charge():
+    assert phase_noise.sensitivity([0.03, -0.06, 0.0], 30e-15) == pytest.approx([1e12, -2e12, 0.0])
+    assert phase_noise.sensitivity([0.03, 0.0, 0.0], -30e-15)[0] == pytest.approx(-1e12)
 
 
-# sign
+# noise along the cycle
 
-def test_sign_of_gamma():
-    assert noise(node(-np.cos(THETA))) == pytest.approx(noise(node(np.cos(THETA))), abs=1e-9)
+def test_noise_where_the_sensitivity_peaks_counts_more():
+    h = H * np.cos(THETA)
+    stationary = share(h)
+    # the same mean density, once at the peaks of h and once at its zeros
+    assert share(h, 2 * DENSITY * np.cos(THETA) ** 2) - stationary == pytest.approx(10 * math.log10(1.5), abs=0.01)
+    assert share(h, 2 * DENSITY * np.sin(THETA) ** 2) - stationary == pytest.approx(10 * math.log10(0.5), abs=0.01)
 
+
+def test_flicker_through_the_mean():
+    biased = H * (0.3 + np.cos(THETA))
+    rise = share(biased, DENSITY, 10 * DENSITY) - share(biased)
+    assert rise == pytest.approx(10 * math.log10((0.09 * 10 + 0.59) / 0.59), abs=0.01)
+
+    balanced = H * np.cos(THETA)
+    assert share(balanced, DENSITY, 10 * DENSITY) == pytest.approx(share(balanced), abs=1e-9)
+
+
+def test_modulated_flicker_upconverts_through_a_balanced_sensitivity():
+    # h has no mean, but h times the noise's own shape (1 + cos) has a mean of 1/2
+    h = H * np.cos(THETA)
+    flicker = DENSITY * (1 + np.cos(THETA)) ** 2
+    expected = (0.5 * H**2 * DENSITY + 0.25 * H**2 * DENSITY) / (2 * OMEGA**2)
+    assert phase_noise.cyclostationary_share(h, DENSITY, flicker, FM) == pytest.approx(expected, rel=1e-9)
+    assert share(-h, DENSITY, flicker) == pytest.approx(share(h, DENSITY, flicker), abs=1e-9)
+
+
+def test_baseband_share_matches_a_constant_sensitivity():
+    gain = 38e9  # Hz/A, the tail's about -38 MHz/mA
+    expected = gain**2 * DENSITY / (2 * FM**2)
+    assert phase_noise.baseband_share(gain, DENSITY, FM) == pytest.approx(expected, rel=1e-12)
+    assert phase_noise.baseband_share(-gain, DENSITY, FM) == pytest.approx(expected, rel=1e-12)
+    constant = np.full(16, 2 * math.pi * gain)
+    assert phase_noise.cyclostationary_share(constant, 0.0, DENSITY, FM) == pytest.approx(expected, rel=1e-9)
+    assert phase_noise.cyclostationary_share(constant, DENSITY, 0.0, FM) == pytest.approx(expected, rel=1e-9)
+
+
+def test_baseband_share_falls_20_db_a_decade():
+    low = phase_noise.baseband_share(1e6, 1e-18, 1e5)
+    assert phase_noise.dbc(low) - phase_noise.dbc(phase_noise.baseband_share(1e6, 1e-18, 1e6)) == pytest.approx(20.0)
+
+
+# sum of shares
+
+def test_total_in_either_order():
+    large = phase_noise.cyclostationary_share(H * np.cos(THETA), DENSITY, 0.0, FM)
+    small = phase_noise.cyclostationary_share(H * 0.3 * np.sin(THETA), 0.5 * DENSITY, 3 * DENSITY, FM)
+    total, shares = phase_noise.total({"tank": large, "tail": small})
+    swapped, swapped_shares = phase_noise.total({"tail": small, "tank": large})
+
+    assert total == pytest.approx(swapped, abs=1e-12)
+    assert shares == pytest.approx(swapped_shares)
+    assert max(shares, key=shares.get) == "tank"
+    assert total == pytest.approx(10 * math.log10(large + small))
+    assert total == pytest.approx(10 * math.log10(sum(10 ** (value / 10) for value in shares.values())))
+
+
+# edges
+
+def test_sign_of_phase_shift():
     reference = np.arange(40) * PERIOD
     advanced = reference - 3e-12
     forward = phase_noise.phase_shift(reference, advanced, PERIOD, 5 * PERIOD)
     assert forward == pytest.approx(2 * math.pi * 3e-12 / PERIOD, rel=1e-9)
     assert phase_noise.phase_shift(advanced, reference, PERIOD, 5 * PERIOD) == pytest.approx(-forward, rel=1e-9)
-    assert phase_noise.isf(-0.05, -1e-15, QMAX) == phase_noise.isf(0.05, 1e-15, QMAX)
 
 
 def test_delayed_run_may_lose_its_last_edge():
@@ -93,38 +139,50 @@ def test_window_edge_pairs_with_its_partner_outside():
     assert shift == pytest.approx(2 * math.pi * 0.02, rel=1e-6)
 
 
-# two nodes
-
-def test_two_nodes_in_either_order():
-    tank = node(np.cos(THETA), name="tank")
-    tail = node(0.2 + 0.3 * np.sin(THETA), name="tail", s_white=0.5 * DENSITY, s_low=3 * DENSITY)
-    total, shares = phase_noise.estimate([tank, tail], F0, FM)
-    swapped, swapped_shares = phase_noise.estimate([tail, tank], F0, FM)
-
-    assert total == pytest.approx(swapped, abs=1e-9)
-    assert shares == pytest.approx(swapped_shares)
-    assert max(shares, key=shares.get) == "tank"
-    assert total == pytest.approx(10 * math.log10(sum(10 ** (share / 10) for share in shares.values())))
-
-
 # failures
 
-@pytest.mark.parametrize("change", [
-    {"qmax": 0.0}, {"qmax": -QMAX}, {"s_white": 0.0}, {"s_low": -DENSITY}, {"s_low": math.nan},
-    {"gamma": [0.1, math.nan, 0.2, 0.3]}, {"gamma": [[0.1, 0.2, 0.3], [0.1, 0.2]]}, {"gamma": [0.0] * 8},
+@pytest.mark.parametrize("h, white, flicker", [
+    ([1e12, math.nan, 2e12, 3e12], DENSITY, 0.0),
+    ([[1e12, 2e12, 3e12], [1e12, 2e12]], DENSITY, 0.0),
+    ([0.0] * 8, DENSITY, 0.0),
+    ([1e12, 2e12], DENSITY, 0.0),
+    ([1e12, 2e12, 3e12], -DENSITY, 0.0),
+    ([1e12, 2e12, 3e12], DENSITY, math.nan),
+    ([1e12, 2e12, 3e12], [DENSITY, DENSITY], 0.0),
+    ([1e12, 2e12, 3e12], DENSITY, [0.0, -DENSITY, 0.0]),
 ])
-def test_bad_node_fails(change):
+def test_bad_share_input_fails(h, white, flicker):
     with pytest.raises(ValueError):
-        phase_noise.estimate([{**node(np.cos(THETA)), **change}], F0, FM)
+        phase_noise.cyclostationary_share(h, white, flicker, FM)
 
 
-def test_bad_input_fails():
+def test_bad_offset_or_gain_fails():
     with pytest.raises(ValueError):
-        phase_noise.estimate([], F0, FM)
+        phase_noise.cyclostationary_share(H * np.cos(THETA), DENSITY, 0.0, 0.0)
     with pytest.raises(ValueError):
-        phase_noise.estimate([node(np.cos(THETA))], F0, 0.0)
+        phase_noise.baseband_share(math.inf, DENSITY, FM)
     with pytest.raises(ValueError):
-        phase_noise.estimate([{"name": "tank", "gamma": np.cos(THETA)}], F0, FM)
+        phase_noise.baseband_share(1e9, -DENSITY, FM)
+    with pytest.raises(ValueError):
+        phase_noise.baseband_share(1e9, DENSITY, -FM)
+
+
+def test_bad_total_fails():
+    with pytest.raises(ValueError):
+        phase_noise.total({})
+    with pytest.raises(ValueError):
+        phase_noise.total({"tank": 1e-12, "tail": 0.0})
+    with pytest.raises(ValueError):
+        phase_noise.total({"tank": math.nan})
+
+
+def test_bad_sensitivity_input_fails():
+    with pytest.raises(ValueError):
+        phase_noise.sensitivity([0.1, 0.2, 0.3], 0.0)
+    with pytest.raises(ValueError):
+        phase_noise.sensitivity([0.1, math.inf, 0.3], 30e-15)
+    with pytest.raises(ValueError):
+        phase_noise.sensitivity([0.1, 0.2], 30e-15)
 
 
 def test_unpaired_edges_fail():

@@ -1,0 +1,89 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import injection  # noqa: E402
+import phase_noise  # noqa: E402
+import spice_run  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+OFFSET = 1e6
+
+def parameters(text):
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                found[name] = injection.spice_number(value)
+    return found
+
+
+def temperature(text):
+    return float(re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE).group(1))
+
+
+def describing_amplitude(current, voltage, conductance):
+    """Peak differential voltage at which the tanh pair's fundamental current just feeds the loss."""
+    theta = 2 * np.pi * np.arange(4096) / 4096
+
+    def fundamental(amplitude):
+        return 2 * np.mean(current * np.tanh(amplitude * np.cos(theta) / voltage) * np.cos(theta))
+
+    low, high = 1e-4, 10.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        if fundamental(middle) > conductance * middle:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def closed_form(values, temp_c):
+    """Hajimiri and Lee for a tank with a noiseless limiter: L = S / (4 C^2 A^2 dw^2).
+
+    The only noise is the inductor's series resistance, whose Norton density across the tank is
+    4kT R / |R + jwL|^2 at the carrier, with w^2 = 1/(LC) - (R/L)^2. A sinusoidal ISF has
+    Gamma_rms^2 = 1/2, and qmax = C A with A from the pair's describing function.
+    """
+    inductance, resistance, capacitance = values["ind"], values["res"], values["cap"]
+    omega = math.sqrt(1 / (inductance * capacitance) - (resistance / inductance) ** 2)
+    conductance = resistance / (resistance**2 + (omega * inductance) ** 2)
+    density = injection.thermal(temp_c) * conductance
+    amplitude = describing_amplitude(values["pair_current"], values["pair_voltage"], conductance)
+    ratio = density / (4 * capacitance**2 * amplitude**2 * (2 * math.pi * OFFSET) ** 2)
+    return 10 * math.log10(ratio), amplitude, omega / (2 * math.pi)
+
+
+@pytest.mark.parametrize("case", ["ideal_oscillator.cir", "ideal_oscillator_cm_load.cir"])
+def test_ideal_oscillator_within_1_db_of_closed_form(case, tmp_path):
+    circuit = (CASES / case).read_text()
+    values = parameters(circuit)
+    expected, amplitude, frequency = closed_form(values, temperature(circuit))
+    assert -126.0 < expected < -124.8
+
+    # the bench's own steps: reference, injection across the inductor, lone-element admittance
+    folder = str(tmp_path)
+    saves = ["outp", "outn"]
+    spice_run.run(folder, *injection.reference_deck(circuit, saves, 2.3e9))
+    reference = injection.Reference(folder, "reference", "outp", "outn")
+    assert reference.frequency == pytest.approx(frequency, rel=0.01)
+    assert reference.amplitude() == pytest.approx(amplitude, rel=0.03)
+
+    patterns = {"outp_outn": (("outp", "outn"),)}
+    decks = injection.injection_decks(reference, circuit, saves, patterns, injection.record_length(2.3e9))
+    lone = circuit + "XLONE lone_p 0 series_inductor\n"
+    decks.append(("inductor", injection.admittance_deck("inductor", lone, [("lone_p", 0.0)], reference.frequency)))
+    logs = spice_run.run_all(folder, decks)
+
+    h = injection.read_sensitivities(folder, reference, patterns)["outp_outn"]
+    density = injection.thermal(temperature(circuit)) * injection.admittances(logs[-1], 1)[0].real
+    estimate = phase_noise.dbc(phase_noise.cyclostationary_share(h, density, 0.0, OFFSET))
+    assert estimate == pytest.approx(expected, abs=1.0)

@@ -3,13 +3,21 @@ CONFIG := signoff/zantank.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all top loopgain startup tuning phasenoise headroom unit signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom unit signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
 
 top loopgain startup tuning phasenoise headroom:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# phasenoise on a copy of the project with the vbp filter capacitor halved
+HALF_FILTER := build/half_filter
+phasenoise-half-filter:
+	rm -rf $(HALF_FILTER) && mkdir -p $(HALF_FILTER)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(HALF_FILTER)
+	cd $(HALF_FILTER) && patch -p1 < tests/cases/vbp_filter_half.patch
+	cd $(HALF_FILTER) && signoff sim $(CONFIG) phasenoise --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -29,8 +29,8 @@ PAIR_LINE = "XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp ou
 TAIL_STEP = 40e-6
 VTUNE_STEP = 10e-3
 GATE_STEP = 1e-3
-STEP_STOP = 170e-9
-STEP_WINDOW = (110e-9, 165e-9)
+STEP_STOP = 150e-9
+STEP_WINDOW = (95e-9, 145e-9)
 
 # DC steps and short injections must agree this well on the tail's gain
 GAIN_AGREEMENT = 2.0
@@ -62,6 +62,17 @@ def pair_devices():
     if len(devices) != 6:
         raise ValueError(f"{path}: {len(devices)} MOS lines, the pair and its tail have 6")
     return devices
+
+
+def varactor():
+    """Model and parameters of the tank's varactor on TP, from zt_tank."""
+    path = os.path.join(spice_run.ROOT, "cells", "zt_tank.spice")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0].upper() == "XCVP":
+                return " ".join(fields[4:])
+    raise ValueError(f"{path}: no XCVP line")
 
 
 def net_key(net):
@@ -143,11 +154,14 @@ def main():
                               + ".endc", 1)
     inductor = header + spice_run.netlist() + "XLONE lone_p 0 zt_inductor\n"
     inductor_deck = injection.admittance_deck("inductor", inductor, [("lone_p", 0.0)], f0)
+    lone_varactor = (header + spice_run.netlist() + f"VHOLDTUNE lone_tune 0 dc {VTUNE}\n"
+                     f"XLONE lone_tune lone_v 0 {varactor()}\n")
+    varactor_deck = injection.admittance_deck("varactor", lone_varactor, [("lone_v", common_mode)], f0)
 
     decks = injection.injection_decks(reference, text, SAVES[:2], patterns, injection.record_length(FREQUENCY_GUESS))
-    logs = spice_run.run_all(folder, [("devices", device_deck), ("network", network),
-                                      ("inductor", inductor_deck)] + decks, workers=WORKERS)
-    device_log, network_log, inductor_log = logs[:3]
+    logs = spice_run.run_all(folder, [("devices", device_deck), ("network", network), ("inductor", inductor_deck),
+                                      ("varactor", varactor_deck)] + decks, workers=WORKERS)
+    device_log, network_log, inductor_log, varactor_log = logs[:4]
     h = injection.read_sensitivities(folder, reference, patterns)
     densities, currents = injection.device_noise(device_log, lone, frequencies)
 
@@ -165,6 +179,10 @@ def main():
         raise ValueError(f"tank network has no loss (Re Y = {y_pp.real:.3g} and {y_np.real:.3g} S)")
     shares["tank_differential"] = phase_noise.cyclostationary_share(h["outp_outn"], (own - mutual) / 2, 0.0, OFFSET)
     shares["tank_common"] = phase_noise.cyclostationary_share(h["common"], (own + mutual) / 2, 0.0, OFFSET)
+
+    # The kit's varactor resistance is noiseless in .noise, so its part of the tank loss is shown.
+    y_varactor = injection.admittances(varactor_log, 1)[0]
+    varactor_part = y_varactor.real / (y_pp.real - y_np.real)
 
     # channel noise along the cycle, flicker through the ISF's mean
     for label, key in channel.items():
@@ -205,6 +223,8 @@ def main():
     for key, values in sorted(h.items()):
         print(f"sensitivity_rms_{key}_per_pc = {math.sqrt(np.mean(values**2)) * 1e-12:.4f}")
         print(f"sensitivity_mean_{key}_per_pc = {np.mean(values) * 1e-12:.4f}")
+    print(f"tank_loss_kohm = {2 / (y_pp.real - y_np.real) * 1e-3:.3f}")
+    print(f"varactor_part_of_tank_loss = {varactor_part:.3f}")
     print(f"tail_gain_injection_mhz_per_ma = {gain_isf * 1e-9:.3f}")
     print(f"tail_gain_step_mhz_per_ma = {gain_step * 1e-9:.3f}")
     print(f"tail_gm_ms = {gm * 1e3:.2f}")

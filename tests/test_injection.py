@@ -23,7 +23,7 @@ def test_injection_times_step_through_the_cycle():
 def test_short_record_has_no_injection_times():
     period = 1 / 2.44e9
     with pytest.raises(ValueError, match="rising edges"):
-        injection.injection_times(np.arange(0, 200e-9, period), period)
+        injection.injection_times(np.arange(0, 150e-9, period), period)
 
 
 def test_injection_pulse_carries_the_charge():

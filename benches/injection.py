@@ -16,7 +16,7 @@ PHASES = 32
 SETTLE = 70e-9
 SLOT_CYCLES = 8
 SKIP_CYCLES = 4
-DQ = 30e-15
+DQ = 3e-15
 PULSE = 20e-12
 
 TRANSIENT = """* {title}
@@ -88,29 +88,29 @@ def injection_times(edges, period):
     return [edges[first + slot * SLOT_CYCLES] + period * slot / PHASES for slot in range(PHASES)]
 
 
-def pwl(times):
+def pwl(times, charge=DQ):
     points = ["0 0"]
     for start in times:
-        points += [f"{start:.6e} 0", f"{start + PULSE / 2:.6e} {2 * DQ / PULSE:.6e}", f"{start + PULSE:.6e} 0"]
+        points += [f"{start:.6e} 0", f"{start + PULSE / 2:.6e} {2 * charge / PULSE:.6e}", f"{start + PULSE:.6e} 0"]
     return " ".join(points)
 
 
-def injection(pattern, times):
-    """Current sources for one pattern, each pushing DQ into its first net and out of its second."""
+def injection(pattern, times, charge=DQ):
+    """Current sources for one pattern, each pushing the charge into its first net and out of its second."""
     if not pattern:
         raise ValueError("an injection pattern needs at least one pair of nets")
-    wave = pwl(times)
+    wave = pwl(times, charge)
     return "\n".join(f"IINJ{index} {out_of} {into} pwl({wave})" for index, (into, out_of) in enumerate(pattern))
 
 
-def sensitivities(folder, name, ref_edges, inj_edges, period, times):
+def sensitivities(ref_edges, inj_edges, period, times, charge=DQ):
     """Phase shift per injected charge (rad/C) at each slot's phase."""
     cumulative = []
     for start in times:
         after = start + SKIP_CYCLES * period
         until = start + (SLOT_CYCLES - 1) * period
         cumulative.append(phase_noise.phase_shift(ref_edges, inj_edges, period, after, until))
-    return phase_noise.sensitivity(np.diff([0.0] + cumulative), DQ)
+    return phase_noise.sensitivity(np.diff([0.0] + cumulative), charge)
 
 
 def bias_at(table, times, nets):
@@ -251,18 +251,21 @@ def reference_deck(circuit, saves, frequency_guess, name="reference"):
     return name, transient(name, circuit, saves, record_length(frequency_guess))
 
 
-def injection_decks(reference, circuit, saves, patterns, stop):
-    """One run for each injection pattern, all 32 phases in it."""
-    return [(f"inject_{key}", transient(f"inject_{key}", circuit, saves, stop, injection(pattern, reference.times)))
+def injection_decks(reference, circuit, saves, patterns, stop, charges=None):
+    """One run for each injection pattern, all 32 phases in it, with DQ unless charges names another."""
+    charges = charges or {}
+    return [(f"inject_{key}", transient(f"inject_{key}", circuit, saves, stop,
+                                        injection(pattern, reference.times, charges.get(key, DQ))))
             for key, pattern in patterns.items()]
 
 
-def read_sensitivities(folder, reference, patterns):
+def read_sensitivities(folder, reference, patterns, charges=None):
     """Sensitivity in rad/C at each phase for each pattern whose run has finished."""
+    charges = charges or {}
     found = {}
     for key in patterns:
         _, edges = read_run(folder, f"inject_{key}", reference.positive, reference.negative)
-        found[key] = sensitivities(folder, f"inject_{key}", reference.edges, edges, reference.period, reference.times)
+        found[key] = sensitivities(reference.edges, edges, reference.period, reference.times, charges.get(key, DQ))
     return found
 
 

@@ -217,12 +217,17 @@ def main():
     tuning_gain = (injection.run_frequency(folder, "vtune_step", reference, *STEP_WINDOW) - f_reference) / VTUNE_STEP
     vtune_share = phase_noise.baseband_share(tuning_gain, four_kt * tune_resistance(text), OFFSET)
 
+    # superposition check, since the tank's injections also run alone at each node
+    separate = h["outp_ground"] - h["outn_ground"]
+    superposition = math.sqrt(np.mean((h["outp_outn"] - separate) ** 2) / np.mean(h["outp_outn"] ** 2))
+
     total, in_dbc = phase_noise.total(shares)
     print(f"f0_mhz = {f0 / 1e6:.2f}")
     print(f"amplitude_v = {reference.amplitude():.4f}")
     for key, values in sorted(h.items()):
         print(f"sensitivity_rms_{key}_per_pc = {math.sqrt(np.mean(values**2)) * 1e-12:.4f}")
         print(f"sensitivity_mean_{key}_per_pc = {np.mean(values) * 1e-12:.4f}")
+    print(f"superposition_error = {superposition:.3f}")
     print(f"tank_loss_kohm = {2 / (y_pp.real - y_np.real) * 1e-3:.3f}")
     print(f"varactor_part_of_tank_loss = {varactor_part:.3f}")
     print(f"tail_gain_injection_mhz_per_ma = {gain_isf * 1e-9:.3f}")

@@ -84,6 +84,8 @@ def test_ideal_oscillator_within_1_db_of_closed_form(case, tmp_path):
     logs = spice_run.run_all(folder, decks)
 
     h = injection.read_sensitivities(folder, reference, patterns)["outp_outn"]
+    # a symmetric tank's ISF has no mean; a charge too large for small-signal gives it one
+    assert abs(np.mean(h)) < 0.02 * math.sqrt(np.mean(h**2))
     density = injection.thermal(temperature(circuit)) * injection.admittances(logs[-1], 1)[0].real
     estimate = phase_noise.dbc(phase_noise.cyclostationary_share(h, density, 0.0, OFFSET))
     assert estimate == pytest.approx(expected, abs=1.0)

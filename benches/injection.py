@@ -7,7 +7,6 @@ import re
 import numpy as np
 
 import phase_noise
-import spice_run
 import waveform
 
 BOLTZMANN = 1.380649e-23
@@ -16,6 +15,8 @@ PHASES = 32
 SETTLE = 70e-9
 SLOT_CYCLES = 8
 SKIP_CYCLES = 4
+# Kept small-signal on a single tank node, whose capacitance to ground is small. At 30 fC the
+# ideal tank's ISF showed a false mean of a tenth of its rms.
 DQ = 3e-15
 PULSE = 20e-12
 

@@ -32,8 +32,10 @@ GATE_STEP = 1e-3
 STEP_STOP = 150e-9
 STEP_WINDOW = (95e-9, 145e-9)
 
-# DC steps and short injections must agree this well on the tail's gain
-GAIN_AGREEMENT = 2.0
+# Small-signal checks. At 3 fC the two tail gains agreed within 0.1% and the superposition
+# error was 1.4%, where 30 fC gave 7% and 16%.
+GAIN_AGREEMENT = 1.1
+SUPERPOSITION_LIMIT = 0.1
 
 WORKERS = int(os.environ.get("PHASENOISE_WORKERS", "4"))
 
@@ -220,6 +222,8 @@ def main():
     # superposition check, since the tank's injections also run alone at each node
     separate = h["outp_ground"] - h["outn_ground"]
     superposition = math.sqrt(np.mean((h["outp_outn"] - separate) ** 2) / np.mean(h["outp_outn"] ** 2))
+    if superposition > SUPERPOSITION_LIMIT:
+        raise ValueError(f"the tank's differential ISF differs from its two single-node ISFs by {superposition:.0%}")
 
     total, in_dbc = phase_noise.total(shares)
     print(f"f0_mhz = {f0 / 1e6:.2f}")

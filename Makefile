@@ -3,7 +3,7 @@ CONFIG := signoff/zantank.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all top loopgain startup tuning phasenoise headroom powerdown stress crossings unit signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress crossings unit signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
@@ -21,6 +21,14 @@ crossings:
 	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 --out build/crossings/$$0.$$1 \
 	   > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?" >> build/crossings/status'
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
+
+# phasenoise on a copy of the project with the vbp filter capacitor halved
+HALF_FILTER := build/half_filter
+phasenoise-half-filter:
+	rm -rf $(HALF_FILTER) && mkdir -p $(HALF_FILTER)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(HALF_FILTER)
+	cd $(HALF_FILTER) && patch -p1 < tests/cases/vbp_filter_half.patch
+	cd $(HALF_FILTER) && signoff sim $(CONFIG) phasenoise --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -3,8 +3,11 @@ Design review of the plan
 
 The plan was reviewed before any design work, by reading and by hand calculation against the
 specification and the locked limits. Each finding below came with a failing case. A second
-reading of the plan added the cases S1 to S6. "Comes with" names the part that is not built yet
-and will carry the check.
+reading of the plan added the cases S1 to S6. The first transistor cut was then read as netlists
+and benches and run at its corners, at crossings of the specification's ranges, with fresh
+mismatch seeds and against an oscillator whose phase noise is known in closed form, which gave
+R10 to R20 and the headroom case H1. "Comes with" names the part that is not built yet and will
+carry the check.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +115,102 @@ and will carry the check.
      - Wait 320 reference cycles; the datasheet gives the settling time that the user must
        meet.
      - comes with the trim logic and the datasheet
+   * - R10
+     - An ideal oscillator (3.0 nH with 9.0 ohm, 1.366 pF, noiseless tanh pair) has a closed-form
+       phase noise of -125.4 dBc/Hz at 1 MHz. The bench read -155.7, and -117.2 with a noiseless
+       80 mS common-mode load, because each node's total .noise density was referred through the
+       operating point far from the carrier.
+     - high
+     - Each physical source has its own density and its own ISF, found with 3 fC at 32 phases
+       across its own terminals: the inductor and the tank losses as 4kT Re(Y) at the carrier,
+       each pair and tail device from .noise of the lone device at each phase's bias, flicker
+       through the ISF's mean. The shares add.
+     - tests/test_ideal_oscillator.py (the bench code reads -125.0 against -125.4, with and
+       without the 80 mS load, tests/cases/); the bench's share table and superposition check
+   * - R11
+     - A tank that never starts gave t90_ns = 0.002 and swing_pk_v = 0 with exit 0, so
+       startup_time passed a dead oscillator at ss, -40 C.
+     - high
+     - The settled run must show at least 0.1 V peak and 1.8 to 3.0 GHz, or the bench fails; the
+       swing is held at -40 C too.
+     - tests/test_bench_scripts.py (dead tank, an enable run that never starts, 1.2 and 3.6 GHz);
+       project row swing_cold
+   * - R12
+     - Trimmed at 27 C and 1.8 V, the ss part read 2454.6 MHz at 85 C and 1.98 V, 30 MHz under
+       2484. The 10 MHz guards carried no drift, and a corner passed or failed by where the code
+       steps fell.
+     - high
+     - The drift from test to every crossing was measured (0.3 V edge down by up to 48 MHz,
+       1.5 V edge up by up to 49 MHz), and the guards carry it plus the count resolution: 2536
+       and 2348 MHz. A code then had to span 188 MHz plus a step, more than the 213 MHz of the
+       first cut at ss, so the varactors are 400 a side, and the pair and bank were cut back to
+       keep code 0 at ff above the high guard. The pushing itself was not cut; the headroom case
+       H1, one of its sources, stays open.
+     - tuning bench (drift_fmax_mhz, drift_fmin_mhz); project rows guard_high, guard_low and
+       trim_at_test at every corner; doc/crossings.md (tuning at 15 crossings)
+   * - R13
+     - At ss, 85 C, 1.62 V with resistors and capacitors low, the CML latches stopped
+       regenerating and DIV4 never toggled.
+     - high
+     - CML loads from l=7 to l=10 (l=8 was the shortest that toggled from 1.8 to 3.0 GHz
+       there); that crossing is the corner ss_hot_rc_low of the sign-off configuration.
+     - top bench at ss_hot_rc_low (function); project row function_mismatch
+   * - R14
+     - At ff, 1.98 V, 85 C, code 0, an off bank plate parked at VDD swung from 1.54 to 2.52 V
+       against a switch gate at 0 V.
+     - high
+     - Off plates sit at a mid-rail node (250 kohm divider, 200 fF MIM, cut by EN) through
+       low-threshold bit-driver pull-ups; the switch now sees 1.48 V, and the largest figure is
+       the varactor's 1.57 V.
+     - stress bench; project row device_stress at ff; stress cases among the crossings;
+       tests/test_stress_post.py
+   * - R15
+     - With a crossed CML latch DIV4 stopped at code 15 and the top bench gave no figure, so the
+       planted fault counted as no catch.
+     - medium
+     - When DIV4 gives too few edges the bench prints the ratio's lower bound (LO edges in the
+       window over DIV4 edges plus one).
+     - planted fault crossed_divider_latch (caught by function_tt); tests/test_bench_scripts.py
+   * - R16
+     - With EN low at ff, 85 C, 1.98 V the macro drew 103 uA, IBIAS included.
+     - medium
+     - The IBIAS pin opens in power-down, VBP and the diode node are pulled to VDD, and a
+       standard-threshold switch cuts the pair's supply (3 mV drop): 5.3 uA.
+     - powerdown bench (reference as a kit NMOS sink); project row powerdown_current at ff;
+       three power-down crossings
+   * - R17
+     - The varactor model's well-to-substrate capacitance is a fixed 0.15 fF and the kit model
+       has no n-well junction, while 320 devices in one well make about 1000 um2 of n-well.
+     - medium
+     - @R17_FIX@
+     - @R17_COVER@
+   * - R18
+     - The lumped inductor's 9.0 ohm has no temperature coefficient; near 10.8 ohm at 85 C the
+       loop gain at ss falls by about 15%.
+     - medium
+     - The rows keep the specified 9.0 ohm; loop gain and start-up with 10.8 ohm are recorded
+       among the crossings.
+     - doc/crossings.md (ss_hot_low_inductor_hot)
+   * - R19
+     - .ci/run installed its Python packages into the first python3 on PATH, which a Debian
+       python3 refuses.
+     - low
+     - A virtual environment under build/, with python3-venv from apt where missing.
+     - .ci/run --install-only from a fresh clone with /usr/bin first on PATH and an empty HOME
+   * - R20
+     - The vbp filter's 12 us time constant outlasts any injection window, so the tail's
+       baseband noise read almost nothing, while a static step of tail current moves the
+       frequency by about -38 MHz/mA.
+     - medium
+     - The vbp line's noise enters as tail current through the tail's gm and the gain of a DC step
+       of tail current, which must agree with the tail ISF's mean within 10%. VTUNE's 2 kohm goes
+       through the tuning gain on its own line, kept out of the total.
+     - phasenoise bench (vbp and VTUNE lines); make phasenoise-half-filter raises the vbp share by
+       4.7 dB, not 6, because the tail gate's own 4 pF stays when the filter capacitor halves
+   * - H1
+     - At ss, -40 C, 1.62 V the NMOS Vgs, PMOS Vsg, tail Vdsat and 50 mV miss the supply by
+       44 mV, and the tail gives 2.5 mA instead of 3.8 mA.
+     - medium
+     - None yet: three sizings fell short (doc/headroom.md), and the remedies left change the
+       architecture. The rows still hold there.
+     - headroom bench; signoff/pending headroom-ss-cold

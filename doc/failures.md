@@ -98,8 +98,10 @@ with the solver's path.
 
 ## Planted divider fault not caught
 The crossed CML latch still divides at code 0 (3.81) but stops DIV4 at code 15, where the top
-bench can give no value, and a run with no value is no catch. It stays as a listed miss. A
-second planted fault, the divider's second buffer fed from the LO lines, gives a ratio of 2.
+bench gave no value, and a run with no value is no catch. The bench now prints the ratio's lower
+bound when DIV4 stops (LO edges in the window over DIV4 edges plus one), and the fault reads 134
+and 103 at codes 0 and 15, which function_tt catches. A second planted fault, the divider's second
+buffer fed from the LO lines, gives a ratio of 2.
 
 ## Off bank plates above the supply
 Parked at VDD through their 20 kohm resistors, the plates of an off bank unit follow the tank
@@ -126,3 +128,48 @@ AC split of the tank at ff showed the pair at 0.69 pF of about 1.31 pF, against 
 256 um (loop gain at ss, 85 C 2.65 without mismatch, 2.60 with the PMOS cut instead), the fixed
 capacitor is gone and the bank step is 31 fF, which also lifts code 15 to where the inductor
 loses less. The ff part now trims to code 9 and ss to code 12 at the old 2494 MHz guard.
+
+## Divider stopped with the poly low
+At ss, 85 C, 1.62 V with resistors and capacitors at their low corner, D2P - D2N stayed under
+1 uV and DIV4 never toggled. The poly loads sit 14% low there, and the latch gain fell below
+what the loop needs. The loads went from l=7 to l=10 (l=8 was the shortest that toggled from
+1.8 to 3.0 GHz there), and that crossing is now a corner of the sign-off configuration.
+
+## Power-down drew 103 uA
+With EN low at ff, 85 C, 1.98 V the reference still pulled 52 uA through the bias diode, and
+the low-threshold tail leaked 26 uA with its gate near VDD. A transmission gate now opens the
+IBIAS pin and a switch cuts the pair's supply. A low-threshold switch of 1000 um still leaked
+12 uA, so the switch is standard-threshold and 4000 um wide, for a 3 mV drop: 5.3 uA.
+
+## Tail 90% time read the switch's inrush
+With the supply switch, enable charges the pair and tank at once, and the supply current's
+running mean passed 90% at 1.7 ns. The figure now counts from the last rise through 90%, which
+gives 44.9 ns at ss, -40 C.
+
+## Power-down operating point overflowed the varactor
+Starting enabled at ff, -40 C, 1.98 V sent the operating point into gmin stepping, where the
+varactor model overflowed. The power-down bench now starts powered down, with a 40 ns enable
+pulse and a nodeset near ground.
+
+## Planted patches broke with the cells
+The crossed-latch patch's context held the old load line, and the other patch applied only with
+an offset. Both were made again against the current cells.
+
+## Phase noise from node densities at the operating point
+The first phasenoise bench referred each tank node's total .noise density through the operating
+point and read -111.3 dBc/Hz at tt. On an ideal oscillator whose closed form is -125.4, it read
+-155.7, and -117.2 with a noiseless 80 mS common-mode load. A floating source's share followed
+the common-mode impedance, and the inductor's density was taken far from the carrier. Each
+source now has its own density and ISF, and the ideal oscillator reads -125.0 in both cases.
+
+## Injected charge too large for one tank node
+At 30 fC a single tank node's ISF mean was 25% larger than at 3 fC, the differential ISF
+differed by 16% rms from the difference of the two single-node ISFs, and the tail gain from the
+ISF mean was 8% off a DC step. A single tank node has little capacitance to ground, so the kick
+drove the common mode out of small signal. At 3 fC these errors are 1.4% and 0.1%, and the
+bench fails above 10% on either check.
+
+## .noise without an AC input
+ngspice aborted every noise analysis with "Noise input source ... has no AC value", and the
+density readout then failed. The decks now carry a noise input source with `ac 1` that drives
+nothing.

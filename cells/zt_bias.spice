@@ -20,8 +20,9 @@ Xdiode reference reference VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 a
 
 * tail gate filter
 * R is far above 1/gm of the diode, so above the pole its own noise current into the gate
-* capacitance sets the tail noise at 1 MHz, and that noise falls as C grows. The tail node's
-* share of the phase noise was the largest at 10 pF, so C is 20 pF. The pole is near 13 kHz.
+* capacitance sets the tail noise at 1 MHz, and that noise falls as C grows. At 20 pF the vbp
+* line is still the largest share of the phase noise at tt, 4.7 dB more with C halved. The pole
+* is near 13 kHz.
 Xfilter_r reference VBP VSS sky130_fd_pr__res_high_po W=0.35 L=500 $ about 500 kohm at 1 kohm/um
 Xfilter_c VBP VDD sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ about 20 pF, 24 pF with the tail gate
 

@@ -5,13 +5,32 @@ PYTHON ?= python3
 # klayout.db comes with the Python that KLayout was built against
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all top loopgain startup tuning phasenoise headroom unit gds layout picture signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress crossings unit gds layout picture signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
 
-top loopgain startup tuning phasenoise headroom:
+top loopgain startup tuning phasenoise headroom powerdown stress:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# each case of crossings/cases once, JOBS at a time, outside CI
+# A case's log keeps everything its bench printed, and its exit status is listed at the end.
+CROSSINGS := crossings/zantank.crossings.toml
+JOBS ?= 2
+crossings:
+	@mkdir -p build/crossings && rm -f build/crossings/status
+	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P $(JOBS) -L 1 sh -c \
+	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 --out build/crossings/$$0.$$1 \
+	   > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?" >> build/crossings/status'
+	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
+
+# phasenoise on a copy of the project with the vbp filter capacitor halved
+HALF_FILTER := build/half_filter
+phasenoise-half-filter:
+	rm -rf $(HALF_FILTER) && mkdir -p $(HALF_FILTER)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(HALF_FILTER)
+	cd $(HALF_FILTER) && patch -p1 < tests/cases/vbp_filter_half.patch
+	cd $(HALF_FILTER) && signoff sim $(CONFIG) phasenoise --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

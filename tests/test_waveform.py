@@ -131,6 +131,46 @@ def test_too_few_div_periods_fail():
         waveform.div_ratio(edges_of(t, lo), edges_of(t, div), 20e-9)
 
 
+def test_lower_bound_of_a_stopped_divider():
+    lo = np.arange(100) * 0.5e-9
+    # no DIV4 edge: all 60 LO edges from 20 ns on may lie in one DIV4 period
+    assert waveform.div_ratio_lower_bound(lo, [], 20e-9, 49.5e-9) == 60
+    # one DIV4 edge leaves at most two periods
+    assert waveform.div_ratio_lower_bound(lo, [30.1e-9], 20e-9, 49.5e-9) == 30
+    assert waveform.div_ratio_lower_bound(lo, [10e-9, 30.1e-9], 20e-9, 49.5e-9) == 30
+
+
+def test_lower_bound_of_a_divider_by_two_fails_four():
+    t, phase, lo, div = lo_and_div()
+    half = square((phase - math.pi / 4) / 2)
+    bound = waveform.div_ratio_lower_bound(edges_of(t, lo), edges_of(t, half), 5e-9, t[-1])
+    assert 1.9 < bound < 2.0
+
+
+def test_lower_bound_needs_the_lo():
+    with pytest.raises(ValueError, match="LO"):
+        waveform.div_ratio_lower_bound([], [], 0.0, 1e-9)
+    with pytest.raises(ValueError, match="empty"):
+        waveform.div_ratio_lower_bound([1e-10], [], 1e-9, 1e-9)
+
+
+def test_settling_time_skips_an_early_spike():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    rise = 1 - np.exp(-np.clip(t - 5e-9, 0, None) / 10e-9)
+    spike = 2.0 * ((t > 6e-9) & (t < 8e-9))
+    v = rise + spike
+    assert waveform.time_to_fraction(t, v, 5e-9, 1.0) == pytest.approx(1.1e-9, abs=0.11e-9)
+    assert waveform.settling_time_to_fraction(t, v, 5e-9, 1.0) == pytest.approx(10e-9 * math.log(10), abs=0.11e-9)
+
+
+def test_settling_time_fails_when_it_ends_low_or_never_rises():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    with pytest.raises(ValueError, match="end of the record"):
+        waveform.settling_time_to_fraction(t, 1.0 - (t > 90e-9), 5e-9, 1.0)
+    with pytest.raises(ValueError, match="never reaches"):
+        waveform.settling_time_to_fraction(t, 0.5 * np.ones_like(t), 5e-9, 1.0)
+
+
 # start-up
 
 def startup_trace(final=1.2, tau=10e-9, enable=5e-9, stop=150e-9):

@@ -10,8 +10,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
 
-top loopgain startup tuning phasenoise headroom powerdown stress:
+top loopgain startup tuning phasenoise powerdown stress:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# The headroom bench reads the tail's Vdsat by its schematic device name, which the
+# extraction renumbers, so it runs on the schematic.
+headroom:
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --schematic
 
 # each case of crossings/cases once, JOBS at a time, outside CI
 # A case's log keeps everything its bench printed, and its exit status is listed at the end.
@@ -20,7 +25,7 @@ JOBS ?= 2
 crossings:
 	@mkdir -p build/crossings && rm -f build/crossings/status
 	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P $(JOBS) -L 1 sh -c \
-	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 --out build/crossings/$$0.$$1 \
+	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 $$([ $$0 = headroom ] && echo --schematic) --out build/crossings/$$0.$$1 \
 	   > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?" >> build/crossings/status'
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
 

@@ -3,16 +3,16 @@
 VDD vdd 0 {vdd}
 
 * tail bias from one unit of the mirror, 50 uA drawn through a real source impedance
-XMB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=3.48 pd=22.32 ps=26.96
+XMB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 IBIAS vbp 0 50u
 RIBIAS vbp 0 1meg
 CVBP vbp vdd 20p
 
 XPAIR vdd 0 vbp ap an zt_pair
 
-* the tank inductor as a DC path: 3.0 nH with 9.0 ohm
-LT ap mid 3.0n
-RT mid an 9.0
+* the tank inductor as a DC path: 2.2 nH with 6.605 ohm
+LT ap mid 2.2n
+RT mid an 6.605
 
 * differential test current, 1 A into ap and out of an
 IIN an ap dc 0 ac 1
@@ -23,7 +23,7 @@ IIN an ap dc 0 ac 1
 .control
 ac lin 3 2.43e9 2.45e9 2.44e9
 let omega = 2*pi*frequency
-let yload = 1/(9.0 + j(omega*3.0e-9))
+let yload = 1/(6.605 + j(omega*2.2e-9))
 let ypair = 1/(v(ap)-v(an)) - yload
 let gneg = -real(ypair)*1000
 let cpair = imag(ypair)/omega*1e15

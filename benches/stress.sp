@@ -36,16 +36,16 @@ GSEEDN outn 0 seed 0 2u
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(vtune) v(b0) v(b3) v(xvco.vbp) v(xvco.xpair.tail)
-+ v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3) v(xvco.xtank.xu0_0.bp) v(xvco.xtank.xu0_0.bn)
-+ v(xvco.xtank.xu3_0.bp) v(xvco.xtank.xu3_0.bn)
++ v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3) v(xvco.xtank.xu0_0_bp) v(xvco.xtank.xu0_0_bn)
++ v(xvco.xtank.xu3_0_bp) v(xvco.xtank.xu3_0_bn)
 
 * VTUNE at both ends of its range
 foreach vt 0.3 1.5
   alter VTUNE dc = $vt
   tran 5p 100n 70n 5p
   wrdata stress_vtune$vt v(vdd) v(outp) v(outn) v(vtune) v(b0) v(b3) v(xvco.vbp) v(xvco.xpair.tail)
-  + v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3) v(xvco.xtank.xu0_0.bp) v(xvco.xtank.xu0_0.bn)
-  + v(xvco.xtank.xu3_0.bp) v(xvco.xtank.xu3_0.bn)
+  + v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3) v(xvco.xtank.xu0_0_bp) v(xvco.xtank.xu0_0_bn)
+  + v(xvco.xtank.xu3_0_bp) v(xvco.xtank.xu3_0_bn)
   destroy all
 end
 .endc

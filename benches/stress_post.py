@@ -27,8 +27,8 @@ DEVICES = {
         "varactor_n": ("vtune", "outn", "0"),
     },
     "switch": {
-        "switch_bit0": ("xvco.xtank.xu0_0.bp", "b0", "xvco.xtank.xu0_0.bn", "0"),
-        "switch_bit3": ("xvco.xtank.xu3_0.bp", "b3", "xvco.xtank.xu3_0.bn", "0"),
+        "switch_bit0": ("xvco.xtank.xu0_0_bp", "b0", "xvco.xtank.xu0_0_bn", "0"),
+        "switch_bit3": ("xvco.xtank.xu3_0_bp", "b3", "xvco.xtank.xu3_0_bn", "0"),
     },
 }
 

@@ -1,8 +1,11 @@
 * zantank tank inductor, lumped, off core
 .subckt zt_inductor P N
-* 3.0 nH with 9.0 ohm in series: Q of 5.65 at 2.7 GHz
-* The resistance is a parameter so that a crossing can heat the inductor. Its 9.0 ohm
+* 2.2 nH with 6.605 ohm in series: Q of 5.65 at 2.7 GHz
+* The drawn core adds about 0.5 pF across the tank, which pulled the band 15% low on 3.0 nH.
+* At a fixed Q the series loss scales with L, so the loss at a given tank capacitance, and
+* with it the loop gain, does not change with L.
+* The resistance is a parameter so that a crossing can heat the inductor. Its 6.605 ohm
 * default is set by the [spice] include of signoff/zantank.toml.
-L1 P mid 3.0n
+L1 P mid 2.2n
 R1 mid N {inductor_r}
 .ends zt_inductor

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import stress_post  # noqa: E402
 
 NETS = ["vdd", "outp", "outn", "vtune", "b0", "b3", "xvco.vbp", "xvco.xpair.tail", "xvco.xtank.mid",
-        "xvco.xtank.bandb0", "xvco.xtank.bandb3", "xvco.xtank.xu0_0.bp", "xvco.xtank.xu0_0.bn",
-        "xvco.xtank.xu3_0.bp", "xvco.xtank.xu3_0.bn"]
+        "xvco.xtank.bandb0", "xvco.xtank.bandb3", "xvco.xtank.xu0_0_bp", "xvco.xtank.xu0_0_bn",
+        "xvco.xtank.xu3_0_bp", "xvco.xtank.xu3_0_bn"]
 
 
 def core(t, plate_bias, vtune=0.3, swing=0.5):
@@ -26,8 +26,8 @@ def core(t, plate_bias, vtune=0.3, swing=0.5):
     nodes.update({"vdd": np.full_like(t, 1.98), "outp": outp, "outn": outn, "vtune": np.full_like(t, vtune),
                   "xvco.vbp": np.full_like(t, 1.5), "xvco.xpair.tail": np.full_like(t, 1.2)})
     for unit in ("xu0_0", "xu3_0"):
-        nodes[f"xvco.xtank.{unit}.bp"] = plate_bias + 0.75 * (outp - 0.6)
-        nodes[f"xvco.xtank.{unit}.bn"] = plate_bias + 0.75 * (outn - 0.6)
+        nodes[f"xvco.xtank.{unit}_bp"] = plate_bias + 0.75 * (outp - 0.6)
+        nodes[f"xvco.xtank.{unit}_bn"] = plate_bias + 0.75 * (outn - 0.6)
     return nodes
 
 
@@ -92,7 +92,7 @@ def test_a_missing_node_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     result = run(tmp_path)
-    assert result.returncode != 0 and "xu3_0.bn" in result.stderr
+    assert result.returncode != 0 and "xu3_0_bn" in result.stderr
 
 
 def test_a_missing_run_fails(tmp_path):

@@ -6,7 +6,9 @@ specification and the locked limits. Each finding below came with a failing case
 reading of the plan added the cases S1 to S6. The first transistor cut was then read as netlists
 and benches and run at its corners, at crossings of the specification's ranges, with fresh
 mismatch seeds and against an oscillator whose phase noise is known in closed form, which gave
-R10 to R20 and the headroom case H1. "Comes with" names the part that is not built yet and will
+R10 to R20 and the headroom case H1. Once the core was drawn, the change of inductor and tail
+current that its extraction forced was reviewed the same way, by reading and hand calculation on
+the run logs, which gave C1 to C5. "Comes with" names the part that is not built yet and will
 carry the check.
 
 .. list-table::
@@ -182,8 +184,11 @@ carry the check.
      - The varactor model's well-to-substrate capacitance is a fixed 0.15 fF and the kit model
        has no n-well junction, while 320 devices in one well make about 1000 um2 of n-well.
      - medium
-     - @R17_FIX@
-     - @R17_COVER@
+     - The drawn wells are extracted (1963 um2 a node at the kit's 0.12 fF/um2, about 235 fF of
+       the 345 fF from each node to the substrate). Magic gives their capacitance without their
+       series substrate loss, which stays open (core-well-loss); with a Q of 5 it would take
+       about 0.13 off the loop gain at ss, 85 C.
+     - the locked start-up and tuning rows on the extracted core; signoff/pending core-well-loss
    * - R18
      - The lumped inductor's 9.0 ohm has no temperature coefficient; near 10.8 ohm at 85 C the
        loop gain at ss falls by about 15%.
@@ -214,3 +219,38 @@ carry the check.
      - None yet: three sizings fell short (doc/headroom.md), and the remedies left change the
        architecture. The rows still hold there.
      - headroom bench; signoff/pending headroom-ss-cold
+   * - C1
+     - The hot-inductor crossing (ss, 85 C, 1.62 V, 7.93 ohm instead of 6.605) reads a loop
+       gain of 1.93 on the extracted core at code 15, VTUNE 1.5 V, against 2.
+     - high
+     - None yet. The rows keep the specified inductor; the tail was raised from 4.0 to 5.0 mA,
+       and more gain would need either more current or less capacitance at code 15.
+     - doc/crossings.md (loopgain ss_hot_low_inductor_hot); signoff/pending crossing-inductor-hot
+   * - C2
+     - The extraction carries the wells' capacitance but not their substrate loss. With a Q of 5
+       on 345 fF a node, the loop gain at ss, 85 C falls from 2.28 to about 2.15, and to about
+       1.86 with the hot inductor.
+     - high
+     - None yet: the kit's n-well diode with its substrate resistance is still to be placed on
+       the extracted wells.
+     - signoff/pending core-well-loss
+   * - C3
+     - The guards leave out the inductor's temperature coefficient. R/L is fixed by the Q, so a
+       hot 7.95 ohm moves a code on the low guard at ss from 2378 to about 2398 MHz, 2 MHz from
+       the limit.
+     - medium
+     - The rows keep the specified inductor, whose Q the specification gives at 27 C only; the
+       drift of a hot inductor is not in the guards, and this case stays recorded here.
+     - tuning bench at every corner (guard_low, guard_high)
+   * - C4
+     - A 100:1 mirror gives no more current at ss, -40 C, 1.62 V, where the tail is in triode,
+       and that corner had not been run with mismatch on the final sizes.
+     - medium
+     - The sign-off run holds the loop gain at -40 and 85 C on 30 samples; the headroom case
+       stays open as H1.
+     - startup_gain (ss, -40 and 85 C, 30 samples); headroom bench
+   * - C5
+     - The tuning and guard figures were taken at 4.0 mA, before the mirror change.
+     - low
+     - The sign-off run and the crossings were run again on the final sizes.
+     - tuning bench at every corner; doc/crossings.md

@@ -33,13 +33,14 @@ sign-off configuration, so CI holds it.
 | ff_hot_low | ff | 1.62 V | 85 C | low |
 | ff_hot_rc_high | ff | 1.98 V | 85 C | high |
 | ff_hot_low_rc_high | ff | 1.62 V | 85 C | high |
-| ss_hot_low_inductor_hot | ss | 1.62 V | 85 C | high, inductor 10.8 ohm |
+| ss_hot_low_inductor_hot | ss | 1.62 V | 85 C | high, inductor 7.93 ohm |
 
-The inductor's 9.0 ohm holds at 27 C. Top metal rises by about 0.35 %/K, so it is near
-10.8 ohm at 85 C. The rows keep the specified 9.0 ohm, and only this crossing heats it, through
+The inductor's 6.605 ohm holds at 27 C. Top metal rises by about 0.35 %/K, so it is near
+7.93 ohm at 85 C. The rows keep the specified Q, and only this crossing heats it, through
 the `inductor_r` parameter. Note that the hot value reaches the decks only. signoff writes a
-corner's parameters into $SIGNOFF_HEADER ahead of the include that sets the 9.0 ohm default,
-so a command bench (tuning, for example) would still read 9.0 ohm at that crossing.
+corner's parameters into $SIGNOFF_HEADER ahead of the include that sets the 6.605 ohm default,
+so a command bench (tuning, for example) would still read 6.605 ohm at that crossing, and no
+tuning case heats the inductor.
 
 ## Results
 

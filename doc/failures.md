@@ -173,3 +173,48 @@ bench fails above 10% on either check.
 ngspice aborted every noise analysis with "Noise input source ... has no AC value", and the
 density readout then failed. The decks now carry a noise input source with `ac 1` that drives
 nothing.
+
+## Interleaved varactor straps coupled the tank nodes
+With TP and TN fingers alternating in each varactor row, their met2 straps ran side by side and
+added about 380 fF between TP and TN. Rows of one node each, in PNNP order, cut it to 27 fF.
+
+## Floating dummy plates stalled the extracted operating point
+The edge dummy MIMs of the bank had no DC path, so gmin and source stepping failed and the tank
+ran from a transient operating point. The dummies are now tied to VSS on met4.
+
+## Typed-out varactors moved the tank and slowed every run
+Written as 320 instances a side, each carried the model's fixed 0.15 fF to the substrate, 48 fF
+more on each node (4.5% at code 0), and a loop-gain AC run took minutes. Simulation keeps vm, and
+only the LVS copy of zt_tank is typed out.
+
+## Bank OFF drops shorted two bits
+The upper and lower bank rows' OFF drops on the same x crossed each other's tracks and shorted
+BANDB0 to BANDB1, which LVS found. The lower row's drops now step 0.6 um inwards.
+
+## Driver wires crossed the track ends
+Bit drivers placed at the height of the control tracks shorted BAND2 to the BANDB nets. The
+drivers now sit outside that height.
+
+## Kit varactor cell fails Magic's varac.5
+The generator leaves 15 nm of n-well past the varactor poly. The wells are grown by 0.17 um, and
+the row pitch is 4.7 um to keep the n-well spacing.
+
+## Extraction moved the band down by a fifth
+The extracted core carries about 345 fF from each tank node to the substrate (the varactor
+n-wells at the kit's 0.12 fF/um2, and wiring), 221 fF from each node to VTUNE (gate-to-contact
+fringe) and about 180 fF across the pair (gate-to-drain fringe), none of which the schematic
+estimates had. Code 0 at VTUNE 0.3 V then read 2259 MHz at tt, and no code met the high guard
+at ff. Cutting that much capacitance would have cost the pair its gain, so the inductor went
+from 3.0 nH with 9.0 ohm to 2.2 nH with 6.605 ohm, the same Q of 5.65 at 2.7 GHz, as the thesis
+that the specification grew from also did once its parasitics were counted (Investigation on
+LIGA-MEMS and On-Chip CMOS Capacitors for a VCO Application, section 3.2.3). The inductor's
+own loss at a given capacitance does not change with L, but the capacitors' loss grows with
+frequency, and the loop gain at ss, 85 C fell from 2.12 to 2.07, so the tail went from 4.0 to
+5.0 mA (2.28 without mismatch, 2.22 worst of 30 samples).
+
+## Whole-circuit run void at ff, -40 C, 1.98 V
+At this crossing the top bench's operating point needs gmin stepping on the extracted core, and
+the varactor model prints "out of range for cosh" there, which voids the run although its
+figures came out. The tank nodeset at 0.6 V instead of 0.65 V, 1000 DC iterations in place of
+100, and nodesets on VTUNE, the tail and VBP each left the first Newton solve unconverged. The
+case is listed in signoff/pending.

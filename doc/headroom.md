@@ -6,29 +6,28 @@ where the tail runs out of room. The plan asks that NMOS Vgs + PMOS Vsg + tail V
 switch drop + 50 mV fit within 1.62 V there.
 
 The table is the balanced operating point (EN high, code 0, VTUNE 0.9 V) from the headroom
-bench, `signoff sim signoff/zantank.toml headroom --corner ss` and likewise for tt and ff, on
-the schematic at commit 9f54756.
+bench, `make headroom CORNER=ss` and likewise for tt and ff, on the schematic at commit
+aa3a448 (NMOS pair 256 um, tail 1600 um at a 100:1 mirror, 5.0 mA).
 
 | Corner | NMOS Vgs (V) | PMOS Vsg (V) | Switch drop (mV) | Tail Vsd (V) | Tail Vdsat (V) | Tail current (mA) | Sum margin (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss, 1.62 V, -40 C | 0.696 | 0.770 | 2.6 | 0.152 | 0.146 | 2.46 | -44 |
-| tt, 1.80 V, 27 C | 0.640 | 0.665 | 3.1 | 0.492 | 0.198 | 3.79 | +244 |
-| ff, 1.98 V, 85 C | 0.580 | 0.549 | 3.1 | 0.848 | 0.241 | 4.34 | +557 |
+| ss, 1.62 V, -40 C | 0.714 | 0.778 | 2.8 | 0.125 | 0.158 | 2.65 | -84 |
+| tt, 1.80 V, 27 C | 0.661 | 0.692 | 3.7 | 0.443 | 0.213 | 4.41 | +179 |
+| ff, 1.98 V, 85 C | 0.597 | 0.581 | 3.6 | 0.798 | 0.260 | 5.05 | +488 |
 
 The sum margin is the supply less the plan's sum, so it is negative where the sum is missed.
 
-At ss and -40 C the tail sits at the edge of saturation and gives about 2.5 mA, where the
-mirror sets 3.8 mA, and the headroom sum is missed by 44 mV. The loop gain there is
-still 2.87 on the schematic without mismatch, because gm per milliamp is high when cold
-(`signoff sim signoff/zantank.toml loopgain --corner ss --at temp=-40 --samples 0`, commit
-9f54756), and in oscillation
-the tank's common mode lifts the tail node, so the start-up bench reads about 3.3 mA there.
-The current is still set by headroom rather than by the mirror, and it follows the supply.
-This case stays open.
+At ss and -40 C the tail is in triode and gives about 2.6 mA, where the mirror asks for
+5.0 mA, and the headroom sum is missed by 84 mV. The narrower NMOS pair and the larger tail
+current, which the drawn core's capacitance forced, took 40 mV more than the first cut's
+-44 mV. The rows still hold there, because gm per milliamp is high when cold and in
+oscillation the tank's common mode lifts the tail node. The current is set by headroom rather
+than by the mirror, and it follows the supply. This case stays open.
 
 ## Sizings tried
 
-Each attempt changed sizes only and was run with the headroom bench at ss, -40 C, 1.62 V.
+Each attempt changed sizes only and was run with the headroom bench at ss, -40 C, 1.62 V, on
+the sizes of the first cut (NMOS pair 320 um, 80:1 mirror).
 
 | Attempt | Change | Headroom sum margin | Tail current | Why it fell short |
 | --- | --- | --- | --- | --- |

@@ -43,7 +43,46 @@ back the loop gain.
 
 ## Results
 
-@RESULTS@
+Every row of the specification and of the project, with its limit, from the sign-off run
+of `.ci/run` on a clean clone of commit aa3a448 (verdict SIGNOFF OPEN, 2026-12-25). In every
+zantank row the pair, tail, varactors and bank are Magic's extraction of the drawn core
+("extracted"), and the bias, buffer and divider are transistor schematics with estimated
+wire loads. The worst figure is over the row's corners (tt, ss, ff and ss_hot_rc_low, which
+is ss at 85 C and 1.62 V with resistors and capacitors low) and its mismatch samples.
+
+| Row | Limit | Worst figure | Where | From | Status |
+| --- | --- | --- | --- | --- | --- |
+| startup_gain | at least 2 at every code, 30 mismatch samples | 2.22 | ss, 85 C, sample 18 (2.40 at -40 C) | extracted | met |
+| startup_time | at most 200 ns | 61.5 ns | ss, -40 C | extracted | met |
+| tuning_low | at most 2400 MHz | 2363.7 MHz | ss | extracted | met |
+| tuning_high | at least 2484 MHz | 2525.9 MHz | ff | extracted | met |
+| trim_covers | code covers 2400 to 2484 MHz | none | | model | pending: no model or trim logic yet |
+| trim_cycles | at most 4000 cycles | none | | model | pending: no model or trim logic yet |
+| swing | at least 0.5 V peak | 0.811 V | ss, 85 C | extracted | met |
+| phase_noise | at most -110 dBc/Hz (estimate) | -119.5 dBc/Hz | tt | extracted | met |
+| phase_noise_stretch | at most -116 dBc/Hz | -119.5 dBc/Hz | tt | extracted | met (stretch, gates nothing) |
+| supply_current | at most 10 mA | 7.13 mA | tt | extracted | met |
+| function_tt | ratio 3.998 to 4.002 | 4.000 | tt | extracted | met |
+| function | ratio 3.998 to 4.002 | 4.000 | every corner | extracted | met |
+| model_error | at most 1% | none | | model | pending: no model yet |
+| logic_bench, logic_reset | no failures, no unknown output | none | | logic | pending: no trim logic yet |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | slack at least 0 ns, no violations | none | | flow | pending: no trim logic yet |
+| bias_start (project) | at most 100 ns | 88.9 ns | ss, -40 C | extracted | met |
+| swing_cold (project) | at least 0.5 V peak | 0.872 V | ss, -40 C | extracted | met |
+| function_mismatch (project) | ratio 3.998 to 4.002, 3 samples | 4.000 | ff and ss_hot_rc_low | extracted | met |
+| powerdown_current (project) | at most 10 uA, IBIAS included | 5.32 uA | ff | extracted | met |
+| device_stress (project) | at most 1.98 V | 1.55 V | ff | extracted | met |
+| trim_at_test (project) | the search finds a code inside both guards | 1 | every corner | extracted | met |
+| guard_high (project) | at least 2484 MHz | 2519.4 MHz | ff | extracted | met |
+| guard_low (project) | at most 2400 MHz | 2384.0 MHz | ss | extracted | met |
+| pair_conductance (zt_pair alone) | at least 15.7 mS | 18.27 mS | ss | extracted | met |
+| tank Q (zt_tank alone) | at least 20 at code 15 | 21.4 | ff | extracted | met |
+
+zt_pair passes DRC (KLayout and Magic) and LVS, and signs off with SIGNOFF PASS. zt_tank
+passes the KLayout deck and LVS, and its planted layout fault (one bank site wired to the
+wrong bit) is caught by LVS. Magic's full rules flag every varactor gate (licon.16), as they
+do on the kit generator's own cell, so that item stays open as a tool row. The CI run took
+1739 s of wall time, with `make crossings` running beside it.
 
 The tuning rows trim the code at 27 C and 1.8 V, as production test will, at each
 corner's process, and then read the chosen code at the corner's own supply and

@@ -110,6 +110,10 @@ new sizes. The tank's schematic column is the typed-out LVS copy, which
 carries the model's fixed 0.15 fF from each instance to the substrate, so the vm
 form that the top level simulates reads about 30 fF lower.
 
+These figures are of the 3.0 nH inductor and the 4.0 mA tail. The band that they show is why
+the inductor is now 2.2 nH with the same Q and the tail 5.0 mA (doc/failures.md, "Extraction
+moved the band down by a fifth"); the README gives the sign-off figures after that change.
+
 Across the tank the extraction adds about 0.4 pF in zt_tank and 0.18 pF in
 zt_pair, so the whole band moves down by about a fifth. Most of the tank's share
 is the n-well junction of the varactors (about 345 fF from each node to the

@@ -143,8 +143,8 @@ carry the check.
        steps fell.
      - high
      - The drift from test to every crossing was measured (0.3 V edge down by up to 48 MHz,
-       1.5 V edge up by up to 49 MHz), and the guards carry it plus the count resolution: 2536
-       and 2348 MHz. A code then had to span 188 MHz plus a step, more than the 213 MHz of the
+       1.5 V edge up by up to 49 MHz on the schematic, 36 and 37 MHz on the extracted core),
+       and the guards carry 50 MHz plus the count resolution: 2536 and 2348 MHz. A code then had to span 188 MHz plus a step, more than the 213 MHz of the
        first cut at ss, so the varactors are 400 a side, and the pair and bank were cut back to
        keep code 0 at ff above the high guard. The pushing itself was not cut; the headroom case
        H1, one of its sources, stays open.

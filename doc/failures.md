@@ -212,9 +212,12 @@ own loss at a given capacitance does not change with L, but the capacitors' loss
 frequency, and the loop gain at ss, 85 C fell from 2.12 to 2.07, so the tail went from 4.0 to
 5.0 mA (2.28 without mismatch, 2.22 worst of 30 samples).
 
-## Whole-circuit run void at ff, -40 C, 1.98 V
-At this crossing the top bench's operating point needs gmin stepping on the extracted core, and
-the varactor model prints "out of range for cosh" there, which voids the run although its
-figures came out. The tank nodeset at 0.6 V instead of 0.65 V, 1000 DC iterations in place of
-100, and nodesets on VTUNE, the tail and VBP each left the first Newton solve unconverged. The
-case is listed in signoff/pending.
+## Runs void at ff, -40 C, 1.98 V
+At this crossing the enabled macro's operating point fails on the first Newton solve. Dynamic
+and true gmin stepping then fail, the kit varactor model prints "out of range for cosh" or its
+inner node goes singular during source stepping, and the run is void although a transient
+follows. The varactor's DC path is only its voltage-dependent series resistor, so its inner node
+is barely held. The top bench and the tuning bench both lost that case, on the schematic too.
+The tank nodeset at 0.6 V instead of 0.65 V, 1000 DC iterations in place of 100, nodesets on
+VTUNE, the tail and VBP, and a 1e12 ohm shunt on every node each left the first solve
+unconverged. The case is listed in signoff/pending.

@@ -15,7 +15,6 @@ slow, cold and hot, at the band code that the production trim chose.
 
 ```
  IBIAS -> zt_bias --VBP (filtered)--> zt_pair (tail, NMOS and PMOS pairs) <-> tank nodes
-                 |                          ^ pair supply switch (EN)
                  \                                                          | zt_tank: varactors (VTUNE), bank (BAND[3:0])
                   VBN                                                       | zt_inductor (lumped, off core)
                    \                                                        v
@@ -24,11 +23,14 @@ slow, cold and hot, at the band code that the production trim chose.
                       `------------------------------> zt_div2_cml -> zt_buffer -> zt_div2_tspc -> DIV4
 ```
 
+With EN low a switch in the pair's supply and a gate in the IBIAS pin open, and the macro
+draws a few microamps.
+
 ## Status
 
 The pair, tail, varactors and bank are drawn (layout/core.py, see
-[doc/core_layout.md](doc/core_layout.md)), pass DRC in KLayout and Magic and match
-their schematics in netgen, and the locked start-up and tuning rows are simulated
+[doc/core_layout.md](doc/core_layout.md)), pass the kit's KLayout DRC deck, match their
+schematics in netgen, and the locked start-up and tuning rows are simulated
 on Magic's extraction of that layout. Every other block is a transistor netlist
 with estimated wire loads. The oscillator, buffer and divider run together in
 ngspice at every corner. The trim logic, the real-number model and the datasheet
@@ -84,13 +86,20 @@ wrong bit) is caught by LVS. Magic's full rules flag every varactor gate (licon.
 do on the kit generator's own cell, so that item stays open as a tool row. The CI run took
 1739 s of wall time, with `make crossings` running beside it.
 
+Four design items stay open and listed. With the inductor at its hot resistance the loop gain
+at ss, 85 C is 1.93. At ff, -40 C, 1.98 V the enabled macro's operating point does not
+converge (the kit varactor model's inner node), so that crossing's runs are void. The tail is
+in triode at ss, -40 C, 1.62 V ([doc/headroom.md](doc/headroom.md)). And the extraction carries
+the varactor wells' capacitance but not their substrate loss.
+
 The tuning rows trim the code at 27 C and 1.8 V, as production test will, at each
 corner's process, and then read the chosen code at the corner's own supply and
 temperature. The search takes the highest code that reads at least the high guard
 (2536 MHz) at VTUNE 0.3 V and then needs at most the low guard (2348 MHz) at 1.5 V.
 The guards are the band edges moved by the worst drift from test to use over the
-crossings (50 MHz each way, rounded up from the runs in
-[doc/crossings.md](doc/crossings.md)) and the 2 MHz count resolution. guard_high and
+crossings (50 MHz each way, rounded up from the schematic runs in
+[doc/crossings.md](doc/crossings.md), where the drawn core drifts by at most 37 MHz) and the
+2 MHz count resolution. guard_high and
 guard_low hold the worst code that the guards let through: one whose test reading
 sits exactly on a guard, moved by the drift that the corner itself shows.
 

@@ -46,7 +46,8 @@ back the loop gain.
 ## Results
 
 Every row of the specification and of the project, with its limit, from the sign-off run
-of `.ci/run` on a clean clone of commit aa3a448 (verdict SIGNOFF OPEN, 2026-12-25). In every
+of `.ci/run` on a clean clone of commit aa3a448 (verdict SIGNOFF OPEN, 2026-12-25), and
+the same figures again from `.ci/run` on a clean clone of fde5b78. In every
 zantank row the pair, tail, varactors and bank are Magic's extraction of the drawn core
 ("extracted"), and the bias, buffer and divider are transistor schematics with estimated
 wire loads. The worst figure is over the row's corners (tt, ss, ff and ss_hot_rc_low, which
@@ -83,8 +84,9 @@ is ss at 85 C and 1.62 V with resistors and capacitors low) and its mismatch sam
 zt_pair passes DRC (KLayout and Magic) and LVS, and signs off with SIGNOFF PASS. zt_tank
 passes the KLayout deck and LVS, and its planted layout fault (one bank site wired to the
 wrong bit) is caught by LVS. Magic's full rules flag every varactor gate (licon.16), as they
-do on the kit generator's own cell, so that item stays open as a tool row. The CI run took
-1739 s of wall time, with `make crossings` running beside it.
+do on the kit generator's own cell, so that item stays open as a tool row. `.ci/run` on fde5b78
+took 1410 s of wall time (1347 s for signoff/zantank.toml, 6 s for zt_pair, 30 s for
+zt_tank).
 
 Four design items stay open and listed. With the inductor at its hot resistance the loop gain
 at ss, 85 C is 1.93. At ff, -40 C, 1.98 V the enabled macro's operating point does not

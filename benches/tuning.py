@@ -68,13 +68,17 @@ def main():
     print(f"fmax_mhz = {fmax:.2f}")
     print(f"fmin_mhz = {fmin:.2f}")
 
-    # drift from test to this condition, and the worst code that the guards let through
+    for name, value in guard_case(result, fmax, fmin).items():
+        print(f"{name} = {value:.2f}")
+
+
+def guard_case(result, fmax, fmin):
+    """Drift of the held code from test to use, and the worst code that the guards let through."""
     drift_high = fmax - result["f_low_mhz"]
     drift_low = fmin - result["f_high_mhz"]
-    print(f"drift_fmax_mhz = {drift_high:.2f}")
-    print(f"drift_fmin_mhz = {drift_low:.2f}")
-    print(f"guard_fmax_mhz = {band_search.HIGH_GUARD_MHZ + drift_high:.2f}")
-    print(f"guard_fmin_mhz = {band_search.LOW_GUARD_MHZ + drift_low:.2f}")
+    return {"drift_fmax_mhz": drift_high, "drift_fmin_mhz": drift_low,
+            "guard_fmax_mhz": band_search.HIGH_GUARD_MHZ + drift_high,
+            "guard_fmin_mhz": band_search.LOW_GUARD_MHZ + drift_low}
 
 
 if __name__ == "__main__":

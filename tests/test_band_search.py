@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import band_search  # noqa: E402
+import tuning  # noqa: E402
 
 
 def table(top_mhz, step_mhz=33.0):
@@ -111,3 +112,25 @@ def test_search_defaults_to_the_guards():
     result = band_search.trim(lambda code: high if code <= 5 else high - 2.0,
                               lambda code: band_search.LOW_GUARD_MHZ + 2.0)
     assert result["code"] == 5 and not result["ok"]
+
+
+# the guard case that the tuning bench prints
+
+def test_guard_case_moves_each_guard_by_its_own_edge_drift():
+    # at test the code spans 2540 to 2300 MHz; in use the top falls 30 MHz and the bottom rises 20 MHz
+    case = tuning.guard_case({"f_low_mhz": 2540.0, "f_high_mhz": 2300.0}, 2510.0, 2320.0)
+    assert case["drift_fmax_mhz"] == pytest.approx(-30.0)
+    assert case["drift_fmin_mhz"] == pytest.approx(20.0)
+    assert case["guard_fmax_mhz"] == pytest.approx(band_search.HIGH_GUARD_MHZ - 30.0)
+    assert case["guard_fmin_mhz"] == pytest.approx(band_search.LOW_GUARD_MHZ + 20.0)
+
+
+def test_guard_case_with_the_edges_swapped_reads_other_drifts():
+    case = tuning.guard_case({"f_low_mhz": 2300.0, "f_high_mhz": 2540.0}, 2510.0, 2320.0)
+    assert case["drift_fmax_mhz"] == pytest.approx(210.0)
+    assert case["drift_fmin_mhz"] == pytest.approx(-220.0)
+
+
+def test_guard_case_without_a_test_reading_fails():
+    with pytest.raises(KeyError):
+        tuning.guard_case({"f_low_mhz": 2540.0}, 2510.0, 2320.0)

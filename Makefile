@@ -40,8 +40,9 @@ phasenoise-half-filter:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# zt_pair and zt_tank into build/gds, their LVS netlist and merged extractions, and a
-# picture of the core for doc/
+# zt_pair and zt_tank into build/gds, their LVS netlist and merged extractions (zt_tank's
+# varactor wells with the kit's RF junction and substrate resistance), and a picture of the
+# core for doc/
 gds:
 	$(LAYOUT_PYTHON) layout/core.py
 
@@ -51,7 +52,8 @@ layout: gds
 	signoff extract signoff/zt_pair.toml zt_pair
 	signoff extract signoff/zt_tank.toml zt_tank
 	$(PYTHON) layout/merge_fingers.py build/extracted/zt_pair.spice build/extracted/zt_pair.merged.spice
-	$(PYTHON) layout/merge_fingers.py build/extracted/zt_tank.spice build/extracted/zt_tank.merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/zt_tank.spice build/extracted/zt_tank.fingers.spice
+	$(LAYOUT_PYTHON) layout/well_junctions.py build/gds/zt_tank.gds build/extracted/zt_tank.fingers.spice build/extracted/zt_tank.merged.spice
 
 picture: layout
 	klayout -zz -r layout/picture.py

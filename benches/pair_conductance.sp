@@ -10,9 +10,9 @@ CVBP vbp vdd 20p
 
 XPAIR vdd 0 vbp ap an zt_pair
 
-* the tank inductor as a DC path: 2.2 nH with 6.605 ohm
-LT ap mid 2.2n
-RT mid an 6.605
+* the tank inductor as a DC path: 2.33 nH with 7.00 ohm
+LT ap mid 2.33n
+RT mid an 7.00
 
 * differential test current, 1 A into ap and out of an
 IIN an ap dc 0 ac 1
@@ -23,7 +23,7 @@ IIN an ap dc 0 ac 1
 .control
 ac lin 3 2.43e9 2.45e9 2.44e9
 let omega = 2*pi*frequency
-let yload = 1/(6.605 + j(omega*2.2e-9))
+let yload = 1/(7.00 + j(omega*2.33e-9))
 let ypair = 1/(v(ap)-v(an)) - yload
 let gneg = -real(ypair)*1000
 let cpair = imag(ypair)/omega*1e15

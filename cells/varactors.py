@@ -14,9 +14,17 @@ import sys
 VARACTOR = re.compile(r"^(X\S+)(\s+.*sky130_fd_pr__cap_var\w*\s.*?)\s+vm=(\d+)\s*$", re.IGNORECASE)
 
 
+# The varactor wells' junctions to the substrate are a parasitic that Magic does not extract as
+# a device, so the LVS copy leaves them out.
+JUNCTION = re.compile(r"^X\S*\s.*\ssky130_fd_pr__model__parasitic__rf_diode_ps2nw\s", re.IGNORECASE)
+
+
 def expand(lines):
     output = []
     for line in lines:
+        if JUNCTION.match(line):
+            output.append(f"* {line.split()[0]} left out: a well junction, not a drawn device")
+            continue
         match = VARACTOR.match(line)
         if not match:
             if re.search(r"\bvm=", line, re.IGNORECASE):

@@ -9,6 +9,17 @@
 XCVP VTUNE TP VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=400
 XCVN VTUNE TN VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=400
 
+* varactor wells to the substrate
+* The varactor model has no n-well junction. Each varactor has its own drawn well of 1.51 by
+* 3.25 um, 400 on a node, which the kit's RF model of that junction takes as a substrate
+* resistance (about 155 kohm a well) in series with the well's area junction. One instance of
+* the summed area and perimeter, 1963 um2 and 3808 um a node, gives the admittance of the 400
+* within 0.1% at 2.44 GHz: near 79 fF and 0.8 mS, a Q of 2.4. Magic does not extract this
+* junction as a device, so the LVS copy leaves these two lines out, and
+* layout/well_junctions.py puts the same on the extraction from the drawn wells.
+XWELL_TP VSS TP sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=1963 perim=3808
+XWELL_TN VSS TN sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=1963 perim=3808
+
 * mid-rail for the off plates
 * An off plate follows the tank through its MIM. Parked at VDD it swung to 2.5 V at ff and
 * 1.98 V, so off plates sit near mid-rail and no switch terminal pair sees more than the rails.

@@ -184,17 +184,19 @@ carry the check.
      - The varactor model's well-to-substrate capacitance is a fixed 0.15 fF and the kit model
        has no n-well junction, while 320 devices in one well make about 1000 um2 of n-well.
      - medium
-     - The drawn wells are extracted (1963 um2 a node at the kit's 0.12 fF/um2, about 235 fF of
-       the 345 fF from each node to the substrate). Magic gives their capacitance without their
-       series substrate loss, which stays open (core-well-loss); with a Q of 5 it would take
-       about 0.13 off the loop gain at ss, 85 C.
-     - the locked start-up and tuning rows on the extracted core; signoff/pending core-well-loss
+     - Each varactor has its own drawn well, 1963 um2 and 3808 um of edge a node. They carry
+       the kit's RF n-well junction (rf_diode_ps2nw, with its substrate resistance), about
+       79 fF with a Q near 2.4 at 2.44 GHz a node, in the schematic and in the merged
+       extraction, where it replaces Magic's 235 fF of well capacitance. The junction's corner
+       multipliers stay at the kit's tt values, because the library that the benches load has
+       none (cells/zt_well_junction.spice).
+     - the locked start-up and tuning rows on the extracted core; tests/test_well_junctions.py
    * - R18
      - The lumped inductor's 9.0 ohm has no temperature coefficient; near 10.8 ohm at 85 C the
        loop gain at ss falls by about 15%.
      - medium
-     - The rows keep the specified 9.0 ohm; loop gain and start-up with 10.8 ohm are recorded
-       among the crossings.
+     - The rows keep the specified inductor (now 7.00 ohm at 2.33 nH); loop gain and start-up
+       with its hot 8.40 ohm are recorded among the crossings.
      - doc/crossings.md (ss_hot_low_inductor_hot)
    * - R19
      - .ci/run installed its Python packages into the first python3 on PATH, which a Debian
@@ -220,24 +222,27 @@ carry the check.
        architecture. The rows still hold there.
      - headroom bench; signoff/pending headroom-ss-cold
    * - C1
-     - The hot-inductor crossing (ss, 85 C, 1.62 V, 7.93 ohm instead of 6.605) reads a loop
-       gain of 1.93 on the extracted core at code 15, VTUNE 1.5 V, against 2.
+     - The hot-inductor crossing (ss, 85 C, 1.62 V, 8.40 ohm instead of 7.00) reads a loop
+       gain of 1.91 on the extracted core at code 15, VTUNE 1.5 V, against 2, and 1.86 worst
+       of 30 mismatch samples.
      - high
-     - None yet. The rows keep the specified inductor; the tail was raised from 4.0 to 5.0 mA,
-       and more gain would need either more current or less capacitance at code 15.
+     - None yet. The rows keep the specified inductor. The tail was raised from 4.0 to 5.0 mA;
+       5.3 and 5.7 mA gave 1.996 and 2.011 without mismatch, because the tail leaves saturation
+       at 1.62 V, and 5.7 mA slowed the bias start past its row, so the tail stays at 5.0 mA.
      - doc/crossings.md (loopgain ss_hot_low_inductor_hot); signoff/pending crossing-inductor-hot
    * - C2
-     - The extraction carries the wells' capacitance but not their substrate loss. With a Q of 5
-       on 345 fF a node, the loop gain at ss, 85 C falls from 2.28 to about 2.15, and to about
-       1.86 with the hot inductor.
+     - The extraction carried the wells' capacitance but not their substrate loss, so every
+       extracted run left out a loss across the tank.
      - high
-     - None yet: the kit's n-well diode with its substrate resistance is still to be placed on
-       the extracted wells.
-     - signoff/pending core-well-loss
+     - The wells carry the kit's RF n-well junction of their drawn area and perimeter in the
+       schematic and the merged extraction (layout/well_junctions.py). Its smaller capacitance
+       raised the band 2.9%, so the inductor went to 2.33 nH with 7.00 ohm; the loop gain at
+       ss, 85 C is 2.18 worst of 30 samples.
+     - startup_gain and the tuning rows on the extracted core; tests/test_well_junctions.py
    * - C3
      - The guards leave out the inductor's temperature coefficient. R/L is fixed by the Q, so a
-       hot 7.95 ohm moves a code on the low guard at ss from 2378 to about 2398 MHz, 2 MHz from
-       the limit.
+       hot inductor (7.95 ohm for 6.605) moved a code on the low guard at ss from 2378 to about
+       2398 MHz, 2 MHz from the limit.
      - medium
      - The rows keep the specified inductor, whose Q the specification gives at 27 C only; the
        drift of a hot inductor is not in the guards, and this case stays recorded here.

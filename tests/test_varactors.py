@@ -31,8 +31,18 @@ def test_tank_typed_out_one_line_a_device():
 def test_everything_else_unchanged():
     source = (ROOT / "cells" / "zt_tank.spice").read_text().splitlines()
     lines = varactors.expand(source)
-    kept = [line for line in lines if not line.startswith(("XCV", "* XCV"))]
-    assert kept == [line for line in source if not line.startswith("XCV")]
+    kept = [line for line in lines if not line.startswith(("XCV", "* XCV", "* XWELL"))]
+    assert kept == [line for line in source if not line.startswith(("XCV", "XWELL"))]
+
+
+def test_well_junctions_left_out_and_said():
+    source = (ROOT / "cells" / "zt_tank.spice").read_text().splitlines()
+    junctions = [line for line in source if "rf_diode_ps2nw" in line and line.startswith("X")]
+    assert len(junctions) == 2
+    lines = varactors.expand(source)
+    assert not any("rf_diode_ps2nw" in line for line in lines if line.startswith("X"))
+    for line in junctions:
+        assert f"* {line.split()[0]} left out: a well junction, not a drawn device" in lines
 
 
 def test_counts_follow_vm():

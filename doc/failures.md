@@ -221,3 +221,25 @@ is barely held. The top bench and the tuning bench both lost that case, on the s
 The tank nodeset at 0.6 V instead of 0.65 V, 1000 DC iterations in place of 100, nodesets on
 VTUNE, the tail and VBP, and a 1e12 ohm shunt on every node each left the first solve
 unconverged. The case is listed in signoff/pending.
+
+## Varactor wells without their substrate loss
+The extraction carried the varactor wells as about 235 fF from each tank node to the substrate,
+at Magic's 0.12 fF/um2, with no series resistance, so their loss was missing from every
+extracted run. The wells now carry the kit's RF n-well junction (rf_diode_ps2nw) of their
+drawn area and perimeter, in the schematic and, through layout/well_junctions.py, in the
+merged extraction in place of Magic's well capacitance. The kit's junction has about a third
+of Magic's capacitance and a Q near 2.4 at 2.44 GHz, about 0.4 mS across the tank. Code 8 at
+VTUNE 0.3 V then read 2574 MHz at tt against 2502 MHz, so the inductor went from 2.2 nH with
+6.605 ohm to 2.33 nH with 7.00 ohm at the same Q. The kit's plain diode_ps2nw model has a
+sidewall term of about 0.58 fF/um, which would put 2.2 pF on each node through the wells'
+3808 um of edge, while its RF model leaves the perimeter junction out. We use the RF model.
+
+## Loop gain with the inductor hot
+At ss, 85 C, 1.62 V with the inductor at its hot resistance the loop gain was 1.93 at 5.0 mA
+(the first attempt, from 4.0 mA). With the well loss and the 2.33 nH inductor (8.40 ohm hot)
+it read 1.91, and 1.86 worst of 30 mismatch samples. A 5.3 mA tail (bias diode W=15, nf=3)
+gave 1.996 and 5.7 mA (W=14, nf=4) gave 2.011 without mismatch, but 1.966 worst of 30
+samples, 7 of them below 2. The pair's conductance rose only 0.8% from 5.3 to 5.7 mA, because
+the tail leaves saturation at 1.62 V, so more current buys little gain there. The smaller
+diode also slowed the bias start at ss to 128 ns, past its 100 ns row, so the tail went back to
+5.0 mA and the case stays listed with these three attempts.

@@ -14,7 +14,7 @@ RESOLUTION_MHZ = 2.0
 # the 1.5 V edge rises by up to DRIFT_UP_MHZ (ss and tt, -40 C, 1.62 V). The guards carry it, so
 # a code trimmed at test covers the band in use. The drift moves by a megahertz or two from code
 # to code, so both are rounded up from the worst schematic runs in doc/crossings.md; the drawn
-# core drifts less (36 and 37 MHz).
+# core drifts less (39 and 38 MHz).
 DRIFT_DOWN_MHZ = 50.0
 DRIFT_UP_MHZ = 50.0
 

@@ -245,7 +245,7 @@ def main():
     print(f"pn_vtune_line_dbc = {phase_noise.dbc(vtune_share):.2f}")
     print("# an estimate: each source's own density on its own ISF from charge injection, at 1 MHz offset")
     print("# the VTUNE line (2 kohm source) is not in pn_1mhz_dbc, since in use the PLL loop filter sets it")
-    print("# tank losses (varactor, bank, junction estimate, buffer input) are 4kT Re(Y) at the tank's DC level")
+    print("# tank losses (varactor, bank, varactor wells, buffer input) are 4kT Re(Y) at the tank's DC level")
     print("# left out: the buffer's device noise beyond its input loss, and the varactor loss along the cycle")
 
 

@@ -111,7 +111,7 @@ carries the model's fixed 0.15 fF from each instance to the substrate, so the vm
 form that the top level simulates reads about 30 fF lower.
 
 These figures are of the 3.0 nH inductor and the 4.0 mA tail. The band that they show is why
-the inductor is now 2.2 nH with the same Q and the tail 5.0 mA (doc/failures.md, "Extraction
+the inductor went to 2.2 nH with the same Q and the tail to 5.0 mA (doc/failures.md, "Extraction
 moved the band down by a fifth"); the README gives the sign-off figures after that change.
 
 Across the tank the extraction adds about 0.4 pF in zt_tank and 0.18 pF in
@@ -124,7 +124,14 @@ between each finger's gate and its drain contacts, which grows with the total
 width and not with the wiring.
 
 Each tank node has 400 wells of 1.51 by 3.25 um, so 1963 um2 of n-well with a
-perimeter of 3808 um.
+perimeter of 3808 um. Magic gives those wells 235 fF a node at its 0.12 fF/um2 and no
+series resistance. `make layout` therefore ends with layout/well_junctions.py, which takes
+Magic's well capacitance off each node and puts the kit's RF n-well junction
+(rf_diode_ps2nw) of the drawn area and perimeter in its place, as the schematic of zt_tank
+does. That junction is about 79 fF a node with a Q near 2.4 at 2.44 GHz, so the band rose
+2.9% and the inductor is now 2.33 nH with 7.00 ohm (doc/failures.md, "Varactor wells
+without their substrate loss"). signoff's own extraction, which the tank_q row of zt_tank
+simulates, keeps Magic's well capacitance and has no such loss.
 
 ## Checks
 

@@ -5,7 +5,7 @@ PYTHON ?= python3
 # klayout.db comes with the Python that KLayout was built against
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress crossings unit gds layout picture signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress crossings unit gds layout picture flow signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
@@ -36,6 +36,10 @@ phasenoise-half-filter:
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(HALF_FILTER)
 	cd $(HALF_FILTER) && patch -p1 < tests/cases/vbp_filter_half.patch
 	cd $(HALF_FILTER) && signoff sim $(CONFIG) phasenoise --corner tt --samples 0
+
+# zt_trim through ORFS into build/flow, timed at the slow and fast corners
+flow:
+	flow/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests

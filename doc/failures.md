@@ -243,3 +243,10 @@ samples, 7 of them below 2. The pair's conductance rose only 0.8% from 5.3 to 5.
 the tail leaves saturation at 1.62 V, so more current buys little gain there. The smaller
 diode also slowed the bias start at ss to 128 ns, past its 100 ns row, so the tail went back to
 5.0 mA and the case stays listed with these three attempts.
+
+## Tree builder crashed on the counter clock
+With the counter clock declared in the SDC as a generated clock on the prescaler flop's own
+output, OpenROAD's clock tree step stopped with a segmentation fault. The SDC now creates that
+clock only once the tree is built (flow/post_cts.tcl reads the SDC again and repairs timing),
+so the counter's clock net is buffered as an ordinary net before then and timed as a clock
+after.

@@ -1,5 +1,4 @@
-# Routed zt_trim at one corner: fresh extraction, the project's SDC, worst slack.
-# Run with ZANTANK_ODB, ZANTANK_LIB, ZANTANK_RCX and ZANTANK_SDC set.
+# worst slack of the routed zt_trim at one corner, from ZANTANK_ODB, _LIB, _RCX and _SDC
 read_liberty $::env(ZANTANK_LIB)
 read_db $::env(ZANTANK_ODB)
 

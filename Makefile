@@ -5,12 +5,12 @@ PYTHON ?= python3
 # klayout.db comes with the Python that KLayout was built against
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress crossings unit gds layout picture signoff test lock clean
+.PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress logic trim crossings band-tables unit gds layout picture signoff test lock clean
 
 # the whole circuit at typical: frequency, divide ratio and current
 all: top
 
-top loopgain startup tuning phasenoise powerdown stress:
+top loopgain startup tuning phasenoise powerdown stress logic trim:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # The headroom bench reads the tail's Vdsat by its schematic device name, which the
@@ -28,6 +28,14 @@ crossings:
 	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 $$([ $$0 = headroom ] && echo --schematic) --out build/crossings/$$0.$$1 \
 	   > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?" >> build/crossings/status'
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
+
+# every band code at both tuning ends on transistors at tt, ss and ff, into tests/cases for the
+# logic bench, outside CI (32 transients a corner)
+band-tables:
+	@for corner in tt ss ff; do \
+	  signoff sim $(CROSSINGS) bandtable --corner $$corner --samples 0 --out build/band_tables/$$corner || exit 1; \
+	  cp build/band_tables/$$corner/spec/bandtable/$$corner/band.table tests/cases/band_$$corner.table; \
+	done
 
 # phasenoise on a copy of the project with the vbp filter capacitor halved
 HALF_FILTER := build/half_filter

@@ -26,8 +26,8 @@ carry the check.
      - high
      - Trim on the band edges: highest code reading at least 2494 MHz at VTUNE 0.3 V, then
        at most 2390 MHz at 1.5 V, else FAIL.
-     - tuning bench (edge search on transistors at every corner); the logic case with two
-       different tuning sides comes with the trim logic
+     - tuning bench (edge search on transistors at every corner); logic bench (each side read
+       in its own window, uneven spans, guard edges on both sides)
    * - R2
      - The model's lossless resonance reads 2.4% high at code 15 against 3.0 nH with 9 ohm.
      - high
@@ -37,7 +37,8 @@ carry the check.
      - A 13-bit counter at DIV4 misses setup at the slow corner.
      - high
      - A 2-bit prescaler at DIV4, the counter at DIV4/4.
-     - comes with the trim logic and its flow
+     - rtl/zt_trim.sv; logic bench (each count against the source's frequency); the slack rows
+       come with the flow
    * - R4
      - Loop gain 2.6 at tt becomes 2.0 at ss, 85 C, before mismatch and extraction.
      - high
@@ -86,7 +87,7 @@ carry the check.
        2390 MHz" window.
      - high
      - The last window must also read at least 1000 counts (2000 MHz).
-     - comes with the trim logic (a case that stops DIV4 in that window only)
+     - logic bench (DIV4 stopped before and during the last window only)
    * - S3
      - The start-up run ends before the bias filter settles, so 90% is taken of a false final
        value.
@@ -116,7 +117,8 @@ carry the check.
      - medium
      - Wait 320 reference cycles; the datasheet gives the settling time that the user must
        meet.
-     - comes with the trim logic and the datasheet
+     - logic bench (every window's wait after a BAND or VTSEL change, VTUNE starting at the
+       rail); trim bench (loop-filter RC); the settling time goes in the datasheet, still to come
    * - R10
      - An ideal oscillator (3.0 nH with 9.0 ohm, 1.366 pF, noiseless tanh pair) has a closed-form
        phase noise of -125.4 dBc/Hz at 1 MHz. The bench read -155.7, and -117.2 with a noiseless

@@ -12,7 +12,7 @@ module zt_trim_tb;
   logic clk_ref = 1'b0;
   logic rst_n = 1'b0;
   logic start = 1'b0;
-  logic en = 1'b1;
+  logic en = 1'b0;
   logic div4;
   logic [3:0] band;
   logic done, fail;
@@ -27,7 +27,7 @@ module zt_trim_tb;
 
   // reference clock, optionally off by some ppm
   real ref_ppm = 0.0;
-  real ref_period_ps;
+  real ref_period_ps = 31250.0;
 
   initial begin
     if (!$value$plusargs("ref_ppm=%f", ref_ppm))
@@ -156,6 +156,8 @@ module zt_trim_tb;
   task automatic print_tuning(input int code, input int points);
     sweep = 1'b1;
     sweep_band = 4'(code);
+    vtune_forced = 0.3;
+    #1 en = 1'b1;
     for (int point = 0; point < points; point++) begin
       vtune_forced = 0.3 + 1.2 * point / (points - 1);
       #1000;
@@ -167,6 +169,8 @@ module zt_trim_tb;
   task automatic print_table;
     real low, high;
     sweep = 1'b1;
+    vtune_forced = 0.3;
+    #1 en = 1'b1;
     for (int code = 0; code < 16; code++) begin
       sweep_band = 4'(code);
       vtune_forced = 0.3;
@@ -195,8 +199,10 @@ module zt_trim_tb;
     if (!$value$plusargs("expect_code=%d", expect_code) || !$value$plusargs("expect_fail=%d", expect_fail))
       $fatal(1, "zt_trim_tb: +expect_code and +expect_fail are needed");
 
+    // The model stops on an unknown band, so the oscillator is enabled once reset has set it.
     repeat (4) @(posedge clk_ref);
     rst_n <= 1'b1;
+    en = 1'b1;
     repeat (8) @(posedge clk_ref);
     if (done !== 1'b0 || vtsel !== 2'b00)
       fault("DONE or VTSEL not at rest after reset");

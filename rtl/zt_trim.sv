@@ -1,8 +1,8 @@
-// Band trim of zantank at production test. With VTUNE held at 0.3 V, an MSB-first binary
-// search over BAND keeps each trial code whose DIV4 count reads at least the high guard, and
-// the chosen code must then read at most the low guard, and no less than the dead-DIV4 floor,
-// with VTUNE held at 1.5 V. DONE rises at the end with BAND holding the code, FAIL set if
-// either edge missed, and VTUNE released to the PLL.
+// Band trim of zantank at production test, begun by a rising edge of START. With VTUNE held at
+// 0.3 V, an MSB-first binary search over BAND keeps each trial code whose DIV4 count reads at
+// least the high guard, and the chosen code must then read at most the low guard, and no less
+// than the dead-DIV4 floor, with VTUNE held at 1.5 V. DONE rises at the end with BAND holding
+// the code, FAIL set if either edge missed, and VTUNE released to the PLL.
 module zt_trim #(
   parameter int WINDOW = 256,
   parameter int REF_MHZ = 32,

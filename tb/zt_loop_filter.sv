@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 // PLL loop filter with the force switch that VTSEL closes, in real numbers
 module zt_loop_filter #(
+  // a 2.44 GHz charge-pump PLL's filter, a few hundred kHz of loop bandwidth with its zero at
+  // 160 kHz, and a 1 kohm force switch
   parameter real R_SWITCH = 1.0e3,
   parameter real R_ZERO = 10.0e3,
   parameter real C_ZERO = 100.0e-12,

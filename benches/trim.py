@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""zt_trim on the real-number model at production test, then the chosen code's tuning range at the corner's own supply and temperature."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import band_search  # noqa: E402
+import spice_run  # noqa: E402
+import trim_sim  # noqa: E402
+
+TESTBENCH = "tb/zt_trim_tb.sv"
+
+# production test condition: the code is chosen here and then held
+TEST_TEMP = 27.0
+TEST_VDD = 1.8
+
+# ngspice runs at once for the model's parameters
+WORKERS = 4
+
+# The PLL's loop filter holds VTUNE before trim at the far end of the range from the first
+# window's 0.3 V, so the first wait settles the longest step that VTSEL makes.
+VTUNE_START = 1.5
+
+
+def model_files(folder, temp, vdd):
+    """Parameter files of the model at production test and at this corner's condition."""
+    import model_params
+
+    test = os.path.join(folder, "test.params")
+    model_params.make(folder, test, TEST_TEMP, TEST_VDD, WORKERS, prefix="test")
+    if (temp, vdd) == (TEST_TEMP, TEST_VDD):
+        return test, test
+    use = os.path.join(folder, "use.params")
+    model_params.make(folder, use, temp, vdd, WORKERS, prefix="use")
+    return test, use
+
+
+def tuning(lines):
+    """(VTUNE, MHz) points of a +tuning run."""
+    points = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0] == "tuning":
+            points.append((float(fields[2]), float(fields[3])))
+    if len(points) < 2:
+        raise ValueError("the tuning sweep printed no points")
+    return points
+
+
+def coverage(points):
+    """Highest and lowest MHz over the sweep, and whether they span the band."""
+    values = [mhz for _, mhz in points]
+    fmax, fmin = max(values), min(values)
+    return fmax, fmin, fmax >= band_search.BAND_HIGH_MHZ and fmin <= band_search.BAND_LOW_MHZ
+
+
+def monotonic(rows):
+    """Whether every step of code lowers the frequency at both tuning ends, as a binary search needs."""
+    return all(low > next_low and high > next_high
+               for (_, low, high), (_, next_low, next_high) in zip(rows, rows[1:]))
+
+
+def main():
+    folder = spice_run.work_folder()
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    test_params, use_params = model_files(folder, temp, vdd)
+    vvp_file = trim_sim.compile_bench(folder, "trim_tb", TESTBENCH, model=True)
+    at_test = [f"zt_params={test_params}", f"vdd={TEST_VDD:g}", f"temp_c={TEST_TEMP:g}"]
+
+    # the model's band at test, for the mirror
+    _, lines, _ = trim_sim.simulate(folder, vvp_file, "band", at_test + ["sweep"])
+    rows = trim_sim.table_from_sweep(lines)
+    code, fail = trim_sim.mirror(rows)
+    print(f"band_monotonic = {int(monotonic(rows))}")
+
+    # trim at test, VTUNE through the loop filter
+    figures, _, problems = trim_sim.simulate(
+        folder, vvp_file, "trim", at_test + [f"expect_code={code}", f"expect_fail={fail}", f"vtune_start={VTUNE_START:g}"])
+    for line in problems:
+        print(f"# {line}")
+    chosen = int(figures["code"])
+    print(f"trim_code = {chosen}")
+    print(f"trim_fail = {figures['fail']:.0f}")
+    print(f"ref_cycles = {figures['ref_cycles']:.0f}")
+    print(f"logic_failures = {figures['failures']:.0f}")
+    print(f"test_fmax_mhz = {rows[chosen][1]:.2f}")
+    print(f"test_fmin_mhz = {rows[chosen][2]:.2f}")
+
+    # the held code at this corner's supply and temperature
+    _, lines, _ = trim_sim.simulate(
+        folder, vvp_file, "held", [f"zt_params={use_params}", f"vdd={vdd:g}", f"temp_c={temp:g}", f"tuning={chosen}"])
+    fmax, fmin, spans = coverage(tuning(lines))
+    print(f"fmax_mhz = {fmax:.2f}")
+    print(f"fmin_mhz = {fmin:.2f}")
+    covers = spans and figures["fail"] == 0 and figures["failures"] == 0
+    print(f"covers = {int(covers)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ImportError, OSError, ValueError, KeyError, RuntimeError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        sys.exit(1)

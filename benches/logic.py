@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Self-checking runs of zt_trim in Icarus on band tables and the model, and its reset test."""
+"""Self-checking runs of zt_trim in Icarus on band tables, and its reset test."""
 
 import math
 import os
@@ -99,11 +99,6 @@ def run_case(folder, vvp_file, name, rows, plusargs, dead):
     if close:
         text += f" (within a count of a guard: {close})"
     return failures, "\n".join([text] + [f"#   {line}" for line in problems])
-
-
-def model_cases(folder):
-    """The model at each parameter file in tests/cases, if the model exists: (name, rows, vvp)."""
-    return []
 
 
 def main():

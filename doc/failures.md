@@ -250,3 +250,10 @@ output, OpenROAD's clock tree step stopped with a segmentation fault. The SDC no
 clock only once the tree is built (flow/post_cts.tcl reads the SDC again and repairs timing),
 so the counter's clock net is buffered as an ordinary net before then and timed as a clock
 after.
+
+## Prescaler missed setup at the slow corner
+The first prescaler counted in binary (count plus one, cleared while the gate is shut). In the
+flow's slow corner with the 5% derate its bit 1 took clock to Q, an xor2 and an and2, 1.46 ns
+against DIV4's 1.33 ns period at 750 MHz, and setup missed by 0.12 ns. It is now a two-stage
+Johnson counter (00, 01, 11, 10), which divides by four with at most an inverter and one gate
+ahead of each flop.

@@ -17,6 +17,8 @@ import spice_run  # noqa: E402
 CODE = 5
 VTUNE = 0.9
 OFFSET = 1e6
+# the datasheet's curve, printed beside the 1 MHz figure
+CURVE_OFFSETS = (1e5, 3e5, 3e6, 1e7)
 FREQUENCY_GUESS = 2.3e9
 
 TAIL = "xvco.xpair.tail"
@@ -42,6 +44,12 @@ WORKERS = int(os.environ.get("PHASENOISE_WORKERS", "4"))
 NETWORK_RUNS = """noise v({vbp}) VNOISEIN lin 3 {start} {stop}
 let density = noise1.onoise_spectrum[1]
 echo "density_vbp $&density"
+destroy all
+"""
+
+CURVE_RUN = """noise v({vbp}) VNOISEIN lin 3 {start} {stop}
+let density = noise1.onoise_spectrum[1]
+echo "density_vbp_at {offset:.6e} $&density"
 destroy all
 """
 
@@ -145,15 +153,17 @@ def main():
                             for terminal, net in nets.items()})
             for label, nets, model in devices}
     tail_devices = [label for label, nets, _ in devices if nets["d"] == TAIL]
-    frequencies = (f0, OFFSET)
+    frequencies = (f0, OFFSET) + CURVE_OFFSETS
     device_deck = injection.device_noise_deck("lone devices", header + spice_run.netlist(), lone, frequencies,
                                               stepped=tail_devices, gate_step=GATE_STEP)
 
     # tank network at its DC level, and the vbp line's noise
     network = injection.admittance_deck("tank network", held_pair(text, common_mode),
                                         [("outp", common_mode), ("outn", common_mode)], f0)
+    curve_runs = "".join(CURVE_RUN.format(vbp=VBP, start=0.99 * offset, stop=1.01 * offset, offset=offset)
+                         for offset in CURVE_OFFSETS)
     network = network.replace(".endc", NETWORK_RUNS.format(vbp=VBP, start=0.99 * OFFSET, stop=1.01 * OFFSET)
-                              + ".endc", 1)
+                              + curve_runs + ".endc", 1)
     inductor = header + spice_run.netlist() + "XLONE lone_p 0 zt_inductor\n"
     inductor_deck = injection.admittance_deck("inductor", inductor, [("lone_p", 0.0)], f0)
     lone_varactor = (header + spice_run.netlist() + f"VHOLDTUNE lone_tune 0 dc {VTUNE}\n"
@@ -226,6 +236,22 @@ def main():
         raise ValueError(f"the tank's differential ISF differs from its two single-node ISFs by {superposition:.0%}")
 
     total, in_dbc = phase_noise.total(shares)
+
+    # the same sources at other offsets, for the curve
+    curve = {}
+    for offset in CURVE_OFFSETS:
+        match = re.search(rf"^density_vbp_at {re.escape(f'{offset:.6e}')} (\S+)$", network_log, re.MULTILINE)
+        if not match:
+            raise ValueError(f"no vbp noise density at {offset:g} Hz in the network log")
+        at = {"inductor": phase_noise.cyclostationary_share(h["outp_outn"], four_kt * y_inductor.real, 0.0, offset),
+              "tank_differential": phase_noise.cyclostationary_share(h["outp_outn"], (own - mutual) / 2, 0.0, offset),
+              "tank_common": phase_noise.cyclostationary_share(h["common"], (own + mutual) / 2, 0.0, offset),
+              "vbp": phase_noise.baseband_share(gain_step, gm**2 * float(match.group(1)) ** 2, offset)}
+        for label, key in channel.items():
+            white = densities[label][f0]
+            flicker = np.clip(densities[label][offset] - white, 0.0, None)
+            at[label] = phase_noise.cyclostationary_share(h[key], white, flicker, offset)
+        curve[offset] = phase_noise.total(at)[0]
     print(f"f0_mhz = {f0 / 1e6:.2f}")
     print(f"amplitude_v = {reference.amplitude():.4f}")
     for key, values in sorted(h.items()):
@@ -242,6 +268,8 @@ def main():
     for key, share in sorted(in_dbc.items(), key=lambda item: -item[1]):
         print(f"pn_share_{key}_dbc = {share:.2f}")
     print(f"pn_1mhz_dbc = {total:.2f}")
+    for offset, value in sorted(curve.items()):
+        print(f"pn_curve_{offset / 1e3:g}khz_dbc = {value:.2f}")
     print(f"pn_vtune_line_dbc = {phase_noise.dbc(vtune_share):.2f}")
     print("# an estimate: each source's own density on its own ISF from charge injection, at 1 MHz offset")
     print("# the VTUNE line (2 kohm source) is not in pn_1mhz_dbc, since in use the PLL loop filter sets it")

@@ -1,0 +1,885 @@
+`timescale 1ps/1fs
+
+// Real-number model of the zantank VCO: the LO frequency against VTUNE, band code, supply and
+// temperature, and DIV4 as a clock at a quarter of it. The frequency is where the tank's total
+// susceptance is zero, with the inductor, the fixed part, the on bits, the varactors averaged
+// over the swing and the pair averaged over the swing. The swing itself, its common mode and
+// its harmonics come from a harmonic balance of the quasi-static pair against the tank, so the
+// harmonics' shift is part of both averages.
+module zt_vco_model (
+  input  real        vtune,    // V
+  input  logic [3:0] band,
+  input  real        vdd,      // V
+  input  real        temp_c,   // C
+  input  logic       en,
+  output real        freq_hz,  // LO frequency, 0 when en is low
+  output logic       div4      // LO/4 as a clock, what DIV4 of the macro gives
+);
+
+  localparam real PI = 3.14159265358979;
+
+  // table sizes
+  localparam int MAX_U = 256;
+  localparam int MAX_F = 64;
+  localparam int MAX_X = 64;
+  localparam int MAX_CM = 16;
+  localparam int MAX_H = 3;
+
+  // balance: samples per period and unknowns
+  localparam int N = 64;
+  localparam int MAX_UNKNOWNS = 3 + 4 * MAX_H;
+
+  // scalar parameters
+  localparam int SCALARS = 22;
+  string scalar_name [0:SCALARS-1];
+  real   scalar_value [0:SCALARS-1];
+  bit    scalar_seen [0:SCALARS-1];
+
+  real vdd_ref, temp_ref, cap_per_volt, cap_per_kelvin;
+  real inductance, inductor_resistance;
+  real cap_bit [0:3];
+  real res_bit [0:3];
+  real cm_cap_bit [0:3];
+  bit  cap_bit_seen [0:3];
+  bit  res_bit_seen [0:3];
+  bit  cm_cap_bit_seen [0:3];
+  real start_amplitude, start_cm, vtune_cap;
+  integer harmonics;
+  real u_first, u_step;
+  integer u_points;
+  real f_first, f_step;
+  integer f_points;
+  real x_first, x_step, cm_first, cm_step;
+  integer x_points, cm_points;
+
+  // tables
+  real varactor_cap [0:MAX_U-1];
+  real varactor_res [0:MAX_U-1];
+  real varactor_charge [0:MAX_U-1];
+  real fixed_cap [0:MAX_F-1];
+  real fixed_cond [0:MAX_F-1];
+  real cm_cap [0:MAX_F-1];
+  real cm_cond [0:MAX_F-1];
+  real pair_cm_cap [0:MAX_F-1];
+  real pair_cm_cond [0:MAX_F-1];
+  real pair_current [0:MAX_CM-1][0:MAX_X-1];
+  real pair_cap_self [0:MAX_CM-1][0:MAX_X-1];
+  real pair_cap_cross [0:MAX_CM-1][0:MAX_X-1];
+  bit  varactor_cap_seen [0:MAX_U-1];
+  bit  varactor_res_seen [0:MAX_U-1];
+  bit  fixed_cap_seen [0:MAX_F-1];
+  bit  fixed_cond_seen [0:MAX_F-1];
+  bit  cm_cap_seen [0:MAX_F-1];
+  bit  cm_cond_seen [0:MAX_F-1];
+  bit  pair_cm_cap_seen [0:MAX_F-1];
+  bit  pair_cm_cond_seen [0:MAX_F-1];
+  bit  pair_current_seen [0:MAX_CM-1][0:MAX_X-1];
+  bit  pair_cap_self_seen [0:MAX_CM-1][0:MAX_X-1];
+  bit  pair_cap_cross_seen [0:MAX_CM-1][0:MAX_X-1];
+
+  // sample tables
+  real cos_table [0:2*MAX_H+1][0:N-1];
+  real sin_table [0:2*MAX_H+1][0:N-1];
+
+  // balance state, kept between solves
+  real state [0:MAX_UNKNOWNS-1];
+  real jacobian [0:MAX_UNKNOWNS-1][0:MAX_UNKNOWNS-1];
+  real varactor_s [0:N-1];
+  real varactor_q0;
+  bit  solved, jacobian_valid;
+  logic [3:0] solved_band;
+  integer unknowns;
+
+  // last evaluation
+  real residual [0:MAX_UNKNOWNS-1];
+  bit  off_table;
+  real cap_var_eff, res_var_eff;
+
+  bit loaded;
+
+  // ---------------------------------------------------------------- parameter file
+
+  task automatic name_scalars;
+    scalar_name[0] = "vdd_ref";            scalar_name[1] = "temp_ref";
+    scalar_name[2] = "cap_per_volt";       scalar_name[3] = "cap_per_kelvin";
+    scalar_name[4] = "inductance";         scalar_name[5] = "inductor_resistance";
+    scalar_name[6] = "start_amplitude";    scalar_name[7] = "start_cm";
+    scalar_name[8] = "harmonics";
+    scalar_name[9] = "varactor_u_first";   scalar_name[10] = "varactor_u_step";
+    scalar_name[11] = "varactor_points";
+    scalar_name[12] = "freq_first";        scalar_name[13] = "freq_step";
+    scalar_name[14] = "freq_points";
+    scalar_name[15] = "pair_x_first";      scalar_name[16] = "pair_x_step";
+    scalar_name[17] = "pair_x_points";
+    scalar_name[18] = "pair_cm_first";     scalar_name[19] = "pair_cm_step";
+    scalar_name[20] = "pair_cm_points";
+    scalar_name[21] = "vtune_cap";
+  endtask
+
+  // Icarus orders strings wrongly with < and >, so digits are found by equality.
+  function automatic bit is_digit(input string letter);
+    string digits;
+    integer k;
+    digits = "0123456789";
+    for (k = 0; k < 10; k = k + 1)
+      if (letter == digits.substr(k, k)) return 1;
+    return 0;
+  endfunction
+
+  // name_i or name_i_j: the base name and up to two trailing indices
+  task automatic split_name(input string name, output string base, output integer first, output integer second,
+                            output integer count);
+    integer cut, position;
+    string text, letter;
+    count = 0;
+    first = -1;
+    second = -1;
+    base = name;
+    position = name.len() - 1;
+    while (count < 2 && position > 0) begin
+      cut = position;
+      letter = name.substr(cut, cut);
+      while (cut > 0 && is_digit(letter)) begin
+        cut = cut - 1;
+        letter = name.substr(cut, cut);
+      end
+      if (cut == position || cut < 1 || letter != "_") break;
+      text = name.substr(cut + 1, position);
+      second = first;
+      first = text.atoi();
+      count = count + 1;
+      base = name.substr(0, cut - 1);
+      position = cut - 1;
+    end
+  endtask
+
+  task automatic store(input string name, input real value, input integer line_number);
+    string base;
+    integer first, second, count, index;
+    bit known, twice;
+    known = 0;
+    twice = 0;
+
+    for (index = 0; index < SCALARS; index = index + 1)
+      if (name == scalar_name[index]) begin
+        twice = scalar_seen[index];
+        scalar_value[index] = value;
+        scalar_seen[index] = 1;
+        known = 1;
+      end
+
+    for (index = 0; index < 4; index = index + 1) begin
+      if (name == $sformatf("cap_bit%0d", index)) begin
+        twice = cap_bit_seen[index]; cap_bit[index] = value; cap_bit_seen[index] = 1; known = 1;
+      end
+      if (name == $sformatf("res_bit%0d", index)) begin
+        twice = res_bit_seen[index]; res_bit[index] = value; res_bit_seen[index] = 1; known = 1;
+      end
+      if (name == $sformatf("cm_cap_bit%0d", index)) begin
+        twice = cm_cap_bit_seen[index]; cm_cap_bit[index] = value; cm_cap_bit_seen[index] = 1; known = 1;
+      end
+    end
+
+    if (!known) begin
+      split_name(name, base, first, second, count);
+      if (count == 1 && first >= 0 && first < MAX_U && (base == "varactor_cap" || base == "varactor_res")) begin
+        known = 1;
+        if (base == "varactor_cap") begin
+          twice = varactor_cap_seen[first]; varactor_cap[first] = value; varactor_cap_seen[first] = 1;
+        end else begin
+          twice = varactor_res_seen[first]; varactor_res[first] = value; varactor_res_seen[first] = 1;
+        end
+      end else if (count == 1 && first >= 0 && first < MAX_F) begin
+        known = 1;
+        if (base == "fixed_cap") begin
+          twice = fixed_cap_seen[first]; fixed_cap[first] = value; fixed_cap_seen[first] = 1;
+        end else if (base == "fixed_cond") begin
+          twice = fixed_cond_seen[first]; fixed_cond[first] = value; fixed_cond_seen[first] = 1;
+        end else if (base == "cm_cap") begin
+          twice = cm_cap_seen[first]; cm_cap[first] = value; cm_cap_seen[first] = 1;
+        end else if (base == "cm_cond") begin
+          twice = cm_cond_seen[first]; cm_cond[first] = value; cm_cond_seen[first] = 1;
+        end else if (base == "pair_cm_cap") begin
+          twice = pair_cm_cap_seen[first]; pair_cm_cap[first] = value; pair_cm_cap_seen[first] = 1;
+        end else if (base == "pair_cm_cond") begin
+          twice = pair_cm_cond_seen[first]; pair_cm_cond[first] = value; pair_cm_cond_seen[first] = 1;
+        end else
+          known = 0;
+      end else if (count == 2 && first >= 0 && first < MAX_CM && second >= 0 && second < MAX_X) begin
+        known = 1;
+        if (base == "pair_current") begin
+          twice = pair_current_seen[first][second];
+          pair_current[first][second] = value;
+          pair_current_seen[first][second] = 1;
+        end else if (base == "pair_cap_self") begin
+          twice = pair_cap_self_seen[first][second];
+          pair_cap_self[first][second] = value;
+          pair_cap_self_seen[first][second] = 1;
+        end else if (base == "pair_cap_cross") begin
+          twice = pair_cap_cross_seen[first][second];
+          pair_cap_cross[first][second] = value;
+          pair_cap_cross_seen[first][second] = 1;
+        end else
+          known = 0;
+      end
+    end
+
+    if (!known) $fatal(1, "zt_vco_model: unknown parameter %s (line %0d)", name, line_number);
+    if (twice) $fatal(1, "zt_vco_model: %s given twice (line %0d)", name, line_number);
+  endtask
+
+  function automatic real scalar(input string name);
+    integer index;
+    for (index = 0; index < SCALARS; index = index + 1)
+      if (name == scalar_name[index]) begin
+        if (!scalar_seen[index]) $fatal(1, "zt_vco_model: parameter %s is missing", name);
+        return scalar_value[index];
+      end
+    $fatal(1, "zt_vco_model: no scalar %s", name);
+    return 0.0;
+  endfunction
+
+  function automatic real positive(input string name);
+    real value;
+    value = scalar(name);
+    if (!(value > 0.0)) $fatal(1, "zt_vco_model: %s must be positive, not %g", name, value);
+    return value;
+  endfunction
+
+  function automatic integer count_of(input string name, input integer largest, input integer least);
+    real value;
+    value = scalar(name);
+    if (value != $rtoi(value) || value < least || value > largest)
+      $fatal(1, "zt_vco_model: %s must be a whole number from %0d to %0d, not %g", name, least, largest, value);
+    return $rtoi(value);
+  endfunction
+
+  task automatic check_table(input string name, input integer points, input integer largest, input integer kind);
+    integer index;
+    bit present;
+    for (index = 0; index < largest; index = index + 1) begin
+      case (kind)
+        0: present = varactor_cap_seen[index];
+        1: present = varactor_res_seen[index];
+        2: present = fixed_cap_seen[index];
+        3: present = fixed_cond_seen[index];
+        4: present = cm_cap_seen[index];
+        5: present = cm_cond_seen[index];
+        6: present = pair_cm_cap_seen[index];
+        default: present = pair_cm_cond_seen[index];
+      endcase
+      if (index < points && !present) $fatal(1, "zt_vco_model: parameter %s_%0d is missing", name, index);
+      if (index >= points && present) $fatal(1, "zt_vco_model: unknown parameter %s_%0d (the table has %0d points)",
+                                            name, index, points);
+    end
+  endtask
+
+  task automatic load(input string path);
+    integer fd, matched, line_number, index, j;
+    string line, name, extra, first;
+    real value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "zt_vco_model: cannot open %s", path);
+
+    // one "name value" a line; # starts a comment
+    line_number = 0;
+    while ($fgets(line, fd)) begin
+      line_number = line_number + 1;
+      name = "";
+      extra = "";
+      matched = $sscanf(line, "%s %f %s", name, value, extra);
+      if (matched <= 0 || name == "") continue;
+      first = name.substr(0, 0);
+      if (first == "#") continue;
+      if (matched != 2 || value != value || (value != 0.0 && value == 2.0 * value))
+        $fatal(1, "zt_vco_model: %s line %0d is not a name and a finite number: %s", path, line_number, line);
+      store(name, value, line_number);
+    end
+    $fclose(fd);
+
+    // scalars
+    vdd_ref = positive("vdd_ref");
+    temp_ref = scalar("temp_ref");
+    cap_per_volt = scalar("cap_per_volt");
+    cap_per_kelvin = scalar("cap_per_kelvin");
+    inductance = positive("inductance");
+    inductor_resistance = scalar("inductor_resistance");
+    if (inductor_resistance < 0.0) $fatal(1, "zt_vco_model: inductor_resistance must not be negative");
+    start_amplitude = positive("start_amplitude");
+    start_cm = positive("start_cm");
+    harmonics = count_of("harmonics", MAX_H, 0);
+    u_first = scalar("varactor_u_first");
+    u_step = positive("varactor_u_step");
+    u_points = count_of("varactor_points", MAX_U, 2);
+    f_first = positive("freq_first");
+    f_step = positive("freq_step");
+    f_points = count_of("freq_points", MAX_F, 2);
+    x_first = scalar("pair_x_first");
+    x_step = positive("pair_x_step");
+    x_points = count_of("pair_x_points", MAX_X, 2);
+    cm_first = scalar("pair_cm_first");
+    cm_step = positive("pair_cm_step");
+    cm_points = count_of("pair_cm_points", MAX_CM, 2);
+    vtune_cap = scalar("vtune_cap");
+    if (vtune_cap < 0.0) $fatal(1, "zt_vco_model: vtune_cap must not be negative");
+
+    // bits
+    for (index = 0; index < 4; index = index + 1) begin
+      if (!cap_bit_seen[index]) $fatal(1, "zt_vco_model: parameter cap_bit%0d is missing", index);
+      if (!res_bit_seen[index]) $fatal(1, "zt_vco_model: parameter res_bit%0d is missing", index);
+      if (!cm_cap_bit_seen[index]) $fatal(1, "zt_vco_model: parameter cm_cap_bit%0d is missing", index);
+      if (!(cap_bit[index] > 0.0)) $fatal(1, "zt_vco_model: cap_bit%0d must be positive, not %g", index, cap_bit[index]);
+      if (cm_cap_bit[index] < 0.0) $fatal(1, "zt_vco_model: cm_cap_bit%0d must not be negative", index);
+    end
+
+    // tables, complete and within their sizes
+    check_table("varactor_cap", u_points, MAX_U, 0);
+    check_table("varactor_res", u_points, MAX_U, 1);
+    check_table("fixed_cap", f_points, MAX_F, 2);
+    check_table("fixed_cond", f_points, MAX_F, 3);
+    check_table("cm_cap", f_points, MAX_F, 4);
+    check_table("cm_cond", f_points, MAX_F, 5);
+    check_table("pair_cm_cap", f_points, MAX_F, 6);
+    check_table("pair_cm_cond", f_points, MAX_F, 7);
+    for (index = 0; index < MAX_CM; index = index + 1)
+      for (j = 0; j < MAX_X; j = j + 1) begin
+        if (index < cm_points && j < x_points) begin
+          if (!pair_current_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_current_%0d_%0d is missing", index, j);
+          if (!pair_cap_self_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_cap_self_%0d_%0d is missing", index, j);
+          if (!pair_cap_cross_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_cap_cross_%0d_%0d is missing", index, j);
+        end else if (pair_current_seen[index][j] || pair_cap_self_seen[index][j] || pair_cap_cross_seen[index][j])
+          $fatal(1, "zt_vco_model: pair table entry %0d_%0d lies outside its %0d by %0d points", index, j, cm_points, x_points);
+      end
+    for (index = 0; index < u_points; index = index + 1) begin
+      if (varactor_cap[index] < 0.0) $fatal(1, "zt_vco_model: varactor_cap_%0d must not be negative", index);
+      if (varactor_res[index] < 0.0) $fatal(1, "zt_vco_model: varactor_res_%0d must not be negative", index);
+    end
+    for (index = 0; index < f_points; index = index + 1) begin
+      if (!(fixed_cap[index] > 0.0)) $fatal(1, "zt_vco_model: fixed_cap_%0d must be positive, not %g", index, fixed_cap[index]);
+      if (fixed_cond[index] < 0.0) $fatal(1, "zt_vco_model: fixed_cond_%0d must not be negative", index);
+      if (!(cm_cap[index] > 0.0)) $fatal(1, "zt_vco_model: cm_cap_%0d must be positive, not %g", index, cm_cap[index]);
+      if (cm_cond[index] < 0.0) $fatal(1, "zt_vco_model: cm_cond_%0d must not be negative", index);
+    end
+
+    // varactor charge, the exact integral of the piecewise-linear capacitance
+    varactor_charge[0] = 0.0;
+    for (index = 1; index < u_points; index = index + 1)
+      varactor_charge[index] = varactor_charge[index - 1] + u_step * (varactor_cap[index - 1] + varactor_cap[index]) / 2.0;
+  endtask
+
+  // ---------------------------------------------------------------- tables
+
+  // position in a uniform table, clamped to its ends
+  // Icarus takes no output arguments on functions, so the fraction comes back in located_fraction.
+  real located_fraction;
+
+  function automatic integer locate(input real value, input real first_value, input real step, input integer points);
+    real position;
+    integer index;
+    position = (value - first_value) / step;
+    if (position <= 0.0) begin
+      located_fraction = 0.0;
+      return 0;
+    end
+    if (position >= points - 1) begin
+      located_fraction = 1.0;
+      return points - 2;
+    end
+    index = $rtoi(position);
+    located_fraction = position - index;
+    return index;
+  endfunction
+
+  function automatic real varactor_cap_at(input real u);
+    integer index;
+    real fraction;
+    index = locate(u, u_first, u_step, u_points);
+    fraction = located_fraction;
+    return varactor_cap[index] + fraction * (varactor_cap[index + 1] - varactor_cap[index]);
+  endfunction
+
+  function automatic real varactor_res_at(input real u);
+    integer index;
+    real fraction;
+    index = locate(u, u_first, u_step, u_points);
+    fraction = located_fraction;
+    return varactor_res[index] + fraction * (varactor_res[index + 1] - varactor_res[index]);
+  endfunction
+
+  // charge of one varactor (node to VTUNE); beyond the table its end capacitance carries on
+  function automatic real varactor_charge_at(input real u);
+    integer index;
+    real position, span, low_cap, high_cap;
+    position = (u - u_first) / u_step;
+    if (position <= 0.0) return varactor_cap[0] * (u - u_first);
+    if (position >= u_points - 1)
+      return varactor_charge[u_points - 1] + varactor_cap[u_points - 1] * (u - u_first - (u_points - 1) * u_step);
+    index = $rtoi(position);
+    span = (position - index) * u_step;
+    low_cap = varactor_cap[index];
+    high_cap = varactor_cap[index + 1];
+    return varactor_charge[index] + low_cap * span + (high_cap - low_cap) * span * span / (2.0 * u_step);
+  endfunction
+
+  // tables over frequency: 0 fixed_cap, 1 fixed_cond, 2 cm_cap, 3 cm_cond, 4 pair_cm_cap, 5 pair_cm_cond
+  function automatic real on_table(input integer which, input real hz);
+    integer index;
+    real fraction, low, high;
+    index = locate(hz, f_first, f_step, f_points);
+    fraction = located_fraction;
+    case (which)
+      0: begin low = fixed_cap[index]; high = fixed_cap[index + 1]; end
+      1: begin low = fixed_cond[index]; high = fixed_cond[index + 1]; end
+      2: begin low = cm_cap[index]; high = cm_cap[index + 1]; end
+      3: begin low = cm_cond[index]; high = cm_cond[index + 1]; end
+      4: begin low = pair_cm_cap[index]; high = pair_cm_cap[index + 1]; end
+      default: begin low = pair_cm_cond[index]; high = pair_cm_cond[index + 1]; end
+    endcase
+    return low + fraction * (high - low);
+  endfunction
+
+  // node p's current and capacitances at common mode c and half-swing x (node n is node p at -x)
+  real pair_self, pair_cross;
+
+  function automatic real pair_at(input real c, input real x);
+    integer i, j;
+    real fc, fx, w00, w01, w10, w11;
+    if (c < cm_first || c > cm_first + (cm_points - 1) * cm_step || x < x_first || x > x_first + (x_points - 1) * x_step)
+      off_table = 1;
+    i = locate(c, cm_first, cm_step, cm_points);
+    fc = located_fraction;
+    j = locate(x, x_first, x_step, x_points);
+    fx = located_fraction;
+    w00 = (1.0 - fc) * (1.0 - fx);
+    w01 = (1.0 - fc) * fx;
+    w10 = fc * (1.0 - fx);
+    w11 = fc * fx;
+    pair_self = w00 * pair_cap_self[i][j] + w01 * pair_cap_self[i][j+1] + w10 * pair_cap_self[i+1][j] + w11 * pair_cap_self[i+1][j+1];
+    pair_cross = w00 * pair_cap_cross[i][j] + w01 * pair_cap_cross[i][j+1] + w10 * pair_cap_cross[i+1][j] + w11 * pair_cap_cross[i+1][j+1];
+    return w00 * pair_current[i][j] + w01 * pair_current[i][j+1] + w10 * pair_current[i+1][j] + w11 * pair_current[i+1][j+1];
+  endfunction
+
+  // ---------------------------------------------------------------- linear tank
+
+  // supply and temperature terms of the fixed part
+  function automatic real cap_terms();
+    return cap_per_volt * (vdd - vdd_ref) + cap_per_kelvin * (temp_c - temp_ref);
+  endfunction
+
+  // differential admittance of the inductor, fixed part and on bits at w
+  real tank_b, common_b;
+
+  function automatic real tank_admittance(input real w, input logic [3:0] code);
+    integer k;
+    real g, b, denominator, product;
+    denominator = inductor_resistance * inductor_resistance + w * w * inductance * inductance;
+    g = inductor_resistance / denominator + on_table(1, w / (2.0 * PI));
+    b = -w * inductance / denominator + w * (on_table(0, w / (2.0 * PI)) + cap_terms());
+    for (k = 0; k < 4; k = k + 1)
+      if (code[k]) begin
+        product = w * cap_bit[k] * res_bit[k];
+        g = g + w * product * cap_bit[k] / (1.0 + product * product);
+        b = b + w * cap_bit[k] / (1.0 + product * product);
+      end
+    tank_b = b;
+    return g;
+  endfunction
+
+  // common-mode admittance of the tank nodes together, and what the pair has beyond its tables
+  function automatic real common_admittance(input real w, input logic [3:0] code);
+    integer k;
+    real cap;
+    cap = on_table(2, w / (2.0 * PI)) + on_table(4, w / (2.0 * PI));
+    for (k = 0; k < 4; k = k + 1)
+      if (code[k]) cap = cap + cm_cap_bit[k];
+    common_b = w * cap;
+    return on_table(3, w / (2.0 * PI)) + on_table(5, w / (2.0 * PI));
+  endfunction
+
+  // ---------------------------------------------------------------- balance
+
+  // Icarus passes no arrays to subroutines, so the balance works on these.
+  real trial [0:MAX_UNKNOWNS-1];
+  real half [0:N-1];
+  real half_slope [0:N-1];
+  real common [0:N-1];
+  real common_slope [0:N-1];
+  real base_residual [0:MAX_UNKNOWNS-1];
+  real rhs [0:MAX_UNKNOWNS-1];
+  real delta [0:MAX_UNKNOWNS-1];
+  real elimination [0:MAX_UNKNOWNS-1][0:MAX_UNKNOWNS];
+
+  // VTUNE is fed through a resistance, so at twice the carrier it floats: the charge of the two
+  // varactors' gates and of VTUNE's own capacitance to ground stays constant over a cycle, and
+  // VTUNE rides on the swing. s is VTUNE less the tank common mode, found at each sample for a
+  // charge q0 whose VTUNE averages to target plus the common mode.
+  task automatic solve_varactor(input real target);
+    integer k, pass, step;
+    real low, high, total, change, mean_s, slope_sum;
+    if (varactor_charge[u_points - 1] == 0.0 && varactor_cap[0] == 0.0) begin
+      for (k = 0; k < N; k = k + 1) varactor_s[k] = target;
+      return;
+    end
+    for (pass = 0; pass < 30; pass = pass + 1) begin
+      mean_s = 0.0;
+      slope_sum = 0.0;
+      for (k = 0; k < N; k = k + 1) begin
+        total = 0.0;
+        for (step = 0; step < 20; step = step + 1) begin
+          low = varactor_cap_at(varactor_s[k] - half[k]);
+          high = varactor_cap_at(varactor_s[k] + half[k]);
+          total = low + high + vtune_cap;
+          if (!(total > 0.0)) break;
+          change = (varactor_charge_at(varactor_s[k] - half[k]) + varactor_charge_at(varactor_s[k] + half[k])
+                    + vtune_cap * (varactor_s[k] + common[k]) - varactor_q0) / total;
+          varactor_s[k] = varactor_s[k] - change;
+          if (change < 1e-12 && change > -1e-12) break;
+        end
+        mean_s = mean_s + varactor_s[k] / N;
+        if (total > 0.0) slope_sum = slope_sum + 1.0 / total / N;
+      end
+      if (!(slope_sum > 0.0)) break;
+      varactor_q0 = varactor_q0 + (target - mean_s) / slope_sum;
+      if (target - mean_s < 1e-10 && target - mean_s > -1e-10) break;
+    end
+  endtask
+
+  // residuals of the balance at the unknowns in trial, in mA
+  task automatic evaluate(input real tune, input logic [3:0] code);
+    real w, amplitude, cm;
+    real current_p, current_n, cap_pp, cap_pn, cap_np, cap_nn, vp_slope, vn_slope;
+    real ip, in, ivp, ivn, low, high, total, s_slope, weight;
+    real fund_pair_re, fund_pair_im, fund_var_re, fund_var_im, dc;
+    real cm_re [1:MAX_H];
+    real cm_im [1:MAX_H];
+    real dh_re [1:MAX_H];
+    real dh_im [1:MAX_H];
+    real g, b, g_lin, b_lin, value_re, value_im, res_sum, weight_sum;
+    integer k, m, order, index;
+
+    w = trial[0] * 1e10;
+    amplitude = trial[1];
+    cm = trial[2];
+
+    // trajectory: half the differential swing and the common mode, and their slopes per radian
+    for (k = 0; k < N; k = k + 1) begin
+      half[k] = amplitude * cos_table[1][k] / 2.0;
+      half_slope[k] = -amplitude * sin_table[1][k] / 2.0;
+      common[k] = cm;
+      common_slope[k] = 0.0;
+      for (m = 1; m <= harmonics; m = m + 1) begin
+        order = 2 * m + 1;
+        value_re = trial[3 + 2 * harmonics + 2 * (m - 1)];
+        value_im = trial[4 + 2 * harmonics + 2 * (m - 1)];
+        half[k] = half[k] + (value_re * cos_table[order][k] - value_im * sin_table[order][k]) / 2.0;
+        half_slope[k] = half_slope[k] - order * (value_re * sin_table[order][k] + value_im * cos_table[order][k]) / 2.0;
+        order = 2 * m;
+        value_re = trial[3 + 2 * (m - 1)];
+        value_im = trial[4 + 2 * (m - 1)];
+        common[k] = common[k] + value_re * cos_table[order][k] - value_im * sin_table[order][k];
+        common_slope[k] = common_slope[k] - order * (value_re * sin_table[order][k] + value_im * cos_table[order][k]);
+      end
+    end
+
+    solve_varactor(tune - cm);
+
+    // currents into the pair and the varactors, and their Fourier sums
+    fund_pair_re = 0.0; fund_pair_im = 0.0; fund_var_re = 0.0; fund_var_im = 0.0; dc = 0.0;
+    res_sum = 0.0; weight_sum = 0.0;
+    for (m = 1; m <= MAX_H; m = m + 1) begin
+      cm_re[m] = 0.0; cm_im[m] = 0.0; dh_re[m] = 0.0; dh_im[m] = 0.0;
+    end
+    for (k = 0; k < N; k = k + 1) begin
+      current_p = pair_at(common[k], half[k]);
+      cap_pp = pair_self;
+      cap_pn = pair_cross;
+      current_n = pair_at(common[k], -half[k]);
+      cap_nn = pair_self;
+      cap_np = pair_cross;
+      vp_slope = common_slope[k] + half_slope[k];
+      vn_slope = common_slope[k] - half_slope[k];
+      ip = current_p + w * (cap_pp * vp_slope + cap_pn * vn_slope);
+      in = current_n + w * (cap_np * vp_slope + cap_nn * vn_slope);
+
+      low = varactor_cap_at(varactor_s[k] - half[k]);
+      high = varactor_cap_at(varactor_s[k] + half[k]);
+      total = low + high + vtune_cap;
+      s_slope = (total > 0.0) ? (half_slope[k] * (low - high) - vtune_cap * common_slope[k]) / total : 0.0;
+      ivp = -w * low * (s_slope - half_slope[k]);
+      ivn = -w * high * (s_slope + half_slope[k]);
+
+      fund_pair_re = fund_pair_re + (ip - in) / 2.0 * cos_table[1][k];
+      fund_pair_im = fund_pair_im - (ip - in) / 2.0 * sin_table[1][k];
+      fund_var_re = fund_var_re + (ivp - ivn) / 2.0 * cos_table[1][k];
+      fund_var_im = fund_var_im - (ivp - ivn) / 2.0 * sin_table[1][k];
+      dc = dc + (ip + in) / N;
+      for (m = 1; m <= harmonics; m = m + 1) begin
+        cm_re[m] = cm_re[m] + (ip + in + ivp + ivn) * cos_table[2 * m][k];
+        cm_im[m] = cm_im[m] - (ip + in + ivp + ivn) * sin_table[2 * m][k];
+        dh_re[m] = dh_re[m] + (ip - in + ivp - ivn) / 2.0 * cos_table[2 * m + 1][k];
+        dh_im[m] = dh_im[m] - (ip - in + ivp - ivn) / 2.0 * sin_table[2 * m + 1][k];
+      end
+
+      // series loss of the varactors, weighted as the fundamental's current is
+      weight = sin_table[1][k] * sin_table[1][k];
+      res_sum = res_sum + weight * varactor_res_at(varactor_s[k] - half[k]);
+      weight_sum = weight_sum + weight;
+    end
+
+    // fundamental: the pair and the averaged varactors against the rest of the tank
+    fund_pair_re = 2.0 * fund_pair_re / N;
+    fund_pair_im = 2.0 * fund_pair_im / N;
+    fund_var_re = 2.0 * fund_var_re / N;
+    fund_var_im = 2.0 * fund_var_im / N;
+    cap_var_eff = fund_var_im / (w * amplitude);
+    res_var_eff = res_sum / weight_sum;
+    g_lin = tank_admittance(w, code);
+    b_lin = tank_b;
+    g = g_lin + w * w * cap_var_eff * cap_var_eff * res_var_eff;
+    residual[0] = 1e3 * (fund_pair_re + fund_var_re + g * amplitude);
+    residual[1] = 1e3 * (fund_pair_im + fund_var_im + b_lin * amplitude);
+
+    // no DC path for the tank's common mode
+    residual[2] = 1e3 * dc;
+
+    // harmonics against the tank's common-mode and differential admittances
+    for (m = 1; m <= harmonics; m = m + 1) begin
+      index = 3 + 2 * (m - 1);
+      g = common_admittance(2 * m * w, code);
+      b = common_b;
+      residual[index] = 1e3 * (2.0 * cm_re[m] / N + g * trial[index] - b * trial[index + 1]);
+      residual[index + 1] = 1e3 * (2.0 * cm_im[m] / N + g * trial[index + 1] + b * trial[index]);
+      index = 3 + 2 * harmonics + 2 * (m - 1);
+      g = tank_admittance((2 * m + 1) * w, code);
+      b = tank_b;
+      residual[index] = 1e3 * (2.0 * dh_re[m] / N + g * trial[index] - b * trial[index + 1]);
+      residual[index + 1] = 1e3 * (2.0 * dh_im[m] / N + g * trial[index + 1] + b * trial[index]);
+    end
+  endtask
+
+  // Gaussian elimination with partial pivoting of jacobian * delta = rhs
+  task automatic linear_solve(output bit singular);
+    real factor, swap, magnitude, largest;
+    integer row, col, pivot, other;
+    singular = 0;
+    for (row = 0; row < unknowns; row = row + 1) begin
+      for (col = 0; col < unknowns; col = col + 1) elimination[row][col] = jacobian[row][col];
+      elimination[row][unknowns] = rhs[row];
+    end
+    for (col = 0; col < unknowns; col = col + 1) begin
+      pivot = col;
+      largest = 0.0;
+      for (row = col; row < unknowns; row = row + 1) begin
+        magnitude = elimination[row][col] < 0.0 ? -elimination[row][col] : elimination[row][col];
+        if (magnitude > largest) begin
+          largest = magnitude;
+          pivot = row;
+        end
+      end
+      if (largest == 0.0) begin
+        singular = 1;
+        return;
+      end
+      if (pivot != col)
+        for (other = col; other <= unknowns; other = other + 1) begin
+          swap = elimination[col][other];
+          elimination[col][other] = elimination[pivot][other];
+          elimination[pivot][other] = swap;
+        end
+      for (row = col + 1; row < unknowns; row = row + 1) begin
+        factor = elimination[row][col] / elimination[col][col];
+        for (other = col; other <= unknowns; other = other + 1)
+          elimination[row][other] = elimination[row][other] - factor * elimination[col][other];
+      end
+    end
+    for (row = unknowns - 1; row >= 0; row = row - 1) begin
+      factor = elimination[row][unknowns];
+      for (col = row + 1; col < unknowns; col = col + 1) factor = factor - elimination[row][col] * delta[col];
+      delta[row] = factor / elimination[row][row];
+    end
+  endtask
+
+  task automatic build_jacobian(input real tune, input logic [3:0] code);
+    integer row, col;
+    for (row = 0; row < unknowns; row = row + 1) trial[row] = state[row];
+    evaluate(tune, code);
+    for (row = 0; row < unknowns; row = row + 1) base_residual[row] = residual[row];
+    for (col = 0; col < unknowns; col = col + 1) begin
+      for (row = 0; row < unknowns; row = row + 1) trial[row] = state[row];
+      trial[col] = trial[col] + 1e-6;
+      evaluate(tune, code);
+      for (row = 0; row < unknowns; row = row + 1) jacobian[row][col] = (residual[row] - base_residual[row]) / 1e-6;
+    end
+    jacobian_valid = 1;
+  endtask
+
+  // differential capacitance of the pair at rest
+  function automatic real pair_cap_at(input real c);
+    real current;
+    current = pair_at(c, 0.0);
+    return (pair_self - pair_cross) / 2.0;
+  endfunction
+
+  // the linear tank's resonance with the small-signal pair and varactors, as a start
+  function automatic real small_signal_start(input real tune, input logic [3:0] code);
+    real low_w, high_w, middle, g, b, cap_rest, b_low;
+    integer step;
+    cap_rest = pair_cap_at(start_cm) + varactor_cap_at(tune - start_cm) / 2.0;
+    low_w = 2.0 * PI * 0.2e9;
+    high_w = 2.0 * PI * 20e9;
+    g = tank_admittance(low_w, code);
+    b_low = tank_b + low_w * cap_rest;
+    g = tank_admittance(high_w, code);
+    if (b_low >= 0.0 || tank_b + high_w * cap_rest <= 0.0)
+      $fatal(1, "zt_vco_model: the tank's susceptance has no zero from 0.2 to 20 GHz (band %b, vtune %g V)", code, tune);
+    for (step = 0; step < 80; step = step + 1) begin
+      middle = (low_w + high_w) / 2.0;
+      g = tank_admittance(middle, code);
+      if (tank_b + middle * cap_rest < 0.0) low_w = middle;
+      else high_w = middle;
+    end
+    return (low_w + high_w) / 2.0;
+  endfunction
+
+  // Newton on the balance; the Jacobian is rebuilt only when a step stops shrinking
+  task automatic balance(input real tune, input logic [3:0] code, output bit converged);
+    real size, last_size, limit, magnitude;
+    integer iteration, row, rebuilds;
+    bit singular;
+    converged = 0;
+    last_size = 1e99;
+    rebuilds = 0;
+    if (!jacobian_valid) build_jacobian(tune, code);
+    for (iteration = 0; iteration < 60; iteration = iteration + 1) begin
+      off_table = 0;
+      for (row = 0; row < unknowns; row = row + 1) trial[row] = state[row];
+      evaluate(tune, code);
+      for (row = 0; row < unknowns; row = row + 1) rhs[row] = -residual[row];
+      linear_solve(singular);
+      if (singular) begin
+        if (rebuilds > 3) return;
+        build_jacobian(tune, code);
+        rebuilds = rebuilds + 1;
+        continue;
+      end
+      size = 0.0;
+      for (row = 0; row < unknowns; row = row + 1) begin
+        magnitude = delta[row] < 0.0 ? -delta[row] : delta[row];
+        if (magnitude > size) size = magnitude;
+      end
+      limit = size > 0.05 ? 0.05 / size : 1.0;
+      for (row = 0; row < unknowns; row = row + 1) state[row] = state[row] + limit * delta[row];
+      if (state[1] < 0.02) state[1] = 0.02;
+      if (size < 1e-9) begin
+        if (off_table)
+          $fatal(1, "zt_vco_model: the swing (%g V at %g V common mode) leaves the pair table", state[1], state[2]);
+        converged = 1;
+        return;
+      end
+      if (size > 0.5 * last_size && rebuilds < 8) begin
+        build_jacobian(tune, code);
+        rebuilds = rebuilds + 1;
+      end
+      last_size = size;
+    end
+  endtask
+
+  task automatic restart(input real tune, input logic [3:0] code);
+    integer index;
+    for (index = 0; index < MAX_UNKNOWNS; index = index + 1) state[index] = 0.0;
+    state[0] = small_signal_start(tune, code) / 1e10;
+    state[1] = start_amplitude;
+    state[2] = start_cm;
+    for (index = 0; index < N; index = index + 1) varactor_s[index] = tune - start_cm;
+    varactor_q0 = 2.0 * varactor_charge_at(tune - start_cm) + vtune_cap * tune;
+    jacobian_valid = 0;
+  endtask
+
+  // from the last solution when there is one for this band, else from the small-signal resonance
+  task automatic find_oscillation(input real tune, input logic [3:0] code);
+    bit converged;
+    if (!solved || code != solved_band) restart(tune, code);
+    balance(tune, code, converged);
+    if (!converged) begin
+      restart(tune, code);
+      balance(tune, code, converged);
+    end
+    if (!converged)
+      $fatal(1, "zt_vco_model: no steady oscillation found (band %b, vtune %g V, vdd %g V, %g C)", code, tune, vdd, temp_c);
+    if (state[1] < 0.05)
+      $fatal(1, "zt_vco_model: the pair cannot hold a swing (band %b, vtune %g V)", code, tune);
+    solved = 1;
+    solved_band = code;
+  endtask
+
+  // ---------------------------------------------------------------- top level
+
+  initial begin : read_parameters
+    string path;
+    integer k, order;
+    freq_hz = 0.0;
+    solved = 0;
+    jacobian_valid = 0;
+    if (!$value$plusargs("zt_params=%s", path)) $fatal(1, "zt_vco_model: no +zt_params=FILE");
+    name_scalars();
+    load(path);
+    unknowns = 3 + 4 * harmonics;
+    for (order = 0; order <= 2 * MAX_H + 1; order = order + 1)
+      for (k = 0; k < N; k = k + 1) begin
+        cos_table[order][k] = $cos(2.0 * PI * order * k / N);
+        sin_table[order][k] = $sin(2.0 * PI * order * k / N);
+      end
+    loaded = 1;
+  end
+
+  always @(vtune or band or vdd or temp_c or en or loaded) begin
+    if (loaded) begin
+      if (en !== 1'b1) freq_hz = 0.0;
+      else if ($isunknown(band)) $fatal(1, "zt_vco_model: band is unknown while en is high");
+      else begin
+        find_oscillation(vtune, band);
+        freq_hz = state[0] * 1e10 / (2.0 * PI);
+        if ($test$plusargs("zt_debug"))
+          $display("zt_vco_model: band %0d vtune %.3f: %.3f MHz, swing %.4f V, common mode %.4f V, varactor %.2f fF, cm2 %.4f %.4f, cm4 %.4f %.4f, v3 %.4f %.4f",
+                   band, vtune, freq_hz / 1e6, state[1], state[2], cap_var_eff * 1e15, state[3], state[4], state[5], state[6], state[9], state[10]);
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- DIV4
+
+  // A DIV4 half period is two LO periods. Phase is the part of the present half period already
+  // run; when the frequency moves, the part run so far is kept and the rest runs at the new rate.
+  real phase, rate, last_time;
+
+  initial begin
+    div4 = 1'b0;
+    phase = 0.0;
+    rate = 0.0;
+    last_time = 0.0;
+  end
+
+  always @(freq_hz) begin
+    phase = phase + ($realtime * 1e-12 - last_time) * rate;
+    last_time = $realtime * 1e-12;
+    rate = freq_hz / 2.0;
+    if (rate <= 0.0) begin
+      phase = 0.0;
+      div4 = 1'b0;
+    end
+    disable half_period;
+  end
+
+  always begin : half_period
+    if (rate > 0.0) begin
+      #(((1.0 - phase) / rate) * 1e12);
+      phase = phase + ($realtime * 1e-12 - last_time) * rate - 1.0;
+      last_time = $realtime * 1e-12;
+      if (phase < 0.0) phase = 0.0;
+      div4 = ~div4;
+    end else
+      @(freq_hz);
+  end
+
+endmodule

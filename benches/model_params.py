@@ -1,0 +1,562 @@
+#!/usr/bin/env python3
+"""Parameter file of zt_vco_model, from AC runs and one transient of the oscillator at one condition."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice_run  # noqa: E402
+import waveform  # noqa: E402
+
+MODEL = os.path.join(spice_run.ROOT, "model", "zt_vco_model.sv")
+SWEEP = os.path.join(spice_run.ROOT, "model", "zt_vco_model_sweep.sv")
+
+# reference case of the transient, mid-band and mid-tune
+REFERENCE_CODE = 8
+REFERENCE_VTUNE = 0.9
+STOP = 60e-9
+SETTLE = 30e-9
+
+# frequency of the AC runs that give capacitances
+F_AC = 2.44e9
+
+# grids
+VARACTOR_U = (-1.2, 2.0, 0.02)
+FREQUENCIES = (1.5e9, 24e9, 0.5e9)
+PAIR_X_STEP = 0.05
+PAIR_CM_STEP = 0.04
+PAIR_CM_SPAN = 0.16
+HARMONICS = 3
+
+# Supply and temperature steps for the fixed part's terms: each reaches production test
+# (1.8 V, 27 C) from a corner, and goes on past it from the test condition itself.
+TEST_VDD = 1.8
+TEST_TEMP = 27.0
+VDD_STEP = 0.18
+TEMP_STEP = 58.0
+
+TRANSIENT = """* zantank oscillator for the model's reference: swing, common mode and frequency
+{circuit}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 5p {stop} 0 5p
+wrdata {name}.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+COMMON = """{header}{netlist}
+VDD vdd 0 {{vdd}}
+VEN en_src 0 {{vdd}}
+REN en_src en 1k
+IREF ibias 0 50u
+RIBIAS ibias 0 1meg
+CIBIAS ibias 0 500f
+VTUNE vtune_src 0 {vcm}
+RTUNE vtune_src vtune 2k
+VB0 b0_src 0 0
+VB1 b1_src 0 0
+VB2 b2_src 0 0
+VB3 b3_src 0 0
+RB0 b0_src b0 1k
+RB1 b1_src b1 1k
+RB2 b2_src b2 1k
+RB3 b3_src b3 1k
+XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 ap an tp tn lo_p lo_n vbn zantank_vco
+* divider held in power-down, as in the loop-gain deck, to keep the operating point search easy
+XDIV vdd vdd vdd 0 0 vbn lo_p lo_n div4 zantank_div
+CLOP lo_p 0 20f
+CLON lo_n 0 20f
+"""
+
+TANK = """* zantank tank side for the model: varactor C-V, fixed part, bits and common mode
+""" + COMMON + """
+* pair parked at the tank's common mode, apart from the tank
+VPAIR pair_src 0 {vcm}
+RPAIRP pair_src ap 1
+RPAIRN pair_src an 1
+
+* tank common mode through 100 kohm a side, and test currents
+VCM cm_src 0 {vcm}
+RCMP cm_src tp 100k
+RCMN cm_src tn 100k
+IDIFF tn tp dc 0 ac 1
+ICMP 0 tp dc 0 ac 0
+ICMN 0 tn dc 0 ac 0
+
+* the inductor alone
+XLONE lp ln zt_inductor
+ILONE ln lp dc 0 ac 1
+RLONE ln 0 1meg
+
+.nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
+.option reltol=1e-5
+.csparam vsup = {{vdd}}
+.control
+{steps}
+.endc
+.end
+"""
+
+PAIR = """* zantank pair for the model: currents and capacitances over the swing
+""" + COMMON + """
+* tank nodes on their common mode, apart from the pair
+VCM cm_src 0 {vcm}
+RCMP cm_src tp 100k
+RCMN cm_src tn 100k
+
+* each pair node on its own source, 1 ohm
+VP p_src 0 dc {vcm} ac 0
+RP p_src ap 1
+VN n_src 0 dc {vcm} ac 0
+RN n_src an 1
+
+.nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
+.option reltol=1e-5
+.control
+{steps}
+.endc
+.end
+"""
+
+
+def grid(first, last, step):
+    count = int(round((last - first) / step)) + 1
+    return first + step * np.arange(count)
+
+
+def transient_deck(name, temp=None, vdd=None):
+    circuit = spice_run.vco(REFERENCE_CODE, REFERENCE_VTUNE, temp, vdd)
+    return TRANSIENT.format(circuit=circuit, stop=STOP, name=name)
+
+
+def read_transient(folder, name):
+    """Frequency, fundamental differential amplitude and mean common mode over whole periods after SETTLE."""
+    table = waveform.read_table(os.path.join(folder, name + ".dat"))
+    t = table["time"]
+    p = waveform.column(table, "outp")
+    n = waveform.column(table, "outn")
+    edges = waveform.rising_edges(t, p - n, 0.0, 0.05)
+    edges = edges[edges >= SETTLE]
+    if len(edges) < 10:
+        raise ValueError(f"{name}: {len(edges)} periods after {SETTLE * 1e9:g} ns, at least 10 needed")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # harmonics over whole periods
+    sample = np.linspace(edges[0], edges[-1], 64 * (len(edges) - 1), endpoint=False)
+    vp = np.interp(sample, t, p)
+    vn = np.interp(sample, t, n)
+    phase = 2 * math.pi * frequency * (sample - edges[0])
+    fundamental = 2 * np.mean((vp - vn) * np.exp(-1j * phase))
+    return {"frequency": frequency, "amplitude": abs(fundamental), "common_mode": float(np.mean((vp + vn) / 2))}
+
+
+# tank deck
+
+def tank_deck(vcm, temp=None, vdd=None):
+    u_values = grid(*VARACTOR_U)
+    frequencies = grid(*FREQUENCIES)
+    steps = []
+
+    def ac_at(frequency):
+        return f"ac lin 1 {frequency:.6g} {frequency:.6g}"
+
+    def show(label, expression):
+        steps.append(f"let z = {expression}\nlet zr = real(z)\nlet zi = imag(z)\necho {label} $&zr $&zi")
+
+    # each analysis leaves a plot, dropped once read
+    def ac_then(frequency, *shown):
+        steps.append(ac_at(frequency))
+        for label, expression in shown:
+            show(label, expression)
+        steps.append("destroy")
+
+    # differential C-V of the whole tank at code 0
+    for u in u_values:
+        steps.append(f"alter VTUNE dc = {vcm + u:.4f}")
+        ac_then(F_AC, (f"cv {u:.4f}", "v(tp)-v(tn)"))
+
+    # the inductor alone, and the tank over frequency with the varactor at its low end
+    steps.append(f"alter VTUNE dc = {vcm + u_values[0]:.4f}")
+    ac_then(F_AC, ("inductor", "v(lp)-v(ln)"))
+    for frequency in frequencies:
+        ac_then(frequency, (f"low {frequency:.6g}", "v(tp)-v(tn)"), (f"inductor_at {frequency:.6g}", "v(lp)-v(ln)"))
+
+    # bits one at a time, differential at F_AC and common mode over frequency with VTUNE held
+    steps.append("alter RTUNE = 0.001")
+    for bit in [None, 0, 1, 2, 3]:
+        if bit is not None:
+            steps.append(f"alter VB{bit} dc = vsup")
+        label = "code0" if bit is None else f"bit{bit}"
+        steps.append("alter IDIFF acmag = 1\nalter ICMP acmag = 0\nalter ICMN acmag = 0")
+        ac_then(F_AC, (f"{label} diff", "v(tp)-v(tn)"), (f"{label} inductor", "v(lp)-v(ln)"))
+        steps.append("alter IDIFF acmag = 0\nalter ICMP acmag = 0.5\nalter ICMN acmag = 0.5")
+        for frequency in frequencies:
+            ac_then(frequency, (f"{label} cm {frequency:.6g}", "(v(tp)+v(tn))/2"))
+        if bit is not None:
+            steps.append(f"alter VB{bit} dc = 0")
+
+    # The varactors' gates and VTUNE's own capacitance to ground: the common mode with VTUNE
+    # floating and held, and VTUNE's admittance with the tank nodes held.
+    steps.append("alter RTUNE = 2000")
+    ac_then(F_AC, ("cm floating", "(v(tp)+v(tn))/2"))
+    steps.append("alter RTUNE = 0.001")
+    ac_then(F_AC, ("cm held", "(v(tp)+v(tn))/2"))
+    steps.append("alter RTUNE = 2000")
+    steps.append("alter ICMP acmag = 0\nalter ICMN acmag = 0\nalter ILONE acmag = 0\nalter RCMP = 0.01\nalter RCMN = 0.01")
+    steps.append("alter VTUNE acmag = 1")
+    ac_then(F_AC, ("vtune", "(v(vtune_src)-v(vtune))/2000/v(vtune)"))
+
+    return TANK.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
+                       steps="\n".join(steps))
+
+
+def _values(log, label):
+    pattern = re.compile(r"^" + re.escape(label) + r"\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+    found = pattern.findall(log)
+    if len(found) != 1:
+        raise ValueError(f"tank run: {len(found)} lines of {label!r}, 1 expected")
+    real, imaginary = (float(text) for text in found[0])
+    value = complex(real, imaginary)
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
+        raise ValueError(f"tank run: {label!r} reads {value}")
+    return value
+
+
+def read_tank(log):
+    """Model parameters of the tank side from the log of tank_deck."""
+    u_values = grid(*VARACTOR_U)
+    frequencies = grid(*FREQUENCIES)
+    w0 = 2 * math.pi * F_AC
+    bias = 1 / 200e3    # the two 100 kohm common-mode resistors, differentially
+    params = {}
+
+    # inductor
+    z_inductor = _values(log, "inductor")
+    params["inductance"] = z_inductor.imag / w0
+    params["inductor_resistance"] = z_inductor.real
+
+    def lump(label, z_label):
+        """Differential admittance of the tank without its inductor and bias resistors."""
+        return 1 / _values(log, label) - 1 / _values(log, z_label) - bias
+
+    # C-V of the tank without the inductor, as series C and R
+    y_cv = np.array([1 / _values(log, f"cv {u:.4f}") - 1 / z_inductor - bias for u in u_values])
+    c_parallel = y_cv.imag / w0
+
+    # With the tank nodes held, VTUNE sees both varactors (each node to VTUNE, at the low end)
+    # and its own capacitance to ground, c_vtune = 2 c_node + c_ground. Holding VTUNE adds to the
+    # tank's common mode 2 c_node less the series pair that a floating VTUNE left there,
+    # (2 c_node)^2 / c_vtune.
+    c_vtune = _values(log, "vtune").imag / w0
+    cm_held = 1 / _values(log, "cm held")
+    cm_floating = 1 / _values(log, "cm floating")
+    added = (cm_held - cm_floating).imag / w0
+    if not (c_vtune > 0 and added > 0):
+        raise ValueError(f"tank run: VTUNE reads {c_vtune:g} F and holding it adds {added:g} F")
+    node_low = math.sqrt(added * c_vtune) / 2
+    params["vtune_cap"] = c_vtune - 2 * node_low
+    varactor_low = node_low / 2
+
+    # fixed part over frequency: the tank with the varactor at its low end, less that varactor
+    for index, frequency in enumerate(frequencies):
+        y_low = 1 / _values(log, f"low {frequency:.6g}") - 1 / _values(log, f"inductor_at {frequency:.6g}") - bias
+        w = 2 * math.pi * frequency
+        params[f"fixed_cap_{index}"] = y_low.imag / w - varactor_low
+        params[f"fixed_cond_{index}"] = y_low.real
+
+    # varactor: node-to-VTUNE capacitance, and series loss of what it adds to the tank
+    fixed_low = c_parallel[0] - varactor_low
+    loss_low = y_cv.real[0]
+    for index, u in enumerate(u_values):
+        differential = c_parallel[index] - fixed_low
+        params[f"varactor_cap_{index}"] = 2 * differential
+        extra_loss = max(y_cv.real[index] - loss_low, 0.0)
+        params[f"varactor_res_{index}"] = extra_loss / (w0 * differential) ** 2
+
+    # bits, as series C and R of what each adds, and their common-mode capacitance
+    y_code0 = lump("code0 diff", "code0 inductor")
+    cm_code0 = {f: 1 / _values(log, f"code0 cm {f:.6g}") - 2 / 100e3 for f in frequencies}
+    for bit in range(4):
+        added = lump(f"bit{bit} diff", f"bit{bit} inductor") - y_code0
+        z = 1 / added
+        params[f"cap_bit{bit}"] = -1 / (w0 * z.imag)
+        params[f"res_bit{bit}"] = z.real
+        # held over the band of the common-mode harmonics, twice to six times the carrier
+        cm_added = [(1 / _values(log, f"bit{bit} cm {f:.6g}") - 2 / 100e3 - cm_code0[f]).imag / (2 * math.pi * f)
+                    for f in frequencies if 4e9 <= f <= 20e9]
+        params[f"cm_cap_bit{bit}"] = float(np.mean(cm_added))
+    # common mode of the tank without its varactors, which the model takes apart
+    for index, frequency in enumerate(frequencies):
+        y = cm_code0[frequency]
+        params[f"cm_cap_{index}"] = y.imag / (2 * math.pi * frequency) - 2 * node_low
+        params[f"cm_cond_{index}"] = y.real
+    return params
+
+
+# pair deck
+
+def pair_points(vcm, amplitude):
+    x_max = PAIR_X_STEP * math.ceil(0.75 * amplitude / PAIR_X_STEP)
+    xs = grid(-x_max, x_max, PAIR_X_STEP)
+    cms = grid(vcm - PAIR_CM_SPAN, vcm + PAIR_CM_SPAN, PAIR_CM_STEP)
+    return xs, cms
+
+
+def pair_deck(vcm, amplitude, temp=None, vdd=None):
+    xs, cms = pair_points(vcm, amplitude)
+    steps = []
+    for i, cm in enumerate(cms):
+        for j, x in enumerate(xs):
+            steps.append(f"alter VP dc = {cm + x:.4f}\nalter VN dc = {cm - x:.4f}\nalter VP acmag = 0\nalter VN acmag = 0\nop")
+            steps.append(f"let ip = v(p_src)-v(ap)\nlet in = v(n_src)-v(an)\necho dc {i} {j} $&ip $&in\ndestroy")
+            for side, (on_p, on_n) in (("p", (1, 0)), ("n", (0, 1))):
+                steps.append(f"alter VP acmag = {on_p}\nalter VN acmag = {on_n}\nac lin 1 {F_AC:.6g} {F_AC:.6g}")
+                steps.append("let ip = v(p_src)-v(ap)\nlet in = v(n_src)-v(an)\nlet vp = v(ap)\nlet vn = v(an)")
+                names = []
+                for k, vector in enumerate(("ip", "in", "vp", "vn")):
+                    steps.append(f"let r{k} = real({vector})\nlet i{k} = imag({vector})")
+                    names += [f"$&r{k}", f"$&i{k}"]
+                steps.append(f"echo ac {i} {j} {side} {' '.join(names)}\ndestroy")
+
+    # common mode at rest over frequency, where the tail node no longer follows
+    steps.append(f"alter VP dc = {vcm:.4f}\nalter VN dc = {vcm:.4f}\nalter VP acmag = 1\nalter VN acmag = 1")
+    for frequency in grid(*FREQUENCIES):
+        steps.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
+        steps.append("let y = (v(p_src)-v(ap)+v(n_src)-v(an))/((v(ap)+v(an))/2)\nlet yr = real(y)\nlet yi = imag(y)")
+        steps.append(f"echo cm {frequency:.6g} $&yr $&yi\ndestroy")
+    return PAIR.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
+                       steps="\n".join(steps))
+
+
+def read_pair(log, vcm, amplitude):
+    """Pair tables from the log of pair_deck: node p's current and capacitances, symmetrised."""
+    xs, cms = pair_points(vcm, amplitude)
+    w0 = 2 * math.pi * F_AC
+    shape = (len(cms), len(xs))
+    current = np.full(shape + (2,), np.nan)
+    admittance = np.full(shape + (2, 2), np.nan, dtype=complex)
+    columns = {}
+
+    common = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("dc", "ac", "cm"):
+            continue
+        try:
+            if fields[0] == "cm" and len(fields) == 4:
+                common[float(fields[1])] = complex(float(fields[2]), float(fields[3]))
+                continue
+            if fields[0] == "dc" and len(fields) == 5:
+                i, j = int(fields[1]), int(fields[2])
+                current[i, j] = float(fields[3]), float(fields[4])
+                continue
+            if fields[0] == "ac" and len(fields) == 12:
+                i, j, side = int(fields[1]), int(fields[2]), fields[3]
+                values = [float(text) for text in fields[4:]]
+                columns[(i, j, side)] = [complex(values[k], values[k + 1]) for k in range(0, 8, 2)]
+                continue
+        except ValueError:
+            pass
+        raise ValueError(f"pair run: unreadable line {line!r}")
+
+    for i in range(len(cms)):
+        for j in range(len(xs)):
+            if (i, j, "p") not in columns or (i, j, "n") not in columns:
+                raise ValueError(f"pair run: no AC result at cm {cms[i]:.3f} V, x {xs[j]:.3f} V")
+            # two excitations give the 2x2 admittance matrix: Y = I V^-1
+            first, second = columns[(i, j, "p")], columns[(i, j, "n")]
+            currents = np.array([[first[0], second[0]], [first[1], second[1]]])
+            voltages = np.array([[first[2], second[2]], [first[3], second[3]]])
+            admittance[i, j] = currents @ np.linalg.inv(voltages)
+    if np.isnan(current).any():
+        raise ValueError("pair run: an operating point is missing")
+    if not np.isfinite(admittance).all():
+        raise ValueError("pair run: an admittance is not finite")
+
+    # node n at x is node p at -x
+    capacitance = admittance.imag / w0
+    flipped = slice(None, None, -1)
+    params = {"pair_x_first": xs[0], "pair_x_step": PAIR_X_STEP, "pair_x_points": len(xs),
+              "pair_cm_first": cms[0], "pair_cm_step": PAIR_CM_STEP, "pair_cm_points": len(cms)}
+    self_current = (current[:, :, 0] + current[:, flipped, 1]) / 2
+    self_cap = (capacitance[:, :, 0, 0] + capacitance[:, flipped, 1, 1]) / 2
+    cross_cap = (capacitance[:, :, 0, 1] + capacitance[:, flipped, 1, 0]) / 2
+    # The tables hold the pair's DC currents, so their common-mode conductance is the DC slope,
+    # with the tail node following. At twice the carrier and above the tail node is held by its
+    # capacitance, so what the AC run adds at rest over frequency is kept as a linear term.
+    middle = len(cms) // 2
+    centre = int(np.argmin(np.abs(xs)))
+    if abs(xs[centre]) > 1e-9 or abs(cms[middle] - vcm) > 1e-9:
+        raise ValueError("pair grid has no point at rest")
+    slope = 2 * (self_current[middle + 1, centre] - self_current[middle - 1, centre]) / (2 * PAIR_CM_STEP)
+    quasi_static_cap = 2 * (self_cap[middle, centre] + cross_cap[middle, centre])
+    for index, frequency in enumerate(grid(*FREQUENCIES)):
+        key = min(common, key=lambda f: abs(f - frequency), default=None)
+        if key is None or abs(key - frequency) > 1.0:
+            raise ValueError(f"pair run: no common-mode admittance at {frequency:g} Hz")
+        value = common[key]
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise ValueError(f"pair run: common-mode admittance at {frequency:g} Hz reads {value}")
+        params[f"pair_cm_cond_{index}"] = value.real - slope
+        params[f"pair_cm_cap_{index}"] = value.imag / (2 * math.pi * frequency) - quasi_static_cap
+    for i in range(len(cms)):
+        for j in range(len(xs)):
+            params[f"pair_current_{i}_{j}"] = self_current[i, j]
+            params[f"pair_cap_self_{i}_{j}"] = self_cap[i, j]
+            params[f"pair_cap_cross_{i}_{j}"] = cross_cap[i, j]
+    return params
+
+
+# the whole file
+
+def header_params(temp, vdd, reference):
+    u = VARACTOR_U
+    f = FREQUENCIES
+    return {"vdd_ref": vdd, "temp_ref": temp,
+            "start_amplitude": reference["amplitude"], "start_cm": reference["common_mode"],
+            "harmonics": HARMONICS,
+            "varactor_u_first": u[0], "varactor_u_step": u[2], "varactor_points": len(grid(*u)),
+            "freq_first": f[0], "freq_step": f[2], "freq_points": len(grid(*f))}
+
+
+def condition(temp, vdd):
+    temp = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
+    vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+    return temp, vdd
+
+
+def steps_to_test(temp, vdd):
+    """Supply and temperature steps towards production test, or on past it from there."""
+    vdd_step = math.copysign(VDD_STEP, TEST_VDD - vdd) if abs(TEST_VDD - vdd) > 1e-6 else VDD_STEP
+    temp_step = math.copysign(TEMP_STEP, TEST_TEMP - temp) if abs(TEST_TEMP - temp) > 1e-6 else TEMP_STEP
+    return vdd_step, temp_step
+
+
+def decks(prefix, temp, vdd, reference):
+    """(name, text) of the AC decks at the condition and at its supply and temperature steps."""
+    vcm, amplitude = reference["common_mode"], reference["amplitude"]
+    vdd_step, temp_step = steps_to_test(temp, vdd)
+    result = []
+    for label, (t, v) in (("base", (temp, vdd)), ("vdd", (temp, vdd + vdd_step)), ("temp", (temp + temp_step, vdd))):
+        result.append((f"{prefix}_tank_{label}", tank_deck(vcm, t, v)))
+        result.append((f"{prefix}_pair_{label}", pair_deck(vcm, amplitude, t, v)))
+    return result
+
+
+def assemble(logs, prefix, temp, vdd, reference):
+    """Parameter sets at the condition and at its two steps, from the logs of decks()."""
+    vdd_step, temp_step = steps_to_test(temp, vdd)
+    sets = {}
+    for label, (t, v) in (("base", (temp, vdd)), ("vdd", (temp, vdd + vdd_step)), ("temp", (temp + temp_step, vdd))):
+        params = header_params(t, v, reference)
+        params["cap_per_volt"] = 0.0
+        params["cap_per_kelvin"] = 0.0
+        params.update(read_tank(logs[f"{prefix}_tank_{label}"]))
+        params.update(read_pair(logs[f"{prefix}_pair_{label}"], reference["common_mode"], reference["amplitude"]))
+        sets[label] = params
+    return sets
+
+
+def add_terms(folder, sets, temp, vdd):
+    """Supply and temperature terms of the fixed part, from the model at the reference case on each set.
+
+    The model's frequency at each step is turned into the total capacitance that the lossy
+    inductor resonates with, and the change of that capacitance is put on the fixed part.
+    """
+    vdd_step, temp_step = steps_to_test(temp, vdd)
+    base = sets["base"]
+    paths = {}
+    for label, params in sets.items():
+        paths[label] = os.path.join(folder, f"model_{label}.params")
+        write(paths[label], params)
+    total = {}
+    for label, (t, v) in (("base", (temp, vdd)), ("vdd", (temp, vdd + vdd_step)), ("temp", (temp + temp_step, vdd))):
+        (hz,) = evaluate(folder, paths[label], [(REFERENCE_CODE, REFERENCE_VTUNE, v, t)], f"terms_{label}")
+        w = 2 * math.pi * hz
+        inductance, resistance = sets[label]["inductance"], sets[label]["inductor_resistance"]
+        total[label] = 1 / (inductance * (w * w + (resistance / inductance) ** 2))
+    base["cap_per_volt"] = (total["vdd"] - total["base"]) / vdd_step
+    base["cap_per_kelvin"] = (total["temp"] - total["base"]) / temp_step
+    return base
+
+
+def write(path, params):
+    with open(path, "w") as handle:
+        handle.write("# zt_vco_model parameters, written by benches/model_params.py\n")
+        for name, value in params.items():
+            if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+                handle.write(f"{name} {int(value)}\n")
+            else:
+                if not math.isfinite(float(value)):
+                    raise ValueError(f"parameter {name} is {value}")
+                handle.write(f"{name} {float(value):.9g}\n")
+
+
+# the model in Icarus
+
+def evaluate(folder, params_path, cases, name="model"):
+    """Model frequency in Hz at each (code, vtune, vdd, temp) case."""
+    cases_path = os.path.join(folder, name + ".cases")
+    with open(cases_path, "w") as handle:
+        for code, vtune, vdd, temp in cases:
+            handle.write(f"{int(code)} {vtune:.6f} {vdd:.6f} {temp:.6f}\n")
+    binary = os.path.join(folder, name + ".vvp")
+    log = os.path.join(folder, name + ".iverilog.log")
+    with open(log, "w") as handle:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, MODEL, SWEEP], stdout=handle,
+                                  stderr=subprocess.STDOUT)
+    if compiled.returncode:
+        raise RuntimeError(f"iverilog failed on the model (see {log})")
+    run = subprocess.run(["vvp", "-n", binary, f"+zt_params={params_path}", f"+zt_cases={cases_path}"],
+                         capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".vvp.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode:
+        raise RuntimeError(f"the model stopped on {params_path}: {(run.stdout + run.stderr).strip()[-400:]}")
+    found = re.findall(r"^case (\d+) freq_hz (\S+)$", run.stdout, re.MULTILINE)
+    if [int(index) for index, _ in found] != list(range(len(cases))):
+        raise RuntimeError(f"the model printed {len(found)} of {len(cases)} cases")
+    return [float(hz) for _, hz in found]
+
+
+def make(folder, path, temp=None, vdd=None, workers=4, prefix="model"):
+    """Run every simulation that the file needs at (temp, vdd), default the corner's own, and write it."""
+    temp, vdd = condition(temp, vdd)
+    name = f"{prefix}_reference"
+    spice_run.run(folder, name, transient_deck(name, temp, vdd))
+    reference = read_transient(folder, name)
+    names_texts = decks(prefix, temp, vdd, reference)
+    logs = dict(zip((n for n, _ in names_texts), spice_run.run_all(folder, names_texts, workers)))
+    params = add_terms(folder, assemble(logs, prefix, temp, vdd, reference), temp, vdd)
+    write(path, params)
+    return params, reference
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write a zt_vco_model parameter file at the sign-off corner "
+                                     "($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR).")
+    parser.add_argument("output", help="parameter file to write")
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default: 2)")
+    args = parser.parse_args()
+    try:
+        _, reference = make(spice_run.work_folder(), args.output, args.temp, args.vdd, args.workers)
+    except (OSError, ValueError, KeyError, RuntimeError) as error:
+        print(f"model_params: error: {error}", file=sys.stderr)
+        return 1
+    print(f"reference_mhz = {reference['frequency'] / 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

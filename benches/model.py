@@ -14,10 +14,16 @@ import waveform  # noqa: E402
 CODES = range(16)
 VTUNES = (0.3, 0.9, 1.5)
 
+# tuning curves of the model alone, over the whole supply range of VTUNE
+CURVE_VTUNES = tuple(round(0.1 * step, 1) for step in range(19))
+
 # A 60 ns run read from 30 ns on gives the frequency of the 100 ns run read from 70 ns on
 # within 0.01% (every code at tt, VTUNE 0.3, 0.9 and 1.5 V).
 STOP = 60e-9
 SETTLE = 30e-9
+
+# ngspice runs at once
+WORKERS = 3
 
 # any LO outside this is no oscillation of this tank
 FREQUENCY_RANGE_MHZ = (1500.0, 3500.0)
@@ -50,6 +56,15 @@ def worst_case(cases, model_mhz, transistor_mhz):
     return errors[index], cases[index], model_mhz[index], transistor_mhz[index]
 
 
+def write_tuning(path, cases, model_mhz):
+    """One line per case: code, VTUNE in V and the model's frequency in MHz."""
+    if len(cases) != len(model_mhz) or not cases:
+        raise ValueError(f"{len(cases)} cases and {len(model_mhz)} model frequencies for the tuning table")
+    with open(path, "w") as handle:
+        for (code, vtune), mhz in zip(cases, model_mhz):
+            handle.write(f"{code} {vtune:.1f} {mhz:.3f}\n")
+
+
 def main():
     folder = spice_run.work_folder()
     temp = float(os.environ["SIGNOFF_TEMP"])
@@ -58,25 +73,26 @@ def main():
     names = [f"code{code}_vtune{vtune:g}" for code, vtune in cases]
     transistor_decks = [(name, deck(name, code, vtune, temp, vdd)) for name, (code, vtune) in zip(names, cases)]
 
-    # the model's one transient goes first, beside three of the comparison runs
+    # the model's one transient goes first, beside two of the comparison runs
     reference_name = "model_reference"
     spice_run.run_all(folder, [(reference_name, model_params.transient_deck(reference_name, temp, vdd))]
-                      + transistor_decks[:3], workers=4)
+                      + transistor_decks[:WORKERS - 1], workers=WORKERS)
     reference = model_params.read_transient(folder, reference_name)
 
     # AC runs of the pair and tank, and the rest of the comparison runs
     ac_decks = model_params.decks("model", temp, vdd, reference)
-    logs = spice_run.run_all(folder, ac_decks + transistor_decks[3:], workers=4)
+    logs = spice_run.run_all(folder, ac_decks + transistor_decks[WORKERS - 1:], workers=WORKERS)
     ac_logs = dict(zip((name for name, _ in ac_decks), logs))
 
     # parameter file and the model in Icarus
     sets = model_params.assemble(ac_logs, "model", temp, vdd, reference)
+    extra_cond, extra_cap = model_params.calibrate(folder, sets, temp, vdd, reference)
     params = model_params.add_terms(folder, sets, temp, vdd)
     path = os.path.join(folder, "model.params")
     model_params.write(path, params)
-    model_hz = model_params.evaluate(folder, path, [(code, vtune, vdd, temp) for code, vtune in cases])
-    model_mhz = [checked_mhz(hz / 1e6, f"model at code {code}, VTUNE {vtune:g} V") for hz, (code, vtune) in
-                 zip(model_hz, cases)]
+    results = model_params.evaluate(folder, path, [(code, vtune, vdd, temp) for code, vtune in cases])
+    model_mhz = [checked_mhz(hz / 1e6, f"model at code {code}, VTUNE {vtune:g} V") for (hz, _), (code, vtune) in
+                 zip(results, cases)]
     transistor_mhz = [frequency_mhz(folder, name) for name in names]
 
     for (code, vtune), model, transistor in zip(cases, model_mhz, transistor_mhz):
@@ -84,11 +100,20 @@ def main():
               f"{100.0 * (model / transistor - 1.0):+.3f}%")
     error, (code, vtune), model, transistor = worst_case(cases, model_mhz, transistor_mhz)
     print(f"reference_mhz = {reference['frequency'] / 1e6:.3f}")
+    print(f"pair_extra_cond_ms = {extra_cond * 1e3:.4f}")
+    print(f"pair_extra_cap_ff = {extra_cap * 1e15:.3f}")
     print(f"freq_err_pct = {error:.4f}")
     print(f"worst_code = {code}")
     print(f"worst_vtune_v = {vtune:g}")
     print(f"worst_model_mhz = {model:.3f}")
     print(f"worst_transistor_mhz = {transistor:.3f}")
+
+    # tuning curves at the corner, model only
+    curve_cases = [(code, vtune) for code in CODES for vtune in CURVE_VTUNES]
+    curve = model_params.evaluate(folder, path, [(code, vtune, vdd, temp) for code, vtune in curve_cases], "tuning")
+    curve_mhz = [checked_mhz(hz / 1e6, f"model at code {code}, VTUNE {vtune:g} V") for (hz, _), (code, vtune) in
+                 zip(curve, curve_cases)]
+    write_tuning(os.path.join(folder, "tuning.dat"), curve_cases, curve_mhz)
 
 
 if __name__ == "__main__":

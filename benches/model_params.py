@@ -23,8 +23,9 @@ REFERENCE_VTUNE = 0.9
 STOP = 60e-9
 SETTLE = 30e-9
 
-# frequency of the AC runs that give capacitances
+# frequency of the AC runs that give capacitances, and of the one that moves the tail node
 F_AC = 2.44e9
+F_TAIL = 1e6
 
 # grids
 VARACTOR_U = (-1.2, 2.0, 0.02)
@@ -32,6 +33,7 @@ FREQUENCIES = (1.5e9, 24e9, 0.5e9)
 PAIR_X_STEP = 0.05
 PAIR_CM_STEP = 0.04
 PAIR_CM_SPAN = 0.16
+TAIL_STEP = 0.01
 HARMONICS = 3
 
 # Supply and temperature steps for the fixed part's terms: each reaches production test
@@ -55,6 +57,7 @@ wrdata {name}.dat v(outp) v(outn)
 
 COMMON = """{header}{netlist}
 VDD vdd 0 {{vdd}}
+VDDPAIR vdd_pair 0 dc {{vdd}} ac 0
 VEN en_src 0 {{vdd}}
 REN en_src en 1k
 IREF ibias 0 50u
@@ -70,7 +73,7 @@ RB0 b0_src b0 1k
 RB1 b1_src b1 1k
 RB2 b2_src b2 1k
 RB3 b3_src b3 1k
-XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 ap an tp tn lo_p lo_n vbn zantank_vco
+XVCO vdd vdd_pair vdd vdd 0 en ibias vtune b0 b1 b2 b3 ap an tp tn lo_p lo_n vbn zantank_vco
 * divider held in power-down, as in the loop-gain deck, to keep the operating point search easy
 XDIV vdd vdd vdd 0 0 vbn lo_p lo_n div4 zantank_div
 CLOP lo_p 0 20f
@@ -317,7 +320,13 @@ def pair_deck(vcm, amplitude, temp=None, vdd=None):
     for i, cm in enumerate(cms):
         for j, x in enumerate(xs):
             steps.append(f"alter VP dc = {cm + x:.4f}\nalter VN dc = {cm - x:.4f}\nalter VP acmag = 0\nalter VN acmag = 0\nop")
-            steps.append(f"let ip = v(p_src)-v(ap)\nlet in = v(n_src)-v(an)\necho dc {i} {j} $&ip $&in\ndestroy")
+            steps.append("let ip = v(p_src)-v(ap)\nlet in = v(n_src)-v(an)\nlet vt = v(xvco.xpair.tail)\nlet it = -i(VDDPAIR)")
+            steps.append(f"echo dc {i} {j} $&ip $&in $&vt $&it\ndestroy")
+
+            # the tail node moved from the pair's supply, slowly, with both pair nodes held
+            steps.append(f"alter VDDPAIR acmag = 1\nac lin 1 {F_TAIL:.6g} {F_TAIL:.6g}\nalter VDDPAIR acmag = 0")
+            steps.append("let a = real(v(p_src)-v(ap))\nlet b = real(v(n_src)-v(an))\nlet c = real(v(xvco.xpair.tail))")
+            steps.append(f"echo tail {i} {j} $&a $&b $&c\ndestroy")
             for side, (on_p, on_n) in (("p", (1, 0)), ("n", (0, 1))):
                 steps.append(f"alter VP acmag = {on_p}\nalter VN acmag = {on_n}\nac lin 1 {F_AC:.6g} {F_AC:.6g}")
                 steps.append("let ip = v(p_src)-v(ap)\nlet in = v(n_src)-v(an)\nlet vp = v(ap)\nlet vn = v(an)")
@@ -346,18 +355,29 @@ def read_pair(log, vcm, amplitude):
     admittance = np.full(shape + (2, 2), np.nan, dtype=complex)
     columns = {}
 
+    tail_volt = np.full(shape, np.nan)
+    tail_current = np.full(shape, np.nan)
+    tail_gain = np.full(shape + (2,), np.nan)
     common = {}
     for line in log.splitlines():
         fields = line.split()
-        if not fields or fields[0] not in ("dc", "ac", "cm"):
+        if not fields or fields[0] not in ("dc", "ac", "cm", "tail"):
             continue
         try:
             if fields[0] == "cm" and len(fields) == 4:
                 common[float(fields[1])] = complex(float(fields[2]), float(fields[3]))
                 continue
-            if fields[0] == "dc" and len(fields) == 5:
+            if fields[0] == "dc" and len(fields) == 7:
                 i, j = int(fields[1]), int(fields[2])
                 current[i, j] = float(fields[3]), float(fields[4])
+                tail_volt[i, j], tail_current[i, j] = float(fields[5]), float(fields[6])
+                continue
+            if fields[0] == "tail" and len(fields) == 6:
+                i, j = int(fields[1]), int(fields[2])
+                moved = float(fields[5])
+                if moved == 0:
+                    raise ValueError
+                tail_gain[i, j] = float(fields[3]) / moved, float(fields[4]) / moved
                 continue
             if fields[0] == "ac" and len(fields) == 12:
                 i, j, side = int(fields[1]), int(fields[2]), fields[3]
@@ -377,8 +397,8 @@ def read_pair(log, vcm, amplitude):
             currents = np.array([[first[0], second[0]], [first[1], second[1]]])
             voltages = np.array([[first[2], second[2]], [first[3], second[3]]])
             admittance[i, j] = currents @ np.linalg.inv(voltages)
-    if np.isnan(current).any():
-        raise ValueError("pair run: an operating point is missing")
+    if np.isnan(current).any() or np.isnan(tail_volt).any() or np.isnan(tail_gain).any():
+        raise ValueError("pair run: an operating point or a tail run is missing")
     if not np.isfinite(admittance).all():
         raise ValueError("pair run: an admittance is not finite")
 
@@ -390,14 +410,34 @@ def read_pair(log, vcm, amplitude):
     self_current = (current[:, :, 0] + current[:, flipped, 1]) / 2
     self_cap = (capacitance[:, :, 0, 0] + capacitance[:, flipped, 1, 1]) / 2
     cross_cap = (capacitance[:, :, 0, 1] + capacitance[:, flipped, 1, 0]) / 2
-    # The tables hold the pair's DC currents, so their common-mode conductance is the DC slope,
-    # with the tail node following. At twice the carrier and above the tail node is held by its
-    # capacitance, so what the AC run adds at rest over frequency is kept as a linear term.
+    # The DC runs let the tail node settle at each point, while in the oscillator its
+    # capacitance holds it through the cycle. The model holds it at its mean, and moves node
+    # p's current by tail_gain times the difference.
+    self_tail_volt = (tail_volt + tail_volt[:, flipped]) / 2
+    self_tail_gain = (tail_gain[:, :, 0] + tail_gain[:, flipped, 1]) / 2
+
+    # the tail device's current against the tail node, from every point of the grid
+    order = np.argsort(tail_volt.ravel())
+    volts, amps = tail_volt.ravel()[order], tail_current.ravel()[order]
+    if volts[-1] - volts[0] < 2 * TAIL_STEP:
+        raise ValueError(f"pair run: the tail node moves only {volts[-1] - volts[0]:.4f} V over the grid")
+    tail_grid = grid(volts[0], volts[-1], TAIL_STEP)
+    params["tail_volt_first"] = tail_grid[0]
+    params["tail_volt_step"] = TAIL_STEP
+    params["tail_points"] = len(tail_grid)
+    for index, value in enumerate(np.interp(tail_grid, volts, amps)):
+        params[f"tail_current_{index}"] = value
+
+    # Above a few GHz even the common mode at rest sees the tail node held, and the pair's
+    # common-mode admittance there is more than its tables give. What the AC run adds over
+    # frequency is kept as a linear term.
     middle = len(cms) // 2
     centre = int(np.argmin(np.abs(xs)))
     if abs(xs[centre]) > 1e-9 or abs(cms[middle] - vcm) > 1e-9:
         raise ValueError("pair grid has no point at rest")
-    slope = 2 * (self_current[middle + 1, centre] - self_current[middle - 1, centre]) / (2 * PAIR_CM_STEP)
+    settled = self_current[middle + 1, centre] - self_current[middle - 1, centre]
+    moved = self_tail_volt[middle + 1, centre] - self_tail_volt[middle - 1, centre]
+    slope = 2 * (settled - self_tail_gain[middle, centre] * moved) / (2 * PAIR_CM_STEP)
     quasi_static_cap = 2 * (self_cap[middle, centre] + cross_cap[middle, centre])
     for index, frequency in enumerate(grid(*FREQUENCIES)):
         key = min(common, key=lambda f: abs(f - frequency), default=None)
@@ -413,6 +453,8 @@ def read_pair(log, vcm, amplitude):
             params[f"pair_current_{i}_{j}"] = self_current[i, j]
             params[f"pair_cap_self_{i}_{j}"] = self_cap[i, j]
             params[f"pair_cap_cross_{i}_{j}"] = cross_cap[i, j]
+            params[f"pair_tail_volt_{i}_{j}"] = self_tail_volt[i, j]
+            params[f"pair_tail_gain_{i}_{j}"] = self_tail_gain[i, j]
     return params
 
 
@@ -423,7 +465,7 @@ def header_params(temp, vdd, reference):
     f = FREQUENCIES
     return {"vdd_ref": vdd, "temp_ref": temp,
             "start_amplitude": reference["amplitude"], "start_cm": reference["common_mode"],
-            "harmonics": HARMONICS,
+            "harmonics": HARMONICS, "pair_extra_cond": 0.0, "pair_extra_cap": 0.0,
             "varactor_u_first": u[0], "varactor_u_step": u[2], "varactor_points": len(grid(*u)),
             "freq_first": f[0], "freq_step": f[2], "freq_points": len(grid(*f))}
 
@@ -466,6 +508,42 @@ def assemble(logs, prefix, temp, vdd, reference):
     return sets
 
 
+def calibrate(folder, sets, temp, vdd, reference):
+    """The pair's fundamental admittance beyond its tables, fitted so that the model gives the transient's frequency and swing.
+
+    One conductance and one capacitance across the tank are solved for at the reference case,
+    and the same two go into every set. Over the corners they come to 0.02 to 0.18 mS and
+    -10 to -15 fF.
+    """
+    base = sets["base"]
+    case = [(REFERENCE_CODE, REFERENCE_VTUNE, vdd, temp)]
+    target = np.array([reference["frequency"], reference["amplitude"]])
+    steps = np.array([1e-4, 1e-15])
+    limits = np.array([2e-3, 50e-15])
+
+    def mismatch(values, tag):
+        trial = dict(base)
+        trial["pair_extra_cond"], trial["pair_extra_cap"] = float(values[0]), float(values[1])
+        path = os.path.join(folder, f"model_fit_{tag}.params")
+        write(path, trial)
+        ((hz, swing),) = evaluate(folder, path, case, f"fit_{tag}")
+        return np.array([hz, swing]) / target - 1
+
+    values = np.zeros(2)
+    for iteration in range(10):
+        error = mismatch(values, f"{iteration}")
+        if np.max(np.abs(error)) < 2e-5:
+            break
+        jacobian = np.column_stack([(mismatch(values + steps * unit, f"{iteration}_{k}") - error) / steps[k]
+                                    for k, unit in enumerate(np.eye(2))])
+        values = values + np.clip(np.linalg.solve(jacobian, -error), -limits, limits)
+    else:
+        raise RuntimeError(f"the model does not reach the transient's frequency and swing (left {error})")
+    for params in sets.values():
+        params["pair_extra_cond"], params["pair_extra_cap"] = float(values[0]), float(values[1])
+    return values
+
+
 def add_terms(folder, sets, temp, vdd):
     """Supply and temperature terms of the fixed part, from the model at the reference case on each set.
 
@@ -480,7 +558,7 @@ def add_terms(folder, sets, temp, vdd):
         write(paths[label], params)
     total = {}
     for label, (t, v) in (("base", (temp, vdd)), ("vdd", (temp, vdd + vdd_step)), ("temp", (temp + temp_step, vdd))):
-        (hz,) = evaluate(folder, paths[label], [(REFERENCE_CODE, REFERENCE_VTUNE, v, t)], f"terms_{label}")
+        ((hz, _),) = evaluate(folder, paths[label], [(REFERENCE_CODE, REFERENCE_VTUNE, v, t)], f"terms_{label}")
         w = 2 * math.pi * hz
         inductance, resistance = sets[label]["inductance"], sets[label]["inductor_resistance"]
         total[label] = 1 / (inductance * (w * w + (resistance / inductance) ** 2))
@@ -504,28 +582,35 @@ def write(path, params):
 # the model in Icarus
 
 def evaluate(folder, params_path, cases, name="model"):
-    """Model frequency in Hz at each (code, vtune, vdd, temp) case."""
+    """Model frequency in Hz and fundamental swing in V at each (code, vtune, vdd, temp) case."""
     cases_path = os.path.join(folder, name + ".cases")
     with open(cases_path, "w") as handle:
         for code, vtune, vdd, temp in cases:
             handle.write(f"{int(code)} {vtune:.6f} {vdd:.6f} {temp:.6f}\n")
-    binary = os.path.join(folder, name + ".vvp")
-    log = os.path.join(folder, name + ".iverilog.log")
-    with open(log, "w") as handle:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, MODEL, SWEEP], stdout=handle,
-                                  stderr=subprocess.STDOUT)
-    if compiled.returncode:
-        raise RuntimeError(f"iverilog failed on the model (see {log})")
+    binary = os.path.join(folder, "zt_vco_model_sweep.vvp")
+    if not os.path.exists(binary):
+        log = os.path.join(folder, "zt_vco_model_sweep.iverilog.log")
+        with open(log, "w") as handle:
+            compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, MODEL, SWEEP], stdout=handle,
+                                      stderr=subprocess.STDOUT)
+        if compiled.returncode:
+            raise RuntimeError(f"iverilog failed on the model (see {log})")
     run = subprocess.run(["vvp", "-n", binary, f"+zt_params={params_path}", f"+zt_cases={cases_path}"],
                          capture_output=True, text=True)
     with open(os.path.join(folder, name + ".vvp.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode:
         raise RuntimeError(f"the model stopped on {params_path}: {(run.stdout + run.stderr).strip()[-400:]}")
-    found = re.findall(r"^case (\d+) freq_hz (\S+)$", run.stdout, re.MULTILINE)
-    if [int(index) for index, _ in found] != list(range(len(cases))):
-        raise RuntimeError(f"the model printed {len(found)} of {len(cases)} cases")
-    return [float(hz) for _, hz in found]
+    results = []
+    for index in range(len(cases)):
+        values = []
+        for quantity in ("freq_hz", "swing_v"):
+            found = re.findall(rf"^case {index} {quantity} (\S+)$", run.stdout, re.MULTILINE)
+            if len(found) != 1:
+                raise RuntimeError(f"the model printed {len(found)} {quantity} for case {index}")
+            values.append(float(found[0]))
+        results.append(tuple(values))
+    return results
 
 
 def make(folder, path, temp=None, vdd=None, workers=4, prefix="model"):
@@ -536,7 +621,9 @@ def make(folder, path, temp=None, vdd=None, workers=4, prefix="model"):
     reference = read_transient(folder, name)
     names_texts = decks(prefix, temp, vdd, reference)
     logs = dict(zip((n for n, _ in names_texts), spice_run.run_all(folder, names_texts, workers)))
-    params = add_terms(folder, assemble(logs, prefix, temp, vdd, reference), temp, vdd)
+    sets = assemble(logs, prefix, temp, vdd, reference)
+    calibrate(folder, sets, temp, vdd, reference)
+    params = add_terms(folder, sets, temp, vdd)
     write(path, params)
     return params, reference
 

@@ -24,13 +24,14 @@ module zt_vco_model (
   localparam int MAX_X = 64;
   localparam int MAX_CM = 16;
   localparam int MAX_H = 3;
+  localparam int MAX_T = 128;
 
   // balance: samples per period and unknowns
   localparam int N = 64;
-  localparam int MAX_UNKNOWNS = 3 + 4 * MAX_H;
+  localparam int MAX_UNKNOWNS = 4 + 4 * MAX_H;
 
   // scalar parameters
-  localparam int SCALARS = 22;
+  localparam int SCALARS = 27;
   string scalar_name [0:SCALARS-1];
   real   scalar_value [0:SCALARS-1];
   bit    scalar_seen [0:SCALARS-1];
@@ -43,7 +44,7 @@ module zt_vco_model (
   bit  cap_bit_seen [0:3];
   bit  res_bit_seen [0:3];
   bit  cm_cap_bit_seen [0:3];
-  real start_amplitude, start_cm, vtune_cap;
+  real start_amplitude, start_cm, vtune_cap, pair_extra_cond, pair_extra_cap;
   integer harmonics;
   real u_first, u_step;
   integer u_points;
@@ -51,6 +52,8 @@ module zt_vco_model (
   integer f_points;
   real x_first, x_step, cm_first, cm_step;
   integer x_points, cm_points;
+  real tail_first, tail_step;
+  integer tail_points;
 
   // tables
   real varactor_cap [0:MAX_U-1];
@@ -65,6 +68,9 @@ module zt_vco_model (
   real pair_current [0:MAX_CM-1][0:MAX_X-1];
   real pair_cap_self [0:MAX_CM-1][0:MAX_X-1];
   real pair_cap_cross [0:MAX_CM-1][0:MAX_X-1];
+  real pair_tail_volt [0:MAX_CM-1][0:MAX_X-1];
+  real pair_tail_gain [0:MAX_CM-1][0:MAX_X-1];
+  real tail_current [0:MAX_T-1];
   bit  varactor_cap_seen [0:MAX_U-1];
   bit  varactor_res_seen [0:MAX_U-1];
   bit  fixed_cap_seen [0:MAX_F-1];
@@ -76,6 +82,9 @@ module zt_vco_model (
   bit  pair_current_seen [0:MAX_CM-1][0:MAX_X-1];
   bit  pair_cap_self_seen [0:MAX_CM-1][0:MAX_X-1];
   bit  pair_cap_cross_seen [0:MAX_CM-1][0:MAX_X-1];
+  bit  pair_tail_volt_seen [0:MAX_CM-1][0:MAX_X-1];
+  bit  pair_tail_gain_seen [0:MAX_CM-1][0:MAX_X-1];
+  bit  tail_current_seen [0:MAX_T-1];
 
   // sample tables
   real cos_table [0:2*MAX_H+1][0:N-1];
@@ -114,6 +123,9 @@ module zt_vco_model (
     scalar_name[18] = "pair_cm_first";     scalar_name[19] = "pair_cm_step";
     scalar_name[20] = "pair_cm_points";
     scalar_name[21] = "vtune_cap";
+    scalar_name[22] = "pair_extra_cond";   scalar_name[23] = "pair_extra_cap";
+    scalar_name[24] = "tail_volt_first";   scalar_name[25] = "tail_volt_step";
+    scalar_name[26] = "tail_points";
   endtask
 
   // Icarus orders strings wrongly with < and >, so digits are found by equality.
@@ -189,6 +201,9 @@ module zt_vco_model (
         end else begin
           twice = varactor_res_seen[first]; varactor_res[first] = value; varactor_res_seen[first] = 1;
         end
+      end else if (count == 1 && first >= 0 && first < MAX_T && base == "tail_current") begin
+        known = 1;
+        twice = tail_current_seen[first]; tail_current[first] = value; tail_current_seen[first] = 1;
       end else if (count == 1 && first >= 0 && first < MAX_F) begin
         known = 1;
         if (base == "fixed_cap") begin
@@ -219,6 +234,14 @@ module zt_vco_model (
           twice = pair_cap_cross_seen[first][second];
           pair_cap_cross[first][second] = value;
           pair_cap_cross_seen[first][second] = 1;
+        end else if (base == "pair_tail_volt") begin
+          twice = pair_tail_volt_seen[first][second];
+          pair_tail_volt[first][second] = value;
+          pair_tail_volt_seen[first][second] = 1;
+        end else if (base == "pair_tail_gain") begin
+          twice = pair_tail_gain_seen[first][second];
+          pair_tail_gain[first][second] = value;
+          pair_tail_gain_seen[first][second] = 1;
         end else
           known = 0;
       end
@@ -266,7 +289,8 @@ module zt_vco_model (
         4: present = cm_cap_seen[index];
         5: present = cm_cond_seen[index];
         6: present = pair_cm_cap_seen[index];
-        default: present = pair_cm_cond_seen[index];
+        7: present = pair_cm_cond_seen[index];
+        default: present = tail_current_seen[index];
       endcase
       if (index < points && !present) $fatal(1, "zt_vco_model: parameter %s_%0d is missing", name, index);
       if (index >= points && present) $fatal(1, "zt_vco_model: unknown parameter %s_%0d (the table has %0d points)",
@@ -322,6 +346,11 @@ module zt_vco_model (
     cm_step = positive("pair_cm_step");
     cm_points = count_of("pair_cm_points", MAX_CM, 2);
     vtune_cap = scalar("vtune_cap");
+    pair_extra_cond = scalar("pair_extra_cond");
+    pair_extra_cap = scalar("pair_extra_cap");
+    tail_first = positive("tail_volt_first");
+    tail_step = positive("tail_volt_step");
+    tail_points = count_of("tail_points", MAX_T, 2);
     if (vtune_cap < 0.0) $fatal(1, "zt_vco_model: vtune_cap must not be negative");
 
     // bits
@@ -342,13 +371,17 @@ module zt_vco_model (
     check_table("cm_cond", f_points, MAX_F, 5);
     check_table("pair_cm_cap", f_points, MAX_F, 6);
     check_table("pair_cm_cond", f_points, MAX_F, 7);
+    check_table("tail_current", tail_points, MAX_T, 8);
     for (index = 0; index < MAX_CM; index = index + 1)
       for (j = 0; j < MAX_X; j = j + 1) begin
         if (index < cm_points && j < x_points) begin
           if (!pair_current_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_current_%0d_%0d is missing", index, j);
           if (!pair_cap_self_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_cap_self_%0d_%0d is missing", index, j);
           if (!pair_cap_cross_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_cap_cross_%0d_%0d is missing", index, j);
-        end else if (pair_current_seen[index][j] || pair_cap_self_seen[index][j] || pair_cap_cross_seen[index][j])
+          if (!pair_tail_volt_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_tail_volt_%0d_%0d is missing", index, j);
+          if (!pair_tail_gain_seen[index][j]) $fatal(1, "zt_vco_model: parameter pair_tail_gain_%0d_%0d is missing", index, j);
+        end else if (pair_current_seen[index][j] || pair_cap_self_seen[index][j] || pair_cap_cross_seen[index][j]
+                     || pair_tail_volt_seen[index][j] || pair_tail_gain_seen[index][j])
           $fatal(1, "zt_vco_model: pair table entry %0d_%0d lies outside its %0d by %0d points", index, j, cm_points, x_points);
       end
     for (index = 0; index < u_points; index = index + 1) begin
@@ -440,7 +473,7 @@ module zt_vco_model (
   endfunction
 
   // node p's current and capacitances at common mode c and half-swing x (node n is node p at -x)
-  real pair_self, pair_cross;
+  real pair_self, pair_cross, pair_tail_v, pair_tail_g;
 
   function automatic real pair_at(input real c, input real x);
     integer i, j;
@@ -456,8 +489,21 @@ module zt_vco_model (
     w10 = fc * (1.0 - fx);
     w11 = fc * fx;
     pair_self = w00 * pair_cap_self[i][j] + w01 * pair_cap_self[i][j+1] + w10 * pair_cap_self[i+1][j] + w11 * pair_cap_self[i+1][j+1];
+    pair_tail_v = w00 * pair_tail_volt[i][j] + w01 * pair_tail_volt[i][j+1] + w10 * pair_tail_volt[i+1][j] + w11 * pair_tail_volt[i+1][j+1];
+    pair_tail_g = w00 * pair_tail_gain[i][j] + w01 * pair_tail_gain[i][j+1] + w10 * pair_tail_gain[i+1][j] + w11 * pair_tail_gain[i+1][j+1];
     pair_cross = w00 * pair_cap_cross[i][j] + w01 * pair_cap_cross[i][j+1] + w10 * pair_cap_cross[i+1][j] + w11 * pair_cap_cross[i+1][j+1];
     return w00 * pair_current[i][j] + w01 * pair_current[i][j+1] + w10 * pair_current[i+1][j] + w11 * pair_current[i+1][j+1];
+  endfunction
+
+  // the tail device's current against the tail node's voltage, straight on past the table's ends
+  function automatic real tail_current_at(input real volt);
+    integer index;
+    real position;
+    position = (volt - tail_first) / tail_step;
+    if (position <= 0.0) index = 0;
+    else if (position >= tail_points - 1) index = tail_points - 2;
+    else index = $rtoi(position);
+    return tail_current[index] + (position - index) * (tail_current[index + 1] - tail_current[index]);
   endfunction
 
   // ---------------------------------------------------------------- linear tank
@@ -556,11 +602,13 @@ module zt_vco_model (
     real dh_re [1:MAX_H];
     real dh_im [1:MAX_H];
     real g, b, g_lin, b_lin, value_re, value_im, res_sum, weight_sum;
+    real tail_hold, tail_here, gain_p, gain_n, tail_draw;
     integer k, m, order, index;
 
     w = trial[0] * 1e10;
     amplitude = trial[1];
     cm = trial[2];
+    tail_hold = trial[3 + 4 * harmonics];
 
     // trajectory: half the differential swing and the common mode, and their slopes per radian
     for (k = 0; k < N; k = k + 1) begin
@@ -585,22 +633,27 @@ module zt_vco_model (
     solve_varactor(tune - cm);
 
     // currents into the pair and the varactors, and their Fourier sums
-    fund_pair_re = 0.0; fund_pair_im = 0.0; fund_var_re = 0.0; fund_var_im = 0.0; dc = 0.0;
+    fund_pair_re = 0.0; fund_pair_im = 0.0; fund_var_re = 0.0; fund_var_im = 0.0; dc = 0.0; tail_draw = 0.0;
     res_sum = 0.0; weight_sum = 0.0;
     for (m = 1; m <= MAX_H; m = m + 1) begin
       cm_re[m] = 0.0; cm_im[m] = 0.0; dh_re[m] = 0.0; dh_im[m] = 0.0;
     end
     for (k = 0; k < N; k = k + 1) begin
+      // pair, with its tail node held at tail_hold rather than where the table's DC run left it
       current_p = pair_at(common[k], half[k]);
       cap_pp = pair_self;
       cap_pn = pair_cross;
+      tail_here = pair_tail_v;
+      gain_p = pair_tail_g;
       current_n = pair_at(common[k], -half[k]);
       cap_nn = pair_self;
       cap_np = pair_cross;
+      gain_n = pair_tail_g;
       vp_slope = common_slope[k] + half_slope[k];
       vn_slope = common_slope[k] - half_slope[k];
-      ip = current_p + w * (cap_pp * vp_slope + cap_pn * vn_slope);
-      in = current_n + w * (cap_np * vp_slope + cap_nn * vn_slope);
+      ip = current_p + gain_p * (tail_hold - tail_here) + w * (cap_pp * vp_slope + cap_pn * vn_slope);
+      in = current_n + gain_n * (tail_hold - tail_here) + w * (cap_np * vp_slope + cap_nn * vn_slope);
+      tail_draw = tail_draw + (tail_current_at(tail_here) - (gain_p + gain_n) * (tail_hold - tail_here)) / N;
 
       low = varactor_cap_at(varactor_s[k] - half[k]);
       high = varactor_cap_at(varactor_s[k] + half[k]);
@@ -637,11 +690,14 @@ module zt_vco_model (
     g_lin = tank_admittance(w, code);
     b_lin = tank_b;
     g = g_lin + w * w * cap_var_eff * cap_var_eff * res_var_eff;
+    g = g + pair_extra_cond;
+    b_lin = b_lin + w * pair_extra_cap;
     residual[0] = 1e3 * (fund_pair_re + fund_var_re + g * amplitude);
     residual[1] = 1e3 * (fund_pair_im + fund_var_im + b_lin * amplitude);
 
-    // no DC path for the tank's common mode
+    // no DC path for the tank's common mode, and the pair draws what the tail gives at its mean
     residual[2] = 1e3 * dc;
+    residual[3 + 4 * harmonics] = 1e3 * (tail_draw - tail_current_at(tail_hold));
 
     // harmonics against the tank's common-mode and differential admittances
     for (m = 1; m <= harmonics; m = m + 1) begin
@@ -713,6 +769,13 @@ module zt_vco_model (
     end
     jacobian_valid = 1;
   endtask
+
+  // tail node at rest
+  function automatic real tail_at_rest(input real c);
+    real current;
+    current = pair_at(c, 0.0);
+    return pair_tail_v;
+  endfunction
 
   // differential capacitance of the pair at rest
   function automatic real pair_cap_at(input real c);
@@ -791,6 +854,7 @@ module zt_vco_model (
     state[0] = small_signal_start(tune, code) / 1e10;
     state[1] = start_amplitude;
     state[2] = start_cm;
+    state[3 + 4 * harmonics] = tail_at_rest(start_cm);
     for (index = 0; index < N; index = index + 1) varactor_s[index] = tune - start_cm;
     varactor_q0 = 2.0 * varactor_charge_at(tune - start_cm) + vtune_cap * tune;
     jacobian_valid = 0;
@@ -824,7 +888,7 @@ module zt_vco_model (
     if (!$value$plusargs("zt_params=%s", path)) $fatal(1, "zt_vco_model: no +zt_params=FILE");
     name_scalars();
     load(path);
-    unknowns = 3 + 4 * harmonics;
+    unknowns = 4 + 4 * harmonics;
     for (order = 0; order <= 2 * MAX_H + 1; order = order + 1)
       for (k = 0; k < N; k = k + 1) begin
         cos_table[order][k] = $cos(2.0 * PI * order * k / N);
@@ -841,8 +905,8 @@ module zt_vco_model (
         find_oscillation(vtune, band);
         freq_hz = state[0] * 1e10 / (2.0 * PI);
         if ($test$plusargs("zt_debug"))
-          $display("zt_vco_model: band %0d vtune %.3f: %.3f MHz, swing %.4f V, common mode %.4f V, varactor %.2f fF, cm2 %.4f %.4f, cm4 %.4f %.4f, v3 %.4f %.4f",
-                   band, vtune, freq_hz / 1e6, state[1], state[2], cap_var_eff * 1e15, state[3], state[4], state[5], state[6], state[9], state[10]);
+          $display("zt_vco_model: band %0d vtune %.3f: %.3f MHz, swing %.4f V, common mode %.4f V, varactor %.2f fF, tail %.4f V",
+                   band, vtune, freq_hz / 1e6, state[1], state[2], cap_var_eff * 1e15, state[unknowns - 1]);
       end
     end
   end

@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // Runs zt_vco_model over the cases of +zt_cases=FILE (code, vtune, vdd, temp_c a line) and prints
-// each frequency; with +zt_count_ns=T it also counts DIV4 rising edges over T ns of each case.
+// each frequency and fundamental swing; with +zt_count_ns=T it also counts DIV4 rising edges over
+// T ns of each case.
 module zt_vco_model_sweep;
 
   real vtune, vdd, temp_c, freq_hz;
@@ -43,6 +44,7 @@ module zt_vco_model_sweep;
       en = 1'b1;
       #1000;
       $display("case %0d freq_hz %.9e", index, freq_hz);
+      $display("case %0d swing_v %.9e", index, dut.state[1]);
       if (count_ns > 0.0) begin
         div4_edges = 0;
         #(count_ns * 1000.0);

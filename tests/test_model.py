@@ -32,12 +32,16 @@ def lone_tank():
     The pair is a lossless tanh limiter with no capacitance, so it only sets the swing.
     """
     params = {"vdd_ref": 1.8, "temp_ref": 27.0, "cap_per_volt": 0.0, "cap_per_kelvin": 0.0,
+              "pair_extra_cond": 0.0, "pair_extra_cap": 0.0,
               "inductance": L, "inductor_resistance": R, "start_amplitude": 1.0, "start_cm": 0.5, "harmonics": 0,
               "vtune_cap": 0.0,
               "varactor_u_first": -1.0, "varactor_u_step": 0.1, "varactor_points": 31,
               "freq_first": 1.0e9, "freq_step": 1.0e9, "freq_points": 24,
               "pair_x_first": -1.0, "pair_x_step": 0.05, "pair_x_points": 41,
-              "pair_cm_first": 0.3, "pair_cm_step": 0.05, "pair_cm_points": 9}
+              "pair_cm_first": 0.3, "pair_cm_step": 0.05, "pair_cm_points": 9,
+              "tail_volt_first": 0.5, "tail_volt_step": 0.1, "tail_points": 11}
+    for index in range(11):
+        params[f"tail_current_{index}"] = 1e-3 + 1e-3 * (1.0 - (0.5 + 0.1 * index))
     for bit in range(4):
         params[f"cap_bit{bit}"] = 30e-15 * 2 ** bit
         params[f"res_bit{bit}"] = 0.0
@@ -59,6 +63,8 @@ def lone_tank():
             params[f"pair_current_{i}_{j}"] = 0.02 * (cm - 0.5) - 4e-3 * math.tanh(x / 0.1)
             params[f"pair_cap_self_{i}_{j}"] = 0.0
             params[f"pair_cap_cross_{i}_{j}"] = 0.0
+            params[f"pair_tail_volt_{i}_{j}"] = 1.0
+            params[f"pair_tail_gain_{i}_{j}"] = 0.0
     return params
 
 
@@ -280,3 +286,19 @@ def test_value_that_is_no_finite_number_fails(tmp_path, text):
     lines = [f"{name} {value!r}" for name, value in lone_tank().items() if name != "fixed_cond_5"]
     run = run_model(tmp_path, None, [(0, 0.9, 1.8, 27.0)], lines=lines + [f"fixed_cond_5 {text}"])
     assert run.returncode != 0
+
+
+# tuning table
+
+def test_tuning_table_lines(tmp_path):
+    assert model.CURVE_VTUNES[0] == 0.0 and model.CURVE_VTUNES[-1] == 1.8 and len(model.CURVE_VTUNES) == 19
+    path = tmp_path / "tuning.dat"
+    model.write_tuning(path, [(0, 0.0), (15, 1.8)], [2701.25, 2190.5])
+    assert path.read_text().splitlines() == ["0 0.0 2701.250", "15 1.8 2190.500"]
+
+
+def test_tuning_table_refuses_mismatched_lists(tmp_path):
+    with pytest.raises(ValueError):
+        model.write_tuning(tmp_path / "tuning.dat", [(0, 0.0), (0, 0.1)], [2701.25])
+    with pytest.raises(ValueError):
+        model.write_tuning(tmp_path / "tuning.dat", [], [])

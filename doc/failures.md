@@ -243,3 +243,24 @@ samples, 7 of them below 2. The pair's conductance rose only 0.8% from 5.3 to 5.
 the tail leaves saturation at 1.62 V, so more current buys little gain there. The smaller
 diode also slowed the bias start at ss to 128 ns, past its 100 ns row, so the tail went back to
 5.0 mA and the case stays listed with these three attempts.
+
+## Model over a pure sine missed at tt
+The first zt_vco_model averaged the pair and the varactors over a pure sine of the swing and
+missed the transistors by about 1% at tt. The swing is not a sine. The tank's common mode
+carries a second harmonic of about 30 mV, which the pair mixes into its fundamental, and VTUNE
+rides on the swing at twice the carrier because it is fed through a resistance. The model now
+solves a harmonic balance with the even harmonics of the common mode and the odd ones of the
+swing up to the seventh, and solves VTUNE at every sample from the charge on its node. That
+gave 0.391% at tt.
+
+## Model 1.1% high at ss
+With the harmonic balance the model read 1.096% high at ss, worst at code 8 and VTUNE 0.9 V
+(2488.6 MHz against 2461.6 MHz on the transistors). The pair's tables come from DC operating
+points, in which the tail node settles at each point of the swing, while in the oscillator its
+capacitance holds it through the cycle. At ss the tail is in triode, so its current moves
+with the tail node and the settled tables are furthest off. The model now holds the tail node
+at one voltage, solved so that the tail device gives what the pair draws over the cycle, and
+moves each pair node's current by its measured gain from the tail node. A conductance and a
+capacitance across the tank, fitted to the reference transient's frequency and swing at code
+8 and VTUNE 0.9 V, take up the rest. The worst error at ss is now 0.28% at code 0 and VTUNE
+0.3 V (build/runs/model-ss).

@@ -101,7 +101,10 @@ ILONE ln lp dc 0 ac 1
 RLONE ln 0 1meg
 
 .nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
-.option reltol=1e-5
+* Every operating point starts with gmin stepping (noopiter). Near the negative end of the C-V
+* sweep (VTUNE about -0.5 V) a plain Newton step once overflowed the kit varactor's cosh, which
+* ngspice reports as an error even though gmin stepping then converges.
+.option reltol=1e-5 noopiter
 .csparam vsup = {{vdd}}
 .control
 {steps}

@@ -278,3 +278,13 @@ moves each pair node's current by its measured gain from the tail node. A conduc
 capacitance across the tank, fitted to the reference transient's frequency and swing at code
 8 and VTUNE 0.9 V, take up the rest. The worst error at ss is now 0.28% at code 0 and VTUNE
 0.3 V (build/runs/model-ss).
+
+## Tank C-V sweep stopped on a cosh overflow
+With bit 3 of the bank cut to four units (the planted bank fault), the trim bench at tt gave
+no figure. The model's tank deck sweeps VTUNE from 1.2 V below the tank's common mode, and at
+VTUNE = -0.51 V a plain Newton step of the operating point overflowed the kit varactor's cosh.
+ngspice printed the error, fell back on gmin stepping and converged, but our run treats any
+ngspice error as a failed run. The unpatched tank had passed only because its common mode
+sat 4 mV lower. The tank deck now starts every operating point with gmin stepping
+(`.option noopiter`). On the patched deck this gave the same 161 C-V points, within 0.02%,
+with no error.

@@ -17,10 +17,9 @@ VTUNES = (0.3, 0.9, 1.5)
 # tuning curves of the model alone, over the whole supply range of VTUNE
 CURVE_VTUNES = tuple(round(0.1 * step, 1) for step in range(19))
 
-# A 60 ns run read from 30 ns on gives the frequency of the 100 ns run read from 70 ns on
-# within 0.01% (every code at tt, VTUNE 0.3, 0.9 and 1.5 V).
-STOP = 60e-9
-SETTLE = 30e-9
+# the tuning bench's run length and reading
+STOP = tuning.STOP
+SETTLE = tuning.SETTLE
 
 # ngspice runs at once
 WORKERS = 3

@@ -57,11 +57,13 @@ CLOP lo_p 0 20f
 CLON lo_n 0 20f
 CDIV4 div4 0 15f
 
-* seed, a few uA of 10 ps gaussian steps with a fixed seed (the tank's thermal noise from .noise
-* in the start-up bench), the same in every run
-VSEED seed 0 trrandom(2 10p 3p 1 0)
-GSEEDP 0 outp seed 0 2u
-GSEEDN outn 0 seed 0 2u
+* kick: 2 uA across the tank for the first 2 ns, so every run starts from the same state. These
+* benches read the settled oscillation, which does not depend on how it began; the start-up
+* bench starts from the tank's own noise. A noise seed here would hold the time step near 2 ps
+* for the whole run, with its steps every 10 ps.
+VKICK kick 0 PWL(0 0 0.1n 1 2n 1 2.1n 0)
+GKICKP 0 outp kick 0 2u
+GKICKN outn 0 kick 0 2u
 .nodeset v(outp)=0.65 v(outn)=0.65
 """
 

@@ -37,12 +37,12 @@ CLOP lo_p 0 20f
 CLON lo_n 0 20f
 CDIV4 div4 0 15f
 
-* seed: differential noise current, 10 ps gaussian steps with a fixed seed, sized by .noise below
-.param seed_amp = 1u
-VSEED seed 0 trrandom(2 10p 3p 1 0)
-GSEEDP 0 outp seed 0 {seed_amp}
-GSEEDN outn 0 seed 0 {seed_amp}
-INOISE outn outp dc 0 ac 1
+* kick: 2 uA across the tank for the first 2 ns of each run, so both start from the same state.
+* This bench reads the settled circuit; the start-up bench starts from the tank's own noise. A
+* noise seed here would hold the time step near 2 ps for the whole run.
+VKICK kick 0 PWL(0 0 0.1n 1 2n 1 2.1n 0)
+GKICKP 0 outp kick 0 2u
+GKICKN outn 0 kick 0 2u
 
 * a start near the tank's common mode keeps the operating point search off the varactor's cosh overflow
 .nodeset v(outp)=0.65 v(outn)=0.65
@@ -50,16 +50,6 @@ INOISE outn outp dc 0 ac 1
 .csparam vsup = {vdd}
 
 .control
-* tank noise at the balanced operating point sets the seed
-op
-noise v(outp,outn) INOISE dec 5 2e9 3e9
-setplot noise1
-let density = mean(inoise_spectrum)
-setplot const
-let sigma = noise1.density*sqrt(50e9)
-alterparam seed_amp = $&sigma
-reset
-
 set wr_singlescale
 set wr_vecnames
 save v(lo_p) v(div4) i(vdd) i(vbias) i(vpair) i(vtank) i(vbuf) i(vcml) i(vbuf2) i(vtspc)
@@ -73,7 +63,8 @@ foreach case 0 15
     alter VB2 dc = vsup
     alter VB3 dc = vsup
   end
-  tran 5p 150n 0 5p
+  * 3 ps steps, about 130 a cycle of the tank
+  tran 3p 150n 0 3p
   meas tran idd avg i(vdd) from=100n to=150n
   meas tran ibias_blk avg i(vbias) from=100n to=150n
   meas tran ipair avg i(vpair) from=100n to=150n

@@ -13,16 +13,21 @@ import waveform  # noqa: E402
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
 
-SETTLE = 70e-9
-STOP = 100e-9
+# A 45 ns run read from 25 ns on gives the frequency of a 100 ns run read from 70 ns on within
+# 0.04% (code 0 at 0.3 V at tt and ss, code 0 at 1.5 V and code 15 at 0.3 and 1.5 V at ss,
+# code 15 at 0.9 V at tt and ss_hot_rc_low, code 2 at 0.9 V at ff, the last the worst)
+SETTLE = 25e-9
+STOP = 45e-9
 
+# 3 ps steps, about 130 a cycle: the trapezoidal rule then reads the frequency 0.02% low
+# (0.06% at 5 ps), from runs of one deck at 2, 3 and 5 ps
 DECK = """* zantank oscillation frequency at one band code and tuning voltage
 {circuit}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 5p {stop} 0 5p
+tran 3p {stop} 0 3p
 wrdata {name}.dat v(outp) v(outn)
 .endc
 .end

@@ -43,14 +43,14 @@ TEST_TEMP = 27.0
 VDD_STEP = 0.18
 TEMP_STEP = 58.0
 
-# the same 3 ps steps as the transistor runs that the model is compared with
+# the same 4 ps steps as the transistor runs that the model is compared with
 TRANSIENT = """* zantank oscillator for the model's reference: swing, common mode and frequency
 {circuit}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 3p {stop} 0 3p
+tran 4p {stop} 0 4p
 wrdata {name}.dat v(outp) v(outn)
 .endc
 .end

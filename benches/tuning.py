@@ -13,21 +13,22 @@ import waveform  # noqa: E402
 TEST_TEMP = 27.0
 TEST_VDD = 1.8
 
-# A 45 ns run read from 25 ns on gives the frequency of a 100 ns run read from 70 ns on within
-# 0.04% (code 0 at 0.3 V at tt and ss, code 0 at 1.5 V and code 15 at 0.3 and 1.5 V at ss,
-# code 15 at 0.9 V at tt and ss_hot_rc_low, code 2 at 0.9 V at ff, the last the worst)
+# A 40 ns run read from 25 ns on gives the frequency of a 100 ns run read from 70 ns on within
+# 0.003% at VTUNE 0.3 and 1.5 V and reads at most 0.05% high at 0.9 V, where the VTUNE node is
+# still settling through its 2 kohm source (codes 0, 8 and 15 at tt, code 8 at ss, code 15 at
+# ss_hot_rc_low, codes 2 and 8 at ff, the last two the worst)
 SETTLE = 25e-9
-STOP = 45e-9
+STOP = 40e-9
 
-# 3 ps steps, about 130 a cycle: the trapezoidal rule then reads the frequency 0.02% low
-# (0.06% at 5 ps), from runs of one deck at 2, 3 and 5 ps
+# 4 ps steps, about 100 a cycle: the trapezoidal rule then reads the frequency 0.03% low
+# (0.02% at 3 ps, 0.06% at 5 ps), from runs of one deck at 2, 3, 4 and 5 ps
 DECK = """* zantank oscillation frequency at one band code and tuning voltage
 {circuit}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 3p {stop} 0 3p
+tran 4p {stop} 0 4p
 wrdata {name}.dat v(outp) v(outn)
 .endc
 .end

@@ -36,10 +36,19 @@ CDIV4 div4 0 15f
 * Its density is set from the tank's own thermal noise, found by .noise below.
 * The steps start 3 ps late: a step on the enable edge's breakpoint stopped the varactor's charge node.
 .param seed_amp = 1u
-VSEED seed 0 trrandom(2 10p 3p 1 0)
+.param seed_step = 10p
+VSEED seed 0 trrandom(2 {seed_step} 3p 1 0)
 GSEEDP 0 tp seed 0 {seed_amp}
 GSEEDN tn 0 seed 0 {seed_amp}
 INOISE tn tp dc 0 ac 1
+
+* kick for the settled run only: 2 uA across the tank for its first 2 ns. The settled
+* oscillation does not depend on how it began, and the seed's steps would hold the time step
+* near 2 ps for the whole run.
+.param kick_amp = 0
+VKICK kick 0 PWL(0 0 0.1n 1 2n 1 2.1n 0)
+GKICKP 0 tp kick 0 {kick_amp}
+GKICKN tn 0 kick 0 {kick_amp}
 
 * a start near the tank's common mode keeps the operating point search off the varactor's cosh overflow
 .nodeset v(tp)=0.65 v(tn)=0.65
@@ -56,23 +65,30 @@ setplot const
 let sigma = noise1.density*sqrt(50e9)
 let seed_ua = sigma*1e6
 echo "seed_ua = $&seed_ua"
-alterparam seed_amp = $&sigma
 save v(tp) v(tn) i(vpair)
 
-* settled run: enable and bias at their operating point from the start
+* settled run: enable and bias at their operating point from the start, started by the kick
+* with the seed off and its steps 1 us apart; read over its last 10 ns
 alterparam en_low = $&vsup
 alterparam ibias_low = 50u
+alterparam seed_amp = 0
+alterparam seed_step = 1u
+alterparam kick_amp = 2u
 reset
-tran 10p 300n 0 10p
+tran 4p 100n 0 4p
 set wr_singlescale
 set wr_vecnames
 wrdata settled.dat v(tp) v(tn) i(vpair)
 
-* start-up from the enable edge
+* start-up from the enable edge and the tank's own noise, 245 ns after the edge: longer than
+* the 200 ns that the start-up row allows
 alterparam en_low = 0
 alterparam ibias_low = 0
+alterparam seed_amp = $&sigma
+alterparam seed_step = 10p
+alterparam kick_amp = 0
 reset
-tran 10p 400n 0 10p
+tran 10p 250n 0 10p
 wrdata startup.dat v(tp) v(tn) i(vpair)
 .endc
 .end

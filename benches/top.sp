@@ -63,16 +63,16 @@ foreach case 0 15
     alter VB2 dc = vsup
     alter VB3 dc = vsup
   end
-  * 3 ps steps, about 130 a cycle of the tank
-  tran 3p 150n 0 3p
-  meas tran idd avg i(vdd) from=100n to=150n
-  meas tran ibias_blk avg i(vbias) from=100n to=150n
-  meas tran ipair avg i(vpair) from=100n to=150n
-  meas tran itank avg i(vtank) from=100n to=150n
-  meas tran ibuf avg i(vbuf) from=100n to=150n
-  meas tran icml avg i(vcml) from=100n to=150n
-  meas tran ibuf2 avg i(vbuf2) from=100n to=150n
-  meas tran itspc avg i(vtspc) from=100n to=150n
+  * 4 ps steps, about 100 a cycle of the tank; the oscillation and the divider have settled by 60 ns
+  tran 4p 100n 0 4p
+  meas tran idd avg i(vdd) from=60n to=100n
+  meas tran ibias_blk avg i(vbias) from=60n to=100n
+  meas tran ipair avg i(vpair) from=60n to=100n
+  meas tran itank avg i(vtank) from=60n to=100n
+  meas tran ibuf avg i(vbuf) from=60n to=100n
+  meas tran icml avg i(vcml) from=60n to=100n
+  meas tran ibuf2 avg i(vbuf2) from=60n to=100n
+  meas tran itspc avg i(vtspc) from=60n to=100n
   let idd_ma = -idd*1e3
   echo "idd_ma = $&idd_ma"
   let x = ipair*1e3

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
-START = 100e-9
+START = 60e-9
 PERIODS = 16
 CASES = (0, 15)
 

@@ -71,7 +71,7 @@ def write(path, columns):
 
 
 def test_top_post_reads_both_codes_and_prints_the_worst(tmp_path):
-    t = np.arange(0, 160e-9, 2e-12)
+    t = np.arange(0, 100e-9, 2e-12)
     for code, lo_hz, swallow in ((0, 2.7e9, False), (15, 2.1e9, True)):
         phase = 2 * math.pi * lo_hz * t
         lo = 0.9 * (1 + np.clip(8 * np.sin(phase), -1, 1))
@@ -79,7 +79,7 @@ def test_top_post_reads_both_codes_and_prints_the_worst(tmp_path):
         if swallow:
             # one LO pulse lost inside the counting window
             # from the middle of one low half to the middle of the next, so no edge is left
-            cycles = phase / (2 * math.pi) - int(110e-9 * lo_hz)
+            cycles = phase / (2 * math.pi) - int(75e-9 * lo_hz)
             lo[(cycles >= -0.25) & (cycles < 0.75)] = 0.0
         write(tmp_path / f"top_code_{code}", {"time": t, "v(lo_p)": lo, "v(div4)": div})
     result = post("top_post.py", tmp_path)
@@ -92,14 +92,14 @@ def test_top_post_reads_both_codes_and_prints_the_worst(tmp_path):
 
 def top_runs(folder, stopped, lo_hz=2.5e9):
     """Both codes with a clean 4:1 divider, except the codes in `stopped`, whose DIV4 sits low."""
-    t = np.arange(0, 160e-9, 2e-12)
+    t = np.arange(0, 100e-9, 2e-12)
     phase = 2 * math.pi * lo_hz * t
     lo = 0.9 * (1 + np.clip(8 * np.sin(phase), -1, 1))
     running = 0.9 * (1 + np.clip(8 * np.sin((phase - math.pi / 4) / 4), -1, 1))
     for code in (0, 15):
         div = np.zeros_like(t) if code in stopped else running
         write(folder / f"top_code_{code}", {"time": t, "v(lo_p)": lo, "v(div4)": div})
-    return int(np.count_nonzero(t >= 100e-9) * 2e-12 * lo_hz)
+    return int(np.count_nonzero(t >= 60e-9) * 2e-12 * lo_hz)
 
 
 @pytest.mark.parametrize("stopped", [0, 15])
@@ -111,7 +111,7 @@ def test_top_post_gives_the_bound_of_a_stopped_divider(tmp_path, stopped):
     running = 15 - stopped
     assert float(lines[f"div_ratio_code{running}"]) == pytest.approx(4.0)
     assert lines[f"div4_stopped_code{running}"] == "0"
-    # 60 ns of a 2.5 GHz LO with no DIV4 edge at all: 150 LO edges over one period
+    # 40 ns of a 2.5 GHz LO with no DIV4 edge at all: 100 LO edges over one period
     assert float(lines[f"div_ratio_code{stopped}"]) == pytest.approx(lo_edges, abs=1)
     assert lines[f"div4_stopped_code{stopped}"] == "1"
     assert float(lines["div_ratio"]) == pytest.approx(lo_edges, abs=1)

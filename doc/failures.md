@@ -288,3 +288,32 @@ ngspice error as a failed run. The unpatched tank had passed only because its co
 sat 4 mV lower. The tank deck now starts every operating point with gmin stepping
 (`.option noopiter`). On the patched deck this gave the same 161 C-V points, within 0.02%,
 with no error.
+
+## CI over its 30 minutes
+With the model, trim and mixed-signal benches added, `.ci/run` on a clean clone of commit
+9595596 ran for over 70 minutes, and the model bench timed out at three of its four corners
+after 30 minutes. Every oscillator run took a noise seed of 10 ps gaussian steps into the
+tank, and ngspice cut its time step at each of those steps, so a run took about 2 ps steps from
+start to end. The benches that read the settled oscillation (tuning, model, top, phase noise
+and the mixed-signal count) now start from 2 uA across the tank for the first 2 ns and run at
+3 ps steps (8 ps for the mixed-signal count, whose count and LO frequency come from the same
+run); only the start-up and stress benches keep the noise seed. The tuning and model runs are
+45 ns long, read from 25 ns on, which gives the frequency of a 100 ns run within 0.04%.
+The mixed-signal count and the mismatch samples of the whole circuit now lead the project's
+rows, as sign-off starts runs in the order of the rows.
+On commit 3f6baf1 CI still ran for more than 38 minutes. Commit 796c3a9 cut the tuning and
+model runs to 40 ns at 4 ps steps, read from 25 ns on: one deck run for 100 ns at each of
+eight corner, code and VTUNE points showed that this reads within 0.003% of a 100 ns run
+read from 70 ns on at VTUNE 0.3 and 1.5 V, and at most 0.05% high at 0.9 V (ff, code 2), where
+the VTUNE node settles through its 2 kohm source with a time constant of about 6 ns. `.ci/run`
+on a clean clone of 796c3a9 took 2090 s (34.8 minutes, 246 core-minutes, 7.0 cores busy on
+average). The model was then 16 core-minutes a corner, and the rest was spread over the
+trim (about 28), phase-noise (22), mixed-signal (24), start-up (25) and whole-circuit (31)
+benches, all measured by running each alone at one corner. Two cuts followed. The whole-circuit bench runs
+100 ns at 4 ps steps and reads from 60 ns on (at tt the supply current moved from 7.147 to
+7.146 mA, and the run took 80 s instead of 155 s). The start-up bench's settled run starts
+from the same 2 ns kick with the seed off and runs 100 ns at 4 ps steps; its amplitude at ss,
+-40 C is 0.8555 V from 50 ns on, as in a 2 ps run, where the seeded 300 ns run at 10 ps steps
+had read 0.8531 V, so t90 there moved from 64.5 to 66.8 ns. The enable run keeps the seed and
+runs 250 ns, 245 ns after the edge, longer than the 200 ns that its row allows. The two start-up runs at
+ss took 322 core-seconds instead of 764.

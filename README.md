@@ -2,7 +2,7 @@
 
 zantank is a 2.44 GHz LC VCO hard macro for the radio of a SKY130 wireless
 microcontroller. A complementary cross-coupled NMOS/PMOS pair, fed from a PMOS
-tail, drives a tank made of an off-core 2.2 nH inductor (Q of 5.65 at 2.7 GHz),
+tail, drives a tank made of an off-core 2.33 nH inductor (Q of 5.65 at 2.7 GHz),
 a pair of accumulation-mode MOS varactors and a 4-bit binary-weighted bank of
 switched cap_mim_m3_1 capacitors. A CML-to-CMOS buffer brings the tank to CMOS
 levels for the radio and drives a divide-by-4, a CML latch divide-by-2 followed
@@ -28,92 +28,25 @@ draws a few microamps.
 
 ## Status
 
-The pair, tail, varactors and bank are drawn (layout/core.py, see
-[doc/core_layout.md](doc/core_layout.md)), pass the kit's KLayout DRC deck, match their
-schematics in netgen, and the locked start-up and tuning rows are simulated
-on Magic's extraction of that layout. Every other block is a transistor netlist
-with estimated wire loads. The oscillator, buffer and divider run together in
-ngspice at every corner. The trim logic, the real-number model and the datasheet
-are still to come. Everything that is not met or not built is listed in
-[signoff/pending](signoff/pending), which CI prints.
+The whole specification is built. The pair, tail, varactors and bank are drawn
+(layout/core.py, see [doc/core_layout.md](doc/core_layout.md)), pass the kit's KLayout DRC
+deck, match their schematics in netgen, and every zantank row runs on Magic's extraction of
+that layout. The bias, buffer and divider are transistor netlists with estimated wire loads.
+zt_trim (rtl/zt_trim.sv) trims the band at production test and goes through the kit's stock
+OpenROAD flow, and zt_vco_model (model/, see [doc/model.md](doc/model.md)) runs it in Icarus
+with parameters that the bench takes from AC runs and one transient of the pair and tank at
+the same corner. The datasheet is [doc/datasheet.md](doc/datasheet.md), with the production
+trim procedure. What is not met stands in [signoff/pending](signoff/pending), which CI
+prints.
 
-The drawn core put about 0.5 pF across the tank that the schematic estimates did
-not have, mostly the varactors' n-wells and gate fringe and the pair's gate-to-drain
-fringe. The inductor is therefore 2.2 nH with 6.605 ohm, which keeps the specified
-Q of 5.65 at 2.7 GHz and moves the band back up, and the tail runs at 5.0 mA to win
-back the loop gain.
+The drawn core put about 0.5 pF across the tank that the schematic estimates did not have,
+mostly the varactors' n-wells and gate fringe and the pair's gate-to-drain fringe. The
+inductor is therefore 2.33 nH with 7.00 ohm, which keeps the specified Q of 5.65 at 2.7 GHz
+and moves the band back up, and the tail runs at 5.0 mA to win back the loop gain.
 
 ## Results
 
-Every row of the specification and of the project, with its limit, from the sign-off run
-of `.ci/run` on a clean clone of commit aa3a448 (verdict SIGNOFF OPEN, 2026-12-25), and
-the same figures again from `.ci/run` on a clean clone of fde5b78. In every
-zantank row the pair, tail, varactors and bank are Magic's extraction of the drawn core
-("extracted"), and the bias, buffer and divider are transistor schematics with estimated
-wire loads. The worst figure is over the row's corners (tt, ss, ff and ss_hot_rc_low, which
-is ss at 85 C and 1.62 V with resistors and capacitors low) and its mismatch samples.
-
-| Row | Limit | Worst figure | Where | From | Status |
-| --- | --- | --- | --- | --- | --- |
-| startup_gain | at least 2 at every code, 30 mismatch samples | 2.22 | ss, 85 C, sample 18 (2.40 at -40 C) | extracted | met |
-| startup_time | at most 200 ns | 61.5 ns | ss, -40 C | extracted | met |
-| tuning_low | at most 2400 MHz | 2363.7 MHz | ss | extracted | met |
-| tuning_high | at least 2484 MHz | 2525.9 MHz | ff | extracted | met |
-| trim_covers | code covers 2400 to 2484 MHz | none | | model | pending: no model or trim logic yet |
-| trim_cycles | at most 4000 cycles | none | | model | pending: no model or trim logic yet |
-| swing | at least 0.5 V peak | 0.811 V | ss, 85 C | extracted | met |
-| phase_noise | at most -110 dBc/Hz (estimate) | -119.5 dBc/Hz | tt | extracted | met |
-| phase_noise_stretch | at most -116 dBc/Hz | -119.5 dBc/Hz | tt | extracted | met (stretch, gates nothing) |
-| supply_current | at most 10 mA | 7.13 mA | tt | extracted | met |
-| function_tt | ratio 3.998 to 4.002 | 4.000 | tt | extracted | met |
-| function | ratio 3.998 to 4.002 | 4.000 | every corner | extracted | met |
-| model_error | at most 1% | none | | model | pending: no model yet |
-| logic_bench, logic_reset | no failures, no unknown output | none | | logic | pending: no trim logic yet |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | slack at least 0 ns, no violations | none | | flow | pending: no trim logic yet |
-| bias_start (project) | at most 100 ns | 88.9 ns | ss, -40 C | extracted | met |
-| swing_cold (project) | at least 0.5 V peak | 0.872 V | ss, -40 C | extracted | met |
-| function_mismatch (project) | ratio 3.998 to 4.002, 3 samples | 4.000 | ff and ss_hot_rc_low | extracted | met |
-| powerdown_current (project) | at most 10 uA, IBIAS included | 5.32 uA | ff | extracted | met |
-| device_stress (project) | at most 1.98 V | 1.55 V | ff | extracted | met |
-| trim_at_test (project) | the search finds a code inside both guards | 1 | every corner | extracted | met |
-| guard_high (project) | at least 2484 MHz | 2519.4 MHz | ff | extracted | met |
-| guard_low (project) | at most 2400 MHz | 2384.0 MHz | ss | extracted | met |
-| pair_conductance (zt_pair alone) | at least 15.7 mS | 18.27 mS | ss | extracted | met |
-| tank Q (zt_tank alone) | at least 20 at code 15 | 21.4 | ff | extracted | met |
-
-zt_pair passes DRC (KLayout and Magic) and LVS, and signs off with SIGNOFF PASS. zt_tank
-passes the KLayout deck and LVS, and its planted layout fault (one bank site wired to the
-wrong bit) is caught by LVS. Magic's full rules flag every varactor gate (licon.16), as they
-do on the kit generator's own cell, so that item stays open as a tool row. `.ci/run` on fde5b78
-took 1410 s of wall time (1347 s for signoff/zantank.toml, 6 s for zt_pair, 30 s for
-zt_tank).
-
-Four design items stay open and listed. With the inductor at its hot resistance the loop gain
-at ss, 85 C is 1.93. At ff, -40 C, 1.98 V the enabled macro's operating point does not
-converge (the kit varactor model's inner node), so that crossing's runs are void. The tail is
-in triode at ss, -40 C, 1.62 V ([doc/headroom.md](doc/headroom.md)). And the extraction carries
-the varactor wells' capacitance but not their substrate loss.
-
-The tuning rows trim the code at 27 C and 1.8 V, as production test will, at each
-corner's process, and then read the chosen code at the corner's own supply and
-temperature. The search takes the highest code that reads at least the high guard
-(2536 MHz) at VTUNE 0.3 V and then needs at most the low guard (2348 MHz) at 1.5 V.
-The guards are the band edges moved by the worst drift from test to use over the
-crossings (50 MHz each way, rounded up from the schematic runs in
-[doc/crossings.md](doc/crossings.md), where the drawn core drifts by at most 37 MHz) and the
-2 MHz count resolution. guard_high and
-guard_low hold the worst code that the guards let through: one whose test reading
-sits exactly on a guard, moved by the drift that the corner itself shows.
-
-The phase noise figure is an estimate. ngspice has no periodic noise analysis and
-its devices are silent in transient, so the phasenoise bench gives each physical
-noise source its own density and its own impulse sensitivity, found by injecting
-3 fC across the source's own terminals at 32 phases of one cycle. The pair and
-tail devices take their channel noise from .noise of the lone device at each
-phase's bias, and the tank losses take 4kT Re(Y) from an AC run. The vbp and
-VTUNE lines enter through their static gains, and the VTUNE line is printed apart
-because in use the PLL's loop filter sets it. tests/test_ideal_oscillator.py runs
-the same code on an ideal oscillator, which lands within 0.4 dB of its closed form.
+{{RESULTS}}
 
 ## Ports
 
@@ -125,7 +58,7 @@ the same code on an ideal oscillator, which lands within 0.4 dB of its closed fo
 | VTUNE | input | 0.3 to 1.5 V from the PLL loop filter, negative slope |
 | BAND[3:0] | input | band code, from the trim register |
 | LO_P, LO_N | output | CMOS LO to the radio, 20 fF load each |
-| DIV4 | output | CMOS LO/4, to the trim counter and the PLL |
+| DIV4 | output | CMOS LO/4, at most 750 MHz, to the trim counter and the PLL |
 
 ## Using it
 
@@ -137,20 +70,26 @@ make test   # unit tests, then signoff run on each configuration in signoff/
 ```
 
 `make loopgain`, `make startup`, `make tuning`, `make phasenoise`, `make top`,
-`make stress`, `make powerdown` and `make headroom` run one bench at one corner
-(`CORNER=ss` and so on). `make layout` draws the core into build/gds/, types out
-the LVS copy of zt_tank and extracts both cells, and `make picture` draws
-doc/core_layout.png. `make crossings` runs every case of crossings/cases once,
-outside CI (`JOBS=4` runs four at a time), and `make phasenoise-half-filter` runs
-the phase-noise bench on a copy with the vbp filter capacitor halved. CI runs
-`.ci/run`, which installs the Python packages into build/ci-venv and calls
+`make stress`, `make powerdown`, `make headroom`, `make logic` and `make trim` run one bench
+at one corner (`CORNER=ss` and so on); the model bench runs the same way with
+`signoff sim signoff/zantank.toml model --corner tt`. `make layout` draws the core into
+build/gds/, types out the LVS copy of zt_tank and extracts both cells, and `make picture`
+draws doc/core_layout.png. `make flow` takes zt_trim through the kit's stock OpenROAD flow
+into build/flow. `make crossings` runs every case of crossings/cases once, outside CI
+(`JOBS=4` runs four at a time), `make band-tables` makes the logic bench's band tables from
+transistor runs at tt, ss and ff, and `make phasenoise-half-filter` runs the phase-noise
+bench on a copy with the vbp filter capacitor halved. `make datasheet` makes the start-up,
+phase-noise and model runs of the datasheet into build/datasheet and draws its plots into
+doc/. CI runs `.ci/run`, which installs the Python packages into build/ci-venv and calls
 `make test`.
 
 ## Tools
 
 The project needs these tools, which are installed on the project's machines:
 ngspice, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, KLayout with the Python
-in `$PYTHON_EXE` that has its klayout module, Python 3 with NumPy and pytest, and
+in `$PYTHON_EXE` that has its klayout module, Icarus Verilog (with ngspice's d_cosim for the
+mixed-signal run), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
+Python 3 with NumPy and pytest (and matplotlib for `make datasheet`), and
 `signoff`, the sign-off command. `signoff run` simulates every bench at the
 specification's corners, with mismatch where a row asks for it, and holds each
 figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is
@@ -167,4 +106,8 @@ list.
 | signoff/ | zantank.toml, the locked limits it includes, zt_pair.toml and zt_tank.toml for the drawn cells, and pending |
 | crossings/ | the crossings configuration and its cases |
 | tests/ | unit tests of the measurement code, cases/, and planted faults in faults/ |
-| doc/ | design_review.rst, failures.md, crossings.md, headroom.md, core_layout.md and its picture |
+| rtl/ | zt_trim.sv, the production trim search |
+| tb/ | the self-checking logic bench, the reset test, the band tables and the loop filter they use |
+| model/ | zt_vco_model.sv, the real-number model, and the sweep that writes its tuning curves |
+| flow/ | the ORFS configuration, constraints and script for zt_trim, and the timing report |
+| doc/ | datasheet.md, model.md, design_review.rst, failures.md, crossings.md, headroom.md, core_layout.md, the plots and their scripts in plots/ |

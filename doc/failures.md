@@ -307,9 +307,11 @@ eight corner, code and VTUNE points showed that this reads within 0.003% of a 10
 read from 70 ns on at VTUNE 0.3 and 1.5 V, and at most 0.05% high at 0.9 V (ff, code 2), where
 the VTUNE node settles through its 2 kohm source with a time constant of about 6 ns. `.ci/run`
 on a clean clone of 796c3a9 took 2090 s (34.8 minutes, 246 core-minutes, 7.0 cores busy on
-average). The model was then 16 core-minutes a corner, and the rest was spread over the
-trim (about 28), phase-noise (22), mixed-signal (24), start-up (25) and whole-circuit (31)
-benches, all measured by running each alone at one corner. Two cuts followed. The whole-circuit bench runs
+average). From runs of each bench at one corner on an otherwise quiet machine, the model was
+then 16 core-minutes a corner, and the rest was spread over the trim (4 at tt, where one
+parameter set serves both conditions, so about 28 over the four corners), phase-noise (22),
+mixed-signal (12 a corner), start-up (6.4 a run, four runs) and whole-circuit (2.6 a run,
+twelve runs with the mismatch samples and faults) benches. Two cuts followed. The whole-circuit bench runs
 100 ns at 4 ps steps and reads from 60 ns on (at tt the supply current moved from 7.147 to
 7.146 mA, and the run took 80 s instead of 155 s). The start-up bench's settled run starts
 from the same 2 ns kick with the seed off and runs 100 ns at 4 ps steps; its amplitude at ss,

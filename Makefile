@@ -83,13 +83,25 @@ layout: gds
 picture: layout
 	klayout -zz -r layout/picture.py
 
-# every configuration in signoff/, whole, with its wall time
+# every configuration in signoff/, whole, all at once, each with its log and wall time
+# The drawn cells' configurations take under a minute and run beside zantank's, whose runs
+# leave cores spare near their end; each log is printed whole when all have ended.
+SIGNOFF_LOGS := build/signoff-logs
 signoff:
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); status=0; signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 || status=$$?; \
+	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s" >> $(SIGNOFF_LOGS)/$$name.log; \
+	    echo $$status > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=$$?; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	  name=$$(basename $$config .toml); \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  test -s $(SIGNOFF_LOGS)/$$name.status || { echo "$$config: no exit status"; status=1; continue; }; \
+	  code=$$(cat $(SIGNOFF_LOGS)/$$name.status); [ "$$code" = 0 ] || status=$$code; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -20,9 +20,9 @@ WINDOW_CYCLES = 64
 # its count about 0.16 us after it shuts.
 STOP = 2.5e-6
 
-# The count and the LO frequency come from the same run, so the frequency error of 8 ps steps
-# (about 0.15%) is in both and cancels; the divider's edges still take the shorter steps that
-# the error control asks for.
+# The count and the LO frequency come from the same run, so the frequency error of 10 ps steps
+# (about 0.25%, 40 steps a cycle) is in both and cancels; the divider's edges still take the
+# shorter steps that the error control asks for.
 DECK = """* zantank: zt_trim counting the transistor DIV4 over one short window
 {circuit}
 * 32 MHz reference with 0.5 ns edges through 200 ohm into the logic's clock pin
@@ -43,7 +43,7 @@ RWINDOW window 0 1meg
 set wr_singlescale
 set wr_vecnames
 save v(lo_p) v(window)
-tran 8p {stop} 0 8p
+tran 10p {stop} 0 10p
 wrdata count.dat v(lo_p) v(window)
 .endc
 .end

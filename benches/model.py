@@ -24,6 +24,10 @@ SETTLE = tuning.SETTLE
 # ngspice runs at once
 WORKERS = 3
 
+# The model bench takes the most CPU of sign-off and nothing waits on it, so it runs at a lower
+# priority, and the one-core runs beside it (the mixed-signal count) keep their core.
+NICENESS = 5
+
 # any LO outside this is no oscillation of this tank
 FREQUENCY_RANGE_MHZ = (1500.0, 3500.0)
 
@@ -65,6 +69,7 @@ def write_tuning(path, cases, model_mhz):
 
 
 def main():
+    os.nice(NICENESS)
     folder = spice_run.work_folder()
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -12,9 +12,10 @@ schematic with estimated wire loads.
 
 Every figure below names where it comes from: the schematic, the extracted core (pair and
 tank drawn, the rest schematic) or the real-number model, and the run that made it.
-{{CI}} is the CI run (`.ci/run`, every configuration in signoff/ at tt, ss and ff, with the
-mismatch samples of the start-up row). The crossings are those of doc/crossings.md, from
-one `make crossings` on commit 274ed43 with the same core, tail and inductor.
+"CI" is `.ci/run` on a clean clone of commit fcca804: every configuration in signoff/ at
+tt, ss, ff and ss_hot_rc_low, with the mismatch samples of the start-up and divider rows.
+The crossings are those of doc/crossings.md, from one `make crossings` on commit 274ed43 with
+the same core, tail and inductor.
 
 ## Ports
 
@@ -53,11 +54,33 @@ zt_trim runs on the reference clock and is placed beside the macro.
 
 ## Electrical characteristics
 
-The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and
-ff (1.98 V, 85 C, resistors and capacitors low). The start-up rows also run at ss with
-85 C. A blank min or max has no figure of its own.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff
+(1.98 V, 85 C, resistors and capacitors low) and ss_hot_rc_low (ss at 1.62 V, 85 C, resistors
+and capacitors low). The start-up rows also run at ss with 85 C, and at ff for the tail. A
+crossing is a case of doc/crossings.md (commit 274ed43). "Extracted" is the drawn pair and
+tank from Magic's extraction with the bias, buffer and divider as schematics. A blank min or
+max has no figure of its own.
 
-{{TABLE}}
+| Parameter | Conditions | Min | Typ | Max | Unit | From |
+| --- | --- | --- | --- | --- | --- | --- |
+| Supply current, EN high | code 0, VTUNE 0.3 V; core, buffer, divider and bias | 5.95 (crossing ss, -40 C, R and C low) | 7.15 (tt) | 8.23 (ff) | mA | extracted, CI and crossings |
+| Supply current, EN high | code 15, VTUNE 1.5 V | 5.74 (ss) | 6.97 (tt) | 8.09 (ff) | mA | extracted, CI |
+| Power-down current | EN low, IBIAS pin included | | | 5.33 (crossing ff, 85 C, R and C high); 5.32 at ff | uA | extracted, crossings and CI |
+| Start-up time | EN to 90% of the final amplitude, code 15, VTUNE 1.5 V | 35.5 (ss, 85 C) | 24.3 (tt) | 66.8 (ss, -40 C) | ns | extracted, CI; tt from the datasheet run |
+| Tail start-up | EN to 90% of the tail current, filter empty | 17.8 (ff, -40 C) | 24.5 (tt) | 89.1 (ss, -40 C) | ns | extracted, CI |
+| Differential swing | peak, code 15, VTUNE 1.5 V | 0.715 (crossing ff, 85 C, 1.62 V); 0.790 at ss, 85 C | 0.867 (tt) | 0.963 (crossing ss, -40 C, 1.98 V) | V | extracted, CI and crossings |
+| Small-signal loop gain | worst code and VTUNE, 30 mismatch samples | 2.18 (ss, 85 C) | | 2.49 (ss, -40 C) | V/V | extracted, CI |
+| Trimmed code, top of its range | VTUNE 0.3 V, at the use condition | 2523.4 (ff) | 2545.4 (tt) | 2602.8 (ss) | MHz | extracted, CI |
+| Trimmed code, bottom of its range | VTUNE 1.5 V, at the use condition | 2230.7 (ff) | 2272.5 (tt) | 2345.5 (ss) | MHz | extracted, CI |
+| Code on the high guard, top of its range | moved by the corner's drift | 2517.3 (ff) | 2536.0 (tt) | 2590.9 (ss) | MHz | extracted, CI |
+| Code on the low guard, bottom of its range | moved by the corner's drift | 2331.5 (ss_hot_rc_low) | 2348.0 (tt) | 2385.1 (ss) | MHz | extracted, CI |
+| Phase noise | 1 MHz offset, tt, code 5, VTUNE 0.9 V (estimate) | | -119.2 | | dBc/Hz | extracted, CI and the datasheet run |
+| Divide ratio LO/DIV4 | every corner, 3 mismatch samples at ff and ss_hot_rc_low, every crossing | 4.000 | 4.000 | 4.000 | | extracted, CI and crossings |
+| Largest voltage across a core device | ff, 1.98 V, over a cycle | | | 1.561 (crossing ff, 85 C, R and C high); 1.559 at ff | V | extracted, CI and crossings |
+| Model against transistors | every code at VTUNE 0.3, 0.9 and 1.5 V | | 0.245 (tt) | 0.281 (ss) | % | model and extracted, CI |
+| Trim time | START to DONE | | 1995 | 1995 | reference cycles | model, CI |
+| Count of the transistor DIV4, less LO/8 | 64-cycle window, tt and ss | | -0.31 | | counts | mixed-signal on extracted, CI |
+| zt_trim slack | slow and fast sky130hd corners, 5% derate | 0.143 (setup, slow) | | | ns | routed logic, CI |
 
 ## Tuning
 
@@ -77,7 +100,8 @@ extracted core (worst at ss, code 0, VTUNE 0.3 V: 2770.3 MHz against 2762.6 MHz)
 | ff | 2540 MHz | 2103 MHz | 249 to 299 MHz | 8.5 to 13.9 MHz | -207 to -249 MHz/V | -443 MHz/V |
 
 The span of a code is its frequency at 0.3 V less that at 1.5 V, and the code step is the
-frequency between neighbouring codes at one VTUNE from 0.3 to 1.5 V. The mean gain is taken over 0.3 to 1.5 V and is largest at code 0. The gain is steepest
+frequency between neighbouring codes at one VTUNE from 0.3 to 1.5 V. The mean gain is taken
+over 0.3 to 1.5 V and is largest at code 0. The gain is steepest
 near VTUNE 0.7 to 0.9 V, where the varactor's C-V steps, and a PLL should size its loop for
 the steepest figure. The curves flatten above about 1.3 V, where the varactors are deep in
 accumulation.
@@ -124,7 +148,9 @@ cycles, so a count is the LO frequency in MHz divided by 2 (2536 MHz reads 1268 
 
 The guards are 2484 MHz plus 50 MHz of drift plus the count resolution, and 2400 MHz less
 the same. A code accepted at test therefore still covers 2400 to 2484 MHz from -40 to 85 C
-and 1.62 to 1.98 V. {{TRIMTIME}}
+and 1.62 to 1.98 V. From START to DONE a trim takes 1995 reference
+cycles at every corner in the trim bench (62.3 us at 32 MHz; the specification allows 4000),
+in the CI run named above.
 
 ## Phase noise
 
@@ -158,7 +184,7 @@ by -14.4 MHz/mA.
 ![Start-up](startup.png)
 
 The plot shows the tank voltage and the pair's supply current from the start-up bench at tt,
-27 C, 1.8 V, run by `make datasheet` on commit ec83fe7. EN rises at 5 ns. The bias filter's
+27 C, 1.8 V, from the runs that `make datasheet` makes, on commit ec83fe7. EN rises at 5 ns. The bias filter's
 fast charge path brings the tail to 90% of its current in 24.5 ns, and the differential
 amplitude reaches 90% of its final value 24.3 ns after EN, settling at 0.867 V differential
 peak (4.78 mA in the pair). The step in the current at about 75 ns is the end of the fast
@@ -174,4 +200,12 @@ The drawn core is described in doc/core_layout.md.
 
 ## Limits not met
 
-{{PENDING}}
+These items stay open in signoff/pending, which CI prints, each with its attempts recorded.
+
+| Item | Best figure | Where | Why it stays open |
+| --- | --- | --- | --- |
+| Tail headroom | the tail in triode, 2.6 mA instead of 5.0 mA (the plan's headroom sum missed by 84 mV) | ss, -40 C, 1.62 V, R and C low (crossing) | three sizings in doc/headroom.md; start-up (47.9 ns) and loop gain (2.63) still meet their rows there |
+| Inductor hot | loop gain 1.91 (1.86 worst of 30 mismatch samples), under the 2 of the start-up row | ss, 85 C, 1.62 V with the inductor at 8.40 ohm (crossing) | three tail currents recorded in doc/failures.md; the rows keep the specified 7.00 ohm at 27 C, and the oscillator still starts there in 37.3 ns with 0.66 V peak |
+| ff, -40 C, 1.98 V | no figure: the enabled macro's operating point does not converge in ngspice | crossing | the kit varactor's inner node goes singular or its cosh overflows; that crossing's drift is not in the guards |
+| Magic licon.16 on zt_tank | 924 varactor gates flagged as uncontacted taps | Magic's full rules | tool: the kit generator's own cap_var_lvt cell shows the same, and the KLayout deck passes them |
+

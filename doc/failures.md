@@ -319,3 +319,14 @@ from the same 2 ns kick with the seed off and runs 100 ns at 4 ps steps; its amp
 had read 0.8531 V, so t90 there moved from 64.5 to 66.8 ns. The enable run keeps the seed and
 runs 250 ns, 245 ns after the edge, longer than the 200 ns that its row allows. The two start-up runs at
 ss took 322 core-seconds instead of 764.
+`.ci/run` on a clean clone of 9633bbb, with those two cuts, took 30 min 15 s (11746
+core-seconds). The mixed-signal count was then the last run to end: sign-off reached it only
+after 11.6 minutes, once every locked row's runs had started, and beside the model's three
+workers a corner it had about half a core. Three more changes followed. The mixed-signal count
+runs at 10 ps steps (335946 time points at tt instead of 363205; its count and LO frequency
+still come from the same run, and at tt the count error moved from +0.61 to -0.31). The model
+bench, which takes the most CPU and on which nothing waits, runs at a lower priority (nice 5).
+The drawn cells' configurations run beside zantank's instead of after it. `.ci/run` on a clean
+clone of fcca804 took 25 min 33 s (10969 core-seconds): the mixed-signal count started at
+9.2 minutes and ended at 21.3, the model runs ended at 23.5, and signoff/zantank.toml took
+1492 s in all.

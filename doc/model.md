@@ -117,35 +117,42 @@ the carrier.
 
 ## Results
 
-The model bench (`signoff sim signoff/zantank.toml model --corner CORNER --out build/runs/model-CORNER`),
-on the extracted pair and tank with the other blocks as schematics, prints freq_err_pct, the
-worst error of the 48 cases. Each run used three ngspice processes at once.
+The model bench (`signoff sim signoff/zantank.toml model --corner CORNER`), on the extracted
+pair and tank with the other blocks as schematics, prints freq_err_pct, the worst error of the
+48 cases. The figures below are from the sign-off run of `.ci/run` on a clean clone of commit
+fcca804. Each bench used three ngspice processes at once; alone on the machine the tt bench
+took 400 s (980 core-seconds), and in CI, at a lower priority beside the other benches, about
+15 minutes.
 
-| Corner | freq_err_pct | Worst case | Model | Transistors | Run folder | Wall time |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.243% | code 0, VTUNE 0.3 V | 2640.7 MHz | 2634.3 MHz | build/runs/model-tt | 641 s |
-| ss | 0.277% | code 0, VTUNE 0.3 V | 2771.2 MHz | 2763.5 MHz | build/runs/model-ss | 627 s |
-| ff | 0.149% | code 15, VTUNE 0.3 V | 2352.0 MHz | 2348.5 MHz | build/runs/model-ff | 608 s |
-| ss_hot_rc_low | 0.065% | code 5, VTUNE 0.3 V | 2614.2 MHz | 2612.5 MHz | build/runs/model-ss_hot_rc_low | 595 s |
+| Corner | freq_err_pct | Worst case | Model | Transistors |
+| --- | --- | --- | --- | --- |
+| tt | 0.245% | code 0, VTUNE 0.3 V | 2640.0 MHz | 2633.5 MHz |
+| ss | 0.281% | code 0, VTUNE 0.3 V | 2770.3 MHz | 2762.6 MHz |
+| ff | 0.148% | code 15, VTUNE 0.3 V | 2351.5 MHz | 2348.0 MHz |
+| ss_hot_rc_low | 0.067% | code 5, VTUNE 0.3 V | 2613.5 MHz | 2611.8 MHz |
 
 The specification's limit is 1%. At every corner the model reads highest at VTUNE 0.3 V, where
 the varactors sit at their low end and the tank's capacitance is smallest. At 0.9 and 1.5 V it
-stays within 0.09% of the transistors. The fitted pair terms were:
+stays within 0.08% of the transistors. The fitted pair terms were:
 
 | Corner | pair_extra_cond | pair_extra_cap | Reference transient |
 | --- | --- | --- | --- |
-| tt | 0.157 mS | -15.4 fF | 2341.1 MHz |
-| ss | 0.180 mS | -11.6 fF | 2461.6 MHz |
-| ff | 0.021 mS | -14.0 fF | 2224.3 MHz |
-| ss_hot_rc_low | 0.129 mS | -10.2 fF | 2448.9 MHz |
+| tt | 0.146 mS | -15.1 fF | 2340.7 MHz |
+| ss | 0.169 mS | -11.3 fF | 2461.1 MHz |
+| ff | 0.010 mS | -13.7 fF | 2223.9 MHz |
+| ss_hot_rc_low | 0.118 mS | -9.8 fF | 2448.4 MHz |
 
-The transient runs 60 ns and is read from 30 ns on. At tt this gives every one of the 48
-frequencies within 0.007% of a 100 ns run read from 70 ns on.
+The reference transient runs 60 ns at 4 ps steps and is read from 30 ns on. The 48
+comparison runs are the tuning bench's: 40 ns at 4 ps steps, read from 25 ns on. Against one
+deck run for 100 ns and read from 70 ns on, at eight corner, code and VTUNE points, such a run
+reads within 0.003% at VTUNE 0.3 and 1.5 V and at most 0.05% high at 0.9 V (ff, code 2),
+where the VTUNE node is still settling through its 2 kohm source; 4 ps steps read 0.013%
+lower than 3 ps steps.
 
 ## Tuning curves
 
 The model bench also writes tuning.dat into its run folder (for example
-build/runs/model-tt/spec/model/tt/tuning.dat). It holds the model's frequency at the corner for
+build/signoff/zantank/spec/model/tt/tuning.dat). It holds the model's frequency at the corner for
 every code and VTUNE from 0 to 1.8 V in 0.1 V steps, one line per point with the code, VTUNE
-in V and the frequency in MHz (`8 0.9 2341.058` at tt). No transistor run is made for it. At
-tt the curves run from 2654.3 MHz (code 0, VTUNE 0 V) down to 2154.5 MHz (code 15, VTUNE 1.8 V).
+in V and the frequency in MHz (`8 0.9 2340.651` at tt, in the CI run on fcca804). No transistor run is made for it. At
+tt the curves run from 2653.5 MHz (code 0, VTUNE 0 V) down to 2154.2 MHz (code 15, VTUNE 1.8 V).

@@ -21,8 +21,9 @@ WINDOW_CYCLES = 64
 STOP = 2.5e-6
 
 # The count and the LO frequency come from the same run, so the frequency error of 10 ps steps
-# (about 0.25%, 40 steps a cycle) is in both and cancels; the divider's edges still take the
-# shorter steps that the error control asks for.
+# (about 40 a cycle; at tt the LO reads 0.09% below the tuning bench's 4 ps run of the same code)
+# is in both and cancels; the divider's edges still take the shorter steps that the error
+# control asks for.
 DECK = """* zantank: zt_trim counting the transistor DIV4 over one short window
 {circuit}
 * 32 MHz reference with 0.5 ns edges through 200 ohm into the logic's clock pin

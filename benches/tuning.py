@@ -20,8 +20,9 @@ TEST_VDD = 1.8
 SETTLE = 25e-9
 STOP = 40e-9
 
-# 4 ps steps, about 100 a cycle: the trapezoidal rule then reads the frequency 0.03% low
-# (0.02% at 3 ps, 0.06% at 5 ps), from runs of one deck at 2, 3, 4 and 5 ps
+# 4 ps steps, about 100 a cycle: the trapezoidal rule then reads the frequency about 0.03% low
+# (0.02% at 3 ps and 0.06% at 5 ps against 2 ps, from runs of one deck; 4 ps read 0.013% below
+# 3 ps at tt, code 8, VTUNE 0.9 V)
 DECK = """* zantank oscillation frequency at one band code and tuning voltage
 {circuit}
 .control

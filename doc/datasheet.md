@@ -148,7 +148,8 @@ cycles, so a count is the LO frequency in MHz divided by 2 (2536 MHz reads 1268 
 
 The guards are 2484 MHz plus 50 MHz of drift plus the count resolution, and 2400 MHz less
 the same. A code accepted at test therefore still covers 2400 to 2484 MHz from -40 to 85 C
-and 1.62 to 1.98 V. From START to DONE a trim takes 1995 reference
+and 1.62 to 1.98 V, as far as measured: the drift at ff, -40 C, 1.98 V is not (see Limits not
+met). From START to DONE a trim takes 1995 reference
 cycles at every corner in the trim bench (62.3 us at 32 MHz; the specification allows 4000),
 in the CI run named above.
 

@@ -99,8 +99,10 @@ LVS, and is SIGNOFF OPEN on one tool row: Magic's full rules flag every varactor
 
 `.ci/run` on fcca804 took 25 min 33 s of wall time on the eight cores (10969 core-seconds):
 1492 s for signoff/zantank.toml, with signoff/zt_pair.toml (6 s) and signoff/zt_tank.toml
-(31 s) run beside it, and about a minute for the packages, unit tests and layout.
-doc/failures.md ("CI over its 30 minutes") says how it came down from over 70 minutes.
+(31 s) run beside it, and about a minute for the packages, unit tests and layout. On a clean
+clone of 8222403, which changes only comments and documents, it gave the same figures in
+26 min 49 s. doc/failures.md ("CI over its 30 minutes") says how it came down from over 70
+minutes.
 
 Three design items stay open and listed, each with its attempts recorded. With the inductor
 at its hot resistance the loop gain at ss, 85 C is 1.91. At ff, -40 C, 1.98 V the enabled

@@ -87,17 +87,16 @@ picture: layout
 # The drawn cells' configurations take under a minute and run beside zantank's, whose runs
 # leave cores spare near their end; each log is printed whole when all have ended.
 SIGNOFF_LOGS := build/signoff-logs
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff:
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( start=$$(date +%s); status=0; signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 || status=$$?; \
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s" >> $(SIGNOFF_LOGS)/$$name.log; \
 	    echo $$status > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; wait
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat $(SIGNOFF_LOGS)/$$name.log; \
 	  test -s $(SIGNOFF_LOGS)/$$name.status || { echo "$$config: no exit status"; status=1; continue; }; \

@@ -101,7 +101,8 @@ LVS, and is SIGNOFF OPEN on one tool row: Magic's full rules flag every varactor
 1492 s for signoff/zantank.toml, with signoff/zt_pair.toml (6 s) and signoff/zt_tank.toml
 (31 s) run beside it, and about a minute for the packages, unit tests and layout. On a clean
 clone of 8222403, which changes only comments and documents, it gave the same figures in
-26 min 49 s. doc/failures.md ("CI over its 30 minutes") says how it came down from over 70
+26 min 49 s, and on fe14f80, whose Makefile lists the configurations once, in 26 min 8 s
+(1527 s for signoff/zantank.toml). doc/failures.md ("CI over its 30 minutes") says how it came down from over 70
 minutes.
 
 Three design items stay open and listed, each with its attempts recorded. With the inductor

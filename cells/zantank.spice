@@ -5,9 +5,9 @@
 * Each block has its own supply port so that a bench can measure it; the macro joins them.
 .subckt zantank_vco VDDBIAS VDDPAIR VDDTANK VDDBUF VSS EN IBIAS VTUNE BAND0 BAND1 BAND2 BAND3
 + AP AN TP TN LO_P LO_N VBN
-XBIAS VDDBIAS VSS EN IBIAS VBP VBN zt_bias
+XBIAS VDDBIAS VSS EN IBIAS VBP VBN SETTLE_N zt_bias
 XPAIR pair_supply VSS VBP AP AN zt_pair
-XTANK VDDTANK VSS EN TP TN VTUNE BAND0 BAND1 BAND2 BAND3 zt_tank
+XTANK VDDTANK VSS EN SETTLE_N TP TN VTUNE BAND0 BAND1 BAND2 BAND3 zt_tank
 XIND TP TN zt_inductor
 XBUF VDDBUF VSS EN TP TN LO_P LO_N zt_buffer
 

@@ -1,6 +1,6 @@
 * zt_bias: tail and divider bias, filtered tail gate with an enable-timed fast charge
 
-.subckt zt_bias VDD VSS EN IBIAS VBP VBN
+.subckt zt_bias VDD VSS EN IBIAS VBP VBN SETTLE_N
 
 * enable buffer
 Xen_inv_n enable_n EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -57,6 +57,12 @@ Xfast_done_n fast_done fast_open VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 Xfast_done_p fast_done fast_open VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xslow_inv_n slow_open ramp_slow VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xslow_inv_p slow_open ramp_slow VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tank settling window, low from enable until the slow ramp trips
+Xsettle_na SETTLE_N enable settle_mid VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsettle_nb settle_mid slow_open VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsettle_pa SETTLE_N enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsettle_pb SETTLE_N slow_open VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost = enable and fast_open
 * boost_n and boost drive the wide T-switch below, about 1 pF of gate each, in a few ns

@@ -1,33 +1,72 @@
-* zantank tank: varactors, band bank and fixed capacitor
-.subckt zt_tank VDD VSS EN TP TN VTUNE BAND0 BAND1 BAND2 BAND3
+* zantank tank: varactors coupled to the tank, band bank and their biases
+.subckt zt_tank VDD VSS EN SETTLE_N TP TN VTUNE BAND0 BAND1 BAND2 BAND3
 
-* varactors, gates on VTUNE and wells on the tank
-* Short gates keep the Q near 13 at mid-tune (about 3 at L = 0.5 um). A code must span the
-* band, the drift from test to use and one code step, so 400 a side, where 320 spanned only
-* 213 MHz at ss. vm is the kit model's own count of parallel devices. LVS compares the drawn
-* devices with cells/varactors.py's copy of this file, in which each vm is typed out.
-XCVP VTUNE TP VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=400
-XCVN VTUNE TN VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=400
+* varactors, wells on VTUNE and gates coupled to the tank
+* With the wells on the tank, the well junction was the largest parasitic across it, and the
+* kit's two models of that junction disagree twentyfold on its edge. On VTUNE it is off the
+* tank. The gates then sit at VB, set apart from the tank's common mode, so the C-V step is
+* centred in 0.3 to 1.5 V and the frequency rises with VTUNE. vm is the kit model's own count
+* of parallel devices. LVS compares the drawn devices with cells/varactors.py's copy of this
+* file, in which each vm is typed out.
+XCVP GP VTUNE VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=520
+XCVN GN VTUNE VSS sky130_fd_pr__cap_var_lvt W=2 L=0.18 vm=520
+
+* coupling capacitors, bottom plate on the tank
+* About 10 pF against the varactors' 0.6 to 1.6 pF keeps most of their range. The bottom plate's
+* capacitance to the substrate then loads the tank, not the gate.
+XCCP GP TP sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+XCCN GN TN sky130_fd_pr__cap_mim_m3_1 W=70 L=70
+
+* gate bias
+* The gates' own capacitance to the tank and VTUNE, near 11 pF, filters each resistor's noise
+* above 15 kHz. At 1 Mohm its share at 1 MHz is near -133 dBc/Hz a side at the steepest tuning
+* gain, and the time constant is 11 us, so SETTLE_N brings the gates to VB after enable.
+XRGP VB GP VSS sky130_fd_pr__res_high_po W=0.35 L=1000
+XRGN VB GN VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 
 * varactor wells to the substrate
-* The varactor model has no n-well junction. Each varactor has its own drawn well of 1.51 by
-* 3.25 um, 400 on a node, which the kit's RF model of that junction takes as a substrate
-* resistance (about 155 kohm a well) in series with the well's area junction. One instance of
-* the summed area and perimeter, 1963 um2 and 3808 um a node, gives the admittance of the 400
-* within 0.1% at 2.44 GHz: near 79 fF and 0.8 mS, a Q of 2.4. Magic does not extract this
-* junction as a device, so the LVS copy leaves these two lines out, and
-* layout/well_junctions.py puts the same on the extraction from the drawn wells.
-XWELL_TP VSS TP sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=1963 perim=3808
-XWELL_TN VSS TN sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=1963 perim=3808
+* The varactor model has no n-well junction. layout/well_junctions.py puts the drawn wells'
+* junction on the extraction, and this estimate of area (um2) and edge (um) stands for it in
+* the schematic. The kit's RF model of it leaves the edge out, so the rows that must also hold
+* with the plain junction swap it in (benches/spice_run.py).
+XWELL VSS VTUNE sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=5100 perim=800
 
-* mid-rail for the off plates
-* An off plate follows the tank through its MIM. Parked at VDD it swung to 2.5 V at ff and
-* 1.98 V, so off plates sit near mid-rail and no switch terminal pair sees more than the rails.
-* The plates draw no DC, so the divider is weak, and it is cut in power-down.
-XRMID_TOP VDD MID VSS sky130_fd_pr__res_high_po W=0.35 L=250 $ about 250 kohm, 3.6 uA at 1.8 V
-XRMID_BOT MID MID_FOOT VSS sky130_fd_pr__res_high_po W=0.35 L=250
-XMID_EN MID_FOOT EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias chain: VB at 2/3 and MID at 1/2 of VDD
+* Six equal high_po units, so the taps hold their ratio over process and temperature whatever
+* each unit's end resistance. The chain is cut at the top in power-down, which holds VB and MID
+* at VSS.
+Xen_n en_n EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xen_p en_n EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xchain_head chain_top en_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCHAIN1 chain_top chain1 VSS sky130_fd_pr__res_high_po W=0.35 L=100 $ about 100 kohm a unit, 3 uA at 1.8 V
+XRCHAIN2 chain1 VB VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRCHAIN3 VB MID VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRCHAIN4 MID chain4 VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRCHAIN5 chain4 chain5 VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRCHAIN6 chain5 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XCMID MID VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 200 fF, holds MID against the plates' common mode
+
+* fast chain, on while SETTLE_N is low after enable
+* The same six units at a five-hundredth of the resistance bring the gates to VB and MID to
+* mid-rail within the window, and hand over to the bias chain at the same ratio.
+Xfast_head fast_top SETTLE_N VDD VDD sky130_fd_pr__pfet_01v8 W=600 L=0.15 nf=120 ad=87 as=88.45 pd=634.8 ps=645.2 $ 3.5 mV off fast_vb at 1.6 mA
+XRFAST1 fast_top fast1 VSS sky130_fd_pr__res_high_po W=2.85 L=1.5 $ about 0.2 kohm a unit, 1.6 mA at 1.8 V
+XRFAST2 fast1 fast_vb VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
+XRFAST3 fast_vb fast_mid VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
+XRFAST4 fast_mid fast4 VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
+XRFAST5 fast4 fast5 VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
+XRFAST6 fast5 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
+
+* gate precharge, a resistor and a switch from each gate to fast_vb
+* The gates swing with the tank, and a switch on a gate rectified that swing and parked it
+* 0.17 V low. With 3 kohm between the gate and its switch, the switch sees about 30 mV of the
+* swing. The pair of paths is a 6 kohm differential load on the gates while on, near 1.6% of
+* the loop gain. Off, each switch is held well below threshold by VDD on its gate.
+XRPRE_P GP pre_p VSS sky130_fd_pr__res_high_po W=0.35 L=3
+XRPRE_N GN pre_n VSS sky130_fd_pr__res_high_po W=0.35 L=3
+Xpre_p pre_p SETTLE_N fast_vb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xpre_n pre_n SETTLE_N fast_vb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+Xpre_mid fast_mid SETTLE_N MID VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit drivers, for the plates' off bias
 * BANDB is mid-rail for an off bit and 0 V for an on bit. The pull-ups are low-threshold,
@@ -72,3 +111,4 @@ XMS bp ON bn VSS sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=3.915 pd=19
 XRP bp OFF VSS sky130_fd_pr__res_high_po W=0.35 L=20
 XRN bn OFF VSS sky130_fd_pr__res_high_po W=0.35 L=20
 .ends zt_bank_unit
+

@@ -8,3 +8,4 @@
 * near 0.6% of the loop gain.
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult=0.98286
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult=0.98954
+

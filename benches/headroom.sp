@@ -16,6 +16,9 @@ VB3 b3 0 0
 XVCO vdd vdd_pair vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn zantank_vco
 XDIV vdd vdd vdd 0 en vbn lo_p lo_n div4 zantank_div
 .nodeset v(outp)=0.65 v(outn)=0.65
+* The varactor gates sit on 1 Mohm, and an operating point that starts them far from VB
+* overflowed the kit varactor's cosh at ss, -40 C, so they start at VB's typical value.
+.nodeset v(xvco.xtank.gp)=1.2 v(xvco.xtank.gn)=1.2
 
 .control
 op

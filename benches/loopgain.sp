@@ -37,6 +37,9 @@ IINN 0 tn dc 0 ac 1 180
 
 * a start near the tank's common mode keeps the operating point search off the varactor's cosh overflow
 .nodeset v(tp)=0.65 v(tn)=0.65 v(ap)=0.65 v(an)=0.65
+* The varactor gates sit on 1 Mohm, and an operating point that starts them far from VB
+* overflowed the kit varactor's cosh at ss, -40 C, so they start at VB's typical value.
+.nodeset v(xvco.xtank.gp)=1.2 v(xvco.xtank.gn)=1.2
 
 * At the default reltol the pair's conductance moved by 0.6% with the solver's path
 .option reltol=1e-5
@@ -56,7 +59,7 @@ foreach vt 0.3 0.9 1.5
     alter VB1 dc = vsup*(floor(c/2)%2)
     alter VB2 dc = vsup*(floor(c/4)%2)
     alter VB3 dc = vsup*(floor(c/8)%2)
-    ac lin 561 1.6e9 3.2e9
+    ac lin 801 1.6e9 3.6e9
     let vd = v(tp)-v(tn)
     let ypair = (i(vap)-i(van))/2/vd
     let ytotal = 1/vd

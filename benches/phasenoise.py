@@ -112,7 +112,7 @@ def held_pair(text, common_mode):
     if PAIR_LINE not in text:
         raise ValueError("the oscillator deck no longer joins the pair to the tank as expected")
     held = text.replace(PAIR_LINE, PAIR_LINE.replace("outp outn outp outn", "pair_p pair_n outp outn"))
-    held = re.sub(r"^\.nodeset.*$", "", held, flags=re.MULTILINE)
+    held = re.sub(r"^\.nodeset v\(outp\).*$", "", held, flags=re.MULTILINE)
     return (held + f"VHOLDP pair_p 0 dc {common_mode:.6g}\nVHOLDN pair_n 0 dc {common_mode:.6g}\n"
             + injection.NOISE_INPUT + "\n")
 

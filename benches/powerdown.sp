@@ -38,7 +38,7 @@ CLON lo_n 0 20f
 CDIV4 div4 0 15f
 
 * powered down, the pair and tank settle near ground
-.nodeset v(tp)=0.05 v(tn)=0.05
+.nodeset v(tp)=0.05 v(tn)=0.05 v(xvco.xtank.gp)=0 v(xvco.xtank.gn)=0
 .csparam vsup = {vdd}
 
 .control

@@ -8,7 +8,13 @@
 XBIAS VDDBIAS VSS EN IBIAS VBP VBN SETTLE_N zt_bias
 XPAIR pair_supply VSS VBP AP AN zt_pair
 XTANK VDDTANK VSS EN SETTLE_N TP TN VTUNE BAND0 BAND1 BAND2 BAND3 zt_tank
-XIND TP TN zt_inductor
+XIND inductor_p inductor_n zt_inductor
+
+* route from the tank nodes to the inductor ports
+* Extraction is of capacitance only, so the top-metal trunks' resistance, which layout/route.py
+* computes from the drawn core, is put in series with the inductor here.
+RROUTEP TP inductor_p {route_r/2}
+RROUTEN TN inductor_n {route_r/2}
 XBUF VDDBUF VSS EN TP TN LO_P LO_N zt_buffer
 
 * pair supply, cut in power-down
@@ -25,9 +31,6 @@ Xheader5 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L
 Xheader6 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
 Xheader7 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
 Xheader8 pair_supply header_gate VDDPAIR VDDPAIR sky130_fd_pr__pfet_01v8 W=500 L=0.15 nf=100 ad=72.5 as=73.95 pd=529 ps=539.8
-
-* The varactor n-wells and the pair-to-tank wiring come with the core's extraction, which
-* carries each well's capacitance to the substrate (about 0.8 fF a well) but not its loss.
 
 * wire estimates beyond the core edge: tank to the off-core inductor and the buffer, bias lines
 CWTP TP VSS 12f

@@ -37,8 +37,35 @@ def netlist():
         raise ValueError("SIGNOFF_NETLIST is not set")
     if not os.path.isfile(path):
         raise OSError(f"{path}: no such netlist")
+    model = os.environ.get("SIGNOFF_WELL_MODEL", "rf")
+    if model == "plain":
+        with open(path) as handle:
+            text = plain_junctions(handle.read())
+        path = os.path.join(work_folder(), "cells_plain_well.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+    elif model != "rf":
+        raise ValueError(f"well_model {model!r} is neither rf nor plain")
     top = os.path.join(ROOT, "cells", "zantank.spice")
     return f".include {path}\n.include {top}\n"
+
+
+# the kit's RF n-well junction on a well, and the plain junction that replaces it
+RF_JUNCTION = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__model__parasitic__rf_diode_ps2nw"
+                         r"\s+area=(\S+)\s+perim=(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def plain_junctions(text):
+    """The netlist with every RF n-well junction swapped for the kit's plain one of the same area and edge.
+
+    The RF model gives the perimeter branch no capacitance, the plain one about 0.58 fF/um, and the
+    design must hold with both.
+    """
+    swapped, count = RF_JUNCTION.subn(
+        r"D\1 \2 \3 sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=\4 pj=\5", text)
+    if not count:
+        raise ValueError("no RF n-well junction in the netlist to swap for the plain one")
+    return swapped
 
 
 VCO = """{header}{netlist}
@@ -74,7 +101,11 @@ GKICKN outn 0 kick 0 2u
 def vco(code, vtune, temp=None, vdd=None):
     """The oscillator with its bias, buffer and divider load, enabled, at a band code and VTUNE."""
     bands = "\n".join(f"VB{bit} b{bit} 0 {{vdd}}" if code >> bit & 1 else f"VB{bit} b{bit} 0 0" for bit in range(4))
-    return VCO.format(header=header(temp, vdd), netlist=netlist(), vtune=vtune, bands=bands)
+    text = VCO.format(header=header(temp, vdd), netlist=netlist(), vtune=vtune, bands=bands)
+    # capacitance on each tank node that no model carries, for the rows that trim with it
+    if os.environ.get("SIGNOFF_TANK_EXTRA"):
+        text += "CEXTRAP outp 0 {tank_extra}\nCEXTRAN outn 0 {tank_extra}\n"
+    return text
 
 
 def run(folder, name, text):

@@ -9,7 +9,10 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import waveform  # noqa: E402
 
-RUNS = ("stress_vtune0.3", "stress_vtune1.5")
+RUNS = ("stress_enable", "stress_settled")
+
+# the oscillation is judged over the last part of each record
+RUNNING_WINDOW = 20e-9
 
 # terminals of each device, by net; "0" is ground
 DEVICES = {
@@ -23,8 +26,9 @@ DEVICES = {
         "tail": ("xvco.xpair.tail", "xvco.vbp", "vdd"),
     },
     "varactor": {
-        "varactor_p": ("vtune", "outp", "0"),
-        "varactor_n": ("vtune", "outn", "0"),
+        "varactor_p": ("xvco.xtank.gp", "vtune"),
+        "varactor_n": ("xvco.xtank.gn", "vtune"),
+        "varactor_well": ("vtune", "0"),
     },
     "switch": {
         "switch_bit0": ("xvco.xtank.xu0_0_bp", "b0", "xvco.xtank.xu0_0_bn", "0"),
@@ -46,7 +50,8 @@ def main():
 
     # the oscillator must run, or the figure is that of a quiet core
     for run, table in zip(RUNS, tables):
-        swing = np.ptp(waveform.column(table, "outp") - waveform.column(table, "outn")) / 2
+        late = table["time"] >= table["time"][-1] - RUNNING_WINDOW
+        swing = np.ptp((waveform.column(table, "outp") - waveform.column(table, "outn"))[late]) / 2
         if swing < 0.2:
             raise ValueError(f"{run}: differential peak {swing:.3f} V, the oscillator is not running")
 

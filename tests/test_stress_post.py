@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import stress_post  # noqa: E402
 
-NETS = ["vdd", "outp", "outn", "vtune", "b0", "b3", "xvco.vbp", "xvco.xpair.tail", "xvco.xtank.mid",
+NETS = ["vdd", "outp", "outn", "vtune", "b0", "b3", "xvco.vbp", "xvco.xpair.tail", "xvco.xtank.gp",
+        "xvco.xtank.gn", "xvco.xtank.mid",
         "xvco.xtank.bandb0", "xvco.xtank.bandb3", "xvco.xtank.xu0_0_bp", "xvco.xtank.xu0_0_bn",
         "xvco.xtank.xu3_0_bp", "xvco.xtank.xu3_0_bn"]
 
@@ -25,6 +26,8 @@ def core(t, plate_bias, vtune=0.3, swing=0.5):
     nodes = {net: np.zeros_like(t) for net in NETS}
     nodes.update({"vdd": np.full_like(t, 1.98), "outp": outp, "outn": outn, "vtune": np.full_like(t, vtune),
                   "xvco.vbp": np.full_like(t, 1.5), "xvco.xpair.tail": np.full_like(t, 1.2)})
+    nodes["xvco.xtank.gp"] = 1.2 + 0.9 * (outp - 0.6)
+    nodes["xvco.xtank.gn"] = 1.2 + 0.9 * (outn - 0.6)
     for unit in ("xu0_0", "xu3_0"):
         nodes[f"xvco.xtank.{unit}_bp"] = plate_bias + 0.75 * (outp - 0.6)
         nodes[f"xvco.xtank.{unit}_bn"] = plate_bias + 0.75 * (outn - 0.6)
@@ -50,7 +53,7 @@ def figures(result):
 
 def make_runs(folder, first_bias, second_bias):
     t = np.arange(0, 30e-9, 5e-12)
-    for name, bias, vtune in (("stress_vtune0.3", first_bias, 0.3), ("stress_vtune1.5", second_bias, 1.5)):
+    for name, bias, vtune in (("stress_enable", first_bias, 0.3), ("stress_settled", second_bias, 1.5)):
         write(folder / name, dict(core(t, bias, vtune), time=t))
 
 
@@ -70,7 +73,7 @@ def test_mid_rail_plates_leave_the_varactor_worst(tmp_path):
     make_runs(tmp_path, 0.99, 0.99)
     result = run(tmp_path)
     values = figures(result)
-    # gate at 1.5 V against the substrate
+    # well at 1.5 V against the substrate, above the gate's 1.65 V peak against a 0.3 V well
     assert values["stress_varactor_v"] == pytest.approx(1.5, abs=1e-3)
     assert values["stress_switch_v"] == pytest.approx(0.99 + 0.375, abs=1e-3)
     assert values["stress_pair_v"] == pytest.approx(1.1, abs=1e-3)
@@ -88,7 +91,7 @@ def test_a_quiet_core_fails(tmp_path):
 
 def test_a_missing_node_fails(tmp_path):
     make_runs(tmp_path, 0.99, 0.99)
-    path = tmp_path / "stress_vtune1.5"
+    path = tmp_path / "stress_settled"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     result = run(tmp_path)
@@ -97,6 +100,38 @@ def test_a_missing_node_fails(tmp_path):
 
 def test_a_missing_run_fails(tmp_path):
     make_runs(tmp_path, 0.99, 0.99)
-    (tmp_path / "stress_vtune0.3").unlink()
+    (tmp_path / "stress_enable").unlink()
     result = run(tmp_path)
     assert result.returncode != 0 and not result.stdout
+
+
+def test_the_gate_against_a_low_well_is_read(tmp_path):
+    t = np.arange(0, 30e-9, 5e-12)
+    for name, vtune in (("stress_enable", 0.3), ("stress_settled", 0.3)):
+        write(tmp_path / name, dict(core(t, 0.99, vtune), time=t))
+    values = figures(run(tmp_path))
+    # gate at 1.2 V plus 0.9 of a 0.5 V swing, against a 0.3 V well
+    assert values["stress_varactor_v"] == pytest.approx(1.2 + 0.45 - 0.3, abs=1e-3)
+
+
+def test_an_enable_run_that_starts_quiet_is_judged_late(tmp_path):
+    t = np.arange(0, 60e-9, 5e-12)
+    for name in stress_post.RUNS:
+        nodes = core(t, 0.99)
+        quiet = t < 30e-9
+        for net in ("outp", "outn"):
+            nodes[net][quiet] = 0.6
+        write(tmp_path / name, dict(nodes, time=t))
+    assert run(tmp_path).returncode == 0
+
+
+def test_an_oscillation_that_dies_fails(tmp_path):
+    t = np.arange(0, 60e-9, 5e-12)
+    for name in stress_post.RUNS:
+        nodes = core(t, 0.99)
+        late = t > 35e-9
+        for net in ("outp", "outn"):
+            nodes[net][late] = 0.6
+        write(tmp_path / name, dict(nodes, time=t))
+    result = run(tmp_path)
+    assert result.returncode != 0 and "not running" in result.stderr

@@ -34,9 +34,15 @@ GATE_STEP = 1e-3
 STEP_STOP = 150e-9
 STEP_WINDOW = (95e-9, 145e-9)
 
-# Small-signal checks. At 3 fC the two tail gains agreed within 0.1% and the superposition
-# error was 1.4%, where 30 fC gave 7% and 16%.
+# Small-signal checks. At 3 fC and tt the tail gains read -13.8 MHz/mA from injection and
+# -14.4 MHz/mA from a DC step, and the superposition error 1.1%. An earlier run at 30 fC gave
+# 7% and 16%.
 GAIN_AGREEMENT = 1.1
+# Gains within 1 MHz/mA of each other agree whatever their ratio, because the ISF's mean is good
+# to only about 0.2 to 0.3 MHz/mA (0.19 on an ideal oscillator with no tail gain, 0.27 for the
+# differential ISF here, whose mean should be zero). At -14 MHz/mA the 10% ratio is the tighter
+# test, and a tail gain under 1 MHz/mA puts the vbp line more than 20 dB below today's.
+GAIN_FLOOR = 1e9
 SUPERPOSITION_LIMIT = 0.1
 
 WORKERS = int(os.environ.get("PHASENOISE_WORKERS", "4"))
@@ -105,6 +111,44 @@ def tune_resistance(text):
     if not match:
         raise ValueError("no RTUNE line in the oscillator deck")
     return injection.spice_number(match.group(1))
+
+
+def tail_gains(h_tail, f_reference, f_step, step):
+    """Tail gain in Hz/A from the tail ISF's mean and from a DC step of tail current, which must agree."""
+    gain_isf = float(np.mean(h_tail)) / (2 * math.pi)
+    gain_step = (f_step - f_reference) / step
+    if not (math.isfinite(gain_isf) and math.isfinite(gain_step)):
+        raise ValueError(f"tail gain {gain_isf} Hz/A from injection and {gain_step} Hz/A from a DC step")
+    within_floor = abs(gain_isf - gain_step) <= GAIN_FLOOR
+    within_ratio = gain_step != 0 and 1 / GAIN_AGREEMENT < gain_isf / gain_step < GAIN_AGREEMENT
+    if not (within_floor or within_ratio):
+        raise ValueError(f"tail gain {gain_isf * 1e-9:.2f} MHz/mA from injection but "
+                         f"{gain_step * 1e-9:.2f} MHz/mA from a DC step")
+    return gain_isf, gain_step
+
+
+def tank_shares(h, four_kt, y_inductor, y_pp, y_np, offset):
+    """Shares of the inductor's loss and of the rest of the tank's loss, differential and common.
+
+    y_pp and y_np are the tank network's admittances at the carrier with the pair held apart,
+    y_inductor the inductor's alone.
+    """
+    y_pp, y_np = y_pp - y_inductor, y_np + y_inductor
+    own, mutual = four_kt * y_pp.real, four_kt * y_np.real
+    if own - mutual <= 0 or own + mutual < 0:
+        raise ValueError(f"tank network has no loss (Re Y = {y_pp.real:.3g} and {y_np.real:.3g} S)")
+    return {"inductor": phase_noise.cyclostationary_share(h["outp_outn"], four_kt * y_inductor.real, 0.0, offset),
+            "tank_differential": phase_noise.cyclostationary_share(h["outp_outn"], (own - mutual) / 2, 0.0, offset),
+            "tank_common": phase_noise.cyclostationary_share(h["common"], (own + mutual) / 2, 0.0, offset)}
+
+
+def superposition_error(h):
+    """Difference of the tank's differential ISF from its two single-node ISFs, relative to its rms."""
+    separate = h["outp_ground"] - h["outn_ground"]
+    error = math.sqrt(np.mean((h["outp_outn"] - separate) ** 2) / np.mean(h["outp_outn"] ** 2))
+    if error > SUPERPOSITION_LIMIT:
+        raise ValueError(f"the tank's differential ISF differs from its two single-node ISFs by {error:.0%}")
+    return error
 
 
 def held_pair(text, common_mode):
@@ -177,24 +221,15 @@ def main():
     h = injection.read_sensitivities(folder, reference, patterns)
     densities, currents = injection.device_noise(device_log, lone, frequencies)
 
-    shares = {}
-
-    # inductor loss, a floating source across the tank
+    # inductor loss, and the tank, bank, varactor and buffer losses as 4kT Re(Y)
     y_inductor = injection.admittances(inductor_log, 1)[0]
-    shares["inductor"] = phase_noise.cyclostationary_share(h["outp_outn"], four_kt * y_inductor.real, 0.0, OFFSET)
-
-    # tank, bank, varactor and buffer losses: 4kT Re(Y), split into its differential and common parts
     y_pp, y_np = injection.admittances(network_log, 2)
-    y_pp, y_np = y_pp - y_inductor, y_np + y_inductor
-    own, mutual = four_kt * y_pp.real, four_kt * y_np.real
-    if own - mutual <= 0 or own + mutual < 0:
-        raise ValueError(f"tank network has no loss (Re Y = {y_pp.real:.3g} and {y_np.real:.3g} S)")
-    shares["tank_differential"] = phase_noise.cyclostationary_share(h["outp_outn"], (own - mutual) / 2, 0.0, OFFSET)
-    shares["tank_common"] = phase_noise.cyclostationary_share(h["common"], (own + mutual) / 2, 0.0, OFFSET)
+    shares = tank_shares(h, four_kt, y_inductor, y_pp, y_np, OFFSET)
+    tank_loss = (y_pp - y_inductor).real - (y_np + y_inductor).real
 
     # The kit's varactor resistance is noiseless in .noise, so its part of the tank loss is shown.
     y_varactor = injection.admittances(varactor_log, 1)[0]
-    varactor_part = y_varactor.real / (y_pp.real - y_np.real)
+    varactor_part = y_varactor.real / tank_loss
 
     # channel noise along the cycle, flicker through the ISF's mean
     for label, key in channel.items():
@@ -203,13 +238,9 @@ def main():
         shares[label] = phase_noise.cyclostationary_share(h[key], white, flicker, OFFSET)
 
     # tail gain, from the short injections and from a DC step
-    tail_key = channel[tail_devices[0]]
-    gain_isf = float(np.mean(h[tail_key])) / (2 * math.pi)
     f_reference = injection.run_frequency(folder, "reference", reference, *STEP_WINDOW)
-    gain_step = (injection.run_frequency(folder, "tail_step", reference, *STEP_WINDOW) - f_reference) / TAIL_STEP
-    if not (1 / GAIN_AGREEMENT < gain_isf / gain_step < GAIN_AGREEMENT):
-        raise ValueError(f"tail gain {gain_isf * 1e-9:.2f} MHz/mA from injection but "
-                         f"{gain_step * 1e-9:.2f} MHz/mA from a DC step")
+    f_step = injection.run_frequency(folder, "tail_step", reference, *STEP_WINDOW)
+    gain_isf, gain_step = tail_gains(h[channel[tail_devices[0]]], f_reference, f_step, TAIL_STEP)
 
     # vbp line, a baseband tail current through the DC step's gain
     gm = 0.0
@@ -230,10 +261,7 @@ def main():
     vtune_share = phase_noise.baseband_share(tuning_gain, four_kt * tune_resistance(text), OFFSET)
 
     # superposition check, since the tank's injections also run alone at each node
-    separate = h["outp_ground"] - h["outn_ground"]
-    superposition = math.sqrt(np.mean((h["outp_outn"] - separate) ** 2) / np.mean(h["outp_outn"] ** 2))
-    if superposition > SUPERPOSITION_LIMIT:
-        raise ValueError(f"the tank's differential ISF differs from its two single-node ISFs by {superposition:.0%}")
+    superposition = superposition_error(h)
 
     total, in_dbc = phase_noise.total(shares)
 
@@ -243,10 +271,8 @@ def main():
         match = re.search(rf"^density_vbp_at {re.escape(f'{offset:.6e}')} (\S+)$", network_log, re.MULTILINE)
         if not match:
             raise ValueError(f"no vbp noise density at {offset:g} Hz in the network log")
-        at = {"inductor": phase_noise.cyclostationary_share(h["outp_outn"], four_kt * y_inductor.real, 0.0, offset),
-              "tank_differential": phase_noise.cyclostationary_share(h["outp_outn"], (own - mutual) / 2, 0.0, offset),
-              "tank_common": phase_noise.cyclostationary_share(h["common"], (own + mutual) / 2, 0.0, offset),
-              "vbp": phase_noise.baseband_share(gain_step, gm**2 * float(match.group(1)) ** 2, offset)}
+        at = tank_shares(h, four_kt, y_inductor, y_pp, y_np, offset)
+        at["vbp"] = phase_noise.baseband_share(gain_step, gm**2 * float(match.group(1)) ** 2, offset)
         for label, key in channel.items():
             white = densities[label][f0]
             flicker = np.clip(densities[label][offset] - white, 0.0, None)
@@ -258,7 +284,7 @@ def main():
         print(f"sensitivity_rms_{key}_per_pc = {math.sqrt(np.mean(values**2)) * 1e-12:.4f}")
         print(f"sensitivity_mean_{key}_per_pc = {np.mean(values) * 1e-12:.4f}")
     print(f"superposition_error = {superposition:.3f}")
-    print(f"tank_loss_kohm = {2 / (y_pp.real - y_np.real) * 1e-3:.3f}")
+    print(f"tank_loss_kohm = {2 / tank_loss * 1e-3:.3f}")
     print(f"varactor_part_of_tank_loss = {varactor_part:.3f}")
     print(f"tail_gain_injection_mhz_per_ma = {gain_isf * 1e-9:.3f}")
     print(f"tail_gain_step_mhz_per_ma = {gain_step * 1e-9:.3f}")

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import phase_noise  # noqa: E402
+import phasenoise  # noqa: E402
 
 F0 = 2.44e9
 FM = 1e6
@@ -100,6 +101,43 @@ def test_total_in_either_order():
     assert max(shares, key=shares.get) == "tank"
     assert total == pytest.approx(10 * math.log10(large + small))
     assert total == pytest.approx(10 * math.log10(sum(10 ** (value / 10) for value in shares.values())))
+
+
+# tail gains of the bench
+
+def tail_gains(injected, stepped):
+    """The bench's check on gains given in MHz/mA, as a flat ISF and a step of the bench's size."""
+    h = np.full(32, 2 * math.pi * injected * 1e9)
+    return phasenoise.tail_gains(h, F0, F0 + stepped * 1e9 * phasenoise.TAIL_STEP, phasenoise.TAIL_STEP)
+
+
+@pytest.mark.parametrize("injected, stepped", [
+    (-13.828, -14.401),  # the tail at tt
+    (0.195, -0.001),  # the ideal oscillator with no tail gain
+    (-0.6, 0.3),
+])
+def test_tail_gains_that_agree(injected, stepped):
+    gain_isf, gain_step = tail_gains(injected, stepped)
+    assert gain_isf == pytest.approx(injected * 1e9, rel=1e-9)
+    assert gain_step == pytest.approx(stepped * 1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("injected, stepped", [
+    (-7.0, -14.4),
+    (-14.4, -12.8),
+    (0.0, -14.4),
+    (-14.4, 0.0),
+    (14.4, -14.4),
+    (0.6, -0.6),
+])
+def test_tail_gains_that_disagree_fail(injected, stepped):
+    with pytest.raises(ValueError, match="tail gain"):
+        tail_gains(injected, stepped)
+
+
+def test_tail_gain_that_is_not_a_number_fails():
+    with pytest.raises(ValueError, match="tail gain"):
+        tail_gains(math.nan, -14.4)
 
 
 # edges

@@ -2,13 +2,25 @@
 CONFIG := signoff/zantank.toml
 CORNER ?= tt
 PYTHON ?= python3
-# klayout.db comes with the Python that KLayout was built against
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# klayout.db comes with the Python that KLayout was built against, else from the wheel that
+# .ci/run puts into its environment
+LAYOUT_PYTHON ?= $(if $(shell $(or $(PYTHON_EXE),false) -c "import klayout.db" 2>/dev/null && echo found),$(PYTHON_EXE),python3)
+
+# CI's Python environment, which .ci/run makes and marks as installed
+VENV := build/ci-venv
 
 .PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress logic trim crossings band-tables unit gds layout picture flow datasheet signoff test lock clean
 
-# the whole circuit at typical: frequency, divide ratio and current
-all: top
+# the whole circuit at typical (frequency, divide ratio and current), from a fresh clone
+# The top bench simulates the extracted core, so the layout and its extraction come first, and
+# every Python step runs on CI's environment. The steps must run in this order.
+all: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+all: $(VENV)/installed layout top
+
+$(VENV)/installed:
+	.ci/run --install-only
+
+.NOTPARALLEL: all test
 
 top loopgain startup tuning phasenoise powerdown stress logic trim:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
@@ -105,7 +117,8 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit layout signoff
+test: export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+test: $(VENV)/installed unit layout signoff
 
 lock:
 	signoff lock

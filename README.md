@@ -144,7 +144,9 @@ transistor runs at tt, ss and ff, and `make phasenoise-half-filter` runs the pha
 bench on a copy with the vbp filter capacitor halved. `make datasheet` makes the start-up,
 phase-noise and model runs of the datasheet into build/datasheet and draws its plots into
 doc/. CI runs `.ci/run`, which installs the Python packages into build/ci-venv and calls
-`make test`.
+`make test`. Where that environment is missing, `make` and `make test` make it first with
+`.ci/run --install-only` and put it first on PATH, and `make` draws and extracts the core
+before the top bench, which simulates the extraction.
 
 ## Tools
 

@@ -14,7 +14,8 @@ XMP2 AN AP tail tail sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.
 * NMOS pair
 * Most of the gain. Its overlap capacitance sits across the tank four times over, so at 320 um
 * the pair was 0.69 pF at ff, about half the tank at code 0. At 256 um the loop gain at ss and 85 C
-* is 2.65 without mismatch, against 2.60 with the PMOS cut instead.
+* was 2.65 on the schematic without mismatch, against 2.60 with the PMOS cut instead. On the
+* extracted core it is 2.23 without mismatch, at code 15 and VTUNE 1.5 V (loopgain bench).
 XMN1 AP AN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=256 L=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 XMN2 AN AP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=256 L=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 .ends zt_pair

@@ -7,11 +7,15 @@ switch drop + 50 mV fit within 1.62 V there.
 
 The table is the balanced operating point (EN high, code 0, VTUNE 0.9 V) from the headroom
 bench, `make headroom CORNER=ss` and likewise for tt and ff, on the schematic at commit
-aa3a448 (NMOS pair 256 um, tail 1600 um at a 100:1 mirror, 5.0 mA).
+aa3a448 (NMOS pair 256 um, tail 1600 um at a 100:1 mirror, 5.0 mA). The same commands at
+commit 3fe4e45 print the same figures. The row at ss and 85 C is from
+`signoff sim signoff/zantank.toml headroom --corner ss --at temp=85 --samples 0 --schematic`
+at commit 3fe4e45.
 
 | Corner | NMOS Vgs (V) | PMOS Vsg (V) | Switch drop (mV) | Tail Vsd (V) | Tail Vdsat (V) | Tail current (mA) | Sum margin (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss, 1.62 V, -40 C | 0.714 | 0.778 | 2.8 | 0.125 | 0.158 | 2.65 | -84 |
+| ss, 1.62 V, 85 C | 0.672 | 0.690 | 4.0 | 0.254 | 0.239 | 3.82 | -35 |
 | tt, 1.80 V, 27 C | 0.661 | 0.692 | 3.7 | 0.443 | 0.213 | 4.41 | +179 |
 | ff, 1.98 V, 85 C | 0.597 | 0.581 | 3.6 | 0.798 | 0.260 | 5.05 | +488 |
 
@@ -23,6 +27,12 @@ current, which the drawn core's capacitance forced, took 40 mV more than the fir
 -44 mV. The rows still hold there, because gm per milliamp is high when cold and in
 oscillation the tank's common mode lifts the tail node. The current is set by headroom rather
 than by the mirror, and it follows the supply. This case stays open.
+
+Hot at the slow corner the sum is missed by 35 mV. The tail keeps 15 mV above its Vdsat there
+but still gives only 3.82 mA, because its Vsd of 0.25 V is far below the mirror diode's. This
+is also the corner of the lowest loop gain, 2.23 without mismatch on the extracted core
+(`signoff sim signoff/zantank.toml loopgain --corner ss --at temp=85 --samples 0` at commit
+3fe4e45).
 
 ## Sizings tried
 

@@ -8,8 +8,9 @@ and benches and run at its corners, at crossings of the specification's ranges, 
 mismatch seeds and against an oscillator whose phase noise is known in closed form, which gave
 R10 to R20 and the headroom case H1. Once the core was drawn, the change of inductor and tail
 current that its extraction forced was reviewed the same way, by reading and hand calculation on
-the run logs, which gave C1 to C5. "Comes with" names the part that is not built yet and will
-carry the check.
+the run logs, which gave C1 to C5. The drawn macro was then run from a clean clone and read
+again, which gave R21 to R27; the table lists those that are fixed (R26 and R27). "Comes with"
+names the part that is not built yet and will carry the check.
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +213,8 @@ carry the check.
        frequency by about -38 MHz/mA.
      - medium
      - The vbp line's noise enters as tail current through the tail's gm and the gain of a DC step
-       of tail current, which must agree with the tail ISF's mean within 10%. VTUNE's 2 kohm goes
-       through the tuning gain on its own line, kept out of the total.
+       of tail current, which must agree with the tail ISF's mean within 10% or within 1 MHz/mA
+       (R26). VTUNE's 2 kohm goes through the tuning gain on its own line, kept out of the total.
      - phasenoise bench (vbp and VTUNE lines); make phasenoise-half-filter raises the vbp share by
        4.7 dB, not 6, because the tail gate's own 4 pF stays when the filter capacitor halves
    * - H1
@@ -261,3 +262,29 @@ carry the check.
      - low
      - The sign-off run and the crossings were run again on the final sizes.
      - tuning bench at every corner; doc/crossings.md
+   * - R26
+     - The phase-noise bench stopped on an oscillator with no tail pushing (the ideal oscillator
+       with an 80 mS common-mode load and a loss to ground), because it held the tail gains from
+       injection and from a DC step to a ratio of two numbers near zero, 0.19 and -0.001 MHz/mA
+       in the runs of tests/test_ideal_oscillator.py at commit 78cfe3b.
+     - low
+     - Gains within 1 MHz/mA of each other agree whatever their ratio, and others must still
+       agree within 10%. The ISF's mean is good to about 0.2 to 0.3 MHz/mA (0.19 above, and
+       0.27 for the differential ISF at tt, whose mean should be zero), while the tail pushes
+       -13.8 MHz/mA by injection and -14.4 MHz/mA by a DC step at tt, so at the real tail the
+       ratio is the tighter test. The tt figures are from signoff sim signoff/zantank.toml
+       phasenoise --corner tt --samples 0 at commit 8ae38c2.
+     - tests/test_ideal_oscillator.py (that oscillator through the bench's tail-gain check and
+       shares, -120.10 dBc/Hz against -120.47 in closed form in the same runs);
+       tests/test_phase_noise.py (gains that disagree, at the tail's size and near zero, still
+       fail); the phasenoise run above printed -119.24 dBc/Hz, every figure the same as at
+       commit 8b7061d
+   * - R27
+     - On a fresh clone, make stopped for want of build/extracted/zt_pair.merged.spice, which
+       only make layout built, and took its Python packages from the first python3 on PATH.
+     - medium
+     - The default target makes CI's Python environment with .ci/run --install-only where it
+       is missing, then draws and extracts the core, and runs the top bench with that
+       environment first on PATH. make test makes the environment the same way.
+     - make on a fresh clone of commit 78cfe3b (2 min 15 s): 2634.2 and 2156 MHz at codes 0
+       and 15, ratio 4, 6.97 to 7.15 mA

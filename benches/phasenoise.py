@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import injection  # noqa: E402
 import phase_noise  # noqa: E402
 import spice_run  # noqa: E402
+import waveform  # noqa: E402
 
 # a code and tuning voltage near the middle of the band at typical
 CODE = 5
@@ -23,16 +24,22 @@ FREQUENCY_GUESS = 2.3e9
 
 TAIL = "xvco.xpair.tail"
 VBP = "xvco.vbp"
-SAVES = ["outp", "outn", TAIL, VBP, "vdd"]
+GATES = ("xvco.xtank.gp", "xvco.xtank.gn")
+SAVES = ["outp", "outn", TAIL, VBP, "vdd", *GATES]
 PAIR_PORTS = {"VDD": "vdd", "VSS": "0", "VBP": VBP, "AP": "outp", "AN": "outn"}
 PAIR_LINE = "XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp outn lo_p lo_n vbn zantank_vco"
 
-# static steps, about 1% of the tail current and of the tuning range
+# Steps, about 1% of the tail current and of the tuning range, made at STEP_TIME after the start.
+# The varactor gates hang on 1 Mohm and follow the tank and VTUNE through their capacitances at
+# 1 MHz, but not at DC, so a step from the operating point would read the gains too high.
 TAIL_STEP = 40e-6
 VTUNE_STEP = 10e-3
 GATE_STEP = 1e-3
+STEP_TIME = 20e-9
 STEP_STOP = 150e-9
 STEP_WINDOW = (95e-9, 145e-9)
+# charge put on each varactor gate at STEP_TIME, a few millivolts on about 11 pF
+GATE_CHARGE = 50e-15
 
 # Small-signal checks. At 3 fC and tt the tail gains read -13.8 MHz/mA from injection and
 # -14.4 MHz/mA from a DC step, and the superposition error 1.1%. An earlier run at 30 fC gave
@@ -51,13 +58,24 @@ NETWORK_RUNS = """noise v({vbp}) VNOISEIN lin 3 {start} {stop}
 let density = noise1.onoise_spectrum[1]
 echo "density_vbp $&density"
 destroy all
+noise v(gate_mean) VNOISEIN lin 3 {start} {stop}
+let density = noise2.onoise_spectrum[1]
+echo "density_gate $&density"
+destroy all
 """
 
 CURVE_RUN = """noise v({vbp}) VNOISEIN lin 3 {start} {stop}
 let density = noise1.onoise_spectrum[1]
 echo "density_vbp_at {offset:.6e} $&density"
 destroy all
+noise v(gate_mean) VNOISEIN lin 3 {start} {stop}
+let density = noise2.onoise_spectrum[1]
+echo "density_gate_at {offset:.6e} $&density"
+destroy all
 """
+
+# the mean of the two varactor gates, whose noise moves both capacitances together
+GATE_MEAN = "BGATE gate_mean 0 v=(v({0})+v({1}))/2\n".format(*GATES)
 
 
 def pair_devices():
@@ -80,15 +98,46 @@ def pair_devices():
     return devices
 
 
-def varactor():
-    """Model and parameters of the tank's varactor on TP, from zt_tank."""
+def tank_device(name, nets):
+    """Model and parameters of one of zt_tank's devices, after its nets."""
     path = os.path.join(spice_run.ROOT, "cells", "zt_tank.spice")
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if fields and fields[0].upper() == "XCVP":
-                return " ".join(fields[4:])
-    raise ValueError(f"{path}: no XCVP line")
+            if fields and fields[0].upper() == name:
+                if len(fields) <= nets + 1:
+                    raise ValueError(f"{path}: short {name} line")
+                return " ".join(fields[nets + 1:])
+    raise ValueError(f"{path}: no {name} line")
+
+
+def varactor():
+    """Model and parameters of the varactor on GP."""
+    return tank_device("XCVP", 3)
+
+
+def coupling():
+    """Model and parameters of the capacitor from TP to GP."""
+    return tank_device("XCCP", 2)
+
+
+def gate_level(table, window):
+    """Mean of the two varactor gates over a window of a run."""
+    inside = (table["time"] >= window[0]) & (table["time"] <= window[1])
+    if not inside.any():
+        raise ValueError("no samples in the step window")
+    return float(np.mean(sum(waveform.column(table, net)[inside] for net in GATES)) / 2)
+
+
+def vtune_stepped(text):
+    """The oscillator deck with VTUNE stepped by VTUNE_STEP at STEP_TIME."""
+    pattern = re.compile(r"^VTUNE vtune_src 0 (\S+)$", re.MULTILINE)
+    match = pattern.search(text)
+    if not match:
+        raise ValueError("no VTUNE source in the oscillator deck")
+    value = injection.spice_number(match.group(1))
+    wave = f"pwl(0 {value:.6g} {STEP_TIME:.6e} {value:.6g} {STEP_TIME + 0.1e-9:.6e} {value + VTUNE_STEP:.6g})"
+    return pattern.sub(f"VTUNE vtune_src 0 {wave}", text, count=1)
 
 
 def net_key(net):
@@ -151,6 +200,17 @@ def superposition_error(h):
     return error
 
 
+def density(log, label):
+    """A noise density (V^2/Hz) that the network run echoed under label."""
+    match = re.search(rf"^{re.escape(label)} (\S+)$", log, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no {label} in the network log")
+    value = float(match.group(1)) ** 2
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{label} is {match.group(1)}")
+    return value
+
+
 def held_pair(text, common_mode):
     """The oscillator deck with the pair's drains and gates held at the tank's DC level."""
     if PAIR_LINE not in text:
@@ -172,9 +232,14 @@ def main():
     spice_run.run_all(folder, [
         injection.reference_deck(text, SAVES, FREQUENCY_GUESS),
         ("tail_step", injection.transient("tail_step", text, SAVES[:2], STEP_STOP,
-                                          f"ISTEP 0 {TAIL} dc {TAIL_STEP:g}")),
-        ("vtune_step", injection.transient("vtune_step", spice_run.vco(CODE, VTUNE + VTUNE_STEP), SAVES[:2],
-                                           STEP_STOP)),
+                                          f"ISTEP 0 {TAIL} pwl(0 0 {STEP_TIME:.6e} 0 "
+                                          f"{STEP_TIME + 0.1e-9:.6e} {TAIL_STEP:g})")),
+        ("vtune_step", injection.transient("vtune_step", vtune_stepped(text), SAVES[:2], STEP_STOP)),
+        ("gate_step", injection.transient("gate_step", text, SAVES[:2] + list(GATES), STEP_STOP,
+                                          "\n".join(f"IGATE{index} 0 {net} pwl(0 0 {STEP_TIME:.6e} 0 "
+                                                     f"{STEP_TIME + 0.5e-9:.6e} {2 * GATE_CHARGE / 1e-9:.6g} "
+                                                     f"{STEP_TIME + 1e-9:.6e} 0)"
+                                                     for index, net in enumerate(GATES)))),
     ], workers=WORKERS)
     reference = injection.Reference(folder, "reference", "outp", "outn")
     f0 = reference.frequency
@@ -202,7 +267,7 @@ def main():
                                               stepped=tail_devices, gate_step=GATE_STEP)
 
     # tank network at its DC level, and the vbp line's noise
-    network = injection.admittance_deck("tank network", held_pair(text, common_mode),
+    network = injection.admittance_deck("tank network", held_pair(text, common_mode) + GATE_MEAN,
                                         [("outp", common_mode), ("outn", common_mode)], f0)
     curve_runs = "".join(CURVE_RUN.format(vbp=VBP, start=0.99 * offset, stop=1.01 * offset, offset=offset)
                          for offset in CURVE_OFFSETS)
@@ -210,8 +275,10 @@ def main():
                               + curve_runs + ".endc", 1)
     inductor = header + spice_run.netlist() + "XLONE lone_p 0 zt_inductor\n"
     inductor_deck = injection.admittance_deck("inductor", inductor, [("lone_p", 0.0)], f0)
+    gate_dc = gate_level(table, (injection.SETTLE, table["time"][-1]))
     lone_varactor = (header + spice_run.netlist() + f"VHOLDTUNE lone_tune 0 dc {VTUNE}\n"
-                     f"XLONE lone_tune lone_v 0 {varactor()}\n")
+                     f"VHOLDGATE lone_bias 0 dc {gate_dc:.6g}\nRHOLDGATE lone_bias lone_g 1e9\n"
+                     f"XLONEC lone_g lone_v {coupling()}\nXLONE lone_g lone_tune 0 {varactor()}\n")
     varactor_deck = injection.admittance_deck("varactor", lone_varactor, [("lone_v", common_mode)], f0)
 
     decks = injection.injection_decks(reference, text, SAVES[:2], patterns, injection.record_length(FREQUENCY_GUESS))
@@ -237,12 +304,12 @@ def main():
         flicker = np.clip(densities[label][OFFSET] - white, 0.0, None)
         shares[label] = phase_noise.cyclostationary_share(h[key], white, flicker, OFFSET)
 
-    # tail gain, from the short injections and from a DC step
+    # tail gain, from the short injections and from a step
     f_reference = injection.run_frequency(folder, "reference", reference, *STEP_WINDOW)
     f_step = injection.run_frequency(folder, "tail_step", reference, *STEP_WINDOW)
     gain_isf, gain_step = tail_gains(h[channel[tail_devices[0]]], f_reference, f_step, TAIL_STEP)
 
-    # vbp line, a baseband tail current through the DC step's gain
+    # vbp line, a baseband tail current through the step's gain
     gm = 0.0
     for label in tail_devices:
         steps = [(currents[f"step_{label}_{phase}"] - currents[f"{label}_{phase}"]) / GATE_STEP
@@ -255,6 +322,16 @@ def main():
     if not (math.isfinite(vbp_density) and vbp_density > 0):
         raise ValueError(f"vbp noise density is {vbp_density}")
     shares["vbp"] = phase_noise.baseband_share(gain_step, gm**2 * vbp_density, OFFSET)
+
+    # varactor gates, their bias resistors' and VB's noise through the gates' gain
+    reference_gates = gate_level(table, STEP_WINDOW)
+    gate_table = waveform.read_table(os.path.join(folder, "gate_step.dat"))
+    gate_move = gate_level(gate_table, STEP_WINDOW) - reference_gates
+    if not abs(gate_move) > 0.5e-3:
+        raise ValueError(f"the gate step moved the varactor gates by {gate_move * 1e3:.3f} mV")
+    gate_gain = (injection.run_frequency(folder, "gate_step", reference, *STEP_WINDOW) - f_reference) / gate_move
+    gate_density = density(network_log, "density_gate")
+    shares["varactor_gates"] = phase_noise.baseband_share(gate_gain, gate_density, OFFSET)
 
     # VTUNE line, through the tuning gain, kept out of the total
     tuning_gain = (injection.run_frequency(folder, "vtune_step", reference, *STEP_WINDOW) - f_reference) / VTUNE_STEP
@@ -273,6 +350,8 @@ def main():
             raise ValueError(f"no vbp noise density at {offset:g} Hz in the network log")
         at = tank_shares(h, four_kt, y_inductor, y_pp, y_np, offset)
         at["vbp"] = phase_noise.baseband_share(gain_step, gm**2 * float(match.group(1)) ** 2, offset)
+        at["varactor_gates"] = phase_noise.baseband_share(
+            gate_gain, density(network_log, f"density_gate_at {offset:.6e}"), offset)
         for label, key in channel.items():
             white = densities[label][f0]
             flicker = np.clip(densities[label][offset] - white, 0.0, None)
@@ -291,6 +370,8 @@ def main():
     print(f"tail_gm_ms = {gm * 1e3:.2f}")
     print(f"vbp_noise_nv_per_rthz = {math.sqrt(vbp_density) * 1e9:.2f}")
     print(f"tuning_gain_mhz_per_v = {tuning_gain * 1e-6:.1f}")
+    print(f"gate_gain_mhz_per_v = {gate_gain * 1e-6:.1f}")
+    print(f"gate_noise_nv_per_rthz = {math.sqrt(gate_density) * 1e9:.3f}")
     for key, share in sorted(in_dbc.items(), key=lambda item: -item[1]):
         print(f"pn_share_{key}_dbc = {share:.2f}")
     print(f"pn_1mhz_dbc = {total:.2f}")
@@ -299,7 +380,8 @@ def main():
     print(f"pn_vtune_line_dbc = {phase_noise.dbc(vtune_share):.2f}")
     print("# an estimate: each source's own density on its own ISF from charge injection, at 1 MHz offset")
     print("# the VTUNE line (2 kohm source) is not in pn_1mhz_dbc, since in use the PLL loop filter sets it")
-    print("# tank losses (varactor, bank, varactor wells, buffer input) are 4kT Re(Y) at the tank's DC level")
+    print("# tank losses (varactors, bank, buffer input) are 4kT Re(Y) at the tank's DC level")
+    print("# the varactor gates' share is their mean's noise, the two sides' difference cancels to first order")
     print("# left out: the buffer's device noise beyond its input loss, and the varactor loss along the cycle")
 
 

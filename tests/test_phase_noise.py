@@ -229,3 +229,52 @@ def test_unpaired_edges_fail():
         phase_noise.phase_shift(reference, reference + 0.3 * PERIOD, PERIOD, 5 * PERIOD)
     with pytest.raises(ValueError, match="edges after"):
         phase_noise.phase_shift(reference, reference[:-3], PERIOD, 5 * PERIOD)
+
+
+def test_vtune_step_rewrites_the_tuning_source():
+    text = "RTUNE vtune_src vtune 2k\nVTUNE vtune_src 0 0.9\nVB0 b0 0 0\n"
+    stepped = phasenoise.vtune_stepped(text)
+    line = [row for row in stepped.splitlines() if row.startswith("VTUNE")][0]
+    # 0.9 V until the step time, then 10 mV higher
+    assert line == "VTUNE vtune_src 0 pwl(0 0.9 2.000000e-08 0.9 2.010000e-08 0.91)"
+    assert "RTUNE vtune_src vtune 2k" in stepped
+
+
+def test_vtune_step_without_the_source_fails():
+    with pytest.raises(ValueError, match="no VTUNE source"):
+        phasenoise.vtune_stepped("VTUNX vtune_src 0 0.9\n")
+
+
+def gate_table(time, positive, negative):
+    return {"time": time, f"v({phasenoise.GATES[0]})": positive, f"v({phasenoise.GATES[1]})": negative}
+
+
+def test_gate_level_is_the_mean_of_both_gates_in_the_window():
+    t = np.linspace(0, 200e-9, 20001)
+    swing = 0.4 * np.sin(2 * math.pi * 2.4e9 * t)
+    positive = np.where(t < 100e-9, 1.0, 1.3) + swing
+    negative = np.where(t < 100e-9, 1.2, 1.1) - swing
+    assert phasenoise.gate_level(gate_table(t, positive, negative), (110e-9, 190e-9)) == pytest.approx(1.2, abs=1e-3)
+    assert phasenoise.gate_level(gate_table(t, positive, negative), (10e-9, 90e-9)) == pytest.approx(1.1, abs=1e-3)
+
+
+def test_gate_level_of_an_empty_window_fails():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError, match="no samples"):
+        phasenoise.gate_level(gate_table(t, t * 0 + 1, t * 0 + 1), (200e-9, 300e-9))
+
+
+def test_density_is_squared_and_a_missing_or_bad_one_fails():
+    log = "density_gate 2.0e-09\ndensity_gate_at 1.000000e+05 nan\n"
+    assert phasenoise.density(log, "density_gate") == pytest.approx(4e-18)
+    with pytest.raises(ValueError, match="no density_vbp"):
+        phasenoise.density(log, "density_vbp")
+    with pytest.raises(ValueError, match="is nan"):
+        phasenoise.density(log, "density_gate_at 1.000000e+05")
+
+
+def test_tank_devices_read_after_their_nets():
+    assert phasenoise.varactor().startswith("sky130_fd_pr__cap_var_lvt ")
+    assert phasenoise.coupling().startswith("sky130_fd_pr__cap_mim_m3_1 ")
+    with pytest.raises(ValueError, match="no XNOTHERE line"):
+        phasenoise.tank_device("XNOTHERE", 2)

@@ -330,3 +330,31 @@ The drawn cells' configurations run beside zantank's instead of after it. `.ci/r
 clone of fcca804 took 25 min 33 s (10969 core-seconds): the mixed-signal count started at
 9.2 minutes and ended at 21.3, the model runs ended at 23.5, and signoff/zantank.toml took
 1492 s in all.
+
+## Varactor wells on the tank, in the more hopeful of two kit models
+Each varactor had its own n-well on a tank node, and the kit's RF model of the well junction,
+which the netlists carried, gives a well's edge no capacitance. The kit's plain junction puts
+about 0.58 fF/um on it, near 2 pF a node for 800 small wells, and with it no code reached
+2400 MHz. Shared wells on the tank did not settle it either, because the RF model's substrate
+resistance then sits near the peak of its loss. The varactors are turned round: the wells are
+on VTUNE in a few shared wells, the gates face the tank through about 9.8 pF of MIM and sit at
+VB = 2/3 VDD through 1 Mohm. The slope of frequency against VTUNE is now positive.
+
+## Gate precharge parked the gates low
+The first precharge put a PMOS switch straight from fast_vb onto each varactor gate. The gates
+swing with the tank by about 0.5 V, and the switch conducts far more on the half cycle when
+the gate is above fast_vb, so it rectified the swing and held the gates 0.17 V under VB at
+ss, -40 C. After the window they drifted back with the 11 us time constant. A 3 kohm resistor
+now sits between each gate and its switch, which then sees about 30 mV of the swing, and the
+gates end the window within a few millivolts of their settled level.
+
+## Fast chain leaked in power-down
+With a 600 um PMOS head alone, the fast bias chain drew 38 uA at ff, 85 C with the head off,
+four times the power-down row. The chain now has an NMOS foot as well, with about twice the
+head's resistance so that their drops cancel at fast_vb, and the off stack leaks a few nA.
+
+## Varactor gates started far from VB
+The first operating point of the turned-round tank at ss, -40 C overflowed the varactor's
+cosh, because the gates sit on 1 Mohm and the search began them far from VB. Every bench that
+starts from an enabled operating point now sets a `.nodeset` of 1.2 V on both gates. The same
+change let the runs at ff, -40 C, 1.98 V converge, so that crossing is now a corner.

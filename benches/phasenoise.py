@@ -59,7 +59,7 @@ let density = noise1.onoise_spectrum[1]
 echo "density_vbp $&density"
 destroy all
 noise v(gate_mean) VNOISEIN lin 3 {start} {stop}
-let density = noise2.onoise_spectrum[1]
+let density = noise1.onoise_spectrum[1]
 echo "density_gate $&density"
 destroy all
 """
@@ -69,7 +69,7 @@ let density = noise1.onoise_spectrum[1]
 echo "density_vbp_at {offset:.6e} $&density"
 destroy all
 noise v(gate_mean) VNOISEIN lin 3 {start} {stop}
-let density = noise2.onoise_spectrum[1]
+let density = noise1.onoise_spectrum[1]
 echo "density_gate_at {offset:.6e} $&density"
 destroy all
 """

@@ -3,6 +3,8 @@
 VDD vdd 0 {vdd}
 VEN en_src 0 {vdd}
 REN en_src en 1k
+VSETTLE settle_src 0 {vdd}
+RSETTLE settle_src settle_n 1k
 VTUNE vtune_src 0 0.9
 RTUNE vtune_src vtune 2k
 VB0 b0_src 0 0
@@ -14,7 +16,7 @@ RB1 b1_src b1 1k
 RB2 b2_src b2 1k
 RB3 b3_src b3 1k
 
-XTANK vdd 0 en tp tn vtune b0 b1 b2 b3 zt_tank
+XTANK vdd 0 en settle_n tp tn vtune b0 b1 b2 b3 zt_tank
 
 * tank common mode at the NMOS gate-source voltage, through 100 kohm a side
 VCM cm 0 0.65

@@ -12,10 +12,11 @@ BENCHES = ROOT / "benches"
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 TANK_STUB = """
-.subckt zt_tank VDD VSS EN TP TN VTUNE BAND0 BAND1 BAND2 BAND3
+.subckt zt_tank VDD VSS EN SETTLE_N TP TN VTUNE BAND0 BAND1 BAND2 BAND3
 C1 TP TN {c}
 R1 TP TN {r}
 RE EN VSS 1meg
+RS SETTLE_N VSS 1meg
 RB0 BAND0 VSS 1meg
 RB1 BAND1 VSS 1meg
 RB2 BAND2 VSS 1meg

@@ -21,11 +21,9 @@ TAIL_ROWS = 4
 # tank sizes (cells/zt_tank.spice)
 VARACTOR_WIDTH = 2.0
 VARACTOR_LENGTH = 0.18
-VARACTOR_COUNT = 400
-VARACTOR_ROW = 40
-VARACTOR_ROW_PITCH = 4700
-# everything below the varactors moves with their height
-DROP = 9000
+VARACTOR_COUNT = 520
+VARACTOR_ROW = 130
+COUPLING_SIDE = 70.0
 BANK_CAP_SIDE = 5.4
 SWITCH_WIDTH = 4.5
 SWITCH_FINGERS = 4
@@ -35,9 +33,23 @@ DRIVER_PMOS_WIDTH = 2.0
 DRIVER_PMOS_LENGTH = 0.35
 DRIVER_NMOS_WIDTH = 1.0
 MID_CAP_SIDE = 10.0
-# 250 um of high_po in ten bends; Magic takes about 0.3 um off for every bend
-MID_SEGMENTS = 10
-MID_SEGMENT_LENGTH = 25.3
+SMALL_PMOS_WIDTH = 2.0
+PRECHARGE_FINGER_WIDTH = 5.0
+PRECHARGE_FINGERS = 20
+PRECHARGE_LENGTH = 0.35
+PRECHARGE_MID_WIDTH = 4.0
+# the 600 um head in two cells of 60 fingers
+FAST_HEAD_FINGER_WIDTH = 5.0
+FAST_HEAD_FINGERS = 60
+FAST_RESISTOR_WIDTH = 2.85
+FAST_RESISTOR_LENGTH = 1.5
+PRECHARGE_RESISTOR_LENGTH = 3.0
+# high_po serpentines, their segments set by trial so that Magic's extraction reads 1000 and
+# 100 um; the generator's bends do not add up to a fixed length a bend
+GATE_RESISTOR_SEGMENTS = 40
+GATE_RESISTOR_SEGMENT = 24.97
+CHAIN_SEGMENTS = 4
+CHAIN_SEGMENT = 25.855
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
@@ -62,6 +74,7 @@ VIA4 = (71, 44)
 MET5 = (72, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
+NPC = (95, 20)
 PSDM = (94, 20)
 PIN_PURPOSE = 16
 LABEL_PURPOSE = 5
@@ -463,66 +476,158 @@ def stack_up(canvas, x, y, bottom, top, size=1600):
 
 
 # zt_tank
-class VaractorRow:
-    """One kit varactor cell with one n-well a finger; wells are strapped to TP or TN on met2."""
+# Varactor rows of one gate net each, GP rows at both ends so that both nets have their
+# centroid at the middle. Every row sits in one n-well on VTUNE.
+ROW_ORDER = "PPNNNNPP"
+# the generator's finger pitch once the fingers share a well
+FINGER_PITCH = 860
+ROW_PITCH = 3300
+# A GP row next to a GN row keeps its gate bar a little further away, since the coupling
+# between them lands across the tank.
+SIDE_GAP = 700
+STRAP_PITCH = 8600
+STRAPS = 13
 
-    def __init__(self, units, name, pattern):
-        self.name = name
-        self.pattern = pattern
-        units.want(name, "sky130_fd_pr__cap_var_lvt", w=VARACTOR_WIDTH, l=VARACTOR_LENGTH,
-                   nf=len(pattern), guard=1)
+# coupling capacitor centres and the tank's top strip, where the pair and the inductor join
+COUPLER_X = 39500
+COUPLER_Y = -42000
+LANDING_BOTTOM = -6400
+TRUNK_WIDTH = 20000
+TRUNK_GAP = 2600
+# the pair's AP and AN arrive on met4 at x = -9 and +9 um
+PAIR_PAD = (3000, 15000)
+# inductor ports on met5, clear of the pair, which is 68.3 um wide
+PORT = (43000, 73000)
 
-    def draw(self, canvas, units, y, flip):
-        shapes = placed(canvas, units, self.name, 0, y)
+
+def row_centres(bottom_dummy):
+    """centre y of the dummy row below, of the active rows top first, and of the dummy row above"""
+    centres = [bottom_dummy]
+    previous = None
+    for kind in reversed(ROW_ORDER):
+        centres.append(centres[-1] + ROW_PITCH + (SIDE_GAP if previous not in (None, kind) else 0))
+        previous = kind
+    above = centres[-1] + ROW_PITCH
+    return bottom_dummy, centres[:0:-1], above
+
+
+def strap_centres():
+    return [STRAP_PITCH * index for index in range(-(STRAPS // 2), STRAPS // 2 + 1)]
+
+
+def draw_varactors(canvas, units, bottom_dummy):
+    """the varactor rows, their poly dummies, well and guard ring
+
+    Returns the rows (kind, centre, gate bars, well plate), the dummy poly bars' y, the ring and
+    its contact strips.
+    """
+    assert ROW_ORDER.count("P") * VARACTOR_ROW == ROW_ORDER.count("N") * VARACTOR_ROW == VARACTOR_COUNT
+    below, centres, above = row_centres(bottom_dummy)
+    half = FINGER_PITCH * (VARACTOR_ROW + 1) // 2
+    fingers = [FINGER_PITCH * index - FINGER_PITCH * (VARACTOR_ROW - 1) // 2 for index in range(VARACTOR_ROW)]
+
+    # active rows: gate bars over the pads at both ends of the fingers, the well contacts between
+    rows = []
+    for kind, y in zip(ROW_ORDER, centres):
+        shapes = placed(canvas, units, "zt_varactor_row", 0, y)
         metal1 = shapes(MET1)
-        plates = [box for box in metal1 if box.height() > 1000]
-        pads = [box for box in metal1 if box.height() <= 1000]
-        wells = shapes(NWELL)
-        inside = db.Box(wells[0].left - 200, wells[0].bottom - 200, wells[-1].right + 200, wells[0].top + 200)
-        ring = guard_ring(canvas, inside)
-        assert len(plates) == len(self.pattern), (len(plates), len(self.pattern))
-        sides = ring_contacts(canvas, ring)
+        plate = max(metal1, key=lambda box: box.area())
+        pads = [box for box in metal1 if box.height() < 1000]
+        assert len(pads) == 2 * VARACTOR_ROW, len(pads)
+        left = min(pad.left for pad in pads)
+        right = max(pad.right for pad in pads)
+        bars = [canvas.box(MET1, left, y + 1130, right, y + 1430),
+                canvas.box(MET1, left, y - 1430, right, y - 1130)]
+        rows.append((kind, y, bars, plate))
 
-        nets = {"P": "TP", "N": "TN", "D": "VSS"}
-        wells = [nets[kind] for kind in self.pattern]
-        lines = {}
-        order = [nets[self.pattern[1]]]
-        bands = [(y - 375, y + 375)]
-        active = [plate for plate, kind in zip(plates, self.pattern) if kind != "D"]
-        for net, (y0, y1) in zip(order, bands):
-            members = [plate for plate, owner in zip(plates, wells) if owner == net]
-            x0 = min(plate.left for plate in members)
-            x1 = max(plate.right for plate in members)
-            if net == "VSS":
-                x0, x1 = sides["left"].left, sides["right"].right
-            lines[net] = canvas.box(MET2, x0, y0, x1, y1)
-            for plate in members:
-                canvas.vias("via1", plate.left + 100, y0, plate.right - 100, y1, draw_metals=False)
+    # Dummies are poly only, a row above, a row below and a finger past both ends of every row.
+    # A dummy varactor in the shared well would sit on VTUNE and stay in the netlist, since only
+    # a device with every terminal on one net counts as shorted.
+    for centre, sign in ((below, -1), (above, 1)):
+        for x in fingers:
+            canvas.box(POLY, x - 165, centre - 1440, x + 165, centre + 1440)
+        canvas.box(POLY, -half - 165, centre + sign * 1440, half + 165, centre + sign * 1840)
+    bottom_bar, top_bar = below - 1840, above + 1840
+    for x in (-half, half):
+        canvas.box(POLY, x - 165, bottom_bar, x + 165, top_bar)
 
-        # dummy wells at the row ends go to the ring
-        for plate, kind in zip(plates, self.pattern):
-            if kind != "D" or order == ["VSS"]:
-                continue
-            side = sides["left"] if plate.center().x < 0 else sides["right"]
-            canvas.box(MET1, min(side.left, plate.left), y - 400, max(side.right, plate.right), y + 400)
+    # dummy poly to VTUNE under each VTUNE strap
+    for centre in strap_centres():
+        for y in (below - 1640, above + 1640):
+            canvas.box(LICON, centre - 285, y - 85, centre - 115, y + 85)
+            canvas.box(NPC, centre - 385, y - 185, centre - 15, y + 185)
+            canvas.box(LI, centre - 365, y - 165, centre - 35, y + 165)
+            canvas.box(MCON, centre - 285, y - 85, centre - 115, y + 85)
+            canvas.box(MET1, centre - 450, y - 200, centre + 450, y + 200)
+            canvas.box(VIA1, centre + 100, y - 75, centre + 250, y + 75)
 
-        # gate bars: VTUNE over the active fingers, VSS on the dummies
-        top_pads = [pad for pad in pads if pad.center().y > y]
-        bottom_pads = [pad for pad in pads if pad.center().y < y]
-        vtune = []
-        for group, sign in ((top_pads, 1), (bottom_pads, -1)):
-            y0, y1 = (y + 1130, y + 1430) if sign > 0 else (y - 1430, y - 1130)
-            live = [pad for pad, kind in zip(group, self.pattern) if kind != "D"]
-            if live:
-                vtune.append((canvas.box(MET1, live[0].left, y0, live[-1].right, y1), sign))
-            for pad, kind in zip(group, self.pattern):
-                if kind != "D":
-                    continue
-                side = sides["left"] if pad.center().x < 0 else sides["right"]
-                canvas.box(MET1, min(side.left, pad.left), y0, max(side.right, pad.right), y1)
-        self.ring = ring
-        self.sides = sides
-        return lines, vtune
+    well = canvas.box(NWELL, -half - 465, bottom_bar - 300, half + 465, top_bar + 300)
+    ring = guard_ring(canvas, well.enlarged(500, 500))
+    sides = ring_contacts(canvas, ring)
+    return rows, (bottom_bar, top_bar), ring, sides
+
+
+def strap_set(index):
+    """the straps of one column, as x extents by net
+
+    Under each coupling capacitor its own gate gets a wide strap in every column and the other
+    gate a narrow one in every other column; a strap under the other side's bottom plate puts its
+    capacitance across the tank.
+    """
+    centre = STRAP_PITCH * index
+    straps = {"VTUNE": (centre - 500, centre + 500)}
+    wide = {"GP": (centre - 2800, centre - 1200), "GN": (centre + 1200, centre + 2800)}
+    narrow = {"GP": (centre - 1700, centre - 1200), "GN": (centre + 1200, centre + 1700)}
+    for net, side in (("GP", -1), ("GN", 1)):
+        if index == 0 or index * side > 0:
+            straps[net] = wide[net]
+        elif index % 2 == 0:
+            straps[net] = narrow[net]
+    return straps
+
+
+def draw_straps(canvas, rows, dummy_bars, buses):
+    """met2 straps across the rows, down to a met3 bus for each net; returns the straps' extent by net"""
+    bottom_bar, top_bar = dummy_bars
+    tops = {"GP": rows[0][1] + 1430, "GN": rows[0][1] + 1430, "VTUNE": top_bar}
+    extent = {net: [None, None] for net in buses}
+    for index in range(-(STRAPS // 2), STRAPS // 2 + 1):
+        straps = strap_set(index)
+        for net, (x0, x1) in straps.items():
+            bus = buses[net]
+            canvas.box(MET2, x0, bus[0], x1, tops[net])
+            canvas.vias("via2", x0, bus[0], x1, bus[1], draw_metals=False)
+            extent[net][0] = x0 if extent[net][0] is None else min(extent[net][0], x0)
+            extent[net][1] = x1 if extent[net][1] is None else max(extent[net][1], x1)
+        for kind, y, bars, plate in rows:
+            net = "GP" if kind == "P" else "GN"
+            if net in straps:
+                x0, x1 = straps[net]
+                for bar in bars:
+                    canvas.vias("via1", x0, bar.bottom, x1, bar.top, draw_metals=False)
+            x0, x1 = straps["VTUNE"]
+            canvas.vias("via1", x0, plate.bottom, x1, plate.top, draw_metals=False)
+    return extent
+
+
+def draw_couplers(canvas, units):
+    """the two coupling capacitors, their tank plates up to the top strip; returns capm and top plates"""
+    plates = {}
+    for net, x, mirror in (("TP", -COUPLER_X, True), ("TN", COUPLER_X, False)):
+        shapes = placed(canvas, units, "zt_couple_mim", x, COUPLER_Y, mirror_x=mirror)
+        capm, top, bottom, _ = mim_plates(shapes)
+        sign = -1 if mirror else 1
+
+        # Bottom plate up into the top strip, where via3 lands clear of the capm, then met4 and
+        # met5 over the whole strip. The pair's tank node arrives on the same met4.
+        canvas.box(MET3, bottom.left, bottom.top - 200, bottom.right, -400)
+        inner, outer = sign * 2400, sign * 75000
+        canvas.vias("via3", bottom.left + 300, LANDING_BOTTOM, bottom.right - 300, -400)
+        canvas.vias("via4", min(inner, outer), LANDING_BOTTOM, max(inner, outer), 0)
+        pad = sorted((sign * PAIR_PAD[0], sign * PAIR_PAD[1]))
+        canvas.label(MET4, net, pad[0], LANDING_BOTTOM, pad[1], 0)
+        plates[net] = (capm, top, bottom)
+    return plates
 
 
 def mim_plates(shapes):
@@ -689,93 +794,89 @@ def contact_li(canvas, box):
         canvas.box(MCON, centre - 85, step, centre + 85, step + 170)
 
 
-def draw_tank_cells(layout, units):
-    cell = layout.create_cell("zt_tank")
-    canvas = Canvas(layout, cell)
-    # Whole rows of one node, in PNNP order: interleaving within a row put the TP and TN
-    # straps side by side and added about 0.4 pF between the tank nodes.
-    count = 2 * VARACTOR_COUNT // VARACTOR_ROW
-    assert count % 4 == 0
-    order = "PNNP" * (count // 4)
-    rows = ["D" * (VARACTOR_ROW + 2)]
-    rows += ["D" + kind * VARACTOR_ROW + "D" for kind in order]
-    rows.append("D" * (VARACTOR_ROW + 2))
-    for pattern in sorted(set(rows)):
-        units.want(f"zt_varactor_{pattern[1:3]}", "sky130_fd_pr__cap_var_lvt", w=VARACTOR_WIDTH,
-                   l=VARACTOR_LENGTH, nf=len(pattern), guard=0)
+def text(canvas, spec, name, x, y):
+    """a net name for benches that probe it after extraction"""
+    canvas.cell.shapes(canvas.layout.layer(spec[0], LABEL_PURPOSE)).insert(db.Text(name, db.Trans(x // 5 * 5, y // 5 * 5)))
+
+
+def declare_tank_units(units):
+    units.want("zt_varactor_row", "sky130_fd_pr__cap_var_lvt", w=VARACTOR_WIDTH, l=VARACTOR_LENGTH,
+               nf=VARACTOR_ROW, guard=0, dev_sub_dist=0)
+    units.want("zt_couple_mim_drawn", "sky130_fd_pr__cap_mim_m3_1", w=COUPLING_SIDE, l=COUPLING_SIDE)
     units.want("zt_bank_mim_dummy", "sky130_fd_pr__cap_mim_m3_1", w=BANK_CAP_SIDE, l=BANK_CAP_SIDE)
     units.want("zt_mid_cap", "sky130_fd_pr__cap_mim_m3_1", w=MID_CAP_SIDE, l=MID_CAP_SIDE)
     units.want("zt_bank_switch", "sky130_fd_pr__nfet_01v8", w=SWITCH_WIDTH, l=SWITCH_LENGTH,
                nf=SWITCH_FINGERS, guard=1)
     units.want("zt_bank_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=BIAS_RESISTOR_LENGTH, guard=0)
-    units.want("zt_mid_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=MID_SEGMENT_LENGTH,
-               nx=MID_SEGMENTS, snake=1, guard=0)
     units.want("zt_driver_pmos", "sky130_fd_pr__pfet_01v8_lvt", w=DRIVER_PMOS_WIDTH, l=DRIVER_PMOS_LENGTH,
                nf=1, guard=1)
     units.want("zt_driver_nmos", "sky130_fd_pr__nfet_01v8", w=DRIVER_NMOS_WIDTH, l=0.15, nf=1, guard=1)
-    return cell, canvas, rows
+    units.want("zt_small_pmos", "sky130_fd_pr__pfet_01v8", w=SMALL_PMOS_WIDTH, l=0.15, nf=1, guard=1)
+    units.want("zt_precharge", "sky130_fd_pr__pfet_01v8_lvt", w=PRECHARGE_FINGER_WIDTH, l=PRECHARGE_LENGTH,
+               nf=PRECHARGE_FINGERS, guard=1)
+    units.want("zt_precharge_mid", "sky130_fd_pr__pfet_01v8_lvt", w=PRECHARGE_MID_WIDTH, l=PRECHARGE_LENGTH,
+               nf=1, guard=1)
+    units.want("zt_fast_head", "sky130_fd_pr__pfet_01v8", w=FAST_HEAD_FINGER_WIDTH, l=0.15,
+               nf=FAST_HEAD_FINGERS, guard=1)
+    units.want("zt_fast_resistor", "sky130_fd_pr__res_high_po_2p85", w=FAST_RESISTOR_WIDTH,
+               l=FAST_RESISTOR_LENGTH, guard=0)
+    units.want("zt_precharge_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=PRECHARGE_RESISTOR_LENGTH,
+               guard=0)
+    units.want("zt_gate_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=GATE_RESISTOR_SEGMENT,
+               nx=GATE_RESISTOR_SEGMENTS, snake=1, guard=0)
+    units.want("zt_chain_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=CHAIN_SEGMENT,
+               nx=CHAIN_SEGMENTS, snake=1, guard=0)
 
 
-def draw_tank(layout, units, cell, canvas, rows):
+def draw_tank(layout, units, canvas):
     mim_without_strip(layout, units, "zt_bank_mim_dummy", "zt_bank_mim")
-    varactors = [VaractorRow.__new__(VaractorRow) for _ in rows]
-    top_edge = 0
-    row_pitch = VARACTOR_ROW_PITCH
-    lines = {"TP": [], "TN": [], "VSS": []}
-    vtune_bars = []
-    left_straps, right_straps = [], []
-    for index, (row, pattern) in enumerate(zip(varactors, rows)):
-        row.name = f"zt_varactor_{pattern[1:3]}"
-        row.pattern = pattern
-        y = top_edge - 3000 - index * row_pitch
-        row_lines, bars = row.draw(canvas, units, y, index % 2 == 0)
-        for net, box in row_lines.items():
-            lines[net].append(box)
-        vtune_bars += bars
-        left_straps.append(row.sides["left"])
-        right_straps.append(row.sides["right"])
-    varactor_bottom = top_edge - 3000 - (len(rows) - 1) * row_pitch - 2200
+    mim_without_strip(layout, units, "zt_couple_mim_drawn", "zt_couple_mim")
+    plates = draw_couplers(canvas, units)
+    capm_bottom = plates["TP"][0].bottom
+    # Buses keep 1.34 um from the capm (Magic's capm.11), so via2 and via3 land outside it.
+    buses = {"GP": (capm_bottom - 3400, capm_bottom - 1400),
+             "VTUNE": (capm_bottom - 5700, capm_bottom - 3700),
+             "GN": (capm_bottom - 8000, capm_bottom - 6000)}
+    rows, dummy_bars, ring, sides = draw_varactors(canvas, units, capm_bottom + 2810)
+    extent = draw_straps(canvas, rows, dummy_bars, buses)
 
-    # varactor rings to VSS on met2 straps down both sides
-    strap_left = (left_straps[0].left - 300, left_straps[0].right)
-    strap_right = (right_straps[0].left, right_straps[0].right + 300)
-    for strap, strips in ((strap_left, left_straps), (strap_right, right_straps)):
-        canvas.box(MET2, strap[0], strips[-1].bottom, strap[1], strips[0].top)
-        for strip in strips:
-            canvas.vias("via1", strip.left, strip.bottom + 200, strip.right, strip.top - 200, draw_metals=False)
+    # buses; GP reaches its top plate on the left, where the GN bus does not run, GN on the right
+    gp_top, gn_top = plates["TP"][1], plates["TN"][1]
+    canvas.box(MET3, gp_top.left, buses["GP"][0], extent["GP"][1], buses["GP"][1])
+    canvas.box(MET3, extent["GN"][0], buses["GN"][0], gn_top.right, buses["GN"][1])
+    canvas.box(MET3, extent["VTUNE"][0], buses["VTUNE"][0], extent["VTUNE"][1], buses["VTUNE"][1])
+    for top, net, x0, x1 in ((gp_top, "GP", gp_top.left, extent["GN"][0] - 1500),
+                             (gn_top, "GN", extent["GP"][1] + 1500, gn_top.right)):
+        canvas.box(MET4, x0, buses[net][0], x1, top.bottom + 500)
+        canvas.vias("via3", x0, buses[net][0], x1, buses[net][1], draw_metals=False)
+    text(canvas, MET3, "GP", extent["GP"][0], sum(buses["GP"]) // 2)
+    text(canvas, MET3, "GN", extent["GN"][1], sum(buses["GN"]) // 2)
+    tune = buses["VTUNE"]
+    canvas.vias("via3", -1000, tune[0], 1000, tune[1])
+    canvas.vias("via4", -1000, tune[0], 1000, tune[1])
 
-    # tank and tuning trunks on met5
-    bottom_edge = -192000 - DROP
-    trunk_width = 3000
-    tp_x, tn_x = -9000, 9000
-    canvas.box(MET5, tp_x - trunk_width // 2, bottom_edge, tp_x + trunk_width // 2, top_edge)
-    canvas.box(MET5, tn_x - trunk_width // 2, bottom_edge, tn_x + trunk_width // 2, top_edge)
-    canvas.box(MET5, -1000, bottom_edge, 1000, top_edge - 1500)
-    for net, x in (("TP", tp_x), ("TN", tn_x)):
-        for line in lines[net]:
-            y = line.center().y
-            canvas.vias("via2", x - 800, line.bottom, x + 800, line.top, draw_metals=False)
-            canvas.box(MET3, x - 800, y - 800, x + 800, y + 800)
-            canvas.stack(3, 5, x - 800, y - 800, x + 800, y + 800)
-    # the bottom bar reaches VTUNE through the gates
-    for bar, sign in vtune_bars:
-        if sign < 0:
-            continue
-        y0, y1 = bar.bottom, bar.top + 170
-        canvas.box(MET2, -400, y0, 400, y1)
-        canvas.vias("via1", -400, bar.bottom, 400, bar.top, draw_metals=False)
-        canvas.vias("via2", -400, y0, 400, y1, draw_metals=False)
-        centre = (y0 + y1) // 2
-        canvas.stack(3, 5, -800, centre - 800, 800, centre + 800)
-    return canvas, lines, varactor_bottom, bottom_edge, (strap_left, strap_right, left_straps)
+    # trunks: the whole coupling capacitor on met5, then 20 um wide down to the bank
+    trunks = {}
+    for net, sign in (("TP", -1), ("TN", 1)):
+        bottom = plates[net][2]
+        outer = bottom.left if sign < 0 else bottom.right
+        canvas.box(MET5, outer, bottom.bottom, sign * 800, 0)
+        trunks[net] = (sorted((sign * TRUNK_GAP, sign * (TRUNK_GAP + TRUNK_WIDTH))), bottom.bottom)
+        port = sorted((sign * PORT[0], sign * PORT[1]))
+        canvas.label(MET5, net, port[0], -3000, port[1], 0)
+
+    row0 = capm_bottom - 33000
+    vss_strap = (sides["right"].left - 300, sides["right"].right + 300)
+    canvas.vias("via1", sides["right"].left, ring.bottom + 400, sides["right"].right, ring.bottom + 1400,
+                draw_metals=False)
+    rails = draw_bank(canvas, units, row0, trunks, vss_strap, ring.bottom + 1400)
+    bottom_edge = draw_bias(canvas, units, rails, plates)
+    canvas.label(MET5, "VTUNE", -1000, bottom_edge, 1000, bottom_edge + 2000)
+    canvas.box(MET5, -1000, bottom_edge, 1000, tune[1])
 
 
-def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edge, straps):
-    strap_left, strap_right, _ = straps
-    tp_x, tn_x = -9000, 9000
-
+def draw_bank(canvas, units, row0, trunks, vss_strap, strap_top):
     # bank: two unit rows about the control tracks, dummy columns and rows around them
-    row0 = -128000 - DROP
     bundle = row0 - 16800
     row1 = bundle - 16800
     columns = [-43200 + UNIT_PITCH * index for index in range(10)]
@@ -810,12 +911,18 @@ def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edg
         track = tracks["VSS"]
         canvas.vias("via3", column - 1000, track[0] - 600, column + 1000, track[1] + 600)
         canvas.vias("via2", column - 1000, track[0], column + 1000, track[1], draw_metals=False)
+
+    # tank lines on met4, each under its own trunk
     line_left = columns[1] - 4030
     line_right = columns[8] + 4030
-    for y, net, x in ((row0 + 7000, "TP", tp_x), (row0 - 7000, "TN", tn_x),
-                      (row1 - 7000, "TP", tp_x), (row1 + 7000, "TN", tn_x)):
+    lines = ((row0 + 7000, "TP"), (row0 - 7000, "TN"), (row1 - 7000, "TP"), (row1 + 7000, "TN"))
+    for y, net in lines:
         canvas.box(MET4, line_left, y - 2000, line_right, y + 2000)
-        canvas.vias("via4", x - 1500, y - 2000, x + 1500, y + 2000, draw_metals=False)
+        (x0, x1), _ = trunks[net]
+        canvas.vias("via4", x0, y - 2000, x1, y + 2000, draw_metals=False)
+    for net, ((x0, x1), top) in trunks.items():
+        lowest = min(y for y, owner in lines if owner == net)
+        canvas.box(MET5, x0, lowest - 2000, x1, top)
 
     # control tracks; each ends at its own riser from the drivers
     # risers keep 1.2 um from the dummy plates (capm.2b)
@@ -824,9 +931,9 @@ def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edg
     vss_rail = -55500
     for net, (y0, y1) in tracks.items():
         left = risers[net] - 200 if net in risers else vss_rail - 500
-        right = columns[9] + 3000 if net != "VSS" else strap_right[1]
+        right = columns[9] + 3000 if net != "VSS" else vss_strap[1]
         canvas.box(MET2, left, y0, right, y1)
-    canvas.box(MET2, strap_right[0], tracks["VSS"][0], strap_right[1], varactor_bottom + 2500)
+    canvas.box(MET2, vss_strap[0], tracks["VSS"][0], vss_strap[1], strap_top)
 
     # bit drivers: pull-up to the mid-rail, pull-down to VSS
     pmos_x, nmos_x = -63000, -58000
@@ -892,73 +999,287 @@ def draw_bank_and_bias(layout, units, canvas, lines, varactor_bottom, bottom_edg
             canvas.box(MET3, x - 200, min(level, track[0]) - 200, x + 200, max(level, track[1]) + 200)
             canvas.vias("via2", x - 200, level - 185, x + 200, level + 185)
             canvas.vias("via2", x - 200, track[0], x + 200, track[1], draw_metals=False)
-
-    # mid-rail divider, its enable switch and decoupling capacitor
-    resistor_y = -112000 - DROP
-    top_resistor = placed(canvas, units, "zt_mid_resistor", -64000, resistor_y, mirror_y=True)
-    bottom_resistor = placed(canvas, units, "zt_mid_resistor", -54000, resistor_y, mirror_y=True)
-    top_ends = sorted(top_resistor(LI), key=lambda box: box.center().x)
-    bottom_ends = sorted(bottom_resistor(LI), key=lambda box: box.center().x)
-    for end in top_ends + bottom_ends:
-        contact_li(canvas, end)
-    vdd_end, mid_end = top_ends
-    mid_end_2, foot_end = bottom_ends
-    for end, level in ((vdd_end, vdd_end.top - 300), (mid_end, mid_end.bottom + 300),
-                       (mid_end_2, mid_end_2.bottom + 300)):
-        x = end.center().x
-        canvas.vias("via1", x - 175, level - 200, x + 175, level + 200)
-    vdd_level = vdd_end.top + 700
-    x = vdd_end.center().x
-    wire(canvas, MET2, [(x, vdd_end.top - 300), (x, vdd_level), (vdd_rail, vdd_level)], 400)
-    canvas.vias("via2", vdd_rail - 500, vdd_level - 300, vdd_rail + 500, vdd_level + 300)
-    mid_level = mid_end.bottom + 300
-    wire(canvas, MET2, [(mid_end_2.center().x, mid_level), (mid_rail, mid_level)], 400)
-    canvas.vias("via2", mid_rail - 500, mid_level - 300, mid_rail + 500, mid_level + 300)
-
-    switch_y = -97100 - DROP
-    switch = placed(canvas, units, "zt_driver_nmos", foot_end.center().x - 220, switch_y)
-    s_strips = sorted((box for box in switch(MET1) if box.height() > 800), key=lambda box: box.center().x)
-    s_pads = sorted((box for box in switch(MET1) if box.height() <= 800), key=lambda box: box.center().y)
-    s_ring = max(switch(LI), key=lambda box: box.area())
-    source, drain = s_strips
-    strip_via(canvas, drain, drain.bottom, drain.bottom + 330)
-    x = foot_end.center().x
-    canvas.vias("via1", x - 175, foot_end.top - 500, x + 175, foot_end.top - 100)
-    wire(canvas, MET2, [(x, foot_end.top - 300), (x, drain.bottom + 165)], 290)
-    low_pad, s_pad = s_pads
-    centre = low_pad.center().x
-    canvas.box(MET1, centre - 160, low_pad.top - 290, centre + 160, low_pad.top)
-    centre = s_pad.center().x
-    canvas.box(MET1, centre - 160, s_pad.bottom, centre + 160, s_pad.bottom + 290)
-    canvas.vias("via1", centre - 160, s_pad.bottom, centre + 160, s_pad.bottom + 290)
-    enable_level = s_pad.bottom + 145
-    wire(canvas, MET2, [(centre, enable_level), (edge, enable_level)], 300)
-    canvas.label(MET2, "EN", edge, enable_level - 150, edge + 600, enable_level + 150)
-    s_sides = ring_contacts(canvas, s_ring)
-    canvas.box(MET1, s_sides["left"].left, switch_y - 200, source.right, switch_y + 200)
-    canvas.vias("via1", s_sides["left"].left, switch_y - 900, s_sides["left"].right, switch_y - 500)
-    wire(canvas, MET2, [(s_sides["left"].center().x, switch_y - 700), (vss_rail, switch_y - 700)], 400)
-    canvas.vias("via2", vss_rail - 500, switch_y - 1000, vss_rail + 500, switch_y - 400)
-
-    decap = placed(canvas, units, "zt_mid_cap", -63500, -172000 - DROP)
-    capm, top, bottom, strip = mim_plates(decap)
-    canvas.box(MET4, mid_rail - 500, top.center().y - 1000, top.left + 500, top.center().y + 1000)
-    canvas.vias("via3", mid_rail - 500, top.center().y - 1000, mid_rail + 500, top.center().y + 1000)
-    canvas.box(MET4, strip.left, strip.center().y - 1000, vss_rail + 500, strip.center().y + 1000)
-    canvas.vias("via3", vss_rail - 500, strip.center().y - 1000, vss_rail + 500, strip.center().y + 1000)
-
-    # supply rails on met3
-    canvas.box(MET3, vdd_rail - 500, bundle - 20000, vdd_rail + 500, vdd_level + 300)
-    canvas.box(MET3, mid_rail - 500, -175000 - DROP, mid_rail + 500, mid_end.bottom + 600)
-    canvas.box(MET3, vss_rail - 500, -175000 - DROP, vss_rail + 500, switch_y - 400)
     canvas.vias("via2", vss_rail - 500, tracks["VSS"][0], vss_rail + 500, tracks["VSS"][1], draw_metals=False)
-    canvas.label(MET3, "VDD", vdd_rail - 500, bundle - 20000, vdd_rail + 500, bundle - 19000)
-    canvas.label(MET3, "VSS", vss_rail - 500, -175000 - DROP, vss_rail + 500, -174000 - DROP)
+    top_driver = bundle + 16000
+    return {"row1": row1, "edge": edge, "top_driver": top_driver,
+            "VDD": (vdd_rail, top_driver + 950), "MID": (mid_rail, top_driver - 200),
+            "VSS": (vss_rail, top_driver - 250)}
 
-    # tank, tuning and port labels on met5
-    for net, x in (("TP", tp_x), ("TN", tn_x)):
-        canvas.label(MET5, net, x - 1500, bottom_edge, x + 1500, bottom_edge + 2000)
-    canvas.label(MET5, "VTUNE", -1000, bottom_edge, 1000, bottom_edge + 2000)
+
+BIAS_TRACKS = ["VSS", "MID", "VDD", "SETTLE_N", "fast_vb", "VB", "EN"]
+
+
+def device_terminals(canvas, units, name, x, y, width):
+    """place a kit MOS cell; returns its source and drain strips left to right, gate pads and ring"""
+    shapes = placed(canvas, units, name, x, y)
+    metal1 = shapes(MET1)
+    limit = nm(width) - 10
+    strips = sorted((box for box in metal1 if box.height() >= limit), key=lambda box: box.center().x)
+    pads = [box for box in metal1 if box.height() < limit]
+    ring = max(shapes(LI), key=lambda box: box.area())
+    return strips, pads, ring
+
+
+def finger_bars(canvas, strips, y, width, upper_span, lower_span):
+    """met2 bars over the fingers, the upper one on the odd strips and the lower one on the even strips"""
+    half = nm(width) // 2
+    upper = canvas.box(MET2, upper_span[0], y + 300, upper_span[1], y + half - 200)
+    lower = canvas.box(MET2, lower_span[0], y - half + 200, lower_span[1], y - 300)
+    for index, strip in enumerate(strips):
+        bar = upper if index % 2 else lower
+        centre = strip.center().x
+        canvas.box(MET1, centre - 145, bar.bottom, centre + 145, bar.top)
+        canvas.vias("via1", centre - 145, bar.bottom, centre + 145, bar.top, draw_metals=False)
+    return upper, lower
+
+
+def gate_down(canvas, pads, x, y, level, over):
+    """gate pads joined on met1 in their two rows and brought to a via1 at x, level below the device
+
+    The generator contacts short fingers at one end only, alternately top and bottom, so the
+    upper row climbs over the ring at over and comes down on met3.
+    """
+    bars = []
+    for upper in (True, False):
+        row = [pad for pad in pads if (pad.center().y > y) == upper]
+        bars.append(canvas.box(MET1, min(pad.left for pad in row), min(pad.bottom for pad in row),
+                               max(pad.right for pad in row), max(pad.top for pad in row)))
+    canvas.box(MET1, x - 200, level - 300, x + 200, bars[1].top)
+    canvas.box(MET1, x - 200, bars[0].bottom, x + 200, over + 300)
+    for centre in (level, over):
+        canvas.vias("via1", x - 200, centre - 300, x + 200, centre + 300, draw_metals=False)
+        canvas.box(MET2, x - 200, centre - 300, x + 200, centre + 300)
+        canvas.vias("via2", x - 200, centre - 300, x + 200, centre + 300, draw_metals=False)
+    canvas.box(MET3, x - 200, level - 300, x + 200, over + 300)
+
+
+def pad_via(canvas, pad, upward=True):
+    """via1 on a gate pad of a one-finger device, with the met1 patch the via needs"""
+    centre = pad.center().x
+    y0, y1 = (pad.bottom, pad.bottom + 290) if upward else (pad.top - 290, pad.top)
+    canvas.box(MET1, centre - 160, y0, centre + 160, y1)
+    canvas.vias("via1", centre - 160, y0, centre + 160, y1, draw_metals=False)
+    canvas.box(MET2, centre - 160, y0, centre + 160, y1)
+    return centre, (y0 + y1) // 2
+
+
+def pad_patch(canvas, pad, upward=True):
+    """the same patch on an unused pad, for met1 area"""
+    centre = pad.center().x
+    y0, y1 = (pad.bottom, pad.bottom + 290) if upward else (pad.top - 290, pad.top)
+    canvas.box(MET1, centre - 160, y0, centre + 160, y1)
+
+
+def to_track(canvas, x, y, track, width=400):
+    """met2 from (x, y) to a met3 track, with via2 on the track"""
+    canvas.box(MET2, x - width // 2, min(y, track[0]), x + width // 2, max(y, track[1]))
+    canvas.vias("via2", x - width // 2, track[0], x + width // 2, track[1], draw_metals=False)
+
+
+def end_via(canvas, end, margin=300):
+    """via1 over a resistor end that has met1 on it"""
+    canvas.vias("via1", end.left, end.bottom + margin, end.right, end.top - margin, draw_metals=False)
+
+
+def draw_bias(canvas, units, rails, plates):
+    """gate bias and precharge, the bias and fast chains and their heads; returns the bottom edge"""
+    row1, edge = rails["row1"], rails["edge"]
+    upper = row1 - 31400
+    first = upper - 5000
+    tracks = {}
+    for index, net in enumerate(BIAS_TRACKS):
+        centre = first - 400 - 1600 * index
+        tracks[net] = (centre - 400, centre + 400)
+    lower = tracks["EN"][0] - 14600
+    small = lower + 6000
+
+    # tracks on met3; the drivers' rails come down onto the first three at their left ends
+    spans = {"VSS": (rails["VSS"][0] - 500, 37000), "MID": (rails["MID"][0] - 500, 27000),
+             "VDD": (rails["VDD"][0] - 500, 71000), "SETTLE_N": (edge, 71000),
+             "fast_vb": (-71000, 71000), "VB": (-40500, 40500), "EN": (edge, -32500)}
+    for net, (x0, x1) in spans.items():
+        canvas.box(MET3, x0, tracks[net][0], x1, tracks[net][1])
+    for net in ("VSS", "MID", "VDD"):
+        x, top = rails[net]
+        canvas.box(MET3, x - 500, tracks[net][0], x + 500, top)
+    for net in ("VDD", "VSS", "SETTLE_N", "EN"):
+        x0 = spans[net][0]
+        canvas.label(MET3, net, x0, tracks[net][0], x0 + 1000, tracks[net][1])
+    for net in ("MID", "VB", "fast_vb"):
+        text(canvas, MET3, net, spans[net][1] - 500, sum(tracks[net]) // 2)
+
+    # gate bias and precharge, one side for each gate, mirrored
+    for sign, net, plate in ((-1, "GP", plates["TP"][1]), (1, "GN", plates["TN"][1])):
+        x = sign * 62000
+        strips, pads, ring = device_terminals(canvas, units, "zt_precharge", x, upper, PRECHARGE_FINGER_WIDTH)
+        sides = ring_contacts(canvas, ring)
+        inner_side = sides["right" if sign < 0 else "left"]
+        outer = sign * 70255
+        resistor_x = sign * 50000
+        if sign < 0:
+            drain_span = (strips[0].center().x - 300, resistor_x + 160)
+            source_span = (outer, strips[-1].center().x + 300)
+        else:
+            drain_span = (resistor_x - 160, strips[-1].center().x + 300)
+            source_span = (strips[0].center().x - 300, outer)
+        drain, source = finger_bars(canvas, strips, upper, PRECHARGE_FINGER_WIDTH, drain_span, source_span)
+
+        # source to fast_vb at the outer edge, gate to SETTLE_N, n-well ring to VDD
+        x0, x1 = sorted((outer, outer - sign * 800))
+        canvas.box(MET2, x0, tracks["fast_vb"][0], x1, source.top)
+        canvas.vias("via2", x0, tracks["fast_vb"][0], x1, tracks["fast_vb"][1], draw_metals=False)
+        gate_down(canvas, pads, x, upper, upper - 4300, upper + 4200)
+        to_track(canvas, x, upper - 4300, tracks["SETTLE_N"])
+        canvas.vias("via1", inner_side.left, upper - 3050, inner_side.right, upper - 2650, draw_metals=False)
+        to_track(canvas, inner_side.center().x, upper - 2650, tracks["VDD"])
+
+        # 3 kohm from the drain to the gate line
+        shapes = placed(canvas, units, "zt_precharge_resistor", resistor_x, upper)
+        low_end, high_end = sorted(shapes(MET1), key=lambda box: box.center().y)
+        canvas.box(MET1, resistor_x - 160, high_end.bottom, resistor_x + 160, drain.top)
+        canvas.vias("via1", resistor_x - 160, high_end.bottom, resistor_x + 160, drain.top, draw_metals=False)
+        canvas.stack(1, 4, resistor_x - 175, upper - 3300, resistor_x + 175, upper - 1700)
+
+        # 1 Mohm from VB to the gate line
+        gate_x = sign * 56000
+        shapes = placed(canvas, units, "zt_gate_resistor", gate_x, lower)
+        ends = sorted(shapes(LI), key=lambda box: box.center().x)
+        for end in ends:
+            contact_li(canvas, end)
+        outer_end, inner_end = (ends[0], ends[-1]) if sign < 0 else (ends[-1], ends[0])
+        canvas.stack(1, 4, outer_end.left, outer_end.bottom + 300, outer_end.right, outer_end.top - 300)
+        end_via(canvas, inner_end)
+        to_track(canvas, inner_end.center().x, inner_end.bottom + 300, tracks["VB"])
+
+        # the gate line on met4 down the outer edge, from the top plate's extension
+        line = sorted((sign * 72575, sign * 73575))
+        canvas.box(MET4, line[0], outer_end.bottom + 300, line[1], plate.bottom)
+        reach = sorted((sign * 73575, resistor_x - sign * 175))
+        canvas.box(MET4, reach[0], upper - 3300, reach[1], upper - 1700)
+        reach = sorted((sign * 73575, outer_end.center().x - sign * 175))
+        canvas.box(MET4, reach[0], outer_end.bottom + 300, reach[1], outer_end.top - 300)
+
+    # fast head, 600 um in two cells either side of the fast chain
+    for sign in (-1, 1):
+        x = sign * 29000
+        strips, pads, ring = device_terminals(canvas, units, "zt_fast_head", x, upper, FAST_HEAD_FINGER_WIDTH)
+        sides = ring_contacts(canvas, ring)
+        outer = ring.left - 1200 if sign < 0 else ring.right + 1200
+        if sign < 0:
+            drain_span = (strips[0].left - 300, -11200)
+            source_span = (outer, ring.right + 300)
+        else:
+            drain_span = (13000, strips[-1].right + 300)
+            source_span = (ring.left - 300, outer)
+        drain, source = finger_bars(canvas, strips, upper, FAST_HEAD_FINGER_WIDTH, drain_span, source_span)
+        for side in sides.values():
+            canvas.vias("via1", side.left, source.bottom, side.right, source.top, draw_metals=False)
+        x0, x1 = sorted((outer, outer - sign * 800))
+        canvas.box(MET2, x0, tracks["VDD"][0], x1, source.top)
+        canvas.vias("via2", x0, tracks["VDD"][0], x1, tracks["VDD"][1], draw_metals=False)
+        gate_down(canvas, pads, x, upper, upper - 4300, upper + 4200)
+        to_track(canvas, x, upper - 4300, tracks["SETTLE_N"])
+    # the right half's drains cross over the fast chain on met3
+    canvas.box(MET3, -13600, upper + 300, 13600, upper + 2300)
+    for x0 in (-13600, 13000):
+        canvas.vias("via2", x0, upper + 300, x0 + 600, upper + 2300, draw_metals=False)
+
+    # fast chain: six 2.85 um units, joined bottom and top in turn
+    fast = []
+    for index in range(6):
+        shapes = placed(canvas, units, "zt_fast_resistor", -10750 + 4300 * index, upper)
+        fast.append(sorted(shapes(MET1), key=lambda box: box.center().y))
+    for index in range(5):
+        side = 0 if index % 2 == 0 else 1
+        first_end, second_end = fast[index][side], fast[index + 1][side]
+        canvas.box(MET1, first_end.left, first_end.bottom, second_end.right, first_end.top)
+    canvas.vias("via1", -12055, upper + 800, -11300, upper + 2200, draw_metals=False)
+    canvas.vias("via1", -4600, upper + 900, -4000, upper + 2100, draw_metals=False)
+    to_track(canvas, -4300, upper + 2100, tracks["fast_vb"], width=600)
+    canvas.vias("via1", 10400, upper + 900, 11100, upper + 2100, draw_metals=False)
+    to_track(canvas, 10750, upper + 2100, tracks["VSS"], width=700)
+    # fast_mid goes down to the mid-rail switch, under the tracks and on met3 below them
+    canvas.vias("via1", 1700, upper - 2100, 2300, upper - 900, draw_metals=False)
+    jog = small - 4000
+    canvas.box(MET2, 1700, jog - 300, 2300, upper - 900)
+
+    # bias chain: six 100 um units in a row, joined at their ends
+    chain = []
+    for index in range(6):
+        shapes = placed(canvas, units, "zt_chain_resistor", -12000 + 4800 * index, lower)
+        ends = sorted(shapes(LI), key=lambda box: box.center().x)
+        for end in ends:
+            contact_li(canvas, end)
+        chain.append(ends)
+    for index in range(5):
+        first_end, second_end = chain[index][1], chain[index + 1][0]
+        canvas.box(MET1, first_end.left, first_end.bottom, second_end.right, first_end.top)
+    taps = []
+    for index, net in ((1, "VB"), (2, "MID")):
+        end = chain[index][1]
+        x = -12000 + 4800 * index + 2400
+        canvas.vias("via1", x - 300, end.bottom + 300, x + 300, end.top - 300, draw_metals=False)
+        to_track(canvas, x, end.bottom + 300, tracks[net], width=600)
+    end = chain[5][1]
+    end_via(canvas, end)
+    to_track(canvas, end.center().x, end.bottom + 300, tracks["VSS"])
+    top_end = chain[0][0]
+    end_via(canvas, top_end)
+
+    # enable inverter and the chain's head
+    n_strips, n_pads, n_ring = device_terminals(canvas, units, "zt_driver_nmos", -37000, small,
+                                                DRIVER_NMOS_WIDTH)
+    p_strips, p_pads, p_ring = device_terminals(canvas, units, "zt_small_pmos", -33000, small, SMALL_PMOS_WIDTH)
+    h_strips, h_pads, h_ring = device_terminals(canvas, units, "zt_small_pmos", -22000, small, SMALL_PMOS_WIDTH)
+    for pads in (n_pads, p_pads):
+        pad = max(pads, key=lambda box: box.center().y)
+        x, y = pad_via(canvas, pad)
+        to_track(canvas, x, y, tracks["EN"])
+        pad_patch(canvas, min(pads, key=lambda box: box.center().y), upward=False)
+    for strip in (n_strips[1], p_strips[0]):
+        strip_via(canvas, strip, small - 160, small + 160)
+    gate = min(h_pads, key=lambda box: box.center().y)
+    x, y = pad_via(canvas, gate, upward=False)
+    wire(canvas, MET2, [(n_strips[1].center().x, small), (-23600, small), (-23600, y), (x, y)], 320)
+    pad_patch(canvas, max(h_pads, key=lambda box: box.center().y))
+    strip_via(canvas, h_strips[1], small - 160, small + 160)
+    wire(canvas, MET2, [(h_strips[1].center().x, small), (top_end.center().x, small),
+                        (top_end.center().x, top_end.bottom + 300)], 320)
+    for strips, ring, side, net in ((n_strips, n_ring, "left", "VSS"), (p_strips, p_ring, "right", "VDD"),
+                                    (h_strips, h_ring, "left", "VDD")):
+        contacts = ring_contacts(canvas, ring, sides=(side,))[side]
+        source = strips[0] if side == "left" else strips[1]
+        canvas.box(MET1, min(source.left, contacts.left), small - 200, max(source.right, contacts.right), small + 200)
+        level = contacts.top - 400
+        canvas.vias("via1", contacts.left, level - 400, contacts.right, level, draw_metals=False)
+        to_track(canvas, contacts.center().x, level - 400, tracks[net])
+
+    # mid-rail switch from fast_mid, and the mid-rail capacitor
+    m_strips, m_pads, m_ring = device_terminals(canvas, units, "zt_precharge_mid", 22000, small,
+                                                PRECHARGE_MID_WIDTH)
+    canvas.box(MET3, 1700, jog - 300, m_strips[0].center().x + 300, jog + 300)
+    for x in (2000, m_strips[0].center().x):
+        canvas.vias("via2", x - 300, jog - 300, x + 300, jog + 300, draw_metals=False)
+    strip_via(canvas, m_strips[0], small - 1200, small - 800)
+    canvas.box(MET2, m_strips[0].center().x - 300, jog - 300, m_strips[0].center().x + 300, small - 800)
+    strip_via(canvas, m_strips[1], small - 160, small + 160)
+    wire(canvas, MET2, [(m_strips[1].center().x, small), (23200, small)], 320)
+    to_track(canvas, 23200, small, tracks["MID"])
+    gate = max(m_pads, key=lambda box: box.center().y)
+    x, y = pad_via(canvas, gate)
+    to_track(canvas, x, y, tracks["SETTLE_N"])
+    pad_patch(canvas, min(m_pads, key=lambda box: box.center().y), upward=False)
+    contacts = ring_contacts(canvas, m_ring, sides=("left",))["left"]
+    canvas.vias("via1", contacts.left, small + 1000, contacts.right, small + 1400, draw_metals=False)
+    to_track(canvas, contacts.center().x, small + 1000, tracks["VDD"])
+
+    decap = placed(canvas, units, "zt_mid_cap", 30000, lower - 7000)
+    capm, top, bottom, strip = mim_plates(decap)
+    for (x0, x1), net in (((26000, 27000), "MID"), ((strip.left - 30, strip.left + 970), "VSS")):
+        level = tracks[net]
+        canvas.box(MET4, x0, top.center().y, x1, level[1])
+        canvas.vias("via3", x0, level[0], x1, level[1], draw_metals=False)
+    return lower - 15000
 
 
 def main():
@@ -967,20 +1288,19 @@ def main():
     layout.dbu = 0.001
     units = Units(layout)
     pair = draw_pair(layout, units)
-    tank = draw_tank_cells(layout, units)
+    tank = layout.create_cell("zt_tank")
+    declare_tank_units(units)
     units.build()
     cell, canvas, nmos_rows, pmos_rows, tail_rows = pair
     frame = finish_pair(canvas, nmos_rows, pmos_rows, tail_rows)
     pair_ports(canvas, frame)
-    tank_cell, tank_canvas, rows = tank
-    drawn = draw_tank(layout, units, tank_cell, tank_canvas, rows)
-    draw_bank_and_bias(layout, units, *drawn)
+    draw_tank(layout, units, Canvas(layout, tank))
 
     # the core as the level above places it: the pair's bottom edge on the tank's top edge
     core = layout.create_cell("zt_core")
     pair_box = layout.cell("zt_pair").bbox()
     core.insert(db.CellInstArray(layout.cell("zt_pair").cell_index(), db.Trans(db.Vector(0, -pair_box.bottom))))
-    core.insert(db.CellInstArray(tank_cell.cell_index(), db.Trans()))
+    core.insert(db.CellInstArray(tank.cell_index(), db.Trans()))
     for name in ("zt_pair", "zt_tank", "zt_core"):
         path = os.path.join(OUT, name + ".gds")
         options = db.SaveLayoutOptions()

@@ -25,11 +25,11 @@ XRGP VB GP VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 XRGN VB GN VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 
 * varactor wells to the substrate
-* The varactor model has no n-well junction. layout/well_junctions.py puts the drawn wells'
-* junction on the extraction, and this estimate of area (um2) and edge (um) stands for it in
-* the schematic. The kit's RF model of it leaves the edge out, so the rows that must also hold
-* with the plain junction swap it in (benches/spice_run.py).
-XWELL VSS VTUNE sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=5100 perim=800
+* The varactor model has no n-well junction. layout/well_junctions.py puts the drawn well's
+* junction on the extraction, and this line gives the schematic the same drawn area (um2) and
+* edge (um), one well of 113.6 by 35.4 um. The kit's RF model of it leaves the edge out, so the
+* rows that must also hold with the plain junction swap it in (benches/spice_run.py).
+XWELL VSS VTUNE sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=4018.81 perim=297.94
 
 * bias chain: VB at 2/3 and MID at 1/2 of VDD
 * Six equal high_po units, so the taps hold their ratio over process and temperature whatever

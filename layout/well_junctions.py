@@ -1,85 +1,87 @@
 #!/usr/bin/env python3
-"""Puts the kit's RF n-well junction, with its substrate resistance, on the varactor wells of an extraction.
+"""Puts the kit's RF n-well junction on the varactor wells of an extraction, in place of Magic's well capacitance.
 
 Usage: well_junctions.py GDS MERGED OUTPUT
-
-Each varactor of zt_tank has its own n-well on a tank node. Magic extracts a well as a
-capacitance to the substrate at its tech file's 0.12 fF/um2 (a value its tech file says is not
-from the kit's extraction files), without the substrate's series resistance, which is a loss
-across the tank. The kit models this junction for RF as the subcircuit
-sky130_fd_pr__model__parasitic__rf_diode_ps2nw (a substrate resistance in series with the area
-junction). For each tank node this script removes Magic's well capacitance from the node's
-capacitor to VSS and adds one such junction with the summed area and perimeter of the node's
-wells, as the schematic (cells/zt_tank.spice) does. The well size is read from the GDS, the
-number of wells on a node from the merged varactors' vm.
 """
 
 import re
 import sys
-from collections import Counter
 
 NWELL = (64, 20)
+POLY = (66, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
 # Magic's sky130A tech file: defaultareacap nwell 120 aF/um2
 MAGIC_WELL_CAP = 0.12e-15
 JUNCTION = "sky130_fd_pr__model__parasitic__rf_diode_ps2nw"
 VARACTOR = re.compile(r"sky130_fd_pr__cap_var\w*$")
 
+# Magic extracts an n-well as an area capacitance to the substrate, without the substrate's series
+# resistance, and leaves the varactor gates (its var type: poly over tap and nsdm in n-well) out
+# of that area. The kit models the junction for RF as a subcircuit with that resistance. The
+# script takes Magic's share off the wells' capacitor to VSS and puts one such junction of the
+# drawn wells' summed area and perimeter on the node, as the schematic of zt_tank does.
 
-def wells_by_node(lines):
-    """number of varactor wells on each node, from the merged varactors' vm"""
-    counts = Counter()
+
+def well_nodes(lines):
+    """the nodes that the merged varactors' wells are on"""
+    nodes = set()
     for line in lines:
         words = line.split()
         if len(words) >= 5 and words[0].upper().startswith("X") and VARACTOR.match(words[4]):
-            values = dict(word.split("=", 1) for word in words[5:])
+            values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
             if "vm" not in values:
                 raise ValueError(f"{words[0]} has no vm: run merge_fingers.py first")
-            counts[words[2]] += int(values["vm"])
-    return counts
+            nodes.add(words[2])
+    return nodes
 
 
-def add_junctions(lines, counts, area, perimeter, ground="VSS"):
-    """the netlist with each node's Magic well capacitance replaced by the kit's RF junction"""
+def add_junction(lines, node, area, perimeter, magic_area, ground="VSS"):
+    """the netlist with Magic's well capacitance on node taken off and the kit's RF junction added
+
+    area and perimeter are the drawn wells' in um2 and um, magic_area the part that Magic counted.
+    """
     output = []
-    found = set()
+    found = False
     for line in lines:
         words = line.split()
-        if len(words) == 4 and words[0].upper().startswith("C"):
-            node = next((n for n in counts if {words[1], words[2]} == {n, ground}), None)
-            if node is not None:
-                if node in found:
-                    raise ValueError(f"two capacitors from {node} to {ground}")
-                found.add(node)
-                left = float(words[3]) - MAGIC_WELL_CAP * area * counts[node]
-                if left <= 0:
-                    raise ValueError(f"{words[0]}: {words[3]} F is less than the wells' own capacitance")
-                line = f"{words[0]} {words[1]} {words[2]} {left:.6g}"
+        if len(words) == 4 and words[0].upper().startswith("C") and {words[1], words[2]} == {node, ground}:
+            if found:
+                raise ValueError(f"two capacitors from {node} to {ground}")
+            found = True
+            left = float(words[3]) - MAGIC_WELL_CAP * magic_area
+            if left <= 0:
+                raise ValueError(f"{words[0]}: {words[3]} F is less than the wells' own capacitance")
+            line = f"{words[0]} {words[1]} {words[2]} {left:.6g}"
         output.append(line)
-    missing = set(counts) - found
-    if missing:
-        raise ValueError(f"no capacitor to {ground} on {sorted(missing)}")
-    junctions = ["* varactor wells: the kit's RF n-well junction, summed over each node's wells"]
-    for node, count in sorted(counts.items()):
-        junctions.append(f"XWELL_{node} {ground} {node} {JUNCTION} "
-                         f"area={area * count:.6g} perim={perimeter * count:.6g}")
-    end = max(i for i, line in enumerate(output) if line.lower().startswith(".ends"))
-    return output[:end] + junctions + output[end:]
+    if not found:
+        raise ValueError(f"no capacitor from {node} to {ground}")
+    ends = [index for index, line in enumerate(output) if line.lower().startswith(".ends")]
+    if not ends:
+        raise ValueError("no .ends")
+    junction = ["* varactor wells: the kit's RF n-well junction of the drawn wells",
+                f"XWELL {ground} {node} {JUNCTION} area={area:.6g} perim={perimeter:.6g}"]
+    return output[:ends[-1]] + junction + output[ends[-1]:]
 
 
-def varactor_well(path):
-    """area (um2), perimeter (um) and count of the most common n-well shape of the GDS's top cell"""
+def drawn_wells(path):
+    """area (um2) and perimeter (um) of the n-wells that hold varactors, and the varactor gates' area"""
     import klayout.db as db
 
     layout = db.Layout()
     layout.read(path)
-    region = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*NWELL))).merged()
-    shapes = Counter((polygon.area(), polygon.perimeter(), polygon.is_box()) for polygon in region.each())
-    if not shapes:
-        raise ValueError(f"{path}: no n-well")
-    (area, perimeter, is_box), count = shapes.most_common(1)[0]
-    if not is_box:
-        raise ValueError(f"{path}: the most common n-well is not a rectangle")
-    return area * layout.dbu ** 2, perimeter * layout.dbu, count
+    top = layout.top_cell()
+
+    def region(spec):
+        return db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+
+    nwell = region(NWELL)
+    gates = region(POLY) & region(TAP) & region(NSDM) & nwell
+    wells = nwell.interacting(gates)
+    if gates.is_empty():
+        raise ValueError(f"{path}: no varactor")
+    scale = layout.dbu
+    return wells.area() * scale ** 2, wells.perimeter() * scale, gates.area() * scale ** 2
 
 
 def main():
@@ -88,13 +90,11 @@ def main():
     gds, merged, output = sys.argv[1:]
     with open(merged) as handle:
         lines = handle.read().splitlines()
-    counts = wells_by_node(lines)
-    if not counts:
-        sys.exit(f"{merged}: no varactors")
-    area, perimeter, drawn = varactor_well(gds)
-    if drawn < sum(counts.values()):
-        sys.exit(f"{gds}: {drawn} wells drawn for {sum(counts.values())} varactors")
-    result = add_junctions(lines, counts, area, perimeter)
+    nodes = well_nodes(lines)
+    if len(nodes) != 1:
+        sys.exit(f"{merged}: the varactor wells are on {sorted(nodes) or 'no node'}, not on one node")
+    area, perimeter, gates = drawn_wells(gds)
+    result = add_junction(lines, nodes.pop(), area, perimeter, area - gates)
     with open(output, "w") as handle:
         handle.write(f"* generated by layout/well_junctions.py from {merged} and {gds}\n")
         handle.write("\n".join(result) + "\n")

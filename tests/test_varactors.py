@@ -11,19 +11,19 @@ sys.path.insert(0, str(ROOT / "cells"))
 import varactors  # noqa: E402
 
 
-def instances(lines, node):
-    return [line for line in lines if line.startswith("X") and "cap_var" in line and line.split()[2] == node]
+def instances(lines, node, terminal=2):
+    return [line for line in lines if line.startswith("X") and "cap_var" in line and line.split()[terminal] == node]
 
 
 def test_tank_typed_out_one_line_a_device():
     source = (ROOT / "cells" / "zt_tank.spice").read_text()
-    counts = {match[0]: int(match[1]) for match in re.findall(r"^XCV\w+ VTUNE (\w+) VSS .* vm=(\d+)", source, re.M)}
-    assert set(counts) == {"TP", "TN"} and counts["TP"] == counts["TN"] > 1
+    counts = {match[0]: int(match[1]) for match in re.findall(r"^XCV\w+ (\w+) VTUNE VSS .* vm=(\d+)", source, re.M)}
+    assert set(counts) == {"GP", "GN"} and counts["GP"] == counts["GN"] > 1
     lines = varactors.expand(source.splitlines())
-    for node in ("TP", "TN"):
-        own = instances(lines, node)
-        assert len(own) == counts[node]
-        assert all("vm=" not in line and line.split()[1] == "VTUNE" and line.split()[3] == "VSS" for line in own)
+    for gate in ("GP", "GN"):
+        own = instances(lines, gate, terminal=1)
+        assert len(own) == counts[gate]
+        assert all("vm=" not in line and line.split()[2] == "VTUNE" and line.split()[3] == "VSS" for line in own)
     names = [line.split()[0] for line in lines if line.startswith("X")]
     assert len(names) == len(set(names))
 
@@ -38,7 +38,7 @@ def test_everything_else_unchanged():
 def test_well_junctions_left_out_and_said():
     source = (ROOT / "cells" / "zt_tank.spice").read_text().splitlines()
     junctions = [line for line in source if "rf_diode_ps2nw" in line and line.startswith("X")]
-    assert len(junctions) == 2
+    assert len(junctions) == 1
     lines = varactors.expand(source)
     assert not any("rf_diode_ps2nw" in line for line in lines if line.startswith("X"))
     for line in junctions:

@@ -4,6 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 # klayout.db comes with the Python that KLayout was built against
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress logic trim crossings band-tables unit gds layout picture flow datasheet signoff test lock clean
 
@@ -79,6 +80,7 @@ layout: gds
 	$(PYTHON) layout/merge_fingers.py build/extracted/zt_pair.spice build/extracted/zt_pair.merged.spice
 	$(PYTHON) layout/merge_fingers.py build/extracted/zt_tank.spice build/extracted/zt_tank.fingers.spice
 	$(LAYOUT_PYTHON) layout/well_junctions.py build/gds/zt_tank.gds build/extracted/zt_tank.fingers.spice build/extracted/zt_tank.merged.spice
+	$(LAYOUT_PYTHON) layout/route.py build/gds/zt_tank.gds $(PDK_ROOT)/sky130A/libs.tech/ngspice build/extracted/route.spice
 
 picture: layout
 	klayout -zz -r layout/picture.py

@@ -67,8 +67,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # zt_pair and zt_tank into build/gds, their LVS netlist and merged extractions (zt_tank's
-# varactor wells with the kit's RF junction and substrate resistance), and a picture of the
-# core for doc/
+# varactor well with the kit's RF junction and substrate resistance), the tank route's
+# resistance as route_r, and a picture of the core for doc/
 gds:
 	$(LAYOUT_PYTHON) layout/core.py
 

@@ -17,7 +17,7 @@ LAYERS = [
     ((68, 20), 0x2060ff, False),
     ((69, 20), 0xff40ff, False),
     ((70, 20), 0x00d0d0, False),
-    ((89, 44), 0xffa000, True),
+    ((89, 44), 0xffa000, False),
     ((71, 20), 0xa060ff, False),
     ((72, 20), 0xffe080, False),
 ]

@@ -136,8 +136,9 @@ make test   # unit tests, then signoff run on each configuration in signoff/
 `make stress`, `make powerdown`, `make headroom`, `make logic` and `make trim` run one bench
 at one corner (`CORNER=ss` and so on); the model bench runs the same way with
 `signoff sim signoff/zantank.toml model --corner tt`. `make layout` draws the core into
-build/gds/, types out the LVS copy of zt_tank and extracts both cells, and `make picture`
-draws doc/core_layout.png. `make flow` takes zt_trim through the kit's stock OpenROAD flow
+build/gds/, types out the LVS copy of zt_tank, extracts both cells and writes the tank
+route's resistance to build/extracted/route.spice, and `make picture` draws
+doc/core_layout.png. `make flow` takes zt_trim through the kit's stock OpenROAD flow
 into build/flow. `make crossings` runs every case of crossings/cases once, outside CI
 (`JOBS=4` runs four at a time), `make band-tables` makes the logic bench's band tables from
 transistor runs at tt, ss and ff, and `make phasenoise-half-filter` runs the phase-noise
@@ -164,7 +165,7 @@ list.
 | Folder | Contents |
 | --- | --- |
 | cells/ | one subcircuit a file; zantank.spice is the top level with the estimated loads of the undrawn blocks |
-| layout/ | core.py (klayout.db) drawing zt_pair and zt_tank, the merge of their extraction, the picture script |
+| layout/ | core.py (klayout.db) drawing zt_pair and zt_tank, the merge of their extraction, the varactor well junction, the route's resistance, the picture script |
 | benches/ | ngspice decks, and the scripts of the command benches and post-processing |
 | signoff/ | zantank.toml, the locked limits it includes, zt_pair.toml and zt_tank.toml for the drawn cells, and pending |
 | crossings/ | the crossings configuration and its cases |

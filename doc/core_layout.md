@@ -1,12 +1,14 @@
 # Core layout
 
 The drawn core is two leaf layouts, zt_pair and zt_tank, which share one vertical
-centre line. The pair sits on top of the tank, AP and AN leave the pair's bottom
-edge at x = -9 and +9 um, and the tank's met5 trunks TP and TN carry the same
-nodes from its top edge straight down to the inductor ports on its bottom edge.
-VTUNE runs on met5 down the centre line between them. `make layout` writes both
-cells and the assembled zt_core to build/gds/, and `make picture` draws
-doc/core_layout.png from zt_core.
+centre line. The pair sits on top of the tank, and AP and AN leave the pair's bottom
+edge on met4 at x = -9 and +9 um. They land on the tank's top strip, where the
+bottom plates of the two coupling capacitors, the met5 trunks and the inductor
+ports all meet, so the pair and the inductor join the tank at the same edge. The
+trunks then run down over the coupling capacitors to the band bank. VTUNE runs on
+met5 down the centre line from the varactor buses to the tank's bottom edge.
+`make layout` writes both cells and the assembled zt_core to build/gds/, and
+`make picture` draws doc/core_layout.png from zt_core.
 
 ![core](core_layout.png)
 
@@ -14,7 +16,8 @@ layout/core.py keeps the device sizes at its top and draws every device from the
 kit's own Magic generators (sky130A.tcl), which it runs once in batch. The
 placement, dummies, guard rings and wiring are its own. `make gds` runs only the
 script, and `make layout` also types out the LVS copy of zt_tank, extracts both
-cells and merges the extractions for the top-level benches (see below).
+cells, merges the extractions for the top-level benches and writes the route's
+resistance (see below).
 
 ## zt_pair
 
@@ -32,15 +35,48 @@ with AP and AN exchanged.
 
 ## zt_tank
 
-The 800 varactors are 20 rows of 40, each row on one tank node in PNNP order, with
-a row of dummies above and below and a dummy at both ends of every row. Each
-varactor has its own n-well. We first interleaved the nodes within each row, but
-the TP and TN straps then ran side by side and added about 0.4 pF between the
-tank nodes. The kit generator leaves only 15 nm of n-well past the varactor
-poly, so the script grows each well by 0.17 um to meet Magic's varac.5.
+zt_tank is 151.6 by 220 um (33348 um2). From the top down it holds the top strip,
+the coupling capacitors with the varactor array under them, the gate buses, the
+band bank with its drivers on the left, and the bias block.
 
-The band bank is two rows of eight unit sites on either side of the nine control
-tracks, in this floor plan (bit of each site, D for a dummy):
+### Coupling capacitors and varactors
+
+Each gate is coupled to its tank node by one 70 by 70 um cap_mim_m3_1, TP's on
+the left and TN's on the right, so no split into units was needed. The bottom
+plates (met3, on the tank nodes) run up into the 6.4 um top strip, where via3,
+met4 and via4 join them to the trunk along their whole width. The top plates
+(met4, on GP and GN) reach down past the capm to the gate buses.
+
+The 1040 varactors are eight rows of 130 under the lower half of the two
+capacitors, in the row order PPNNNNPP (P for a row on GP, N for one on GN), so
+both gates have their centroid at the centre of the array. Each row is one
+generator cell whose fingers share a single n-well (the generator's dev_sub_dist
+set to 0), which puts the fingers 0.86 um apart. The rows are 3.3 um apart, with
+0.7 um more where a GP row meets a GN row, and all of them sit in one n-well on
+VTUNE of 113.6 by 35.4 um: 4018.81 um2 of area and 297.94 um of edge, against
+1963 um2 and 3808 um a node when every varactor had its own well.
+
+The dummies are poly only: a row of poly fingers above and below the array and a
+poly finger past both ends of every row, at the same pitch, tied to VTUNE. A
+dummy varactor in the shared well would have its well on VTUNE, and sign-off drops
+a device as a shorted dummy only when all of its terminals are on one net. A p-tap
+ring around the well goes to VSS.
+
+Met2 straps run down across the rows in 13 columns, 8.6 um apart, to three met3
+buses under the capacitors' bottom edge (GP, VTUNE and GN, in that order, kept
+1.34 um from the capm for Magic's capm.11). Every column has a 1 um VTUNE strap on
+the well contacts. Under TP's capacitor each column has a 1.6 um GP strap and every
+other column a 0.5 um GN strap, and under TN's the other way round. A gate strap
+under the other side's bottom plate puts its capacitance across the tank. A first
+draw with wide straps of both gates in every column read 53 fF from TN to GP and
+65 fF from GN to GP in Magic's extraction.
+The GP bus meets its top plate on the left, where the GN bus does not run, and the
+GN bus on the right.
+
+### Band bank
+
+The bank is unchanged: two rows of eight unit sites on either side of the nine
+control tracks, in this floor plan (bit of each site, D for a dummy):
 
 | Row | Sites |
 | --- | --- |
@@ -49,94 +85,140 @@ tracks, in this floor plan (bit of each site, D for a dummy):
 
 Bits 1, 2 and 3 have their centroid at the centre of the array, and bit 0 sits
 next to it. A column of dummy capacitors closes each row and a row of them runs
-above and below the array. Every dummy has its plates shorted and tied to VSS.
-In each unit the P plate is above the switch and the N plate below, with the two
-bias resistors under the plates. The lower row is the upper one mirrored about
-the tracks, and its OFF drops step 0.6 um inwards so that they never share a
-column with the upper row's. The four bit drivers, the mid-rail divider (two
-250 um high_po resistors drawn by the generator as ten-segment serpentines), its
-enable switch and its decoupling capacitor sit on the left. The plate nets of the
-first unit of each bit in the upper row carry labels with the schematic's names
-(xu3_0_bp and so on), so that a bench can probe them after extraction.
+above and below the array. Every dummy has its plates shorted and tied to VSS. In
+each unit the P plate is above the switch and the N plate below, with the two
+bias resistors under the plates. The lower row is the upper one mirrored about the
+tracks, and its OFF drops step 0.6 um inwards so that they never share a column
+with the upper row's. The four bit drivers sit on the left, with their MID, VDD
+and VSS rails on met3. The plate nets of the first unit of each bit in the upper
+row carry labels with the schematic's names (xu3_0_bp and so on), so that a bench
+can probe them after extraction.
+
+### Bias block
+
+Below the bank, seven met3 tracks cross the tank (VSS, MID, VDD, SETTLE_N,
+fast_vb, VB and EN), and the drivers' three rails come down onto the first three
+at their left ends. Above the tracks are the two precharge switches with their
+3 kohm resistors on the outer sides, the 600 um fast head in two cells of 60
+fingers and the six fast-chain units between them. Below the tracks are the two
+1 Mohm serpentines on the outer sides, the six bias-chain units, the enable
+inverter with the chain's head, the MID switch and the MID capacitor. GP and GN
+come down the tank's outer edges on met4 from their top plates to the 1 Mohm and
+3 kohm resistors.
+
+The generator contacts a 0.15 um finger at one end only, top and bottom in turn,
+so the fast head's upper gate pads climb over the ring and come down on met3 to
+the lower ones. The serpentines' segments (24.97 um for forty segments, 25.855 um
+for four) were set by trial so that Magic's extraction reads 999.7 um and 100 um;
+the generator's bends do not come to a fixed length a bend.
+
+### Pins and labels
+
+| Net | Layer | Place |
+| --- | --- | --- |
+| TP, TN | met5 | inductor ports on the top edge, x = -73 to -43 um and 43 to 73 um |
+| TP, TN | met4 | the pair's pads on the top edge, x = -15 to -3 um and 3 to 15 um |
+| VTUNE | met5 | bottom edge, on the centre line |
+| BAND0 to BAND3 | met2 | left edge, at the drivers |
+| EN, SETTLE_N | met3 | left edge, on their tracks |
+| VDD, VSS | met3 | left ends of their tracks |
+
+GP and GN (on their buses), VB, MID and fast_vb (on their tracks) carry labels
+with the schematic's names, so that benches can probe or nodeset them after
+extraction.
+
+## Route to the inductor
+
+The trunks are the whole width of their coupling capacitor (74.6 um) from the
+top edge down to the capacitors' bottom edge, then 20 um wide down to the bank's
+last tank line. layout/route.py reads build/gds/zt_tank.gds and takes each node's
+trunk as one series resistor over its full length, slab by slab, plus the run
+along the top slab from the pair's pad to the port and the via4 cuts under the
+pad. The capacitors hang off the trunk along its length, so the pair and the
+inductor see less than that. The sheet and via resistances are the highest of the
+kit's wiring corners (its r+c library), raised to 85 C with the temperature
+coefficients of the kit's generic met5 resistor and via4 models. `make layout`
+writes the sum of both nodes to build/extracted/route.spice as the parameter
+route_r.
+
+| Node | Met5 | Via4 under the pad | Resistance |
+| --- | --- | --- | --- |
+| TP | 5.44 squares | 28 cuts | 266.7 mohm |
+| TN | 4.74 squares | 28 cuts | 236.8 mohm |
+| route_r | | | 0.5035 ohm (0.314 ohm at the typical corner and 27 C) |
+
+The plan's budget is about 0.75 ohm differential. TP's trunk is the longer because
+the bank's last tank line is a TP line.
 
 ## Varactors in LVS and simulation
 
-cells/zt_tank.spice writes each side's 400 varactors as one instance with vm=400,
+cells/zt_tank.spice writes each side's 520 varactors as one instance with vm=520,
 the kit model's own count, which scales their mismatch. The kit's netgen setup
 has no rule for vm, so `make layout` runs cells/varactors.py to type the
-varactors out as 400 instances each in build/lvs/zt_tank.spice, and
+varactors out as 520 instances each in build/lvs/zt_tank.spice, and
 signoff/zt_tank.toml compares the drawn devices with that copy. Simulation keeps
 vm. Typed out, the model's fixed 0.15 fF from each instance to the substrate put
 48 fF more on each tank node at 320 a side, and a loop-gain AC run took minutes instead of
-seconds.
+seconds. The copy leaves out the well junction, which is no drawn device.
 
 For the same reason signoff/zantank.toml simulates Magic's extraction after
 layout/merge_fingers.py has merged it back into the schematic's form. The
 fingers of each MOS become one instance with nf (split where W would pass the
-kit's widest bin), the varactors of each node become one instance with vm, and
+kit's widest bin), the varactors of each gate become one instance with vm, and
 shorted dummies are dropped. Every capacitor is kept. signoff's own check of this
 netlist cannot see vm, so the drawn count is held by the LVS of zt_tank.toml.
+
+## Well junction
+
+Magic extracts the n-well as a capacitance to the substrate at its tech file's
+0.12 fF/um2, with no series resistance, and it leaves the varactor gates (its var
+type, poly over tap and nsdm in n-well) out of that area. One row of 130 in a
+684 um2 well, extracted alone, read 75.5 fF against 82.1 fF for the bare area.
+`make layout` therefore runs layout/well_junctions.py, which takes 0.12 fF/um2 of the well
+outside the 374.4 um2 of gates (437.3 fF) off the VTUNE capacitor to VSS and puts
+the kit's RF n-well junction (rf_diode_ps2nw) of the drawn area and perimeter on
+VTUNE in its place. The schematic's XWELL carries the same area and perimeter.
+The junction is on VTUNE, which the loop filter holds, so it no longer loads the
+tank, and signoff's own extraction, with Magic's well capacitance there, sees the
+same tank loss as the merged one.
 
 ## Extracted figures
 
 | Figure | Schematic | Extracted | Corner |
 | --- | --- | --- | --- |
+| tank capacitance, code 0, VTUNE 0.9 V | 760 fF | 1160 fF | tt |
+| tank capacitance, code 15, VTUNE 0.9 V | 1153 fF | 1512 fF | tt |
+| tank Q, code 0 | 11.4 | 19.4 | tt |
+| tank Q, code 15 | 19.7 | 26.1 | tt |
+| tank capacitance, code 0 and code 15 | | 1367 and 1663 fF | ff |
+| tank Q, code 0 and code 15 | | 23.0 and 30.1 | ff |
+| tank capacitance, code 0 and code 15 | | 919 and 1332 fF | ss |
+| tank Q, code 0 and code 15 | | 41.6 and 56.5 | ss |
 | pair conductance at the tank nodes | 20.02 mS | 20.04 mS | tt |
 | pair conductance at the tank nodes | 17.21 mS | 16.92 mS | ss |
 | pair capacitance at the tank nodes, differential | 598 fF | 780 fF | tt |
-| tank capacitance, code 0, VTUNE 0.9 V | 614 fF | 995 fF | tt |
-| tank capacitance, code 15, VTUNE 0.9 V | 1007 fF | 1348 fF | tt |
-| tank Q, code 15, VTUNE 0.9 V | 20.8 | 27.2 | tt |
-| loop gain, worst code, no mismatch | 2.67 | 2.16 | ss, 85 C |
-| loop gain, worst code, no mismatch | | 2.38 | ss, -40 C |
-| loop gain, worst of 30 mismatch samples | 2.56 (first cut) | 2.11 | ss, 85 C |
-| start-up to 90% amplitude | 48.3 ns (first cut) | 51.0 ns | ss, -40 C |
-| settled swing | | 0.748 V | ss, 85 C |
-| frequency of that worst case (code 15, VTUNE 1.5 V) | 2102 MHz | 1838 MHz | ss, 85 C |
-| highest frequency, code 0, VTUNE 0.3 V | 2925 MHz | 2303 MHz | ss, 85 C |
-| highest frequency of code 0 | | 2259 MHz (trim fails) | tt |
 
-The block figures come from `signoff sim signoff/zt_pair.toml pair --corner tt`
-(and `--corner ss`) and `signoff sim signoff/zt_tank.toml tank --corner tt`, the
-loop gain from `signoff sim signoff/zantank.toml loopgain --corner ss --at
-temp=85 --samples 0` (and `temp=-40`), each with and without `--schematic`, and
-the tuning figure from `signoff sim signoff/zantank.toml tuning --corner tt`, all
-on commit 09df394. The mismatch figure comes from `signoff sim -j 2
-signoff/zantank.toml loopgain --corner ss --at temp=85 --samples 30` and the
-start-up ones from `signoff sim signoff/zantank.toml startup --corner ss --at
-temp=-40 --samples 0` (and `temp=85`), on commit 015cddd, which has the same
-circuit. The first-cut figures are those of the schematic sign-off run before the
-new sizes. The tank's schematic column is the typed-out LVS copy, which
-carries the model's fixed 0.15 fF from each instance to the substrate, so the vm
-form that the top level simulates reads about 30 fF lower.
+The tank figures come from `signoff sim signoff/zt_tank.toml tank --corner tt`
+(with and without `--schematic`), `--corner ff` and `--corner ss`, on commit df4f2d2. The
+schematic column is the typed-out LVS copy, without the well junction. The pair
+figures come from `signoff sim signoff/zt_pair.toml pair --corner tt` (and `--corner
+ss`) on commit 09df394; the pair has not changed since.
 
-These figures are of the 3.0 nH inductor and the 4.0 mA tail. The band that they show is why
-the inductor went to 2.2 nH with the same Q and the tail to 5.0 mA (doc/failures.md, "Extraction
-moved the band down by a fifth"); the README gives the sign-off figures after that change.
-
-Across the tank the extraction adds about 0.4 pF in zt_tank and 0.18 pF in
-zt_pair, so the whole band moves down by about a fifth. Most of the tank's share
-is the n-well junction of the varactors (about 345 fF from each node to the
-substrate, near 0.85 fF a well), which Magic extracts as a capacitance without
-its loss, and the fringe between the varactor gates and their well contacts
-(about 220 fF from each node to VTUNE). The pair's share is mostly the fringe
-between each finger's gate and its drain contacts, which grows with the total
-width and not with the wiring.
-
-Each tank node has 400 wells of 1.51 by 3.25 um, so 1963 um2 of n-well with a
-perimeter of 3808 um. Magic gives those wells 235 fF a node at its 0.12 fF/um2 and no
-series resistance. `make layout` therefore ends with layout/well_junctions.py, which takes
-Magic's well capacitance off each node and puts the kit's RF n-well junction
-(rf_diode_ps2nw) of the drawn area and perimeter in its place, as the schematic of zt_tank
-does. That junction is about 79 fF a node with a Q near 2.4 at 2.44 GHz, so the band rose
-2.9% and the inductor is now 2.33 nH with 7.00 ohm (doc/failures.md, "Varactor wells
-without their substrate loss"). signoff's own extraction, which the tank_q row of zt_tank
-simulates, keeps Magic's well capacitance and has no such loss.
+Across the tank the extraction adds about 0.4 pF in zt_tank. The largest single
+parts are the wiring between each gate and VTUNE (322 fF on GP, 310 fF on GN, from
+the gate bars beside the well contacts and the fringe inside the generator's cell),
+which adds to the varactors' own
+capacitance behind the coupling capacitors, and each tank node's 98 fF to VSS and
+77 fF to VTUNE. Across the two sides there are 34 fF between TP and TN, where each
+trunk crosses the other node's lines in the bank, 44 fF between GP and GN, and 24
+and 20 fF between each tank node and the other side's gate. Each node also has 820 fF to its own
+gate beside the coupling capacitor, which only adds to it.
 
 ## Checks
 
 Magic's full rules flag the gate of every varactor as a tap without a contact
 (licon.16). They do so on the kit generator's own cell as well, native or read
 back from GDS, while the KLayout deck passes it. That item stays open with a
-reason in signoff/pending. Everything else in DRC passes in both decks, and both
-cells match their schematics in netgen.
+reason in signoff/pending. Everything else in DRC passes in both decks, both
+cells match their schematics in netgen, and the planted bank fault (one site wired
+to the wrong bit) is caught by the LVS of zt_tank.

@@ -1109,7 +1109,7 @@ def draw_bias(canvas, units, rails, plates):
         text(canvas, MET3, net, spans[net][1] - 500, sum(tracks[net]) // 2)
 
     # gate bias and precharge, one side for each gate, mirrored
-    for sign, net, plate in ((-1, "GP", plates["TP"][1]), (1, "GN", plates["TN"][1])):
+    for sign, plate in ((-1, plates["TP"][1]), (1, plates["TN"][1])):
         x = sign * 62000
         strips, pads, ring = device_terminals(canvas, units, "zt_precharge", x, upper, PRECHARGE_FINGER_WIDTH)
         sides = ring_contacts(canvas, ring)
@@ -1214,7 +1214,6 @@ def draw_bias(canvas, units, rails, plates):
     for index in range(5):
         first_end, second_end = chain[index][1], chain[index + 1][0]
         canvas.box(MET1, first_end.left, first_end.bottom, second_end.right, first_end.top)
-    taps = []
     for index, net in ((1, "VB"), (2, "MID")):
         end = chain[index][1]
         x = -12000 + 4800 * index + 2400

@@ -8,6 +8,7 @@ LAYOUT_PYTHON ?= $(if $(shell $(or $(PYTHON_EXE),false) -c "import klayout.db" 2
 
 # CI's Python environment, which .ci/run makes and marks as installed
 VENV := build/ci-venv
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all top loopgain startup tuning phasenoise phasenoise-half-filter headroom powerdown stress logic trim crossings band-tables unit gds layout picture flow datasheet signoff test lock clean
 
@@ -78,8 +79,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # zt_pair and zt_tank into build/gds, their LVS netlist and merged extractions (zt_tank's
-# varactor wells with the kit's RF junction and substrate resistance), and a picture of the
-# core for doc/
+# varactor well with the kit's RF junction and substrate resistance), the tank route's
+# resistance as route_r, and a picture of the core for doc/
 gds:
 	$(LAYOUT_PYTHON) layout/core.py
 
@@ -91,6 +92,7 @@ layout: gds
 	$(PYTHON) layout/merge_fingers.py build/extracted/zt_pair.spice build/extracted/zt_pair.merged.spice
 	$(PYTHON) layout/merge_fingers.py build/extracted/zt_tank.spice build/extracted/zt_tank.fingers.spice
 	$(LAYOUT_PYTHON) layout/well_junctions.py build/gds/zt_tank.gds build/extracted/zt_tank.fingers.spice build/extracted/zt_tank.merged.spice
+	$(LAYOUT_PYTHON) layout/route.py build/gds/zt_tank.gds $(PDK_ROOT)/sky130A/libs.tech/ngspice build/extracted/route.spice
 
 picture: layout
 	klayout -zz -r layout/picture.py

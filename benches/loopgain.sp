@@ -39,7 +39,7 @@ IINN 0 tn dc 0 ac 1 180
 .nodeset v(tp)=0.65 v(tn)=0.65 v(ap)=0.65 v(an)=0.65
 * The varactor gates sit on 1 Mohm, and an operating point that starts them far from VB
 * overflowed the kit varactor's cosh at ss, -40 C, so they start at VB's typical value.
-.nodeset v(xvco.xtank.gp)=1.2 v(xvco.xtank.gn)=1.2
+.nodeset v(xvco.xtank.gp)=1.2 v(xvco.xtank.gn)=1.2 v(xvco.xtank.vb)=1.2 v(xvco.xtank.mid)=0.9
 
 * At the default reltol the pair's conductance moved by 0.6% with the solver's path
 .option reltol=1e-5

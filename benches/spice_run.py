@@ -94,7 +94,7 @@ GKICKN outn 0 kick 0 2u
 .nodeset v(outp)=0.65 v(outn)=0.65
 * The varactor gates sit on 1 Mohm, and an operating point that starts them far from VB
 * overflowed the kit varactor's cosh at ss, -40 C, so they start at VB's typical value.
-.nodeset v(xvco.xtank.gp)=1.2 v(xvco.xtank.gn)=1.2
+.nodeset v(xvco.xtank.gp)=1.2 v(xvco.xtank.gn)=1.2 v(xvco.xtank.vb)=1.2 v(xvco.xtank.mid)=0.9
 """
 
 

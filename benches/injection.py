@@ -7,6 +7,7 @@ import re
 import numpy as np
 
 import phase_noise
+import spice_run
 import waveform
 
 BOLTZMANN = 1.380649e-23
@@ -27,7 +28,7 @@ TRANSIENT = """* {title}
 .control
 set wr_singlescale
 set wr_vecnames
-save {saves}
+{presettle}save {saves}
 tran 1p {stop} 0 2p
 wrdata {name}.dat {saves}
 .endc
@@ -69,7 +70,9 @@ def record_length(frequency_guess):
 
 
 def transient(name, circuit, saves, stop, injection=""):
-    return TRANSIENT.format(title=name, name=name, circuit=circuit, injection=injection,
+    # an oscillator deck with slow tank nodes settles them first (spice_run.presettle)
+    presettle = spice_run.presettle("2p") if "slow_start0" in circuit else ""
+    return TRANSIENT.format(title=name, name=name, circuit=circuit, injection=injection, presettle=presettle,
                             saves=" ".join(f"v({net})" for net in saves), stop=f"{stop:.6e}")
 
 

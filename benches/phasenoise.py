@@ -35,7 +35,7 @@ PAIR_LINE = "XVCO vdd vdd vdd vdd 0 en ibias vtune b0 b1 b2 b3 outp outn outp ou
 TAIL_STEP = 40e-6
 VTUNE_STEP = 10e-3
 GATE_STEP = 1e-3
-STEP_TIME = 20e-9
+STEP_TIME = 30e-9
 STEP_STOP = 150e-9
 STEP_WINDOW = (95e-9, 145e-9)
 # charge put on each varactor gate at STEP_TIME, a few millivolts on about 11 pF

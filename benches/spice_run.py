@@ -98,10 +98,38 @@ GKICKN outn 0 kick 0 2u
 """
 
 
+# Slow nodes of the tank: the varactor gates on 1 Mohm, and VB and MID on the bias chain. They
+# are coupled to the tank's common mode, which drops by about 0.13 V as the oscillation grows,
+# and they take microseconds to come back. Started from the operating point, they sat 0.13 V low
+# for the whole of a 40 ns run, where in a part the enable window holds them while the
+# oscillation grows. So a run starts them from its operating point less the drop that a first,
+# shorter run shows (presettle), and they settle where a part leaves them.
+SLOW_NODES = ("xvco.xtank.gp", "xvco.xtank.gn", "xvco.xtank.vb", "xvco.xtank.mid")
+PRESETTLE_STOP = 25e-9
+PRESETTLE_FROM = 17e-9
+SLOW_START = "".join(f".param slow_start{index} = 0\n.ic v({node})={{slow_start{index}}}\n"
+                     for index, node in enumerate(SLOW_NODES))
+
+
+def presettle(step="4p", nodes=SLOW_NODES):
+    """Control lines that set the slow nodes' starting values before a bench's own transient."""
+    lines = ["op"]
+    for index, node in enumerate(nodes):
+        lines += [f"let slow_op{index} = v({node})", f"set slow_op{index} = $&slow_op{index}",
+                  f"alterparam slow_start{index} = $slow_op{index}"]
+    lines += ["reset", f"tran {step} {PRESETTLE_STOP:.6e} 0 {step}"]
+    for index, node in enumerate(nodes):
+        lines += [f"meas tran slow_mean{index} avg v({node}) from={PRESETTLE_FROM:.6e} to={PRESETTLE_STOP:.6e}",
+                  f"let slow_start{index} = 2 * $slow_op{index} - slow_mean{index}",
+                  f"alterparam slow_start{index} = $&slow_start{index}"]
+    lines.append("reset")
+    return "\n".join(lines) + "\n"
+
+
 def vco(code, vtune, temp=None, vdd=None):
     """The oscillator with its bias, buffer and divider load, enabled, at a band code and VTUNE."""
     bands = "\n".join(f"VB{bit} b{bit} 0 {{vdd}}" if code >> bit & 1 else f"VB{bit} b{bit} 0 0" for bit in range(4))
-    text = VCO.format(header=header(temp, vdd), netlist=netlist(), vtune=vtune, bands=bands)
+    text = VCO.format(header=header(temp, vdd), netlist=netlist(), vtune=vtune, bands=bands) + SLOW_START
     # capacitance on each tank node that no model carries, for the rows that trim with it
     if os.environ.get("SIGNOFF_TANK_EXTRA"):
         text += "CEXTRAP outp 0 {tank_extra}\nCEXTRAN outn 0 {tank_extra}\n"

@@ -28,7 +28,7 @@ DECK = """* zantank oscillation frequency at one band code and tuning voltage
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+{presettle}save v(outp) v(outn)
 tran 4p {stop} 0 4p
 wrdata {name}.dat v(outp) v(outn)
 .endc
@@ -37,7 +37,8 @@ wrdata {name}.dat v(outp) v(outn)
 
 
 def deck(name, code, vtune, temp, vdd):
-    return DECK.format(circuit=spice_run.vco(code, vtune, temp, vdd), stop=STOP, name=name)
+    return DECK.format(circuit=spice_run.vco(code, vtune, temp, vdd), presettle=spice_run.presettle(), stop=STOP,
+                       name=name)
 
 
 def frequency_mhz(folder, name):

@@ -228,3 +228,41 @@ def test_startup_post_fails_without_the_tail_current(tmp_path):
 def test_startup_post_fails_without_the_settled_run(tmp_path):
     result = post("startup_post.py", tmp_path)
     assert result.returncode != 0 and not result.stdout
+
+
+PRESETTLE_CIRCUIT = """* a node on 1 Mohm, coupled to a source that drops 0.1 V as an oscillation starts
+VBIAS bias 0 1
+RBIAS bias slow 1meg
+CSLOW slow tank 10p
+VTANK tank 0 pwl(0 0.6 3n 0.6 5n 0.5)
+.param slow_start0 = 0
+.ic v(slow)={slow_start0}
+.control
+"""
+
+
+def slow_mean(tmp_path, name, control):
+    deck = PRESETTLE_CIRCUIT + control + f"""tran 10p 40n 0 10p
+meas tran level avg v(slow) from=30n to=40n
+echo "level_{name} $&level"
+.endc
+.end
+"""
+    log = spice_run.run(str(tmp_path), name, deck)
+    return float(log.split(f"level_{name} ")[1].split()[0])
+
+
+def test_presettle_leaves_a_slow_node_at_its_operating_point(tmp_path):
+    # started from its operating point, the node follows the drop and stays 0.1 V low for microseconds
+    plain = slow_mean(tmp_path, "plain", "op\nlet start = v(slow)\nalterparam slow_start0 = $&start\nreset\n")
+    settled = slow_mean(tmp_path, "settled", spice_run.presettle("10p", nodes=("slow",)))
+    assert plain == pytest.approx(0.9, abs=2e-3)
+    assert settled == pytest.approx(1.0, abs=2e-3)
+
+
+def test_presettle_reads_every_slow_node():
+    lines = spice_run.presettle().splitlines()
+    for index, node in enumerate(spice_run.SLOW_NODES):
+        assert f"meas tran slow_mean{index} avg v({node}) from=1.700000e-08 to=2.500000e-08" in lines
+    assert lines[0] == "op" and lines[-1] == "reset"
+    assert spice_run.SLOW_START.count(".ic v(") == len(spice_run.SLOW_NODES)

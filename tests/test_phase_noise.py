@@ -235,8 +235,8 @@ def test_vtune_step_rewrites_the_tuning_source():
     text = "RTUNE vtune_src vtune 2k\nVTUNE vtune_src 0 0.9\nVB0 b0 0 0\n"
     stepped = phasenoise.vtune_stepped(text)
     line = [row for row in stepped.splitlines() if row.startswith("VTUNE")][0]
-    # 0.9 V until the step time, then 10 mV higher
-    assert line == "VTUNE vtune_src 0 pwl(0 0.9 2.000000e-08 0.9 2.010000e-08 0.91)"
+    # 0.9 V until the step time, 30 ns, after the slow nodes' first run, then 10 mV higher
+    assert line == "VTUNE vtune_src 0 pwl(0 0.9 3.000000e-08 0.9 3.010000e-08 0.91)"
     assert "RTUNE vtune_src vtune 2k" in stepped
 
 

@@ -38,9 +38,10 @@ PRECHARGE_FINGER_WIDTH = 5.0
 PRECHARGE_FINGERS = 20
 PRECHARGE_LENGTH = 0.35
 PRECHARGE_MID_WIDTH = 4.0
-# the 600 um head in two cells of 60 fingers
 FAST_HEAD_FINGER_WIDTH = 5.0
 FAST_HEAD_FINGERS = 60
+FAST_FOOT_FINGER_WIDTH = 5.0
+FAST_FOOT_FINGERS = 6
 FAST_RESISTOR_WIDTH = 2.85
 FAST_RESISTOR_LENGTH = 1.5
 PRECHARGE_RESISTOR_LENGTH = 3.0
@@ -818,6 +819,8 @@ def declare_tank_units(units):
                nf=1, guard=1)
     units.want("zt_fast_head", "sky130_fd_pr__pfet_01v8", w=FAST_HEAD_FINGER_WIDTH, l=0.15,
                nf=FAST_HEAD_FINGERS, guard=1)
+    units.want("zt_fast_foot", "sky130_fd_pr__nfet_01v8", w=FAST_FOOT_FINGER_WIDTH, l=0.15,
+               nf=FAST_FOOT_FINGERS, guard=1)
     units.want("zt_fast_resistor", "sky130_fd_pr__res_high_po_2p85", w=FAST_RESISTOR_WIDTH,
                l=FAST_RESISTOR_LENGTH, guard=0)
     units.want("zt_precharge_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=PRECHARGE_RESISTOR_LENGTH,
@@ -1082,7 +1085,7 @@ def end_via(canvas, end, margin=300):
 
 
 def draw_bias(canvas, units, rails, plates):
-    """gate bias and precharge, the bias and fast chains and their heads; returns the bottom edge"""
+    """gate bias and precharge, the bias and fast chains with their switches; returns the bottom edge"""
     row1, edge = rails["row1"], rails["edge"]
     upper = row1 - 31400
     first = upper - 5000
@@ -1159,30 +1162,53 @@ def draw_bias(canvas, units, rails, plates):
         reach = sorted((sign * 73575, outer_end.center().x - sign * 175))
         canvas.box(MET4, reach[0], outer_end.bottom + 300, reach[1], outer_end.top - 300)
 
-    # fast head, 600 um in two cells either side of the fast chain
-    for sign in (-1, 1):
-        x = sign * 29000
-        strips, pads, ring = device_terminals(canvas, units, "zt_fast_head", x, upper, FAST_HEAD_FINGER_WIDTH)
+    # fast head left of the fast chain, sources on VDD, and its foot right of it, sources on VSS
+    foot_x = 16000
+    gate_level = upper - 4300
+    for sign, name, x, width, net in ((-1, "zt_fast_head", -29000, FAST_HEAD_FINGER_WIDTH, "VDD"),
+                                      (1, "zt_fast_foot", foot_x, FAST_FOOT_FINGER_WIDTH, "VSS")):
+        strips, pads, ring = device_terminals(canvas, units, name, x, upper, width)
         sides = ring_contacts(canvas, ring)
         outer = ring.left - 1200 if sign < 0 else ring.right + 1200
         if sign < 0:
             drain_span = (strips[0].left - 300, -11200)
             source_span = (outer, ring.right + 300)
         else:
-            drain_span = (13000, strips[-1].right + 300)
+            drain_span = (10400, strips[-1].right + 300)
             source_span = (ring.left - 300, outer)
-        drain, source = finger_bars(canvas, strips, upper, FAST_HEAD_FINGER_WIDTH, drain_span, source_span)
+        drain, source = finger_bars(canvas, strips, upper, width, drain_span, source_span)
         for side in sides.values():
             canvas.vias("via1", side.left, source.bottom, side.right, source.top, draw_metals=False)
         x0, x1 = sorted((outer, outer - sign * 800))
-        canvas.box(MET2, x0, tracks["VDD"][0], x1, source.top)
-        canvas.vias("via2", x0, tracks["VDD"][0], x1, tracks["VDD"][1], draw_metals=False)
-        gate_down(canvas, pads, x, upper, upper - 4300, upper + 4200)
-        to_track(canvas, x, upper - 4300, tracks["SETTLE_N"])
-    # the right half's drains cross over the fast chain on met3
-    canvas.box(MET3, -13600, upper + 300, 13600, upper + 2300)
-    for x0 in (-13600, 13000):
-        canvas.vias("via2", x0, upper + 300, x0 + 600, upper + 2300, draw_metals=False)
+        canvas.box(MET2, x0, tracks[net][0], x1, source.top)
+        canvas.vias("via2", x0, tracks[net][0], x1, tracks[net][1], draw_metals=False)
+        gate_down(canvas, pads, x, upper, gate_level, upper + 4200)
+        if sign > 0:
+            text(canvas, MET2, "fast_foot", 12000, drain.center().y)
+    to_track(canvas, -29000, gate_level, tracks["SETTLE_N"])
+
+    # settle inverter right of the foot, its output on met3 to the foot's gate
+    # Its gates and sources drop to the tracks clear of the columns that rise from the mid-rail switch.
+    n_strips, n_pads, n_ring = device_terminals(canvas, units, "zt_driver_nmos", 27000, upper, DRIVER_NMOS_WIDTH)
+    p_strips, p_pads, p_ring = device_terminals(canvas, units, "zt_small_pmos", 31000, upper, SMALL_PMOS_WIDTH)
+    for pads in (n_pads, p_pads):
+        x, y = pad_via(canvas, min(pads, key=lambda box: box.center().y), upward=False)
+        to_track(canvas, x, y, tracks["SETTLE_N"])
+        pad_patch(canvas, max(pads, key=lambda box: box.center().y))
+    for strip in (n_strips[1], p_strips[0]):
+        strip_via(canvas, strip, upper - 160, upper + 160)
+    wire(canvas, MET2, [(n_strips[1].center().x, upper), (p_strips[0].center().x, upper)], 320)
+    wire(canvas, MET2, [(29000, upper), (29000, gate_level)], 320)
+    canvas.vias("via2", 28800, gate_level - 300, 29200, gate_level + 300)
+    canvas.box(MET3, foot_x - 200, gate_level - 300, 29200, gate_level + 300)
+    text(canvas, MET3, "settle", 23000, gate_level)
+    for strips, ring, side, net in ((n_strips, n_ring, "left", "VSS"), (p_strips, p_ring, "right", "VDD")):
+        contacts = ring_contacts(canvas, ring, sides=(side,))[side]
+        source = strips[0] if side == "left" else strips[1]
+        canvas.box(MET1, min(source.left, contacts.left), upper - 200, max(source.right, contacts.right), upper + 200)
+        level = contacts.bottom + 400
+        canvas.vias("via1", contacts.left, level, contacts.right, level + 400, draw_metals=False)
+        to_track(canvas, contacts.center().x, level + 400, tracks[net])
 
     # fast chain: six 2.85 um units, joined bottom and top in turn
     fast = []
@@ -1197,7 +1223,6 @@ def draw_bias(canvas, units, rails, plates):
     canvas.vias("via1", -4600, upper + 900, -4000, upper + 2100, draw_metals=False)
     to_track(canvas, -4300, upper + 2100, tracks["fast_vb"], width=600)
     canvas.vias("via1", 10400, upper + 900, 11100, upper + 2100, draw_metals=False)
-    to_track(canvas, 10750, upper + 2100, tracks["VSS"], width=700)
     # fast_mid goes down to the mid-rail switch, under the tracks and on met3 below them
     canvas.vias("via1", 1700, upper - 2100, 2300, upper - 900, draw_metals=False)
     jog = small - 4000

@@ -50,11 +50,13 @@ XCMID MID VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 200 fF, holds MID aga
 * The same six units at a five-hundredth of the resistance bring the gates to VB and MID to
 * mid-rail within the window, and hand over to the bias chain at the same ratio. The head's drop
 * would pull fast_vb low and the foot's lifts it, so the foot has about twice the head's
-* resistance and fast_vb lands within 5 mV of VB at tt, ss and ff. With the head alone, 600 um
-* of it leaked 38 uA at ff and 85 C in power-down; the stack leaks a few nA.
+* resistance and fast_vb lands within 5 mV of VB at tt, ss and ff. The head is long: at
+* L = 0.15 um it leaked 9.5 uA at ff and 85 C, more than the foot, so the idle chain floated up
+* to VDD and the precharge switches leaked 66 nA into the gates, 66 mV over VB. At L = 0.35 um
+* it leaks 0.03 nA and the foot's 2.6 nA holds the idle chain low.
 Xsettle_inv_n settle SETTLE_N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsettle_inv_p settle SETTLE_N VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfast_head fast_top SETTLE_N VDD VDD sky130_fd_pr__pfet_01v8 W=300 L=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.8
+Xfast_head fast_top SETTLE_N VDD VDD sky130_fd_pr__pfet_01v8 W=600 L=0.35 nf=120 ad=87 as=88.45 pd=634.8 ps=645.2
 XRFAST1 fast_top fast1 VSS sky130_fd_pr__res_high_po W=2.85 L=1.5 $ about 0.2 kohm a unit, 1.6 mA at 1.8 V
 XRFAST2 fast1 fast_vb VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
 XRFAST3 fast_vb fast_mid VSS sky130_fd_pr__res_high_po W=2.85 L=1.5

@@ -39,7 +39,8 @@ PRECHARGE_FINGERS = 20
 PRECHARGE_LENGTH = 0.35
 PRECHARGE_MID_WIDTH = 4.0
 FAST_HEAD_FINGER_WIDTH = 5.0
-FAST_HEAD_FINGERS = 60
+FAST_HEAD_FINGERS = 120
+FAST_HEAD_LENGTH = 0.35
 FAST_FOOT_FINGER_WIDTH = 5.0
 FAST_FOOT_FINGERS = 6
 FAST_RESISTOR_WIDTH = 2.85
@@ -817,7 +818,7 @@ def declare_tank_units(units):
                nf=PRECHARGE_FINGERS, guard=1)
     units.want("zt_precharge_mid", "sky130_fd_pr__pfet_01v8_lvt", w=PRECHARGE_MID_WIDTH, l=PRECHARGE_LENGTH,
                nf=1, guard=1)
-    units.want("zt_fast_head", "sky130_fd_pr__pfet_01v8", w=FAST_HEAD_FINGER_WIDTH, l=0.15,
+    units.want("zt_fast_head", "sky130_fd_pr__pfet_01v8", w=FAST_HEAD_FINGER_WIDTH, l=FAST_HEAD_LENGTH,
                nf=FAST_HEAD_FINGERS, guard=1)
     units.want("zt_fast_foot", "sky130_fd_pr__nfet_01v8", w=FAST_FOOT_FINGER_WIDTH, l=0.15,
                nf=FAST_FOOT_FINGERS, guard=1)
@@ -1036,11 +1037,12 @@ def finger_bars(canvas, strips, y, width, upper_span, lower_span):
     return upper, lower
 
 
-def gate_down(canvas, pads, x, y, level, over):
+def gate_down(canvas, pads, x, y, level, over=None):
     """gate pads joined on met1 in their two rows and brought to a via1 at x, level below the device
 
     The generator contacts short fingers at one end only, alternately top and bottom, so the
-    upper row climbs over the ring at over and comes down on met3.
+    upper row climbs over the ring at over and comes down on met3. Fingers of 0.35 um have both
+    ends contacted and leave over out.
     """
     bars = []
     for upper in (True, False):
@@ -1048,6 +1050,10 @@ def gate_down(canvas, pads, x, y, level, over):
         bars.append(canvas.box(MET1, min(pad.left for pad in row), min(pad.bottom for pad in row),
                                max(pad.right for pad in row), max(pad.top for pad in row)))
     canvas.box(MET1, x - 200, level - 300, x + 200, bars[1].top)
+    if over is None:
+        canvas.vias("via1", x - 200, level - 300, x + 200, level + 300, draw_metals=False)
+        canvas.box(MET2, x - 200, level - 300, x + 200, level + 300)
+        return
     canvas.box(MET1, x - 200, bars[0].bottom, x + 200, over + 300)
     for centre in (level, over):
         canvas.vias("via1", x - 200, centre - 300, x + 200, centre + 300, draw_metals=False)
@@ -1087,7 +1093,7 @@ def end_via(canvas, end, margin=300):
 def draw_bias(canvas, units, rails, plates):
     """gate bias and precharge, the bias and fast chains with their switches; returns the bottom edge"""
     row1, edge = rails["row1"], rails["edge"]
-    upper = row1 - 31400
+    upper = row1 - 37000
     first = upper - 5000
     tracks = {}
     for index, net in enumerate(BIAS_TRACKS):
@@ -1162,30 +1168,36 @@ def draw_bias(canvas, units, rails, plates):
         reach = sorted((sign * 73575, outer_end.center().x - sign * 175))
         canvas.box(MET4, reach[0], outer_end.bottom + 300, reach[1], outer_end.top - 300)
 
-    # fast head left of the fast chain, sources on VDD, and its foot right of it, sources on VSS
+    # fast head in its own row above, sources on VDD, its drain down on met3 to the chain's top end
+    head_x, head_y = -29000, upper + 8500
+    strips, pads, ring = device_terminals(canvas, units, "zt_fast_head", head_x, head_y, FAST_HEAD_FINGER_WIDTH)
+    sides = ring_contacts(canvas, ring)
+    span = (ring.left - 300, ring.right + 300)
+    drain, source = finger_bars(canvas, strips, head_y, FAST_HEAD_FINGER_WIDTH, span, span)
+    for side in sides.values():
+        canvas.vias("via1", side.left, source.bottom, side.right, source.top, draw_metals=False)
+    canvas.box(MET2, -46055, tracks["VDD"][0], -45255, source.top)
+    canvas.vias("via2", -46055, tracks["VDD"][0], -45255, tracks["VDD"][1], draw_metals=False)
+    canvas.vias("via2", -12055, drain.bottom, -11300, drain.top, draw_metals=False)
+    canvas.vias("via2", -12055, upper + 800, -11300, upper + 2200)
+    canvas.box(MET3, -12055, upper + 800, -11300, drain.top)
+    gate_down(canvas, pads, head_x, head_y, head_y - 4300)
+    to_track(canvas, head_x, head_y - 4300, tracks["SETTLE_N"])
+
+    # fast foot right of the fast chain, sources on VSS
     foot_x = 16000
     gate_level = upper - 4300
-    for sign, name, x, width, net in ((-1, "zt_fast_head", -29000, FAST_HEAD_FINGER_WIDTH, "VDD"),
-                                      (1, "zt_fast_foot", foot_x, FAST_FOOT_FINGER_WIDTH, "VSS")):
-        strips, pads, ring = device_terminals(canvas, units, name, x, upper, width)
-        sides = ring_contacts(canvas, ring)
-        outer = ring.left - 1200 if sign < 0 else ring.right + 1200
-        if sign < 0:
-            drain_span = (strips[0].left - 300, -11200)
-            source_span = (outer, ring.right + 300)
-        else:
-            drain_span = (10400, strips[-1].right + 300)
-            source_span = (ring.left - 300, outer)
-        drain, source = finger_bars(canvas, strips, upper, width, drain_span, source_span)
-        for side in sides.values():
-            canvas.vias("via1", side.left, source.bottom, side.right, source.top, draw_metals=False)
-        x0, x1 = sorted((outer, outer - sign * 800))
-        canvas.box(MET2, x0, tracks[net][0], x1, source.top)
-        canvas.vias("via2", x0, tracks[net][0], x1, tracks[net][1], draw_metals=False)
-        gate_down(canvas, pads, x, upper, gate_level, upper + 4200)
-        if sign > 0:
-            text(canvas, MET2, "fast_foot", 12000, drain.center().y)
-    to_track(canvas, -29000, gate_level, tracks["SETTLE_N"])
+    strips, pads, ring = device_terminals(canvas, units, "zt_fast_foot", foot_x, upper, FAST_FOOT_FINGER_WIDTH)
+    sides = ring_contacts(canvas, ring)
+    outer = ring.right + 1200
+    drain, source = finger_bars(canvas, strips, upper, FAST_FOOT_FINGER_WIDTH, (10400, strips[-1].right + 300),
+                                (ring.left - 300, outer))
+    for side in sides.values():
+        canvas.vias("via1", side.left, source.bottom, side.right, source.top, draw_metals=False)
+    canvas.box(MET2, outer - 800, tracks["VSS"][0], outer, source.top)
+    canvas.vias("via2", outer - 800, tracks["VSS"][0], outer, tracks["VSS"][1], draw_metals=False)
+    gate_down(canvas, pads, foot_x, upper, gate_level, upper + 4200)
+    text(canvas, MET2, "fast_foot", 12000, drain.center().y)
 
     # settle inverter right of the foot, its output on met3 to the foot's gate
     # Its gates and sources drop to the tracks clear of the columns that rise from the mid-rail switch.

@@ -35,7 +35,7 @@ with AP and AN exchanged.
 
 ## zt_tank
 
-zt_tank is 151.6 by 220 um (33348 um2). From the top down it holds the top strip,
+zt_tank is 151.6 by 225.6 um (34196 um2). From the top down it holds the top strip,
 the coupling capacitors with the varactor array under them, the gate buses, the
 band bank with its drivers on the left, and the bias block.
 
@@ -99,27 +99,34 @@ can probe them after extraction.
 Below the bank, seven met3 tracks cross the tank (VSS, MID, VDD, SETTLE_N,
 fast_vb, VB and EN), and the drivers' three rails come down onto the first three
 at their left ends. Above the tracks are the two precharge switches with their
-3 kohm resistors on the outer sides and the fast chain between them. Below the
-tracks are the two 1 Mohm serpentines on the outer sides, the six bias-chain
-units, the enable inverter with the chain's head, the MID switch and the MID
-capacitor. GP and GN come down the tank's outer edges on met4 from their top
-plates to the 1 Mohm and 3 kohm resistors.
+3 kohm resistors on the outer sides and the fast chain between them, and above
+them the fast chain's head in a row of its own. Below the tracks are the two
+1 Mohm serpentines on the outer sides, the six bias-chain units, the enable
+inverter with the chain's head, the MID switch and the MID capacitor. GP and GN
+come down the tank's outer edges on met4 from their top plates to the 1 Mohm and
+3 kohm resistors.
 
-The fast chain is drawn in the order its current flows, from left to right: the
-300 um head (one cell of 60 fingers of 5 um, sources on VDD), the six 2.85 um
-units, the 30 um foot (six fingers of 5 um, sources on VSS) and the settle
-inverter. The head's drain bar lands on the first unit's top end and the foot's
-on the last unit's, which is the net fast_foot. The settle inverter uses the same
-two cells as the enable inverter, and its output (settle) reaches the foot's gate
-on a met3 line just above the VSS track. Its gates and sources drop to the tracks
-at x = 26 to 32 um, because the MID switch's columns rise to the MID, VDD and
-SETTLE_N tracks at x = 21 to 23 um.
+The fast chain's current enters at its head and flows from left to right through
+the six 2.85 um units and the 30 um foot (six fingers of 5 um, sources on VSS) to
+the settle inverter. The head is 600 um at L = 0.35 um, one cell of 120 fingers of
+5 um and 78.5 um wide. The row has 37 um free between the left 3 kohm resistor
+and the chain, so the head is placed above it, 8.5 um higher than the chain and
+centred at x = -29 um. Its sources go down to the VDD track on met2 at x = -45.7 um and
+its gate to the SETTLE_N track at x = -29 um, through the free space left of the
+chain. Its drain comes down on met3 to the first unit's top end, and the foot's
+drain bar lands on the last unit's, which is the net fast_foot. The head's row
+added 5.6 um to the tank's height. The settle inverter uses the same two cells as
+the enable inverter, and its output (settle) reaches the foot's gate on a met3
+line just above the VSS track. Its gates and sources drop to the tracks at
+x = 26 to 32 um, because the MID switch's columns rise to the MID, VDD and SETTLE_N
+tracks at x = 21 to 23 um.
 
 The generator contacts a 0.15 um finger at one end only, top and bottom in turn,
-so the upper gate pads of the head and the foot climb over the ring and come down
-on met3 to the lower ones. The serpentines' segments (24.97 um for forty segments,
-25.855 um for four) were set by trial so that Magic's extraction reads 999.7 um and
-100 um; the generator's bends do not come to a fixed length a bend.
+so the foot's upper gate pads climb over the ring and come down on met3 to the
+lower ones. The head's 0.35 um fingers are contacted at both ends, and its gate
+leaves from the lower pads alone. The serpentines' segments (24.97 um for forty
+segments, 25.855 um for four) were set by trial so that Magic's extraction reads
+999.7 um and 100 um; the generator's bends do not come to a fixed length a bend.
 
 ### Pins and labels
 
@@ -199,8 +206,8 @@ same tank loss as the merged one.
 | tank capacitance, code 15, VTUNE 0.9 V | 1153 fF | 1512 fF | tt |
 | tank Q, code 0 | 11.4 | 19.4 | tt |
 | tank Q, code 15 | 19.7 | 26.1 | tt |
-| tank capacitance, code 0 and code 15 | | 1386 and 1682 fF | ff |
-| tank Q, code 0 and code 15 | | 26.0 and 34.2 | ff |
+| tank capacitance, code 0 and code 15 | | 1367 and 1663 fF | ff |
+| tank Q, code 0 and code 15 | | 23.0 and 30.1 | ff |
 | tank capacitance, code 0 and code 15 | | 919 and 1332 fF | ss |
 | tank Q, code 0 and code 15 | | 41.6 and 56.5 | ss |
 | pair conductance at the tank nodes | 20.02 mS | 20.04 mS | tt |
@@ -208,18 +215,19 @@ same tank loss as the merged one.
 | pair capacitance at the tank nodes, differential | 598 fF | 780 fF | tt |
 
 The tank figures come from `signoff sim signoff/zt_tank.toml tank --corner tt`
-(with and without `--schematic`), `--corner ff` and `--corner ss`, on commit df4f2d2,
-and the ff figures again on commit b040722, once the fast chain had its foot. The
-schematic column is the typed-out LVS copy, without the well junction. The pair
-figures come from `signoff sim signoff/zt_pair.toml pair --corner tt` (and `--corner
-ss`) on commit 09df394; the pair has not changed since.
+(with and without `--schematic`), `--corner ff` and `--corner ss`, on commit
+df4f2d2, and the ff figures again on commit 6c5a515, once the head was drawn at L
+= 0.35 um. The tt and ss figures read the same there. The schematic column is the
+typed-out LVS copy, without the well junction. The pair figures come from `signoff
+sim signoff/zt_pair.toml pair --corner tt` (and `--corner ss`) on commit 09df394;
+the pair has not changed since.
 
 The tank bench holds SETTLE_N high, so the head and the foot are both off. At ff
-and 85 C the head alone leaked 38 uA through the chain to VSS. The 300 um head
-still leaks more than the 30 um foot, so the chain now floats near VDD (1.80 V at
-1.98 V), and the leakage of the precharge switches lifts GP and GN to 1.40 V,
-66 mV above VB. The schematic does the same, and the tank's capacitance and Q at
-ff rose with it. At tt and ss the figures did not move.
+and 85 C a 300 um head at L = 0.15 um leaked more than the foot, so the idle chain
+floated near VDD and the precharge switches' leakage lifted GP and GN 66 mV above
+VB, which raised the tank's capacitance and Q at ff. At L = 0.35 um the foot holds
+the idle chain low (fast_vb at 0.35 V with VDD at 1.98 V), and GP and GN sit on VB
+(1.316 V) in an operating point of the extracted tank.
 
 Across the tank the extraction adds about 0.4 pF in zt_tank. The largest single
 parts are the wiring between each gate and VTUNE (322 fF on GP, 310 fF on GN, from

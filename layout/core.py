@@ -494,7 +494,7 @@ STRAPS = 13
 COUPLER_X = 39500
 COUPLER_Y = -42000
 LANDING_BOTTOM = -6400
-TRUNK_WIDTH = 20000
+TRUNK_WIDTH = 50000
 TRUNK_GAP = 2600
 # the pair's AP and AN arrive on met4 at x = -9 and +9 um
 PAIR_PAD = (3000, 15000)
@@ -859,7 +859,7 @@ def draw_tank(layout, units, canvas):
     canvas.vias("via3", -1000, tune[0], 1000, tune[1])
     canvas.vias("via4", -1000, tune[0], 1000, tune[1])
 
-    # trunks: the whole coupling capacitor on met5, then 20 um wide down to the bank
+    # trunks: the whole coupling capacitor on met5, then 50 um wide down to the bank
     trunks = {}
     for net, sign in (("TP", -1), ("TN", 1)):
         bottom = plates[net][2]
@@ -923,7 +923,7 @@ def draw_bank(canvas, units, row0, trunks, vss_strap, strap_top):
     for y, net in lines:
         canvas.box(MET4, line_left, y - 2000, line_right, y + 2000)
         (x0, x1), _ = trunks[net]
-        canvas.vias("via4", x0, y - 2000, x1, y + 2000, draw_metals=False)
+        canvas.vias("via4", max(x0, line_left), y - 2000, min(x1, line_right), y + 2000, draw_metals=False)
     for net, ((x0, x1), top) in trunks.items():
         lowest = min(y for y, owner in lines if owner == net)
         canvas.box(MET5, x0, lowest - 2000, x1, top)

@@ -16,7 +16,7 @@ Xpin_p IBIAS enable_n reference VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 
 Xreference_off reference enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, leaks into the diode
 
 * reference diode
-Xdiode reference reference VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ the 1600 um tail is 100 of these, 5.0 mA
+Xdiode reference reference VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24 $ the 1600 um tail is 107 of these, 5.3 mA
 
 * tail gate filter
 * R is far above 1/gm of the diode, so above the pole its own noise current into the gate
@@ -37,7 +37,7 @@ Xvbp_off VBP enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.
 Xleg_gate_n reference enable leg_gate VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
 Xleg_gate_p reference enable_n leg_gate VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xleg_off leg_gate enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, leaks into the diode
-Xleg_mirror VBN leg_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit copy, 50 uA
+Xleg_mirror VBN leg_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=4 ad=2.175 as=3.2625 pd=16.16 ps=24.24 $ unit copy, 50 uA
 Xvbn_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ divider tail unit
 Xvbn_off VBN enable_n VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -1,13 +1,12 @@
 * zantank tank inductor, lumped, off core
 .subckt zt_inductor P N
-* 2.33 nH with 7.00 ohm in series: Q of 5.65 at 2.7 GHz
-* The drawn core adds about 0.5 pF across the tank, which pulled the band 15% low on 3.0 nH,
-* so L went to 2.2 nH. The kit's RF junction of the varactor wells then gave them about a third
-* of the capacitance that Magic extracts, which raised the band 2.9%, and L went back up by
-* 2.9% squared to 2.33 nH. At a fixed Q the series loss scales with L, so at a fixed frequency
-* a larger L is a smaller tank conductance.
-* The resistance is a parameter so that a crossing can heat the inductor. Its 7.00 ohm
+* 2.08 nH with 6.245 ohm in series: Q of 5.65 at 2.7 GHz
+* With the varactors turned round, code 0 no longer reached the high guard at ff with 100 fF more
+* on each tank node, so L went from 2.33 to 2.08 nH and the band up by 6%. At a fixed Q the
+* inductor's conductance at the resonance scales with the tank capacitance, not with L, so the
+* loop gain held.
+* The resistance is a parameter so that a crossing can heat the inductor. Its 6.245 ohm
 * default is set by the [spice] include of signoff/zantank.toml.
-L1 P mid 2.33n
+L1 P mid 2.08n
 R1 mid N {inductor_r}
 .ends zt_inductor

@@ -1,7 +1,7 @@
 * zantank complementary cross-coupled pair with PMOS tail
 .subckt zt_pair VDD VSS VBP AP AN
 
-* tail, 1600 um: 100 units of the bias diode (pfet_01v8_lvt W=16 L=0.5 nf=4), 5.0 mA
+* tail, 1600 um: about 107 of the bias diode (pfet_01v8_lvt W=15 L=0.5 nf=4), 5.3 mA
 * The kit's bins stop at W = 1010 um, so the tail is two halves.
 XMT1 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=160 ad=116 as=117.4 pd=846.4 ps=857
 XMT2 tail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=160 ad=116 as=117.4 pd=846.4 ps=857

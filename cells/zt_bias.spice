@@ -20,14 +20,15 @@ Xdiode reference reference VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15 L=0.5 nf=4 a
 
 * tail gate filter
 * R is far above 1/gm of the diode, so above the pole its own noise current into the gate
-* capacitance sets the tail noise at 1 MHz, and that noise falls as C grows. At 20 pF the vbp
-* line is still the largest share of the phase noise at tt, 4.7 dB more with C halved. The pole
-* is near 13 kHz.
-Xfilter_r reference VBP VSS sky130_fd_pr__res_high_po W=0.35 L=500 $ about 500 kohm at 1 kohm/um
+* capacitance sets the tail noise at 1 MHz, and that noise falls as R and C grow. With the
+* varactor gates following the tank's common mode, the tail pushes the band harder than it did,
+* and at 500 kohm the vbp line was the largest share of the phase noise at tt (-120.9 dBc/Hz of
+* -116.8), so R is 1 Mohm. The pole is near 6.5 kHz.
+Xfilter_r reference VBP VSS sky130_fd_pr__res_high_po W=0.35 L=1000 $ about 1 Mohm at 1 kohm/um
 Xfilter_c VBP VDD sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ about 20 pF, 24 pF with the tail gate
 
 * tail off in power-down
-* Any leakage into VBP flows through the 500 kohm filter resistor, so this
+* Any leakage into VBP flows through the 1 Mohm filter resistor, so this
 * pull-up is long. At W=2 L=0.15 it leaked 14 nA at ff 85 C, a 5% tail error.
 Xvbp_off VBP enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for pA leakage
 

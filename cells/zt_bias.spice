@@ -10,7 +10,7 @@ Xen_buf_p enable enable_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.5
 
 * reference pin, opened in power-down
 * With EN low the microcontroller's reference still pulls on the pin, so the diode is cut
-* off from it, and the filter with it, which would otherwise pass VDD over 500 kohm.
+* off from it, and the filter with it, which would otherwise pass VDD over 1 Mohm.
 Xpin_n IBIAS enable reference VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpin_p IBIAS enable_n reference VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 Xreference_off reference enable VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel, leaks into the diode
@@ -96,7 +96,7 @@ Xboost_sink_sw boost_node boost sink VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=
 * 1.8 kohm and VBP lagged the boost node by a 45 ns time constant on 24 pF, so it is five
 * times wider.
 * Off, its middle sits on the diode node, so the half on VBP sees no voltage and leaks
-* nothing into the 500 kohm filter. One low-threshold switch put 0.1 V on VBP at ff, 85 C.
+* nothing into the 1 Mohm filter. One low-threshold switch put 0.1 V on VBP at ff, 85 C.
 Xboost_tg1_n boost_node boost boost_mid_sw VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Xboost_tg1_p boost_node boost_n boost_mid_sw VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 Xboost_tg2_n boost_mid_sw boost VBP VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38

@@ -36,8 +36,8 @@ def main():
     with open(os.path.join(folder, "band.table"), "w") as handle:
         handle.write(text)
     sys.stdout.write(text)
-    print(f"code15_low_mhz = {mhz[15, 0.3]:.2f}")
-    print(f"code0_high_mhz = {mhz[0, 1.5]:.2f}")
+    print(f"code15_fmax_mhz = {mhz[15, 1.5]:.2f}")
+    print(f"code0_fmin_mhz = {mhz[0, 0.3]:.2f}")
 
 
 if __name__ == "__main__":

@@ -24,24 +24,24 @@ LOW_GUARD = band_search.LOW_GUARD_MHZ
 ONE_COUNT_MHZ = band_search.RESOLUTION_MHZ
 
 
-def placed(code, low_mhz, high_mhz, weights=WEIGHTS):
-    """A band in which code reads exactly low_mhz at VTUNE 0.3 V and high_mhz at 1.5 V."""
+def placed(code, fmax_mhz, fmin_mhz, weights=WEIGHTS):
+    """A band in which code reads exactly fmax_mhz at VTUNE 1.5 V and fmin_mhz at 0.3 V, as table rows."""
     def units(value):
         return sum(weight for bit, weight in enumerate(weights) if value >> bit & 1)
 
-    top = low_mhz * math.sqrt(1 + UNIT * units(code))
-    ratio = high_mhz / low_mhz
+    top = fmax_mhz * math.sqrt(1 + UNIT * units(code))
+    ratio = fmin_mhz / fmax_mhz
     rows = []
     for value in range(16):
-        low = top / math.sqrt(1 + UNIT * units(value))
-        rows.append((value, low, low * ratio))
+        fast = top / math.sqrt(1 + UNIT * units(value))
+        rows.append((value, fast * ratio, fast))
     return rows
 
 
 def uneven_spans():
-    """Spans that change from code to code, so that the 1.5 V verdict is not the 0.3 V one moved."""
+    """Spans that change from code to code, so that the 0.3 V verdict is not the 1.5 V one moved."""
     spans = [300, 180, 290, 170, 280, 200, 215, 160, 260, 190, 240, 170, 250, 180, 230, 200]
-    return [(code, low, low - span) for (code, low, _), span in zip(placed(6, 2555, 2300), spans)]
+    return [(code, fast - span, fast) for (code, _, fast), span in zip(placed(6, 2555, 2300), spans)]
 
 
 def cases():
@@ -76,6 +76,7 @@ def cases():
         ("bit_3_four_units", placed(5, 2555, 2300, weights=(1, 2, 4, 4)), [], False),
         ("div4_stops_before_last_window", base, ["die=before_last"], True),
         ("div4_stops_in_last_window", base, ["die=in_last"], True),
+        ("vtune_starts_at_ground", base, ["vtune_start=0"], False),
         ("vtune_starts_at_rail", base, ["vtune_start=1.8"], False),
     ]
     return listed

@@ -19,8 +19,8 @@ TEST_VDD = 1.8
 WORKERS = 4
 
 # The PLL's loop filter holds VTUNE before trim at the far end of the range from the first
-# window's 0.3 V, so the first wait settles the longest step that VTSEL makes.
-VTUNE_START = 1.5
+# window's 1.5 V, so the first wait settles the longest step that VTSEL makes.
+VTUNE_START = band_search.SLOW_VTUNE
 
 
 def model_files(folder, temp, vdd):
@@ -85,8 +85,9 @@ def main():
     print(f"trim_fail = {figures['fail']:.0f}")
     print(f"ref_cycles = {figures['ref_cycles']:.0f}")
     print(f"logic_failures = {figures['failures']:.0f}")
-    print(f"test_fmax_mhz = {rows[chosen][1]:.2f}")
-    print(f"test_fmin_mhz = {rows[chosen][2]:.2f}")
+    _, test_fmin, test_fmax = rows[chosen]
+    print(f"test_fmax_mhz = {test_fmax:.2f}")
+    print(f"test_fmin_mhz = {test_fmin:.2f}")
 
     # the held code at this corner's supply and temperature
     _, lines, _ = trim_sim.simulate(

@@ -58,23 +58,29 @@ def write_table(path, rows, title):
             handle.write(f"{code} {low:.4f} {high:.4f}\n")
 
 
+def ends(rows):
+    """MHz of each code at the fast end (VTUNE 1.5 V) and at the slow end (0.3 V) of a table."""
+    fast = {code: mhz for code, _, mhz in rows}
+    slow = {code: mhz for code, mhz, _ in rows}
+    return fast, slow
+
+
 def mirror(rows, dead_last_window=False):
     """Code and FAIL that benches/band_search.py gives on a table; a dead last window always fails."""
-    low = {code: mhz for code, mhz, _ in rows}
-    high = {code: mhz for code, _, mhz in rows}
+    fast, slow = ends(rows)
     if dead_last_window:
-        code, _ = band_search.edge_search(low.__getitem__)
+        code, _ = band_search.edge_search(fast.__getitem__)
         return code, 1
-    result = band_search.trim(low.__getitem__, high.__getitem__)
+    result = band_search.trim(fast.__getitem__, slow.__getitem__)
     return result["code"], int(not result["ok"])
 
 
 def near_guard(rows):
     """Readings of the trim that lie within the count resolution of their guard, as (code, VTUNE, MHz)."""
-    low = {code: mhz for code, mhz, _ in rows}
-    code, visited = band_search.edge_search(low.__getitem__)
-    readings = [(trial, 0.3, mhz, band_search.HIGH_GUARD_MHZ) for trial, mhz in visited]
-    readings.append((code, 1.5, rows[code][2], band_search.LOW_GUARD_MHZ))
+    fast, slow = ends(rows)
+    code, visited = band_search.edge_search(fast.__getitem__)
+    readings = [(trial, band_search.FAST_VTUNE, mhz, band_search.HIGH_GUARD_MHZ) for trial, mhz in visited]
+    readings.append((code, band_search.SLOW_VTUNE, slow[code], band_search.LOW_GUARD_MHZ))
     return [(trial, vtune, round(mhz, 2)) for trial, vtune, mhz, guard in readings
             if abs(mhz - guard) < band_search.RESOLUTION_MHZ]
 

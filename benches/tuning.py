@@ -58,19 +58,20 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # search at production test
-    result = band_search.trim(lambda code: measure(folder, code, 0.3, TEST_TEMP, TEST_VDD),
-                              lambda code: measure(folder, code, 1.5, TEST_TEMP, TEST_VDD))
+    # search at production test, at the fast end first
+    fast, slow = band_search.FAST_VTUNE, band_search.SLOW_VTUNE
+    result = band_search.trim(lambda code: measure(folder, code, fast, TEST_TEMP, TEST_VDD),
+                              lambda code: measure(folder, code, slow, TEST_TEMP, TEST_VDD))
     code = result["code"]
     print(f"trim_code = {code}")
     print(f"trim_ok = {int(result['ok'])}")
-    print(f"test_fmax_mhz = {result['f_low_mhz']:.2f}")
-    print(f"test_fmin_mhz = {result['f_high_mhz']:.2f}")
+    print(f"test_fmax_mhz = {result['fmax_mhz']:.2f}")
+    print(f"test_fmin_mhz = {result['fmin_mhz']:.2f}")
     print(f"# {result['reason']}")
 
     # the held code at this corner's supply and temperature
-    names = [f"held_vtune{vtune:g}" for vtune in (0.3, 1.5)]
-    spice_run.run_all(folder, [(name, deck(name, code, vtune, temp, vdd)) for name, vtune in zip(names, (0.3, 1.5))])
+    names = [f"held_vtune{vtune:g}" for vtune in (fast, slow)]
+    spice_run.run_all(folder, [(name, deck(name, code, vtune, temp, vdd)) for name, vtune in zip(names, (fast, slow))])
     fmax, fmin = (frequency_mhz(folder, name) for name in names)
     print(f"fmax_mhz = {fmax:.2f}")
     print(f"fmin_mhz = {fmin:.2f}")
@@ -81,8 +82,8 @@ def main():
 
 def guard_case(result, fmax, fmin):
     """Drift of the held code from test to use, and the worst code that the guards let through."""
-    drift_high = fmax - result["f_low_mhz"]
-    drift_low = fmin - result["f_high_mhz"]
+    drift_high = fmax - result["fmax_mhz"]
+    drift_low = fmin - result["fmin_mhz"]
     return {"drift_fmax_mhz": drift_high, "drift_fmin_mhz": drift_low,
             "guard_fmax_mhz": band_search.HIGH_GUARD_MHZ + drift_high,
             "guard_fmin_mhz": band_search.LOW_GUARD_MHZ + drift_low}

@@ -1,8 +1,8 @@
-// Band trim of zantank at production test, begun by a rising edge of START. With VTUNE held at
-// 0.3 V, an MSB-first binary search over BAND keeps each trial code whose DIV4 count reads at
-// least the high guard, and the chosen code must then read at most the low guard, and no less
-// than the dead-DIV4 floor, with VTUNE held at 1.5 V. DONE rises at the end with BAND holding
-// the code, FAIL set if either edge missed, and VTUNE released to the PLL.
+// Band trim of zantank at production test, begun by a rising edge of START. The frequency rises
+// with VTUNE, so an MSB-first binary search over BAND runs with VTUNE held at 1.5 V and keeps
+// each trial code whose DIV4 count reads at least the high guard. With VTUNE held at 0.3 V the
+// chosen code must then read at most the low guard, and no less than the dead-DIV4 floor. DONE
+// rises at the end with BAND holding the code, FAIL set if either edge missed, and VTUNE released.
 module zt_trim #(
   parameter int WINDOW = 256,
   parameter int REF_MHZ = 32,
@@ -39,7 +39,7 @@ module zt_trim #(
   localparam logic [1:0] VTUNE_HIGH = 2'b10;
 
   typedef enum logic [2:0] {IDLE, SETTLE, OPEN, HOLD, DECIDE} state_t;
-  typedef enum logic [1:0] {SEARCH, CODE_ZERO, CHECK_HIGH} phase_t;
+  typedef enum logic [1:0] {SEARCH, CODE_ZERO, CHECK_LOW} phase_t;
 
   state_t state;
   phase_t phase;
@@ -47,7 +47,7 @@ module zt_trim #(
   logic [1:0] bit_index;
   logic [3:0] code;
   logic start_last;
-  logic fail_low;
+  logic top_missed;
   logic gate;
   logic clear;
   logic [COUNT_BITS-1:0] count_read;
@@ -94,7 +94,7 @@ module zt_trim #(
       bit_index <= '0;
       code <= '0;
       start_last <= 1'b0;
-      fail_low <= 1'b0;
+      top_missed <= 1'b0;
       gate <= 1'b0;
       clear <= 1'b1;
       count_read <= '0;
@@ -111,9 +111,9 @@ module zt_trim #(
             phase <= SEARCH;
             bit_index <= 2'd3;
             code <= '0;
-            fail_low <= 1'b0;
+            top_missed <= 1'b0;
             BAND <= 4'b1000;
-            VTSEL <= VTUNE_LOW;
+            VTSEL <= VTUNE_HIGH;
             DONE <= 1'b0;
             FAIL <= 1'b0;
             timer <= TIMER_BITS'(VTSEL_SETTLE - 1);
@@ -158,26 +158,26 @@ module zt_trim #(
                 bit_index <= bit_index - 1'b1;
                 BAND <= kept | 4'(1 << (bit_index - 1'b1));
               end else if (kept == 0) begin
-                // code 0 is never a trial, so it is read before the 1.5 V edge
+                // code 0 is never a trial, so it is read before the 0.3 V window
                 phase <= CODE_ZERO;
                 BAND <= '0;
               end else begin
-                phase <= CHECK_HIGH;
+                phase <= CHECK_LOW;
                 BAND <= kept;
-                VTSEL <= VTUNE_HIGH;
+                VTSEL <= VTUNE_LOW;
                 timer <= TIMER_BITS'(VTSEL_SETTLE - 1);
               end
             end
 
             CODE_ZERO: begin
-              fail_low <= !accept;
-              phase <= CHECK_HIGH;
-              VTSEL <= VTUNE_HIGH;
+              top_missed <= !accept;
+              phase <= CHECK_LOW;
+              VTSEL <= VTUNE_LOW;
               timer <= TIMER_BITS'(VTSEL_SETTLE - 1);
             end
 
             default: begin
-              FAIL <= fail_low || count_read > COUNT_BITS'(LOW_COUNT) || count_read < COUNT_BITS'(FLOOR_COUNT);
+              FAIL <= top_missed || count_read > COUNT_BITS'(LOW_COUNT) || count_read < COUNT_BITS'(FLOOR_COUNT);
               DONE <= 1'b1;
               VTSEL <= VTUNE_RELEASE;
               state <= IDLE;

@@ -10,8 +10,8 @@ module zt_band_table (
   output logic       div4
 );
 
-  real low_mhz [16];
-  real high_mhz [16];
+  real low_vtune_mhz [16];
+  real high_vtune_mhz [16];
 
   // table file: lines of code, MHz at 0.3 V and MHz at 1.5 V; # starts a comment
   initial begin
@@ -31,8 +31,8 @@ module zt_band_table (
       fields = $sscanf(line, "%d %f %f", code, low, high);
       if (fields != 3 || code < 0 || code > 15 || low <= 0.0 || high <= 0.0)
         $fatal(1, "zt_band_table: %0s: unreadable line: %0s", path, line);
-      low_mhz[code] = low;
-      high_mhz[code] = high;
+      low_vtune_mhz[code] = low;
+      high_vtune_mhz[code] = high;
       rows++;
     end
     $fclose(file);
@@ -45,7 +45,7 @@ module zt_band_table (
     if (!en || $isunknown(band))
       freq_hz = 0.0;
     else
-      freq_hz = 1.0e6 * (low_mhz[band] + (high_mhz[band] - low_mhz[band]) * (vtune - 0.3) / 1.2);
+      freq_hz = 1.0e6 * (low_vtune_mhz[band] + (high_vtune_mhz[band] - low_vtune_mhz[band]) * (vtune - 0.3) / 1.2);
   end
 
   // LO/4, one half period of which is two LO periods

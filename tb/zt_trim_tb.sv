@@ -7,6 +7,8 @@ module zt_trim_tb;
   localparam int CODE_SETTLE = 16;
   localparam int VTSEL_SETTLE = 320;
   localparam int CYCLE_LIMIT = 4000;
+  // the datasheet's settling of the loop filter before a window
+  localparam real VTUNE_MARGIN = 3.0e-3;
   localparam int GIVE_UP = 2 * CYCLE_LIMIT;
 
   logic clk_ref = 1'b0;
@@ -73,11 +75,16 @@ module zt_trim_tb;
   real window_freq_hz;
   logic window_live;
   int windows = 0;
+  logic [1:0] window_vtsel [$];
 
   // Port by port: on a concatenation, $isunknown in Icarus 13 was seen to return 1 with every
   // part of it known.
   function automatic logic unknown_output();
     return $isunknown(band) || $isunknown(done) || $isunknown(fail) || $isunknown(vtsel);
+  endfunction
+
+  function automatic real forced(input logic [1:0] select);
+    return select == 2'b01 ? filter.V_LOW : filter.V_HIGH;
   endfunction
 
   task automatic fault(input string text);
@@ -111,6 +118,9 @@ module zt_trim_tb;
         fault($sformatf("window opened %0d cycles after a VTSEL change", cycle - vtsel_changed));
       if (vtsel !== 2'b01 && vtsel !== 2'b10)
         fault($sformatf("window opened with VTSEL %b", vtsel));
+      else if (vtune > forced(vtsel) + VTUNE_MARGIN || vtune < forced(vtsel) - VTUNE_MARGIN)
+        fault($sformatf("window opened with VTUNE at %.4f V for VTSEL %b", vtune, vtsel));
+      window_vtsel.push_back(vtsel);
       window_opened <= cycle;
       window_live <= en;
     end
@@ -143,7 +153,7 @@ module zt_trim_tb;
     if (die != "never" && die != "before_last" && die != "in_last")
       $fatal(1, "zt_trim_tb: +die=%0s is none of never, before_last, in_last", die);
     if (die != "never") begin
-      wait (vtsel === 2'b10);
+      wait (vtsel === 2'b01);
       if (die == "in_last") begin
         @(posedge dut.gate);
         repeat (WINDOW / 2) @(posedge clk_ref);
@@ -226,6 +236,13 @@ module zt_trim_tb;
       fault($sformatf("FAIL %b, expected %0d", fail, expect_fail));
     if (vtsel !== 2'b00)
       fault($sformatf("VTSEL %b after DONE, expected 00", vtsel));
+
+    // every search window at 1.5 V, where the codes are fastest, and the last one at 0.3 V
+    if (window_vtsel.size() < 2 || window_vtsel[$] !== 2'b01)
+      fault("the last window was not at VTUNE 0.3 V");
+    for (int index = 0; index + 1 < window_vtsel.size(); index++)
+      if (window_vtsel[index] !== 2'b10)
+        fault($sformatf("search window %0d at VTSEL %b, not 10", index, window_vtsel[index]));
 
     // START still high: nothing may restart
     repeat (VTSEL_SETTLE + WINDOW) @(posedge clk_ref);

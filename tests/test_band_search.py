@@ -57,31 +57,40 @@ def test_only_code_0_above_target():
 
 def test_trim_passes():
     result = band_search.trim(table(2700.0), table(2580.0), TARGET, CEILING)
-    assert (result["code"], result["f_low_mhz"], result["f_high_mhz"], result["ok"]) == (6, 2502.0, 2382.0, True)
+    assert (result["code"], result["fmax_mhz"], result["fmin_mhz"], result["ok"]) == (6, 2502.0, 2382.0, True)
+    assert "2382.0 up to 2502.0" in result["reason"]
 
 
 def test_code_0_below_target_fails():
     result = band_search.trim(table(2480.0), table(2360.0), TARGET, CEILING)
     assert result["code"] == 0
     assert not result["ok"]
-    assert "below 2494" in result["reason"]
+    assert "at VTUNE 1.5 V, below 2494" in result["reason"]
 
 
-def test_high_end_above_ceiling_fails():
+def test_slow_end_above_ceiling_fails():
     result = band_search.trim(table(2700.0), table(2600.0), TARGET, CEILING)
     assert result["code"] == 6
-    assert result["f_high_mhz"] == 2402.0
+    assert result["fmin_mhz"] == 2402.0
     assert not result["ok"]
-    assert "above 2390" in result["reason"]
+    assert "at VTUNE 0.3 V, above 2390" in result["reason"]
 
 
 def test_tables_in_both_orders():
-    low, high = table(2700.0), table(2580.0)
-    assert band_search.trim(low, high, TARGET, CEILING)["ok"]
+    fast, slow = table(2700.0), table(2580.0)
+    assert band_search.trim(fast, slow, TARGET, CEILING)["ok"]
 
-    # swapped, the search runs on the 1.5 V table and picks code 2, whose 0.3 V reading is far too high
-    swapped = band_search.trim(high, low, TARGET, CEILING)
-    assert (swapped["code"], swapped["f_high_mhz"], swapped["ok"]) == (2, 2634.0, False)
+    # swapped, the search runs on the 0.3 V table and picks code 2, whose 1.5 V reading is far too high
+    swapped = band_search.trim(slow, fast, TARGET, CEILING)
+    assert (swapped["code"], swapped["fmin_mhz"], swapped["ok"]) == (2, 2634.0, False)
+
+
+def test_search_reads_only_the_fast_end_and_closes_at_the_slow_end():
+    fast, fast_calls = counted(table(2700.0))
+    slow, slow_calls = counted(table(2580.0))
+    band_search.trim(fast, slow, TARGET, CEILING)
+    assert fast_calls == [8, 4, 6, 7]
+    assert slow_calls == [6]
 
 
 # bad readings
@@ -117,8 +126,8 @@ def test_search_defaults_to_the_guards():
 # the guard case that the tuning bench prints
 
 def test_guard_case_moves_each_guard_by_its_own_edge_drift():
-    # at test the code spans 2540 to 2300 MHz; in use the top falls 30 MHz and the bottom rises 20 MHz
-    case = tuning.guard_case({"f_low_mhz": 2540.0, "f_high_mhz": 2300.0}, 2510.0, 2320.0)
+    # at test the code spans 2300 to 2540 MHz; in use the top falls 30 MHz and the bottom rises 20 MHz
+    case = tuning.guard_case({"fmax_mhz": 2540.0, "fmin_mhz": 2300.0}, 2510.0, 2320.0)
     assert case["drift_fmax_mhz"] == pytest.approx(-30.0)
     assert case["drift_fmin_mhz"] == pytest.approx(20.0)
     assert case["guard_fmax_mhz"] == pytest.approx(band_search.HIGH_GUARD_MHZ - 30.0)
@@ -126,11 +135,11 @@ def test_guard_case_moves_each_guard_by_its_own_edge_drift():
 
 
 def test_guard_case_with_the_edges_swapped_reads_other_drifts():
-    case = tuning.guard_case({"f_low_mhz": 2300.0, "f_high_mhz": 2540.0}, 2510.0, 2320.0)
+    case = tuning.guard_case({"fmax_mhz": 2300.0, "fmin_mhz": 2540.0}, 2510.0, 2320.0)
     assert case["drift_fmax_mhz"] == pytest.approx(210.0)
     assert case["drift_fmin_mhz"] == pytest.approx(-220.0)
 
 
 def test_guard_case_without_a_test_reading_fails():
     with pytest.raises(KeyError):
-        tuning.guard_case({"f_low_mhz": 2540.0}, 2510.0, 2320.0)
+        tuning.guard_case({"fmax_mhz": 2540.0}, 2510.0, 2320.0)

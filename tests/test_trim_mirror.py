@@ -21,8 +21,8 @@ def random_band(generator):
     rows = []
     for code in range(16):
         units = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
-        low = top / (1 + unit * units) ** 0.5
-        rows.append((code, low, low * ratio * generator.uniform(0.99, 1.01)))
+        fast = top / (1 + unit * units) ** 0.5
+        rows.append((code, fast * ratio * generator.uniform(0.99, 1.01), fast))
     return rows
 
 
@@ -87,8 +87,16 @@ def test_band_with_short_bit_3_gives_the_mirror_code(testbench):
 
 def test_placed_band_puts_the_code_where_asked():
     rows = logic.placed(6, 2538.0, 2290.0)
-    assert rows[6][1:] == pytest.approx((2538.0, 2290.0))
-    assert all(low > next_low for (_, low, _), (_, next_low, _) in zip(rows, rows[1:]))
+    assert rows[6][1:] == pytest.approx((2290.0, 2538.0))
+    assert all(fast > next_fast for (_, _, fast), (_, _, next_fast) in zip(rows, rows[1:]))
+
+
+def test_mirror_searches_the_fast_column():
+    rows = logic.placed(6, 2555.0, 2300.0)
+    assert trim_sim.ends(rows)[0][6] == pytest.approx(2555.0)
+    assert trim_sim.mirror(rows) == (6, 0)
+    # the same band with its columns swapped has no code that reaches the high guard at 1.5 V
+    assert trim_sim.mirror([(code, fast, slow) for code, slow, fast in rows]) == (0, 1)
 
 
 def test_mirror_on_a_known_band():
@@ -101,9 +109,11 @@ def test_mirror_on_a_known_band():
 
 def test_near_guard_names_only_what_the_trim_reads():
     rows = logic.placed(6, band_search.HIGH_GUARD_MHZ + 1.0, 2290.0)
-    assert trim_sim.near_guard(rows) == [(6, 0.3, band_search.HIGH_GUARD_MHZ + 1.0)]
+    assert trim_sim.near_guard(rows) == [(6, 1.5, band_search.HIGH_GUARD_MHZ + 1.0)]
+    rows = logic.placed(6, 2555.0, band_search.LOW_GUARD_MHZ - 1.0)
+    assert trim_sim.near_guard(rows) == [(6, 0.3, band_search.LOW_GUARD_MHZ - 1.0)]
     rows = logic.placed(6, 2555.0, 2300.0)
-    rows[12] = (12, 2400.0, band_search.LOW_GUARD_MHZ)
+    rows[12] = (12, band_search.LOW_GUARD_MHZ, 2400.0)
     assert trim_sim.near_guard(rows) == []
 
 

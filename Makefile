@@ -30,11 +30,15 @@ crossings:
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
 
 # every band code at both tuning ends on transistors at tt, ss and ff, into tests/cases for the
-# logic bench, outside CI (32 transients a corner)
+# logic bench, outside CI (32 transients a corner); BAND_CORE=schematic runs the schematic core
+# while the extraction is out of date, and the tables say which core they came from
+BAND_CORE ?= extracted
 band-tables:
 	@for corner in tt ss ff; do \
-	  signoff sim $(CROSSINGS) bandtable --corner $$corner --samples 0 --out build/band_tables/$$corner || exit 1; \
-	  cp build/band_tables/$$corner/spec/bandtable/$$corner/band.table tests/cases/band_$$corner.table; \
+	  signoff sim -j 1 $(CROSSINGS) bandtable --corner $$corner --samples 0 $(if $(filter schematic,$(BAND_CORE)),--schematic) \
+	    --out build/band_tables/$$corner || exit 1; \
+	  { echo "# $(BAND_CORE) core (make band-tables BAND_CORE=$(BAND_CORE))"; \
+	    cat build/band_tables/$$corner/spec/bandtable/$$corner/band.table; } > tests/cases/band_$$corner.table; \
 	done
 
 # phasenoise on a copy of the project with the vbp filter capacitor halved

@@ -95,8 +95,10 @@ def main():
     path = os.path.join(folder, "model.params")
     model_params.write(path, params)
     results = model_params.evaluate(folder, path, [(code, vtune, vdd, temp) for code, vtune in cases])
-    model_mhz = [checked_mhz(hz / 1e6, f"model at code {code}, VTUNE {vtune:g} V") for (hz, _), (code, vtune) in
+    model_mhz = [checked_mhz(hz / 1e6, f"model at code {code}, VTUNE {vtune:g} V") for (hz, _, _), (code, vtune) in
                  zip(results, cases)]
+    reference_case = [(model_params.REFERENCE_CODE, model_params.REFERENCE_VTUNE, vdd, temp)]
+    ((_, _, model_gate),) = model_params.evaluate(folder, path, reference_case, "reference")
     transistor_mhz = [frequency_mhz(folder, name) for name in names]
 
     for (code, vtune), model, transistor in zip(cases, model_mhz, transistor_mhz):
@@ -104,6 +106,12 @@ def main():
               f"{100.0 * (model / transistor - 1.0):+.3f}%")
     error, (code, vtune), model, transistor = worst_case(cases, model_mhz, transistor_mhz)
     print(f"reference_mhz = {reference['frequency'] / 1e6:.3f}")
+    print(f"reference_gate_v = {reference['gate_mean']:.4f}")
+    print(f"model_gate_v = {model_gate:.4f}")
+    print(f"rest_cm_v = {reference['rest_cm']:.4f}")
+    print(f"model_rest_cm_v = {params['rest_cm']:.4f}")
+    print(f"coupling_cap_pf = {params['coupling_cap'] * 1e12:.4f}")
+    print(f"inductor_resistance_ohm = {params['inductor_resistance']:.4f}")
     print(f"pair_extra_cond_ms = {extra_cond * 1e3:.4f}")
     print(f"pair_extra_cap_ff = {extra_cap * 1e15:.3f}")
     print(f"freq_err_pct = {error:.4f}")
@@ -112,10 +120,23 @@ def main():
     print(f"worst_model_mhz = {model:.3f}")
     print(f"worst_transistor_mhz = {transistor:.3f}")
 
+    # The transistor runs keep the gates' charge from the operating point, and in use the 1 Mohm
+    # brings their mean to VB within microseconds, so the model prints that case beside them.
+    settled = dict(params, gate_hold=0)
+    settled_path = os.path.join(folder, "settled.params")
+    model_params.write(settled_path, settled)
+    settled_cases = [(code, vtune) for code in (0, 8, 15) for vtune in VTUNES]
+    settled_runs = model_params.evaluate(folder, settled_path, [(code, vtune, vdd, temp) for code, vtune in settled_cases],
+                                         "settled")
+    for (code, vtune), (hz, _, gate) in zip(settled_cases, settled_runs):
+        held = model_mhz[cases.index((code, vtune))]
+        print(f"# gates settled at VB ({gate:.4f} V): code {code:2d}, VTUNE {vtune:.1f} V: model {hz / 1e6:8.2f} MHz, "
+              f"{100.0 * (hz / 1e6 / held - 1.0):+.3f}% from the held gates")
+
     # tuning curves at the corner, model only
     curve_cases = [(code, vtune) for code in CODES for vtune in CURVE_VTUNES]
     curve = model_params.evaluate(folder, path, [(code, vtune, vdd, temp) for code, vtune in curve_cases], "tuning")
-    curve_mhz = [checked_mhz(hz / 1e6, f"model at code {code}, VTUNE {vtune:g} V") for (hz, _), (code, vtune) in
+    curve_mhz = [checked_mhz(hz / 1e6, f"model at code {code}, VTUNE {vtune:g} V") for (hz, _, _), (code, vtune) in
                  zip(curve, curve_cases)]
     write_tuning(os.path.join(folder, "tuning.dat"), curve_cases, curve_mhz)
 

@@ -28,7 +28,9 @@ F_AC = 2.44e9
 F_TAIL = 1e6
 
 # grids
-VARACTOR_U = (-1.2, 2.0, 0.02)
+# VTUNE runs past both ends of its range by the gates' swing, so that the C-V table covers every
+# gate-to-well voltage of a cycle; at -0.4 V the wells' junction to the substrate barely conducts.
+VTUNE_SWEEP = (-0.4, 2.4, 0.02)
 FREQUENCIES = (1.5e9, 24e9, 0.5e9)
 PAIR_X_STEP = 0.05
 PAIR_CM_STEP = 0.04
@@ -49,9 +51,9 @@ TRANSIENT = """* zantank oscillator for the model's reference: swing, common mod
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)
 tran 4p {stop} 0 4p
-wrdata {name}.dat v(outp) v(outn)
+wrdata {name}.dat v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)
 .endc
 .end
 """
@@ -81,7 +83,7 @@ CLOP lo_p 0 20f
 CLON lo_n 0 20f
 """
 
-TANK = """* zantank tank side for the model: varactor C-V, fixed part, bits and common mode
+TANK = """* zantank tank side for the model: varactor C-V, coupling, fixed part, bits and common mode
 """ + COMMON + """
 * pair parked at the tank's common mode, apart from the tank
 VPAIR pair_src 0 {vcm}
@@ -96,17 +98,18 @@ IDIFF tn tp dc 0 ac 1
 ICMP 0 tp dc 0 ac 0
 ICMN 0 tn dc 0 ac 0
 
-* the inductor alone
+* the inductor alone, without the route to it
 XLONE lp ln zt_inductor
 ILONE ln lp dc 0 ac 1
 RLONE ln 0 1meg
 
 .nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
-* Every operating point starts with gmin stepping (noopiter). Near the negative end of the C-V
-* sweep (VTUNE about -0.5 V) a plain Newton step once overflowed the kit varactor's cosh, which
-* ngspice reports as an error even though gmin stepping then converges.
+* Every operating point starts with gmin stepping (noopiter). Near the ends of the C-V sweep a
+* plain Newton step once overflowed the kit varactor's cosh, which ngspice reports as an error
+* even though gmin stepping then converges.
 .option reltol=1e-5 noopiter
 .csparam vsup = {{vdd}}
+.csparam route = {{route_r}}
 .control
 {steps}
 .endc
@@ -146,11 +149,15 @@ def transient_deck(name, temp=None, vdd=None):
 
 
 def read_transient(folder, name):
-    """Frequency, fundamental differential amplitude and mean common mode over whole periods after SETTLE."""
+    """Frequency, fundamental differential amplitude and mean common mode over whole periods after SETTLE,
+    the common mode at rest (the operating point the run starts from), and the gates' mean."""
     table = waveform.read_table(os.path.join(folder, name + ".dat"))
     t = table["time"]
     p = waveform.column(table, "outp")
     n = waveform.column(table, "outn")
+    gates = (waveform.column(table, "xvco.xtank.gp") + waveform.column(table, "xvco.xtank.gn")) / 2
+    if t[0] != 0.0:
+        raise ValueError(f"{name}: the run starts at {t[0]:g} s, not at its operating point")
     edges = waveform.rising_edges(t, p - n, 0.0, 0.05)
     edges = edges[edges >= SETTLE]
     if len(edges) < 10:
@@ -163,14 +170,17 @@ def read_transient(folder, name):
     vn = np.interp(sample, t, n)
     phase = 2 * math.pi * frequency * (sample - edges[0])
     fundamental = 2 * np.mean((vp - vn) * np.exp(-1j * phase))
-    return {"frequency": frequency, "amplitude": abs(fundamental), "common_mode": float(np.mean((vp + vn) / 2))}
+    return {"frequency": frequency, "amplitude": abs(fundamental), "common_mode": float(np.mean((vp + vn) / 2)),
+            "rest_cm": float((p[0] + n[0]) / 2), "gate_mean": float(np.mean(np.interp(sample, t, gates)))}
 
 
 # tank deck
 
 def tank_deck(vcm, temp=None, vdd=None):
-    u_values = grid(*VARACTOR_U)
+    vtunes = grid(*VTUNE_SWEEP)
     frequencies = grid(*FREQUENCIES)
+    tank = "v(tp)-v(tn)"
+    gate = "v(xvco.xtank.gp)-v(xvco.xtank.gn)"
     steps = []
 
     def ac_at(frequency):
@@ -186,41 +196,43 @@ def tank_deck(vcm, temp=None, vdd=None):
             show(label, expression)
         steps.append("destroy")
 
-    # differential C-V of the whole tank at code 0
-    for u in u_values:
-        steps.append(f"alter VTUNE dc = {vcm + u:.4f}")
-        ac_then(F_AC, (f"cv {u:.4f}", "v(tp)-v(tn)"))
+    # supply, the route's resistance from the header, and VB where the gates rest
+    steps.append("op\nlet vb = v(xvco.xtank.gp)\necho supply $&vsup\necho route_r $&route\necho gate_bias $&vb\ndestroy")
 
-    # the inductor alone, and the tank over frequency with the varactor at its low end
-    steps.append(f"alter VTUNE dc = {vcm + u_values[0]:.4f}")
+    # differential C-V of the whole tank at code 0, with the gates' share of the swing
+    steps.append("alter RTUNE = 0.001")
+    for vtune in vtunes:
+        steps.append(f"alter VTUNE dc = {vtune:.4f}")
+        ac_then(F_AC, (f"cv {vtune:.4f}", tank), (f"gate {vtune:.4f}", gate))
+
+    # the inductor alone, and the tank over frequency with the varactors at their low end
+    steps.append(f"alter VTUNE dc = {vtunes[-1]:.4f}")
     ac_then(F_AC, ("inductor", "v(lp)-v(ln)"))
     for frequency in frequencies:
-        ac_then(frequency, (f"low {frequency:.6g}", "v(tp)-v(tn)"), (f"inductor_at {frequency:.6g}", "v(lp)-v(ln)"))
+        ac_then(frequency, (f"low {frequency:.6g}", tank), (f"gate_at {frequency:.6g}", gate),
+                (f"inductor_at {frequency:.6g}", "v(lp)-v(ln)"))
 
     # bits one at a time, differential at F_AC and common mode over frequency with VTUNE held
-    steps.append("alter RTUNE = 0.001")
     for bit in [None, 0, 1, 2, 3]:
         if bit is not None:
             steps.append(f"alter VB{bit} dc = vsup")
         label = "code0" if bit is None else f"bit{bit}"
         steps.append("alter IDIFF acmag = 1\nalter ICMP acmag = 0\nalter ICMN acmag = 0")
-        ac_then(F_AC, (f"{label} diff", "v(tp)-v(tn)"), (f"{label} inductor", "v(lp)-v(ln)"))
+        ac_then(F_AC, (f"{label} diff", tank), (f"{label} inductor", "v(lp)-v(ln)"))
         steps.append("alter IDIFF acmag = 0\nalter ICMP acmag = 0.5\nalter ICMN acmag = 0.5")
         for frequency in frequencies:
-            ac_then(frequency, (f"{label} cm {frequency:.6g}", "(v(tp)+v(tn))/2"))
+            shown = [(f"{label} cm {frequency:.6g}", "(v(tp)+v(tn))/2")]
+            if bit is None:
+                shown.append((f"{label} cm gate {frequency:.6g}", "(v(xvco.xtank.gp)+v(xvco.xtank.gn))/2"))
+            ac_then(frequency, *shown)
         if bit is not None:
             steps.append(f"alter VB{bit} dc = 0")
 
-    # The varactors' gates and VTUNE's own capacitance to ground: the common mode with VTUNE
-    # floating and held, and VTUNE's admittance with the tank nodes held.
-    steps.append("alter RTUNE = 2000")
-    ac_then(F_AC, ("cm floating", "(v(tp)+v(tn))/2"))
-    steps.append("alter RTUNE = 0.001")
-    ac_then(F_AC, ("cm held", "(v(tp)+v(tn))/2"))
-    steps.append("alter RTUNE = 2000")
+    # VTUNE's own capacitance to ground at twice the carrier, where its ripple is, with the tank
+    # nodes held and the gates read to take the varactors' share away
     steps.append("alter ICMP acmag = 0\nalter ICMN acmag = 0\nalter ILONE acmag = 0\nalter RCMP = 0.01\nalter RCMN = 0.01")
-    steps.append("alter VTUNE acmag = 1")
-    ac_then(F_AC, ("vtune", "(v(vtune_src)-v(vtune))/2000/v(vtune)"))
+    steps.append(f"alter RTUNE = 2000\nalter VTUNE dc = {REFERENCE_VTUNE:.4f}\nalter VTUNE acmag = 1")
+    ac_then(2 * F_AC, ("vtune", "(v(vtune_src)-v(vtune))/2000/v(vtune)"), ("vtune gate", "v(xvco.xtank.gp)/v(vtune)"))
 
     return TANK.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
                        steps="\n".join(steps))
@@ -238,56 +250,96 @@ def _values(log, label):
     return value
 
 
+def _scalar(log, label, run="tank run"):
+    found = re.findall(r"^" + re.escape(label) + r"\s+(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{run}: {len(found)} lines of {label!r}, 1 expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{run}: {label!r} reads {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{run}: {label!r} reads {value}")
+    return value
+
+
+# The coupling capacitor is found from the C-V sweep by a straight-line fit, so a branch that is
+# not a capacitor in series with the gate shows up as a bad fit.
+COUPLING_FIT_LIMIT = 1e-15
+
+
+def coupling(c_tank, gate_ratio):
+    """Coupling capacitance and the fixed differential capacitance, from the tank's capacitance and
+    the gates' share of the swing over the C-V sweep.
+
+    Each branch admits jwCc(1 - r) at a node, where r is the gate's swing over the node's, so the
+    tank reads C_fixed + Cc Re(1 - r) / 2 differentially.
+    """
+    x = np.real(1 - np.asarray(gate_ratio)) / 2
+    c_tank = np.asarray(c_tank)
+    if np.ptp(x) < 1e-3:
+        raise ValueError("tank run: the gates' share of the swing does not move with VTUNE")
+    design = np.column_stack([np.ones_like(x), x])
+    (fixed, cc), *_ = np.linalg.lstsq(design, c_tank, rcond=None)
+    worst = float(np.max(np.abs(design @ np.array([fixed, cc]) - c_tank)))
+    if not cc > 0 or worst > COUPLING_FIT_LIMIT:
+        raise ValueError(f"tank run: the varactor branches are no coupling capacitor in series with the gates "
+                         f"(fit {cc * 1e12:.3f} pF, off by up to {worst * 1e15:.3f} fF)")
+    return float(cc), float(fixed)
+
+
 def read_tank(log):
     """Model parameters of the tank side from the log of tank_deck."""
-    u_values = grid(*VARACTOR_U)
+    vtunes = grid(*VTUNE_SWEEP)
     frequencies = grid(*FREQUENCIES)
     w0 = 2 * math.pi * F_AC
     bias = 1 / 200e3    # the two 100 kohm common-mode resistors, differentially
     params = {}
 
-    # inductor
-    z_inductor = _values(log, "inductor")
+    # The route to the inductor is in series with it inside zantank_vco, and its resistance is the
+    # header's route_r, so it joins the inductor's loss.
+    route_r = _scalar(log, "route_r")
+    if route_r < 0:
+        raise ValueError(f"tank run: route_r is {route_r:g} ohm")
+    vdd = _scalar(log, "supply")
+    gate_bias = _scalar(log, "gate_bias")
+    if not 0 < gate_bias < vdd:
+        raise ValueError(f"tank run: the gates rest at {gate_bias:g} V on a {vdd:g} V supply")
+
+    z_inductor = _values(log, "inductor") + route_r
     params["inductance"] = z_inductor.imag / w0
     params["inductor_resistance"] = z_inductor.real
 
     def lump(label, z_label):
-        """Differential admittance of the tank without its inductor and bias resistors."""
-        return 1 / _values(log, label) - 1 / _values(log, z_label) - bias
+        """Differential admittance of the tank without its inductor, route and bias resistors."""
+        return 1 / _values(log, label) - 1 / (_values(log, z_label) + route_r) - bias
 
-    # C-V of the tank without the inductor, as series C and R
-    y_cv = np.array([1 / _values(log, f"cv {u:.4f}") - 1 / z_inductor - bias for u in u_values])
-    c_parallel = y_cv.imag / w0
+    # coupling capacitor, then each gate's admittance to the wells, jwCc(1 - r) / r, as a series C and R
+    y_cv = np.array([1 / _values(log, f"cv {v:.4f}") - 1 / z_inductor - bias for v in vtunes])
+    ratio = np.array([_values(log, f"gate {v:.4f}") / _values(log, f"cv {v:.4f}") for v in vtunes])
+    cc, _ = coupling(y_cv.imag / w0, ratio)
+    params["coupling_cap"] = cc
+    params["gate_bias_ratio"] = gate_bias / vdd
+    y_gate = 1j * w0 * cc * (1 - ratio) / ratio
 
-    # With the tank nodes held, VTUNE sees both varactors (each node to VTUNE, at the low end)
-    # and its own capacitance to ground, c_vtune = 2 c_node + c_ground. Holding VTUNE adds to the
-    # tank's common mode 2 c_node less the series pair that a floating VTUNE left there,
-    # (2 c_node)^2 / c_vtune.
-    c_vtune = _values(log, "vtune").imag / w0
-    cm_held = 1 / _values(log, "cm held")
-    cm_floating = 1 / _values(log, "cm floating")
-    added = (cm_held - cm_floating).imag / w0
-    if not (c_vtune > 0 and added > 0):
-        raise ValueError(f"tank run: VTUNE reads {c_vtune:g} F and holding it adds {added:g} F")
-    node_low = math.sqrt(added * c_vtune) / 2
-    params["vtune_cap"] = c_vtune - 2 * node_low
-    varactor_low = node_low / 2
+    # the table runs up the gate-to-well voltage, so down VTUNE
+    order = np.argsort(gate_bias - vtunes)
+    u = (gate_bias - vtunes)[order]
+    params["varactor_u_first"] = float(u[0])
+    params["varactor_u_step"] = VTUNE_SWEEP[2]
+    params["varactor_points"] = len(u)
+    for index, y in enumerate(y_gate[order]):
+        params[f"varactor_cap_{index}"] = -1 / (w0 * (1 / y).imag)
+        params[f"varactor_res_{index}"] = max((1 / y).real, 0.0)
 
-    # fixed part over frequency: the tank with the varactor at its low end, less that varactor
+    # fixed part over frequency: the tank at the varactors' low end, less both branches
     for index, frequency in enumerate(frequencies):
-        y_low = 1 / _values(log, f"low {frequency:.6g}") - 1 / _values(log, f"inductor_at {frequency:.6g}") - bias
         w = 2 * math.pi * frequency
-        params[f"fixed_cap_{index}"] = y_low.imag / w - varactor_low
+        low = _values(log, f"low {frequency:.6g}")
+        branch = 1j * w * cc * (1 - _values(log, f"gate_at {frequency:.6g}") / low)
+        y_low = 1 / low - 1 / (_values(log, f"inductor_at {frequency:.6g}") + route_r) - bias - branch / 2
+        params[f"fixed_cap_{index}"] = y_low.imag / w
         params[f"fixed_cond_{index}"] = y_low.real
-
-    # varactor: node-to-VTUNE capacitance, and series loss of what it adds to the tank
-    fixed_low = c_parallel[0] - varactor_low
-    loss_low = y_cv.real[0]
-    for index, u in enumerate(u_values):
-        differential = c_parallel[index] - fixed_low
-        params[f"varactor_cap_{index}"] = 2 * differential
-        extra_loss = max(y_cv.real[index] - loss_low, 0.0)
-        params[f"varactor_res_{index}"] = extra_loss / (w0 * differential) ** 2
 
     # bits, as series C and R of what each adds, and their common-mode capacitance
     y_code0 = lump("code0 diff", "code0 inductor")
@@ -301,11 +353,20 @@ def read_tank(log):
         cm_added = [(1 / _values(log, f"bit{bit} cm {f:.6g}") - 2 / 100e3 - cm_code0[f]).imag / (2 * math.pi * f)
                     for f in frequencies if 4e9 <= f <= 20e9]
         params[f"cm_cap_bit{bit}"] = float(np.mean(cm_added))
-    # common mode of the tank without its varactors, which the model takes apart
+
+    # common mode of the tank without its varactor branches, which the model takes apart
     for index, frequency in enumerate(frequencies):
-        y = cm_code0[frequency]
-        params[f"cm_cap_{index}"] = y.imag / (2 * math.pi * frequency) - 2 * node_low
+        w = 2 * math.pi * frequency
+        node = _values(log, f"code0 cm {frequency:.6g}")
+        branch = 1j * w * cc * (1 - _values(log, f"code0 cm gate {frequency:.6g}") / node)
+        y = cm_code0[frequency] - 2 * branch
+        params[f"cm_cap_{index}"] = y.imag / w
         params[f"cm_cond_{index}"] = y.real
+
+    # VTUNE's own capacitance: what VTUNE admits, less the two branches to the held tank
+    w2 = 2 * w0
+    y_vtune = _values(log, "vtune") - 2j * w2 * cc * _values(log, "vtune gate")
+    params["vtune_cap"] = y_vtune.imag / w2
     return params
 
 
@@ -346,6 +407,9 @@ def pair_deck(vcm, amplitude, temp=None, vdd=None):
         steps.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
         steps.append("let y = (v(p_src)-v(ap)+v(n_src)-v(an))/((v(ap)+v(an))/2)\nlet yr = real(y)\nlet yi = imag(y)")
         steps.append(f"echo cm {frequency:.6g} $&yr $&yi\ndestroy")
+
+    # The tank has no DC path of its own, so at rest its nodes sit where the pair alone settles.
+    steps.append("alter RP = 1e12\nalter RN = 1e12\nop\nlet rest = (v(ap)+v(an))/2\necho rest_cm $&rest\ndestroy")
     return PAIR.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
                        steps="\n".join(steps))
 
@@ -410,7 +474,8 @@ def read_pair(log, vcm, amplitude):
     capacitance = admittance.imag / w0
     flipped = slice(None, None, -1)
     params = {"pair_x_first": xs[0], "pair_x_step": PAIR_X_STEP, "pair_x_points": len(xs),
-              "pair_cm_first": cms[0], "pair_cm_step": PAIR_CM_STEP, "pair_cm_points": len(cms)}
+              "pair_cm_first": cms[0], "pair_cm_step": PAIR_CM_STEP, "pair_cm_points": len(cms),
+              "rest_cm": _scalar(log, "rest_cm", "pair run")}
     self_current = (current[:, :, 0] + current[:, flipped, 1]) / 2
     self_cap = (capacitance[:, :, 0, 0] + capacitance[:, flipped, 1, 1]) / 2
     cross_cap = (capacitance[:, :, 0, 1] + capacitance[:, flipped, 1, 0]) / 2
@@ -465,12 +530,13 @@ def read_pair(log, vcm, amplitude):
 # the whole file
 
 def header_params(temp, vdd, reference):
-    u = VARACTOR_U
+    # Every transient starts from the operating point, and over its 40 to 60 ns the gates keep the
+    # charge they had at rest, since the 1 Mohm to VB takes microseconds to move them. The file is
+    # fitted to such a transient, so its gates hold that charge until make() says otherwise.
     f = FREQUENCIES
     return {"vdd_ref": vdd, "temp_ref": temp,
             "start_amplitude": reference["amplitude"], "start_cm": reference["common_mode"],
-            "harmonics": HARMONICS, "pair_extra_cond": 0.0, "pair_extra_cap": 0.0,
-            "varactor_u_first": u[0], "varactor_u_step": u[2], "varactor_points": len(grid(*u)),
+            "harmonics": HARMONICS, "pair_extra_cond": 0.0, "pair_extra_cap": 0.0, "gate_hold": 1,
             "freq_first": f[0], "freq_step": f[2], "freq_points": len(grid(*f))}
 
 
@@ -530,7 +596,7 @@ def calibrate(folder, sets, temp, vdd, reference):
         trial["pair_extra_cond"], trial["pair_extra_cap"] = float(values[0]), float(values[1])
         path = os.path.join(folder, f"model_fit_{tag}.params")
         write(path, trial)
-        ((hz, swing),) = evaluate(folder, path, case, f"fit_{tag}")
+        ((hz, swing, _),) = evaluate(folder, path, case, f"fit_{tag}")
         return np.array([hz, swing]) / target - 1
 
     values = np.zeros(2)
@@ -551,8 +617,9 @@ def calibrate(folder, sets, temp, vdd, reference):
 def add_terms(folder, sets, temp, vdd):
     """Supply and temperature terms of the fixed part, from the model at the reference case on each set.
 
-    The model's frequency at each step is turned into the total capacitance that the lossy
-    inductor resonates with, and the change of that capacitance is put on the fixed part.
+    At each step the model's frequency on the step's own set and on the base set is turned into
+    the total capacitance that the lossy inductor resonates with, and the difference is put on
+    the fixed part. The base set already moves VB with the supply, so that part is not counted twice.
     """
     vdd_step, temp_step = steps_to_test(temp, vdd)
     base = sets["base"]
@@ -560,14 +627,15 @@ def add_terms(folder, sets, temp, vdd):
     for label, params in sets.items():
         paths[label] = os.path.join(folder, f"model_{label}.params")
         write(paths[label], params)
-    total = {}
-    for label, (t, v) in (("base", (temp, vdd)), ("vdd", (temp, vdd + vdd_step)), ("temp", (temp + temp_step, vdd))):
-        ((hz, _),) = evaluate(folder, paths[label], [(REFERENCE_CODE, REFERENCE_VTUNE, v, t)], f"terms_{label}")
+
+    def total(label, t, v):
+        ((hz, _, _),) = evaluate(folder, paths[label], [(REFERENCE_CODE, REFERENCE_VTUNE, v, t)], f"terms_{label}_{t:g}_{v:g}")
         w = 2 * math.pi * hz
         inductance, resistance = sets[label]["inductance"], sets[label]["inductor_resistance"]
-        total[label] = 1 / (inductance * (w * w + (resistance / inductance) ** 2))
-    base["cap_per_volt"] = (total["vdd"] - total["base"]) / vdd_step
-    base["cap_per_kelvin"] = (total["temp"] - total["base"]) / temp_step
+        return 1 / (inductance * (w * w + (resistance / inductance) ** 2))
+
+    base["cap_per_volt"] = (total("vdd", temp, vdd + vdd_step) - total("base", temp, vdd + vdd_step)) / vdd_step
+    base["cap_per_kelvin"] = (total("temp", temp + temp_step, vdd) - total("base", temp + temp_step, vdd)) / temp_step
     return base
 
 
@@ -586,7 +654,7 @@ def write(path, params):
 # the model in Icarus
 
 def evaluate(folder, params_path, cases, name="model"):
-    """Model frequency in Hz and fundamental swing in V at each (code, vtune, vdd, temp) case."""
+    """Model frequency in Hz, fundamental swing in V and mean gate voltage in V at each (code, vtune, vdd, temp) case."""
     cases_path = os.path.join(folder, name + ".cases")
     with open(cases_path, "w") as handle:
         for code, vtune, vdd, temp in cases:
@@ -608,7 +676,7 @@ def evaluate(folder, params_path, cases, name="model"):
     results = []
     for index in range(len(cases)):
         values = []
-        for quantity in ("freq_hz", "swing_v"):
+        for quantity in ("freq_hz", "swing_v", "gate_v"):
             found = re.findall(rf"^case {index} {quantity} (\S+)$", run.stdout, re.MULTILINE)
             if len(found) != 1:
                 raise RuntimeError(f"the model printed {len(found)} {quantity} for case {index}")
@@ -617,8 +685,11 @@ def evaluate(folder, params_path, cases, name="model"):
     return results
 
 
-def make(folder, path, temp=None, vdd=None, workers=4, prefix="model"):
-    """Run every simulation that the file needs at (temp, vdd), default the corner's own, and write it."""
+def make(folder, path, temp=None, vdd=None, workers=4, prefix="model", settled=False):
+    """Run every simulation that the file needs at (temp, vdd), default the corner's own, and write it.
+
+    With settled set, the file puts the gates' mean at VB, as in use, once fitted with them held.
+    """
     temp, vdd = condition(temp, vdd)
     name = f"{prefix}_reference"
     spice_run.run(folder, name, transient_deck(name, temp, vdd))
@@ -627,6 +698,9 @@ def make(folder, path, temp=None, vdd=None, workers=4, prefix="model"):
     logs = dict(zip((n for n, _ in names_texts), spice_run.run_all(folder, names_texts, workers)))
     sets = assemble(logs, prefix, temp, vdd, reference)
     calibrate(folder, sets, temp, vdd, reference)
+    if settled:
+        for params in sets.values():
+            params["gate_hold"] = 0
     params = add_terms(folder, sets, temp, vdd)
     write(path, params)
     return params, reference

@@ -3,9 +3,10 @@
 // Real-number model of the zantank VCO: the LO frequency against VTUNE, band code, supply and
 // temperature, and DIV4 as a clock at a quarter of it. The frequency is where the tank's total
 // susceptance is zero, with the inductor, the fixed part, the on bits, the varactors averaged
-// over the swing and the pair averaged over the swing. The swing itself, its common mode and
-// its harmonics come from a harmonic balance of the quasi-static pair against the tank, so the
-// harmonics' shift is part of both averages.
+// over their gates' swing and the pair averaged over the swing. The swing itself, its common mode
+// and its harmonics come from a harmonic balance of the quasi-static pair against the tank, so the
+// harmonics' shift is part of both averages. Each varactor hangs from a tank node through its
+// coupling capacitor, with its gate biased at VB from the supply and its well on VTUNE.
 module zt_vco_model (
   input  real        vtune,    // V
   input  logic [3:0] band,
@@ -31,7 +32,7 @@ module zt_vco_model (
   localparam int MAX_UNKNOWNS = 4 + 4 * MAX_H;
 
   // scalar parameters
-  localparam int SCALARS = 27;
+  localparam int SCALARS = 31;
   string scalar_name [0:SCALARS-1];
   real   scalar_value [0:SCALARS-1];
   bit    scalar_seen [0:SCALARS-1];
@@ -45,6 +46,8 @@ module zt_vco_model (
   bit  res_bit_seen [0:3];
   bit  cm_cap_bit_seen [0:3];
   real start_amplitude, start_cm, vtune_cap, pair_extra_cond, pair_extra_cap;
+  real coupling_cap, gate_bias_ratio, rest_cm;
+  integer gate_hold;
   integer harmonics;
   real u_first, u_step;
   integer u_points;
@@ -93,8 +96,10 @@ module zt_vco_model (
   // balance state, kept between solves
   real state [0:MAX_UNKNOWNS-1];
   real jacobian [0:MAX_UNKNOWNS-1][0:MAX_UNKNOWNS-1];
-  real varactor_s [0:N-1];
-  real varactor_q0;
+  real gate_p [0:N-1];
+  real gate_n [0:N-1];
+  real well [0:N-1];
+  real gate_charge, well_charge;
   bit  solved, jacobian_valid;
   logic [3:0] solved_band;
   integer unknowns;
@@ -102,7 +107,7 @@ module zt_vco_model (
   // last evaluation
   real residual [0:MAX_UNKNOWNS-1];
   bit  off_table;
-  real cap_var_eff, res_var_eff;
+  real cap_var_eff, res_var_eff, gate_mean;
 
   bit loaded;
 
@@ -126,6 +131,8 @@ module zt_vco_model (
     scalar_name[22] = "pair_extra_cond";   scalar_name[23] = "pair_extra_cap";
     scalar_name[24] = "tail_volt_first";   scalar_name[25] = "tail_volt_step";
     scalar_name[26] = "tail_points";
+    scalar_name[27] = "coupling_cap";      scalar_name[28] = "gate_bias_ratio";
+    scalar_name[29] = "rest_cm";           scalar_name[30] = "gate_hold";
   endtask
 
   // Icarus orders strings wrongly with < and >, so digits are found by equality.
@@ -352,6 +359,10 @@ module zt_vco_model (
     tail_step = positive("tail_volt_step");
     tail_points = count_of("tail_points", MAX_T, 2);
     if (vtune_cap < 0.0) $fatal(1, "zt_vco_model: vtune_cap must not be negative");
+    coupling_cap = positive("coupling_cap");
+    gate_bias_ratio = positive("gate_bias_ratio");
+    rest_cm = positive("rest_cm");
+    gate_hold = count_of("gate_hold", 1, 0);
 
     // bits
     for (index = 0; index < 4; index = index + 1) begin
@@ -440,7 +451,7 @@ module zt_vco_model (
     return varactor_res[index] + fraction * (varactor_res[index + 1] - varactor_res[index]);
   endfunction
 
-  // charge of one varactor (node to VTUNE); beyond the table its end capacitance carries on
+  // charge of one varactor against its gate-to-well voltage; beyond the table its end capacitance carries on
   function automatic real varactor_charge_at(input real u);
     integer index;
     real position, span, low_cap, high_cap;
@@ -556,38 +567,95 @@ module zt_vco_model (
   real delta [0:MAX_UNKNOWNS-1];
   real elimination [0:MAX_UNKNOWNS-1][0:MAX_UNKNOWNS];
 
-  // VTUNE is fed through a resistance, so at twice the carrier it floats: the charge of the two
-  // varactors' gates and of VTUNE's own capacitance to ground stays constant over a cycle, and
-  // VTUNE rides on the swing. s is VTUNE less the tank common mode, found at each sample for a
-  // charge q0 whose VTUNE averages to target plus the common mode.
-  task automatic solve_varactor(input real target);
-    integer k, pass, step;
-    real low, high, total, change, mean_s, slope_sum;
-    if (varactor_charge[u_points - 1] == 0.0 && varactor_cap[0] == 0.0) begin
-      for (k = 0; k < N; k = k + 1) varactor_s[k] = target;
-      return;
+  // The gates sit on 1 Mohm and VTUNE on a few kohm, so at the carrier and its harmonics both
+  // float: the charge of each gate node (its coupling capacitor and varactor) and of the wells
+  // with VTUNE's own capacitance stays the same through a cycle. At each sample the two gates and
+  // VTUNE are found for the charges gate_charge and well_charge. VTUNE's mean is held at the pin's
+  // voltage. The gates' mean is held at VB when gate_hold is 0, as after the 1 Mohm has settled.
+  // With gate_hold 1 the gates keep the charge they had at rest (gates at VB, tank at rest_cm),
+  // which is what a transient started from the operating point sees for its first microseconds.
+  function automatic real bias_volt();
+    return gate_bias_ratio * vdd;
+  endfunction
+
+  function automatic real resting_gate_charge(input real tune);
+    return coupling_cap * (bias_volt() - rest_cm) + varactor_charge_at(bias_volt() - tune);
+  endfunction
+
+  // gate_p, gate_n and well at sample k for the present charges, by Newton from where they were
+  task automatic solve_sample(input integer k);
+    integer step;
+    real cap_p, cap_n, series_p, series_n, miss_p, miss_n, miss_w, total, change_w, change_p, change_n;
+    for (step = 0; step < 30; step = step + 1) begin
+      cap_p = varactor_cap_at(gate_p[k] - well[k]);
+      cap_n = varactor_cap_at(gate_n[k] - well[k]);
+      miss_p = coupling_cap * (gate_p[k] - common[k] - half[k]) + varactor_charge_at(gate_p[k] - well[k]) - gate_charge;
+      miss_n = coupling_cap * (gate_n[k] - common[k] + half[k]) + varactor_charge_at(gate_n[k] - well[k]) - gate_charge;
+      miss_w = vtune_cap * well[k] - varactor_charge_at(gate_p[k] - well[k]) - varactor_charge_at(gate_n[k] - well[k])
+               - well_charge;
+      series_p = cap_p * coupling_cap / (cap_p + coupling_cap);
+      series_n = cap_n * coupling_cap / (cap_n + coupling_cap);
+      total = vtune_cap + series_p + series_n;
+      change_w = total > 0.0 ? (-miss_w - cap_p * miss_p / (coupling_cap + cap_p) - cap_n * miss_n / (coupling_cap + cap_n)) / total
+                             : 0.0;
+      change_p = (-miss_p + cap_p * change_w) / (coupling_cap + cap_p);
+      change_n = (-miss_n + cap_n * change_w) / (coupling_cap + cap_n);
+      gate_p[k] = gate_p[k] + change_p;
+      gate_n[k] = gate_n[k] + change_n;
+      well[k] = well[k] + change_w;
+      if (change_p < 1e-12 && change_p > -1e-12 && change_n < 1e-12 && change_n > -1e-12
+          && change_w < 1e-12 && change_w > -1e-12) break;
     end
-    for (pass = 0; pass < 30; pass = pass + 1) begin
-      mean_s = 0.0;
-      slope_sum = 0.0;
+  endtask
+
+  // the two charges, so that VTUNE's mean is tune and the gates' mean is VB or their charge at rest
+  task automatic solve_varactor(input real tune);
+    integer k, pass;
+    real cap_p, cap_n, total, well_per_gate, well_per_well, mean_gate, mean_well;
+    real gate_by_gate, gate_by_well, well_by_gate, well_by_well, miss_gate, miss_well, det;
+    if (gate_hold) gate_charge = resting_gate_charge(tune);
+    for (pass = 0; pass < 40; pass = pass + 1) begin
+      mean_gate = 0.0; mean_well = 0.0;
+      gate_by_gate = 0.0; gate_by_well = 0.0; well_by_gate = 0.0; well_by_well = 0.0;
       for (k = 0; k < N; k = k + 1) begin
-        total = 0.0;
-        for (step = 0; step < 20; step = step + 1) begin
-          low = varactor_cap_at(varactor_s[k] - half[k]);
-          high = varactor_cap_at(varactor_s[k] + half[k]);
-          total = low + high + vtune_cap;
-          if (!(total > 0.0)) break;
-          change = (varactor_charge_at(varactor_s[k] - half[k]) + varactor_charge_at(varactor_s[k] + half[k])
-                    + vtune_cap * (varactor_s[k] + common[k]) - varactor_q0) / total;
-          varactor_s[k] = varactor_s[k] - change;
-          if (change < 1e-12 && change > -1e-12) break;
+        solve_sample(k);
+        mean_gate = mean_gate + (gate_p[k] + gate_n[k]) / (2.0 * N);
+        mean_well = mean_well + well[k] / N;
+
+        // how this sample's gate and VTUNE move with each charge
+        cap_p = varactor_cap_at(gate_p[k] - well[k]);
+        cap_n = varactor_cap_at(gate_n[k] - well[k]);
+        total = vtune_cap + cap_p * coupling_cap / (cap_p + coupling_cap) + cap_n * coupling_cap / (cap_n + coupling_cap);
+        if (total > 0.0) begin
+          well_per_well = 1.0 / total;
+          well_per_gate = (cap_p / (coupling_cap + cap_p) + cap_n / (coupling_cap + cap_n)) / total;
+        end else begin
+          well_per_well = 0.0;
+          well_per_gate = 0.0;
         end
-        mean_s = mean_s + varactor_s[k] / N;
-        if (total > 0.0) slope_sum = slope_sum + 1.0 / total / N;
+        well_by_well = well_by_well + well_per_well / N;
+        well_by_gate = well_by_gate + well_per_gate / N;
+        gate_by_well = gate_by_well + (cap_p / (coupling_cap + cap_p) + cap_n / (coupling_cap + cap_n)) * well_per_well / (2.0 * N);
+        gate_by_gate = gate_by_gate + ((1.0 + cap_p * well_per_gate) / (coupling_cap + cap_p)
+                                       + (1.0 + cap_n * well_per_gate) / (coupling_cap + cap_n)) / (2.0 * N);
       end
-      if (!(slope_sum > 0.0)) break;
-      varactor_q0 = varactor_q0 + (target - mean_s) / slope_sum;
-      if (target - mean_s < 1e-10 && target - mean_s > -1e-10) break;
+      gate_mean = mean_gate;
+
+      miss_well = tune - mean_well;
+      miss_gate = gate_hold ? 0.0 : bias_volt() - mean_gate;
+      if (miss_well < 1e-10 && miss_well > -1e-10 && miss_gate < 1e-10 && miss_gate > -1e-10) break;
+      if (gate_hold || !(well_by_well > 0.0)) begin
+        if (well_by_well > 0.0) well_charge = well_charge + miss_well / well_by_well;
+        else begin
+          for (k = 0; k < N; k = k + 1) well[k] = tune;
+          if (gate_hold) break;
+          gate_charge = gate_charge + miss_gate / gate_by_gate;
+        end
+      end else begin
+        det = gate_by_gate * well_by_well - gate_by_well * well_by_gate;
+        gate_charge = gate_charge + (miss_gate * well_by_well - gate_by_well * miss_well) / det;
+        well_charge = well_charge + (gate_by_gate * miss_well - miss_gate * well_by_gate) / det;
+      end
     end
   endtask
 
@@ -595,7 +663,7 @@ module zt_vco_model (
   task automatic evaluate(input real tune, input logic [3:0] code);
     real w, amplitude, cm;
     real current_p, current_n, cap_pp, cap_pn, cap_np, cap_nn, vp_slope, vn_slope;
-    real ip, in, ivp, ivn, low, high, total, s_slope, weight;
+    real ip, in, ivp, ivn, cap_p, cap_n, total, well_slope, gate_p_slope, gate_n_slope, weight;
     real fund_pair_re, fund_pair_im, fund_var_re, fund_var_im, dc;
     real cm_re [1:MAX_H];
     real cm_im [1:MAX_H];
@@ -630,7 +698,7 @@ module zt_vco_model (
       end
     end
 
-    solve_varactor(tune - cm);
+    solve_varactor(tune);
 
     // currents into the pair and the varactors, and their Fourier sums
     fund_pair_re = 0.0; fund_pair_im = 0.0; fund_var_re = 0.0; fund_var_im = 0.0; dc = 0.0; tail_draw = 0.0;
@@ -655,12 +723,16 @@ module zt_vco_model (
       in = current_n + gain_n * (tail_hold - tail_here) + w * (cap_np * vp_slope + cap_nn * vn_slope);
       tail_draw = tail_draw + (tail_current_at(tail_here) - (gain_p + gain_n) * (tail_hold - tail_here)) / N;
 
-      low = varactor_cap_at(varactor_s[k] - half[k]);
-      high = varactor_cap_at(varactor_s[k] + half[k]);
-      total = low + high + vtune_cap;
-      s_slope = (total > 0.0) ? (half_slope[k] * (low - high) - vtune_cap * common_slope[k]) / total : 0.0;
-      ivp = -w * low * (s_slope - half_slope[k]);
-      ivn = -w * high * (s_slope + half_slope[k]);
+      // the branches' currents from the gates' and VTUNE's slopes at the same charges
+      cap_p = varactor_cap_at(gate_p[k] - well[k]);
+      cap_n = varactor_cap_at(gate_n[k] - well[k]);
+      total = vtune_cap + cap_p * coupling_cap / (cap_p + coupling_cap) + cap_n * coupling_cap / (cap_n + coupling_cap);
+      well_slope = total > 0.0 ? coupling_cap * (cap_p * vp_slope / (coupling_cap + cap_p)
+                                                 + cap_n * vn_slope / (coupling_cap + cap_n)) / total : 0.0;
+      gate_p_slope = (coupling_cap * vp_slope + cap_p * well_slope) / (coupling_cap + cap_p);
+      gate_n_slope = (coupling_cap * vn_slope + cap_n * well_slope) / (coupling_cap + cap_n);
+      ivp = w * coupling_cap * (vp_slope - gate_p_slope);
+      ivn = w * coupling_cap * (vn_slope - gate_n_slope);
 
       fund_pair_re = fund_pair_re + (ip - in) / 2.0 * cos_table[1][k];
       fund_pair_im = fund_pair_im - (ip - in) / 2.0 * sin_table[1][k];
@@ -676,7 +748,7 @@ module zt_vco_model (
 
       // series loss of the varactors, weighted as the fundamental's current is
       weight = sin_table[1][k] * sin_table[1][k];
-      res_sum = res_sum + weight * varactor_res_at(varactor_s[k] - half[k]);
+      res_sum = res_sum + weight * varactor_res_at(gate_p[k] - well[k]);
       weight_sum = weight_sum + weight;
     end
 
@@ -689,7 +761,8 @@ module zt_vco_model (
     res_var_eff = res_sum / weight_sum;
     g_lin = tank_admittance(w, code);
     b_lin = tank_b;
-    g = g_lin + w * w * cap_var_eff * cap_var_eff * res_var_eff;
+    // varactor_res is one gate's series resistance, and cap_var_eff is differential, half a branch
+    g = g_lin + 2.0 * w * w * cap_var_eff * cap_var_eff * res_var_eff;
     g = g + pair_extra_cond;
     b_lin = b_lin + w * pair_extra_cap;
     residual[0] = 1e3 * (fund_pair_re + fund_var_re + g * amplitude);
@@ -786,9 +859,10 @@ module zt_vco_model (
 
   // the linear tank's resonance with the small-signal pair and varactors, as a start
   function automatic real small_signal_start(input real tune, input logic [3:0] code);
-    real low_w, high_w, middle, g, b, cap_rest, b_low;
+    real low_w, high_w, middle, g, b, cap_rest, b_low, cap_var;
     integer step;
-    cap_rest = pair_cap_at(start_cm) + varactor_cap_at(tune - start_cm) / 2.0;
+    cap_var = varactor_cap_at(bias_volt() - tune);
+    cap_rest = pair_cap_at(start_cm) + cap_var * coupling_cap / (cap_var + coupling_cap) / 2.0;
     low_w = 2.0 * PI * 0.2e9;
     high_w = 2.0 * PI * 20e9;
     g = tank_admittance(low_w, code);
@@ -855,8 +929,13 @@ module zt_vco_model (
     state[1] = start_amplitude;
     state[2] = start_cm;
     state[3 + 4 * harmonics] = tail_at_rest(start_cm);
-    for (index = 0; index < N; index = index + 1) varactor_s[index] = tune - start_cm;
-    varactor_q0 = 2.0 * varactor_charge_at(tune - start_cm) + vtune_cap * tune;
+    for (index = 0; index < N; index = index + 1) begin
+      gate_p[index] = bias_volt();
+      gate_n[index] = bias_volt();
+      well[index] = tune;
+    end
+    gate_charge = coupling_cap * (bias_volt() - start_cm) + varactor_charge_at(bias_volt() - tune);
+    well_charge = vtune_cap * tune - 2.0 * varactor_charge_at(bias_volt() - tune);
     jacobian_valid = 0;
   endtask
 
@@ -876,6 +955,20 @@ module zt_vco_model (
     solved = 1;
     solved_band = code;
   endtask
+
+  // peak to peak over the cycle of gate_p (0) or of VTUNE (1), for +zt_debug
+  function automatic real peak_to_peak(input integer which);
+    real lowest, highest, value;
+    integer k;
+    lowest = 1e9;
+    highest = -1e9;
+    for (k = 0; k < N; k = k + 1) begin
+      value = which == 0 ? gate_p[k] : well[k];
+      if (value < lowest) lowest = value;
+      if (value > highest) highest = value;
+    end
+    return highest - lowest;
+  endfunction
 
   // ---------------------------------------------------------------- top level
 
@@ -905,8 +998,10 @@ module zt_vco_model (
         find_oscillation(vtune, band);
         freq_hz = state[0] * 1e10 / (2.0 * PI);
         if ($test$plusargs("zt_debug"))
-          $display("zt_vco_model: band %0d vtune %.3f: %.3f MHz, swing %.4f V, common mode %.4f V, varactor %.2f fF, tail %.4f V",
-                   band, vtune, freq_hz / 1e6, state[1], state[2], cap_var_eff * 1e15, state[unknowns - 1]);
+          $display({"zt_vco_model: band %0d vtune %.3f: %.3f MHz, swing %.4f V, common mode %.4f V, varactor %.2f fF, ",
+                    "gates %.4f V swinging %.4f V, VTUNE ripple %.4f V, tail %.4f V"},
+                   band, vtune, freq_hz / 1e6, state[1], state[2], cap_var_eff * 1e15, gate_mean, peak_to_peak(0),
+                   peak_to_peak(1), state[unknowns - 1]);
       end
     end
   end

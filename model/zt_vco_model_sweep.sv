@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 
 // Runs zt_vco_model over the cases of +zt_cases=FILE (code, vtune, vdd, temp_c a line) and prints
-// each frequency and fundamental swing; with +zt_count_ns=T it also counts DIV4 rising edges over
-// T ns of each case.
+// each frequency, fundamental swing and mean gate voltage; with +zt_count_ns=T it also counts DIV4
+// rising edges over T ns of each case.
 module zt_vco_model_sweep;
 
   real vtune, vdd, temp_c, freq_hz;
@@ -45,6 +45,7 @@ module zt_vco_model_sweep;
       #1000;
       $display("case %0d freq_hz %.9e", index, freq_hz);
       $display("case %0d swing_v %.9e", index, dut.state[1]);
+      $display("case %0d gate_v %.9e", index, dut.gate_mean);
       if (count_ns > 0.0) begin
         div4_edges = 0;
         #(count_ns * 1000.0);

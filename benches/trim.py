@@ -16,7 +16,7 @@ TEST_TEMP = 27.0
 TEST_VDD = 1.8
 
 # ngspice runs at once for the model's parameters
-WORKERS = 4
+WORKERS = int(os.environ.get("TRIM_WORKERS", "4"))
 
 # The PLL's loop filter holds VTUNE before trim at the far end of the range from the first
 # window's 1.5 V, so the first wait settles the longest step that VTSEL makes.
@@ -24,15 +24,16 @@ VTUNE_START = band_search.SLOW_VTUNE
 
 
 def model_files(folder, temp, vdd):
-    """Parameter files of the model at production test and at this corner's condition."""
+    """Parameter files of the model at production test and at this corner's condition, with the
+    varactor gates settled at VB, as they are long after enable."""
     import model_params
 
     test = os.path.join(folder, "test.params")
-    model_params.make(folder, test, TEST_TEMP, TEST_VDD, WORKERS, prefix="test")
+    model_params.make(folder, test, TEST_TEMP, TEST_VDD, WORKERS, prefix="test", settled=True)
     if (temp, vdd) == (TEST_TEMP, TEST_VDD):
         return test, test
     use = os.path.join(folder, "use.params")
-    model_params.make(folder, use, temp, vdd, WORKERS, prefix="use")
+    model_params.make(folder, use, temp, vdd, WORKERS, prefix="use", settled=True)
     return test, use
 
 

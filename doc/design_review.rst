@@ -24,10 +24,12 @@ carry the check.
      - Trim at a fixed VTUNE of 0.9 V: the varactor's C-V midpoint moves from 0.7 V (ff) to
        1.2 V (ss), so a code trimmed to 2442 MHz tops out near 2475 MHz at ss.
      - high
-     - Trim on the band edges: highest code reading at least 2494 MHz at VTUNE 0.3 V, then
-       at most 2390 MHz at 1.5 V, else FAIL.
-     - tuning bench (edge search on transistors at every corner); logic bench (each side read
-       in its own window, uneven spans, guard edges on both sides)
+     - Trim on the band edges: highest code reading at least the high guard at the VTUNE end
+       where every code is fastest (0.3 V then, 1.5 V since the varactors were turned round),
+       then at most the low guard at the other end, else FAIL.
+     - tuning bench (edge search on transistors at every corner); logic bench (search windows
+       at VTSEL 10 and the last one at 01, each side read in its own window, uneven spans, guard
+       edges on both sides)
    * - R2
      - The model's lossless resonance reads 2.4% high at code 15 against 3.0 nH with 9 ohm.
      - high

@@ -22,22 +22,28 @@ transients of the whole oscillator at every code and VTUNE 0.3, 0.9 and 1.5 V.
 The parameter file is named by the plusarg `+zt_params=FILE` and read at time 0. The model
 stops with `$fatal` on a missing, unknown, repeated or out-of-range parameter, when the tank
 has no resonance between 0.2 and 20 GHz, and when it cannot find a steady oscillation.
-`+zt_debug` prints the swing, common mode, varactor capacitance and tail voltage of every
-solution.
+`+zt_debug` prints the swing, common mode, varactor capacitance, the gates' mean and swing,
+VTUNE's ripple and the tail voltage of every solution.
 
 ## How the frequency is found
 
 The LO frequency is where the tank's total susceptance is zero. The susceptance is the sum of:
 
-- the inductor with its series resistance, -wL/(R^2 + w^2 L^2);
-- the fixed part of the tank (bank units that are off, well junctions, wiring, buffer input),
+- the inductor with its series resistance, -wL/(R^2 + w^2 L^2), where R includes the route from
+  the tank nodes to the inductor ports (route_r);
+- the fixed part of the tank (bank units that are off, the coupling capacitors' bottom plates,
+  wiring, buffer input),
   as a capacitance and conductance over frequency, with a supply and a temperature term;
 - each bit that is on, as a capacitor with its series resistance;
-- the varactors, averaged over the swing, with their series loss;
+- the varactors behind their coupling capacitors, averaged over the gates' swing, with their
+  series loss;
 - the pair, averaged over the swing.
 
-For a lossy inductor alone this gives w^2 = 1/(LC) - R^2/L^2, which the unit test checks at
-3.0 nH, 9.0 ohm and 1.745 pF (2147.2 MHz).
+For a lossy inductor alone this gives w^2 = 1/(LC) - R^2/L^2, which the unit tests check at
+3.0 nH, 9.0 ohm and 1.745 pF (2147.2 MHz), once with the 1.745 pF all fixed and once with part
+of it a constant 1.0 pF varactor behind 9.8 pF. Further tests put a stepped C-V on either side
+of the gates' swing, so that VTUNE, the supply through VB, and the gates' held charge each move
+the tank from one plateau to the other by a known capacitance.
 
 The two averages are where the work is. A describing function over a pure sine missed by
 about 1% at tt (Design failures, "Model over a pure sine missed at tt"), because the swing is
@@ -61,11 +67,21 @@ Over one period (64 samples) the currents are:
   node p's current, and the model moves the current by that gain times the distance from the
   held tail voltage. The pair's common-mode admittance at the harmonics gets a linear term
   on top, taken from an AC run of the common mode at rest.
-- The varactors, each a capacitor from a tank node to VTUNE with the C-V of the AC sweep.
-  VTUNE is fed through a resistance, so at twice the carrier it floats: the charge of the
-  varactors' gates and of VTUNE's own capacitance to ground (about 0.28 pF at tt) stays the
-  same through the cycle. VTUNE is solved at every sample, and its ripple (near 140 mV peak
-  to peak at mid-tune) moves the varactors' average capacitance by about 1%.
+- The varactors. Each tank node reaches a varactor gate through a coupling capacitor (about
+  9.8 pF), the gate rests at VB (2/3 of the supply) through 1 Mohm, and the wells are on VTUNE.
+  The C-V is taken against the gate-to-well voltage, VB less VTUNE at rest. At the carrier
+  neither the gates nor VTUNE (fed through a resistance) follow their DC paths, so the charge
+  on each gate node and on the wells with VTUNE's own capacitance stays the same through the
+  cycle. The two gates and VTUNE are solved at every sample for those charges. The gates see
+  about nine tenths of the tank's swing, and VTUNE ripples at twice the carrier (0.20 V peak to
+  peak at mid-tune in the model at tt on the schematic, 0.18 V in the transistor run).
+- The gates' mean. VTUNE's mean is the pin's voltage. The 1 Mohm takes microseconds to move the
+  gates, so a transient started from the operating point keeps the gates' charge from rest
+  (gates at VB, tank at its resting common mode) for its whole length, and when the oscillation
+  pulls the tank's common mode down by about 0.13 V the gates follow it. The model does the same
+  when the file sets gate_hold to 1, which is how the model bench compares it with the
+  transistors. With gate_hold at 0 the gates' mean sits at VB, as it will in use once the
+  1 Mohm has settled, and the trim bench runs it that way (see Results).
 - The fixed part, the bits and the inductor are linear, at each harmonic's own frequency.
 
 What the tables still miss of the pair's fundamental current is taken up by one conductance
@@ -83,13 +99,17 @@ because the last solution and its Jacobian are kept.
 | Parameters | Meaning | From |
 | --- | --- | --- |
 | vdd_ref, temp_ref | condition of the file | the corner, or the condition asked for |
-| cap_per_volt, cap_per_kelvin | supply and temperature terms of the fixed part | the model run on the same AC runs made one step towards production test in supply and in temperature |
-| inductance, inductor_resistance | series L and R | AC of zt_inductor alone |
-| fixed_cap_i, fixed_cond_i | fixed part over frequency | AC of the tank with the varactors at their low end, less their capacitance there |
+| cap_per_volt, cap_per_kelvin | supply and temperature terms of the fixed part, beyond VB's own move with the supply | the model run on the same AC runs made one step towards production test in supply and in temperature, against the model on the condition's own file at that step |
+| inductance, inductor_resistance | series L and R, the route's route_r included | AC of zt_inductor alone, and route_r as the header of the run defines it |
+| fixed_cap_i, fixed_cond_i | fixed part over frequency | AC of the tank with the varactors at their low end, less both varactor branches |
 | cap_bitK, res_bitK | what bit K adds, as series C and R | AC of the tank with that bit on |
-| varactor_cap_i, varactor_res_i | each varactor's capacitance (node to VTUNE) against u = VTUNE less the node voltage, and the series loss it adds | AC sweep of VTUNE with the tank at the transient's common mode |
-| vtune_cap | VTUNE's own capacitance to ground | AC of VTUNE with the tank nodes held, and of the tank's common mode with VTUNE floating and held |
-| cm_cap_i, cm_cond_i, cm_cap_bitK | the tank's common-mode admittance without the varactors, and what each bit adds | AC of the common mode with VTUNE held |
+| coupling_cap | each gate's coupling capacitor | straight-line fit of the tank's capacitance against the gates' share of the swing over the VTUNE sweep |
+| varactor_cap_i, varactor_res_i | one gate's capacitance to the wells against u, the gate-to-well voltage, and its series resistance | the same sweep, from the gates' share of the swing |
+| gate_bias_ratio | VB over the supply | the gates' voltage at the operating point |
+| rest_cm | the tank's common mode at rest | the pair alone at its operating point, with its nodes left open |
+| gate_hold | 1 holds the gates' charge from rest, 0 puts their mean at VB | 1 for the benches |
+| vtune_cap | VTUNE's own capacitance to ground at twice the carrier | AC of VTUNE with the tank nodes held, less the two branches |
+| cm_cap_i, cm_cond_i, cm_cap_bitK | the tank's common-mode admittance without the varactor branches, and what each bit adds | AC of the common mode with VTUNE held |
 | pair_current_i_j, pair_cap_self_i_j, pair_cap_cross_i_j | the pair's tables | DC and two AC runs at each point of the grid |
 | pair_tail_volt_i_j, pair_tail_gain_i_j | the tail voltage at each point of the grid, and node p's current per volt of tail | the same DC runs, and a 1 MHz AC run from the pair's supply with both nodes held |
 | tail_volt_first, tail_volt_step, tail_points, tail_current_i | the tail device's current against the tail voltage | every DC run of the grid, in 10 mV steps |
@@ -98,15 +118,23 @@ because the last solution and its Jacobian are kept.
 | start_amplitude, start_cm | where the balance starts, and the centre of the pair's grid | the transient at code 8, VTUNE 0.9 V |
 | harmonics | harmonics in the balance (0 to 3) | 3 |
 
-Tables over frequency run from 1.5 to 24 GHz in 0.5 GHz steps, the varactor table over u from
--1.2 to 2.0 V in 20 mV steps, and the pair's grid over x in 50 mV steps out to three quarters
-of the transient's swing and over the common mode 0.16 V either side of the transient's.
+Tables over frequency run from 1.5 to 24 GHz in 0.5 GHz steps, the varactor table over VTUNE
+from -0.4 to 2.4 V in 20 mV steps (u from VB - 2.4 V to VB + 0.4 V, which covers the gates' swing
+on top of VTUNE's range), and the pair's grid over x in 50 mV steps out to three quarters of the
+transient's swing and over the common mode 0.16 V either side of the transient's.
+
+The coupling capacitor is not read from the netlist. Each branch admits jwCc(1 - r) at its node,
+where r is the gate's swing over the node's, so over the sweep the tank's differential
+capacitance is a straight line in (1 - r)/2 with slope Cc. The fit is held to 1 fF, and a tank
+whose branches are no capacitor in series with the gates stops the bench. The gate nets must be
+reachable as xvco.xtank.gp and xvco.xtank.gn, as they are for the benches' nodesets.
 
 ## Making a parameter file
 
 Inside a command bench, `model_params.make(folder, path)` runs the transient and the AC runs at
 the corner and writes the file; `make(folder, path, temp=27, vdd=1.8)` makes one at production
-test. From the command line, `python3 benches/model_params.py FILE` does the same with
+test, and `settled=True` puts the gates' mean at VB once the file is fitted (see Results). From
+the command line, `python3 benches/model_params.py FILE` does the same with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set. A file is exact at its own condition.
 Its supply and temperature terms are steps from it to production test, so a file made at a
 corner also reads right at 1.8 V and 27 C, to the linear term, and the other way round.
@@ -117,42 +145,56 @@ the carrier.
 
 ## Results
 
-The model bench (`signoff sim signoff/zantank.toml model --corner CORNER`), on the extracted
-pair and tank with the other blocks as schematics, prints freq_err_pct, the worst error of the
-48 cases. The figures below are from the sign-off run of `.ci/run` on a clean clone of commit
-fcca804. Each bench used three ngspice processes at once; alone on the machine the tt bench
-took 400 s (980 core-seconds), and in CI, at a lower priority beside the other benches, about
-15 minutes.
+The model bench (`signoff sim signoff/zantank.toml model --corner CORNER`) prints freq_err_pct,
+the worst error of the 48 cases. The drawn tank is out of date for the turned-round varactors, so
+the figures below are from the schematic core (`--schematic`, with `.param route_r = 0.3` in
+build/extracted/route.spice), on commit 32b99f2. Each bench used three ngspice processes at once
+and took 8 to 9 minutes of wall time. On the schematic the band sits higher than it will on the
+extraction.
 
 | Corner | freq_err_pct | Worst case | Model | Transistors |
 | --- | --- | --- | --- | --- |
-| tt | 0.245% | code 0, VTUNE 0.3 V | 2640.0 MHz | 2633.5 MHz |
-| ss | 0.281% | code 0, VTUNE 0.3 V | 2770.3 MHz | 2762.6 MHz |
-| ff | 0.148% | code 15, VTUNE 0.3 V | 2351.5 MHz | 2348.0 MHz |
-| ss_hot_rc_low | 0.067% | code 5, VTUNE 0.3 V | 2613.5 MHz | 2611.8 MHz |
+| tt | 0.481% | code 0, VTUNE 1.5 V | 3052.4 MHz | 3037.8 MHz |
+| ss | 0.322% | code 0, VTUNE 1.5 V | 3234.9 MHz | 3224.5 MHz |
+| ff | 0.358% | code 10, VTUNE 1.5 V | 2695.7 MHz | 2686.1 MHz |
 
-The specification's limit is 1%. At every corner the model reads highest at VTUNE 0.3 V, where
-the varactors sit at their low end and the tank's capacitance is smallest. At 0.9 and 1.5 V it
-stays within 0.08% of the transistors. The fitted pair terms were:
+The specification's limit is 1%. At tt and ff the model reads 0.2 to 0.5% high at both ends of
+VTUNE and within 0.08% at 0.9 V, where it is fitted. At ss it reads up to 0.24% low at 0.3 V and
+up to 0.32% high at 1.5 V. The fitted pair terms were:
 
-| Corner | pair_extra_cond | pair_extra_cap | Reference transient |
-| --- | --- | --- | --- |
-| tt | 0.146 mS | -15.1 fF | 2340.7 MHz |
-| ss | 0.169 mS | -11.3 fF | 2461.1 MHz |
-| ff | 0.010 mS | -13.7 fF | 2223.9 MHz |
-| ss_hot_rc_low | 0.118 mS | -9.8 fF | 2448.4 MHz |
+| Corner | pair_extra_cond | pair_extra_cap | Reference transient | Gates' mean, transient and model |
+| --- | --- | --- | --- | --- |
+| tt | 0.149 mS | -22.9 fF | 2694.2 MHz | 1.0679 and 1.0680 V |
+| ss | 0.245 mS | -11.0 fF | 2892.2 MHz | 0.9111 and 0.9026 V |
+| ff | -0.092 mS | -22.3 fF | 2495.8 MHz | 1.2213 and 1.2240 V |
 
 The reference transient runs 60 ns at 4 ps steps and is read from 30 ns on. The 48
-comparison runs are the tuning bench's: 40 ns at 4 ps steps, read from 25 ns on. Against one
-deck run for 100 ns and read from 70 ns on, at eight corner, code and VTUNE points, such a run
-reads within 0.003% at VTUNE 0.3 and 1.5 V and at most 0.05% high at 0.9 V (ff, code 2),
-where the VTUNE node is still settling through its 2 kohm source; 4 ps steps read 0.013%
-lower than 3 ps steps.
+comparison runs are the tuning bench's: 40 ns at 4 ps steps, read from 25 ns on.
+
+### Gates held and gates settled
+
+Every transistor run above starts from its operating point, and the gates keep the charge they
+had there. When the oscillation pulls the tank's common mode down (from 0.66 to 0.53 V at tt),
+the gates follow it and stay about 0.13 V below VB (0.17 V at ss) for the whole run. In use, the
+1 Mohm brings their mean back to VB within a few tens of microseconds. The model bench prints the
+model with the gates settled beside the held ones, at codes 0, 8 and 15:
+
+| Corner | VTUNE 0.3 V | VTUNE 0.9 V | VTUNE 1.5 V |
+| --- | --- | --- | --- |
+| tt | -0.31 to -0.42% | -2.04 to -2.15% | -0.19 to -0.27% |
+| ss | -1.93 to -2.31% | -1.73 to -2.04% | -0.02 to -0.04% |
+| ff | -0.04 to -0.05% | -1.57 to -1.67% | -0.67 to -0.71% |
+
+So a part in use runs up to 2.3% lower than the transient benches read, most where the C-V is
+steep. The trim bench therefore runs the model with the gates settled (`make(..., settled=True)`),
+both at production test and at the corner, while the model bench compares held gates with the
+transistors.
 
 ## Tuning curves
 
 The model bench also writes tuning.dat into its run folder (for example
 build/signoff/zantank/spec/model/tt/tuning.dat). It holds the model's frequency at the corner for
-every code and VTUNE from 0 to 1.8 V in 0.1 V steps, one line per point with the code, VTUNE
-in V and the frequency in MHz (`8 0.9 2340.651` at tt, in the CI run on fcca804). No transistor run is made for it. At
-tt the curves run from 2653.5 MHz (code 0, VTUNE 0 V) down to 2154.2 MHz (code 15, VTUNE 1.8 V).
+every code and VTUNE from 0 to 1.8 V in 0.1 V steps, one line per point with the code, VTUNE in V
+and the frequency in MHz (`8 0.9 2694.188` at tt on the schematic core, 32b99f2), with the gates
+held as in the transistor runs. No transistor run is made for it. At tt the curves run from
+2352.7 MHz (code 15, VTUNE 0 V) up to 3058.0 MHz (code 0, VTUNE 1.8 V).

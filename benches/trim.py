@@ -16,23 +16,24 @@ TEST_TEMP = 27.0
 TEST_VDD = 1.8
 
 # ngspice runs at once for the model's parameters
-WORKERS = 4
+WORKERS = int(os.environ.get("TRIM_WORKERS", "4"))
 
 # The PLL's loop filter holds VTUNE before trim at the far end of the range from the first
-# window's 0.3 V, so the first wait settles the longest step that VTSEL makes.
-VTUNE_START = 1.5
+# window's 1.5 V, so the first wait settles the longest step that VTSEL makes.
+VTUNE_START = band_search.SLOW_VTUNE
 
 
 def model_files(folder, temp, vdd):
-    """Parameter files of the model at production test and at this corner's condition."""
+    """Parameter files of the model at production test and at this corner's condition, with the
+    varactor gates settled at VB, as they are long after enable."""
     import model_params
 
     test = os.path.join(folder, "test.params")
-    model_params.make(folder, test, TEST_TEMP, TEST_VDD, WORKERS, prefix="test")
+    model_params.make(folder, test, TEST_TEMP, TEST_VDD, WORKERS, prefix="test", settled=True)
     if (temp, vdd) == (TEST_TEMP, TEST_VDD):
         return test, test
     use = os.path.join(folder, "use.params")
-    model_params.make(folder, use, temp, vdd, WORKERS, prefix="use")
+    model_params.make(folder, use, temp, vdd, WORKERS, prefix="use", settled=True)
     return test, use
 
 
@@ -85,8 +86,9 @@ def main():
     print(f"trim_fail = {figures['fail']:.0f}")
     print(f"ref_cycles = {figures['ref_cycles']:.0f}")
     print(f"logic_failures = {figures['failures']:.0f}")
-    print(f"test_fmax_mhz = {rows[chosen][1]:.2f}")
-    print(f"test_fmin_mhz = {rows[chosen][2]:.2f}")
+    _, test_fmin, test_fmax = rows[chosen]
+    print(f"test_fmax_mhz = {test_fmax:.2f}")
+    print(f"test_fmin_mhz = {test_fmin:.2f}")
 
     # the held code at this corner's supply and temperature
     _, lines, _ = trim_sim.simulate(

@@ -89,7 +89,7 @@ Xbypass_inv_p bypass bypass_n VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad
 * pulling while VBP is dragged down from VDD. Driving VBP from the diode node
 * instead would collapse VBN through charge sharing.
 Xboost_diode boost_node boost_node VDD VDD sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ 25 units
-Xboost_sink sink VBN VSS VSS sky130_fd_pr__nfet_01v8 W=220 L=0.5 nf=44 ad=31.9 as=33.35 pd=232.8 ps=243.3 $ 22 units, makes up for the low sink drain at ss
+Xboost_sink sink VBN VSS VSS sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.42 $ 24 units, makes up for the low sink drain at ss
 Xboost_sink_sw boost_node boost sink VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ small drop at 1 mA
 * T-switch to VBP, low threshold so that it passes VDD - 0.8 V at ss and -40 C.
 * Mid-rail with body effect both halves are weak there: at W=20/40 the switch was about

@@ -13,7 +13,7 @@ import spice_run  # noqa: E402
 
 TOP_INCLUDE = re.compile(r"^\.include\s+cells/zantank\.spice\s*$", re.MULTILINE | re.IGNORECASE)
 # ngspice keeps a failed measure's old value and says so only in its log
-FAILED_MEASURE = re.compile(r"^.*(measure.*failed|out of interval).*$", re.IGNORECASE | re.MULTILINE)
+FAILED_MEASURE = re.compile(r"^\s*(meas\S*\s.*failed|.*out of interval).*$", re.IGNORECASE | re.MULTILINE)
 
 
 def deck_text(deck):

@@ -1,0 +1,62 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deck_run  # noqa: E402
+
+LOG = """gain_min = 2.5
+code 15 vtune 0.3 mhz 2.1e9
+gain_min = 2.09
+worst_code = 15
+"""
+
+
+def test_the_last_value_of_each_name_is_read():
+    assert deck_run.figures(LOG, ["gain_min", "worst_code"]) == {"gain_min": 2.09, "worst_code": 15.0}
+
+
+def test_a_missing_figure_fails():
+    with pytest.raises(RuntimeError, match="printed no worst_mhz"):
+        deck_run.figures(LOG, ["worst_mhz"])
+
+
+def test_a_failed_measure_fails():
+    log = LOG + " meas ac fzero when bt=0 failed!\n"
+    with pytest.raises(RuntimeError, match="a measure failed"):
+        deck_run.figures(log, ["gain_min"])
+
+
+def test_the_deck_gets_the_header_and_the_plain_netlist(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("XWELL VSS VTUNE sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=10 perim=20\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_WELL_MODEL", "plain")
+    text = deck_run.deck_text("* title\n.include cells/zantank.spice\nVDD vdd 0 {vdd}\n")
+    lines = text.splitlines()
+    assert lines[0] == "* title" and ".temp 27" in lines
+    plain = Path(lines[lines.index(".param vdd=1.8") + 1].split()[1])
+    assert "diode_ps2nw_noresistor" in plain.read_text()
+
+
+def test_a_deck_without_the_top_level_fails():
+    with pytest.raises(ValueError, match="does not include"):
+        deck_run.deck_text("* title\nVDD vdd 0 1.8\n")
+
+
+def test_a_failed_measure_in_ngspice_reads_as_failed(tmp_path):
+    deck = tmp_path / "measure.sp"
+    deck.write_text("* meas\nV1 a 0 pwl(0 0 1n 1)\nR1 a 0 1k\n.control\ntran 10p 1n\n"
+                    "meas tran tx when v(a)=5\n.endc\n.end\n")
+    log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True).stdout
+    with pytest.raises(RuntimeError, match="a measure failed"):
+        deck_run.figures(log + "tx = 1\n", ["tx"])

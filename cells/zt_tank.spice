@@ -31,10 +31,10 @@ XRGN VB GN VSS sky130_fd_pr__res_high_po W=0.35 L=1000
 * rows that must also hold with the plain junction swap it in (benches/spice_run.py).
 XWELL VSS VTUNE sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=4018.81 perim=297.94
 
-* bias chain: VB at 2/3 and MID at 1/2 of VDD
-* Six equal high_po units, so the taps hold their ratio over process and temperature whatever
-* each unit's end resistance. The chain is cut at the top in power-down, which holds VB and MID
-* at VSS.
+* bias chain: VB at 2/3, MID at 1/2 and LOW at 1/12 of VDD
+* Six equal high_po units (the last in two halves for LOW), so the taps hold their ratio over
+* process and temperature whatever each unit's end resistance. The chain is cut at the top in
+* power-down, which holds VB, MID and LOW at VSS.
 Xen_n en_n EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xen_p en_n EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xchain_head chain_top en_n VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,7 +43,8 @@ XRCHAIN2 chain1 VB VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRCHAIN3 VB MID VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRCHAIN4 MID chain4 VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRCHAIN5 chain4 chain5 VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XRCHAIN6 chain5 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRCHAIN6 chain5 LOW VSS sky130_fd_pr__res_high_po W=0.35 L=50
+XRCHAIN7 LOW VSS VSS sky130_fd_pr__res_high_po W=0.35 L=50
 XCMID MID VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ about 200 fF, holds MID against the plates' common mode
 
 * fast chain, on while SETTLE_N is low after enable
@@ -62,7 +63,8 @@ XRFAST2 fast1 fast_vb VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
 XRFAST3 fast_vb fast_mid VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
 XRFAST4 fast_mid fast4 VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
 XRFAST5 fast4 fast5 VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
-XRFAST6 fast5 fast_foot VSS sky130_fd_pr__res_high_po W=2.85 L=1.5
+XRFAST6 fast5 fast_low VSS sky130_fd_pr__res_high_po W=2.85 L=0.75
+XRFAST7 fast_low fast_foot VSS sky130_fd_pr__res_high_po W=2.85 L=0.75
 Xfast_foot fast_foot settle VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * gate precharge, a resistor and a switch from each gate to fast_vb
@@ -75,18 +77,21 @@ XRPRE_N GN pre_n VSS sky130_fd_pr__res_high_po W=0.35 L=3
 Xpre_p pre_p SETTLE_N fast_vb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Xpre_n pre_n SETTLE_N fast_vb VDD sky130_fd_pr__pfet_01v8_lvt W=100 L=0.35 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 Xpre_mid fast_mid SETTLE_N MID VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpre_low fast_low settle LOW VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit drivers, for the plates' off bias
-* BANDB is mid-rail for an off bit and 0 V for an on bit. The pull-ups are low-threshold,
-* since their gate drive is only the mid-rail at ss and -40 C.
+* BANDB is mid-rail for an off bit and LOW for an on bit. The pull-ups are low-threshold,
+* since their gate drive is only the mid-rail at ss and -40 C. An on bit's plates follow the
+* tank's common-mode ripple, and with them at 0 V they dipped 80 mV below ground as the
+* oscillation started at ff, 1.98 V, which put 2.03 V across the switch from its gate.
 XIP0 BANDB0 BAND0 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN0 BANDB0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN0 BANDB0 BAND0 LOW VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP1 BANDB1 BAND1 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN1 BANDB1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1 BANDB1 BAND1 LOW VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP2 BANDB2 BAND2 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN2 BANDB2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN2 BANDB2 BAND2 LOW VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIP3 BANDB3 BAND3 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XIN3 BANDB3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN3 BANDB3 BAND3 LOW VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * band bank, 2^k repeated units for bit k
 XU0_0 TP TN BAND0 BANDB0 VSS zt_bank_unit

@@ -358,3 +358,31 @@ The first operating point of the turned-round tank at ss, -40 C overflowed the v
 cosh, because the gates sit on 1 Mohm and the search began them far from VB. Every bench that
 starts from an enabled operating point now sets a `.nodeset` of 1.2 V on both gates. The same
 change let the runs at ff, -40 C, 1.98 V converge, so that crossing is now a corner.
+
+## Idle fast chain floated up at ff, 85 C
+With the fast chain off, its 300 um head at L = 0.15 um leaked 9.5 uA at ff, 85 C against a few
+nA from its foot, so the idle chain floated to 1.80 V. The precharge switches, whose gates sit
+at VDD, then leaked 66 nA into the varactor gates and lifted them 66 mV above VB. The head is
+now 600 um at L = 0.35 um, which leaks 0.03 nA with the same on-resistance, and the foot holds
+the idle chain low.
+
+## Transient benches read the gates 0.13 V low
+A bench that starts from its operating point starts with no oscillation, and as the
+oscillation grows the tank's common mode drops by about 0.13 V. The varactor gates follow it
+through the coupling capacitors and come back only with their 11 us time constant, so every
+settled-frequency run read the gates about 0.13 V under VB, 1.2% high at VTUNE 0.9 V at tt,
+where a part's enable window holds them at VB. The command benches now take the operating
+point, run 25 ns, and start the gates, VB and MID again from their operating point less the
+drop that run showed (`spice_run.presettle`).
+
+## Tail start slowed by the larger tail current
+At 5.3 mA the boost sink's 22 units no longer brought vbp close to its final value, and the
+tail reached 90% of its current 101 ns after enable at ss, -40 C, against the 100 ns row. With
+24 units it takes 58 ns there and 17 to 20 ns at ff.
+
+## On bits' switches above the supply
+The stress bench from the enable edge found 2.03 V from an on switch's gate to its plate at
+ff, 1.98 V, code 15: the plates of an on bit sat at 0 V and followed the tank's common-mode
+ripple 80 mV below ground as the oscillation started (2.00 V in a settled cycle). The on
+plates now sit at LOW, 1/12 of VDD from the bias chain and precharged in the enable window,
+and the schematic reads 1.86 V settled and 1.98 V, the supply itself, at the enable edge.

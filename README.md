@@ -2,9 +2,11 @@
 
 zantank is a 2.44 GHz LC VCO hard macro for the radio of a SKY130 wireless
 microcontroller. A complementary cross-coupled NMOS/PMOS pair, fed from a PMOS
-tail, drives a tank made of an off-core 2.33 nH inductor (Q of 5.65 at 2.7 GHz),
+tail, drives a tank made of an off-core 2.08 nH inductor (Q of 5.65 at 2.7 GHz),
 a pair of accumulation-mode MOS varactors and a 4-bit binary-weighted bank of
-switched cap_mim_m3_1 capacitors. A CML-to-CMOS buffer brings the tank to CMOS
+switched cap_mim_m3_1 capacitors. The varactors' n-wells sit on VTUNE, off the tank, and
+their gates face the tank through MIM capacitors and are biased at 2/3 VDD through 1 Mohm,
+so the frequency rises with VTUNE. A CML-to-CMOS buffer brings the tank to CMOS
 levels for the radio and drives a divide-by-4, a CML latch divide-by-2 followed
 by a TSPC divide-by-2. The supply is 1.62 to 1.98 V over -40 to 85 C.
 
@@ -16,7 +18,7 @@ slow, cold and hot, at the band code that the production trim chose.
 ```
  IBIAS -> zt_bias --VBP (filtered)--> zt_pair (tail, NMOS and PMOS pairs) <-> tank nodes
                  \                                                          | zt_tank: varactors (VTUNE), bank (BAND[3:0])
-                  VBN                                                       | zt_inductor (lumped, off core)
+                  VBN, SETTLE_N                                             | zt_inductor (lumped, off core)
                    \                                                        v
                     \                                   zt_buffer (CML to CMOS) -> LO_P, LO_N
                      \                                          |
@@ -24,7 +26,9 @@ slow, cold and hot, at the band code that the production trim chose.
 ```
 
 With EN low a switch in the pair's supply and a gate in the IBIAS pin open, and the macro
-draws a few microamps.
+draws a few microamps. For about 270 ns after EN rises, SETTLE_N from zt_bias turns on a
+low-resistance copy of the tank's bias chain, which brings the varactor gates to their bias
+while the oscillation grows. Their 1 Mohm alone would take tens of microseconds.
 
 ## Status
 
@@ -39,10 +43,14 @@ the same corner. The datasheet is [doc/datasheet.md](doc/datasheet.md), with the
 trim procedure. What is not met stands in [signoff/pending](signoff/pending), which CI
 prints.
 
-The drawn core put about 0.5 pF across the tank that the schematic estimates did not have,
-mostly the varactors' n-wells and gate fringe and the pair's gate-to-drain fringe. The
-inductor is therefore 2.33 nH with 7.00 ohm, which keeps the specified Q of 5.65 at 2.7 GHz
-and moves the band back up, and the tail runs at 5.0 mA to win back the loop gain.
+The first drawn tank put each varactor's n-well on a tank node, and the kit has two models
+of that junction that differ twentyfold on a well's edge. The varactors are now turned round,
+with their wells on VTUNE, and the rows that must hold with either model run with both. The
+coupling capacitors and the gates' fringe to VTUNE take part of the varactors' range, so there
+are 520 a side. The inductor is 2.08 nH with 6.245 ohm, which keeps the specified Q of 5.65
+at 2.7 GHz and puts the top of the band above the high guard with 100 fF more on each tank
+node, and the tail runs at 5.3 mA. The route from the pair to the inductor ports, 0.33 ohm
+worst case from layout/route.py, is carried in series with the inductor in every row.
 
 ## Results
 
@@ -118,7 +126,7 @@ crossing's runs are void. The tail is in triode at ss, -40 C, 1.62 V with R and 
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 | EN | input | CMOS, high runs the oscillator, buffer and divider; low opens the IBIAS pin and cuts the pair's supply |
 | IBIAS | current | 50 uA drawn out of the macro by the microcontroller's reference |
-| VTUNE | input | 0.3 to 1.5 V from the PLL loop filter, negative slope |
+| VTUNE | input | 0.3 to 1.5 V from the PLL loop filter, positive slope |
 | BAND[3:0] | input | band code, from the trim register |
 | LO_P, LO_N | output | CMOS LO to the radio, 20 fF load each |
 | DIV4 | output | CMOS LO/4, at most 750 MHz, to the trim counter and the PLL |

@@ -290,3 +290,80 @@ names the part that is not built yet and will carry the check.
        environment first on PATH. make test makes the environment the same way.
      - make on a fresh clone of commit 78cfe3b (2 min 15 s): 2634.2 and 2156 MHz at codes 0
        and 15, ratio 4, 6.97 to 7.15 mA
+   * - R21
+     - Each of 800 varactors had its own n-well on a tank node. The kit's RF junction, which the
+       netlists carried, gives a well's edge no capacitance; its plain junction puts about
+       0.58 fF/um there, near 2 pF a node, and with it no code reached 2400 MHz.
+     - high
+     - The varactors are turned round: wells on VTUNE in one shared well of 4019 um2 and 298 um
+       of edge, gates coupled to the tank through 9.8 pF of MIM and biased at 2/3 VDD through
+       1 Mohm. The rows that must hold with either model run again with the plain junction
+       swapped in (benches/spice_run.py, benches/deck_run.py).
+     - rows startup_gain_plain_well, trim_at_test_plain_well, tuning_low_plain_well,
+       tuning_high_plain_well and trim_covers_plain_well; tests/test_well_model.py (81.6 fF
+       against 1953 fF for the first tank's node, the review's figures)
+   * - R22
+     - MID, cut in power-down, floated to VDD and took 1.5 us to come down after EN, so an off
+       switch saw 2.51 V for 27 ns after every enable at ff; the stress row read a settled cycle
+       at code 0 only.
+     - medium
+     - The bias chain is cut at its top, which holds MID (and VB and LOW) at VSS in power-down,
+       and a low-resistance copy of the chain sets them in the enable window. The stress bench
+       runs from the enable edge through the window and a settled cycle, at codes 0 and 15. It
+       then found an on switch at 2.03 V (plates 80 mV below ground), so on bits' plates sit at
+       LOW, 1/12 of VDD.
+     - device_stress (ff, codes 0 and 15, enable edge and settled cycle); tests/test_stress_post.py
+   * - R23
+     - tank_q ran on an extraction without the wells' loss, which the macro's netlist had.
+     - medium
+     - The wells are off the tank, so zt_tank's own extraction carries every element on the
+       tank nodes that the macro's does; the junction on VTUNE sees only the common mode.
+     - tank_q (signoff/zt_tank.toml)
+   * - R24
+     - With 100 fF more on each tank node, code 0 read under the high guard at ff at
+       production test.
+     - medium
+     - The inductor is 2.08 nH with 6.245 ohm for the specified Q, which raised the band 6% with
+       no loss of loop gain, since at a fixed Q the inductor's conductance at resonance follows
+       the tank capacitance.
+     - row trim_loaded (tuning bench with tank_extra = 100f at every corner)
+   * - R25
+     - At ff, -40 C, 1.98 V the runs were void: an Error line from the varactor's cosh during
+       gmin stepping.
+     - medium
+     - The benches start the varactor gates, VB and MID at their typical values, which let the
+       operating point converge there, and ff_cold_high is a corner of signoff/zantank.toml, so
+       every row without a corner list runs there and its drift is measured.
+     - every unlisted row at ff_cold_high
+   * - R28
+     - The met5 trunks (3 um wide, 200 um long) added about 2.4 ohm to the inductor's 7.00 ohm
+       and no row saw it.
+     - high
+     - The inductor ports sit on the tank's top edge beside the pair, the trunks are 75 um wide
+       over the coupling capacitors and 50 um down to the bank, and layout/route.py computes
+       the route from the drawn geometry at the kit's highest metal and via resistance at 85 C
+       (0.33 ohm differential), which zantank_vco puts in series with the inductor in every run.
+     - every zantank row (RROUTEP, RROUTEN); the route test of layout/route.py
+   * - R29
+     - A part trimmed in one tail-current mode and used in another misses the band.
+     - high
+     - comes with the low-current mode: a band code for each mode, trimmed in that mode
+     - comes with the low-current mode (trim rows in each mode)
+   * - R30
+     - More tail current gives no margin at 1.62 V, where the tail leaves saturation.
+     - high
+     - No high-current mode. The tail went from 5.0 to 5.3 mA with the turned-round tank for
+       2.6% of loop gain at ss, 85 C, with the boost sink at 24 units so the tail still starts
+       within its row.
+     - startup_gain, bias_start
+   * - R31
+     - Shared wells left on the tank put the RF junction's substrate resistance near the peak of
+       its loss, and the two kit models disagreed on tank_q.
+     - medium
+     - The wells are on VTUNE (see R21), so neither model puts a junction on the tank.
+     - tank_q; the plain-well rows of R21
+   * - R32
+     - Each mode's own rows and model fits would take CI past 30 minutes.
+     - medium
+     - comes with the low-current mode: the model takes the tail current as an input
+     - comes with the low-current mode

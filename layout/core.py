@@ -38,6 +38,7 @@ PRECHARGE_FINGER_WIDTH = 5.0
 PRECHARGE_FINGERS = 20
 PRECHARGE_LENGTH = 0.35
 PRECHARGE_MID_WIDTH = 4.0
+PRECHARGE_LOW_WIDTH = 4.0
 FAST_HEAD_FINGER_WIDTH = 5.0
 FAST_HEAD_FINGERS = 120
 FAST_HEAD_LENGTH = 0.35
@@ -45,13 +46,16 @@ FAST_FOOT_FINGER_WIDTH = 5.0
 FAST_FOOT_FINGERS = 6
 FAST_RESISTOR_WIDTH = 2.85
 FAST_RESISTOR_LENGTH = 1.5
+FAST_HALF_LENGTH = 0.75
 PRECHARGE_RESISTOR_LENGTH = 3.0
-# high_po serpentines, their segments set by trial so that Magic's extraction reads 1000 and
-# 100 um; the generator's bends do not add up to a fixed length a bend
+# high_po serpentines, their segments set by trial so that Magic's extraction reads 1000, 100
+# and 50 um; the generator's bends do not add up to a fixed length a bend
 GATE_RESISTOR_SEGMENTS = 40
 GATE_RESISTOR_SEGMENT = 24.97
 CHAIN_SEGMENTS = 4
 CHAIN_SEGMENT = 25.855
+CHAIN_HALF_SEGMENTS = 2
+CHAIN_HALF_SEGMENT = 27.02
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds")
@@ -818,18 +822,23 @@ def declare_tank_units(units):
                nf=PRECHARGE_FINGERS, guard=1)
     units.want("zt_precharge_mid", "sky130_fd_pr__pfet_01v8_lvt", w=PRECHARGE_MID_WIDTH, l=PRECHARGE_LENGTH,
                nf=1, guard=1)
+    units.want("zt_precharge_low", "sky130_fd_pr__nfet_01v8", w=PRECHARGE_LOW_WIDTH, l=0.15, nf=1, guard=1)
     units.want("zt_fast_head", "sky130_fd_pr__pfet_01v8", w=FAST_HEAD_FINGER_WIDTH, l=FAST_HEAD_LENGTH,
                nf=FAST_HEAD_FINGERS, guard=1)
     units.want("zt_fast_foot", "sky130_fd_pr__nfet_01v8", w=FAST_FOOT_FINGER_WIDTH, l=0.15,
                nf=FAST_FOOT_FINGERS, guard=1)
     units.want("zt_fast_resistor", "sky130_fd_pr__res_high_po_2p85", w=FAST_RESISTOR_WIDTH,
                l=FAST_RESISTOR_LENGTH, guard=0)
+    units.want("zt_fast_half", "sky130_fd_pr__res_high_po_2p85", w=FAST_RESISTOR_WIDTH, l=FAST_HALF_LENGTH,
+               guard=0)
     units.want("zt_precharge_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=PRECHARGE_RESISTOR_LENGTH,
                guard=0)
     units.want("zt_gate_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=GATE_RESISTOR_SEGMENT,
                nx=GATE_RESISTOR_SEGMENTS, snake=1, guard=0)
     units.want("zt_chain_resistor", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=CHAIN_SEGMENT,
                nx=CHAIN_SEGMENTS, snake=1, guard=0)
+    units.want("zt_chain_half", "sky130_fd_pr__res_high_po_0p35", w=0.35, l=CHAIN_HALF_SEGMENT,
+               nx=CHAIN_HALF_SEGMENTS, snake=1, guard=0)
 
 
 def draw_tank(layout, units, canvas):
@@ -932,14 +941,16 @@ def draw_bank(canvas, units, row0, trunks, vss_strap, strap_top):
     # risers keep 1.2 um from the dummy plates (capm.2b)
     risers = {f"BAND{bit}": -49000 - 700 * bit for bit in range(4)}
     risers.update({f"BANDB{bit}": -49000 - 700 * (4 + bit) for bit in range(4)})
-    vss_rail = -55500
+    # The drivers' VSS rail runs between the two devices of each driver, and LOW takes the
+    # rail right of them, so that both reach their bias tracks without crossing another.
+    vss_rail, low_rail = -60400, -55500
     for net, (y0, y1) in tracks.items():
         left = risers[net] - 200 if net in risers else vss_rail - 500
         right = columns[9] + 3000 if net != "VSS" else vss_strap[1]
         canvas.box(MET2, left, y0, right, y1)
     canvas.box(MET2, vss_strap[0], tracks["VSS"][0], vss_strap[1], strap_top)
 
-    # bit drivers: pull-up to the mid-rail, pull-down to VSS
+    # bit drivers: pull-up to the mid-rail, pull-down to LOW
     pmos_x, nmos_x = -63000, -58000
     mid_rail, vdd_rail = -71500, -74000
     edge = -76000
@@ -988,13 +999,17 @@ def draw_bank(canvas, units, row0, trunks, vss_strap, strap_top):
         for rail, level in ((mid_rail, y - 700), (vdd_rail, y + 450)):
             canvas.vias("via2", rail - 500, level - 250, rail + 500, level + 250)
 
-        # pull-down source and p-tap ring to VSS
+        # pull-down source over the ring's bare side to LOW, p-tap ring to VSS
+        # The source leaves on met1 and drops below the output wire before it climbs to the rail.
         n_source = max(n_strips, key=lambda box: box.center().x)
-        n_sides = ring_contacts(canvas, n_ring, sides=("right",))
-        canvas.box(MET1, n_source.left, y - 200, n_sides["right"].right, y + 200)
-        canvas.vias("via1", n_sides["right"].left, y - 1000, n_sides["right"].right, y - 500, draw_metals=False)
-        wire(canvas, MET2, [(n_sides["right"].center().x, y - 750), (vss_rail, y - 750)], 500)
-        canvas.vias("via2", vss_rail - 500, y - 1000, vss_rail + 500, y - 500)
+        canvas.box(MET1, n_source.left, y - 200, low_rail + 500, y + 200)
+        canvas.box(MET1, low_rail - 500, y - 1000, low_rail + 500, y + 200)
+        canvas.vias("via1", low_rail - 500, y - 1000, low_rail + 500, y - 500)
+        n_sides = ring_contacts(canvas, n_ring, sides=("left",))
+        canvas.vias("via1", n_sides["left"].left, y - 1000, n_sides["left"].right, y - 500, draw_metals=False)
+        wire(canvas, MET2, [(n_sides["left"].center().x, y - 750), (vss_rail, y - 750)], 500)
+        for rail in (vss_rail, low_rail):
+            canvas.vias("via2", rail - 500, y - 1000, rail + 500, y - 500)
 
         # risers down to the tracks
         for net, level in ((f"BAND{bit}", band), (f"BANDB{bit}", y)):
@@ -1007,10 +1022,10 @@ def draw_bank(canvas, units, row0, trunks, vss_strap, strap_top):
     top_driver = bundle + 16000
     return {"row1": row1, "edge": edge, "top_driver": top_driver,
             "VDD": (vdd_rail, top_driver + 950), "MID": (mid_rail, top_driver - 200),
-            "VSS": (vss_rail, top_driver - 250)}
+            "VSS": (vss_rail, top_driver - 500), "LOW": (low_rail, top_driver - 500)}
 
 
-BIAS_TRACKS = ["VSS", "MID", "VDD", "SETTLE_N", "fast_vb", "VB", "EN"]
+BIAS_TRACKS = ["LOW", "VSS", "MID", "VDD", "SETTLE_N", "fast_vb", "VB", "EN"]
 
 
 def device_terminals(canvas, units, name, x, y, width):
@@ -1102,19 +1117,20 @@ def draw_bias(canvas, units, rails, plates):
     lower = tracks["EN"][0] - 14600
     small = lower + 6000
 
-    # tracks on met3; the drivers' rails come down onto the first three at their left ends
-    spans = {"VSS": (rails["VSS"][0] - 500, 37000), "MID": (rails["MID"][0] - 500, 27000),
+    # tracks on met3; the drivers' rails come down onto the first four at their left ends
+    spans = {"LOW": (rails["LOW"][0] - 500, 38000), "VSS": (rails["VSS"][0] - 500, 37000),
+             "MID": (rails["MID"][0] - 500, 27000),
              "VDD": (rails["VDD"][0] - 500, 71000), "SETTLE_N": (edge, 71000),
              "fast_vb": (-71000, 71000), "VB": (-40500, 40500), "EN": (edge, -32500)}
     for net, (x0, x1) in spans.items():
         canvas.box(MET3, x0, tracks[net][0], x1, tracks[net][1])
-    for net in ("VSS", "MID", "VDD"):
+    for net in ("LOW", "VSS", "MID", "VDD"):
         x, top = rails[net]
         canvas.box(MET3, x - 500, tracks[net][0], x + 500, top)
     for net in ("VDD", "VSS", "SETTLE_N", "EN"):
         x0 = spans[net][0]
         canvas.label(MET3, net, x0, tracks[net][0], x0 + 1000, tracks[net][1])
-    for net in ("MID", "VB", "fast_vb"):
+    for net in ("LOW", "MID", "VB", "fast_vb"):
         text(canvas, MET3, net, spans[net][1] - 500, sum(tracks[net]) // 2)
 
     # gate bias and precharge, one side for each gate, mirrored
@@ -1184,20 +1200,23 @@ def draw_bias(canvas, units, rails, plates):
     gate_down(canvas, pads, head_x, head_y, head_y - 4300)
     to_track(canvas, head_x, head_y - 4300, tracks["SETTLE_N"])
 
-    # fast foot right of the fast chain, sources on VSS
-    foot_x = 16000
+    # fast foot right of the fast chain, sources on VSS, its drain bar down to the last half's lower end
+    foot_x = 20300
+    low_x = 35500
     gate_level = upper - 4300
     strips, pads, ring = device_terminals(canvas, units, "zt_fast_foot", foot_x, upper, FAST_FOOT_FINGER_WIDTH)
     sides = ring_contacts(canvas, ring)
     outer = ring.right + 1200
-    drain, source = finger_bars(canvas, strips, upper, FAST_FOOT_FINGER_WIDTH, (10400, strips[-1].right + 300),
+    drain, source = finger_bars(canvas, strips, upper, FAST_FOOT_FINGER_WIDTH, (14450, strips[-1].right + 300),
                                 (ring.left - 300, outer))
     for side in sides.values():
         canvas.vias("via1", side.left, source.bottom, side.right, source.top, draw_metals=False)
     canvas.box(MET2, outer - 800, tracks["VSS"][0], outer, source.top)
     canvas.vias("via2", outer - 800, tracks["VSS"][0], outer, tracks["VSS"][1], draw_metals=False)
     gate_down(canvas, pads, foot_x, upper, gate_level, upper + 4200)
-    text(canvas, MET2, "fast_foot", 12000, drain.center().y)
+    canvas.vias("via1", 14450, upper - 2100, 15650, upper - 900, draw_metals=False)
+    canvas.box(MET2, 14450, upper - 2100, 15650, drain.top)
+    text(canvas, MET2, "fast_foot", 16500, drain.center().y)
 
     # settle inverter right of the foot, its output on met3 to the foot's gate
     # Its gates and sources drop to the tracks clear of the columns that rise from the mid-rail switch.
@@ -1212,7 +1231,7 @@ def draw_bias(canvas, units, rails, plates):
     wire(canvas, MET2, [(n_strips[1].center().x, upper), (p_strips[0].center().x, upper)], 320)
     wire(canvas, MET2, [(29000, upper), (29000, gate_level)], 320)
     canvas.vias("via2", 28800, gate_level - 300, 29200, gate_level + 300)
-    canvas.box(MET3, foot_x - 200, gate_level - 300, 29200, gate_level + 300)
+    canvas.box(MET3, foot_x - 200, gate_level - 300, low_x + 200, gate_level + 300)
     text(canvas, MET3, "settle", 23000, gate_level)
     for strips, ring, side, net in ((n_strips, n_ring, "left", "VSS"), (p_strips, p_ring, "right", "VDD")):
         contacts = ring_contacts(canvas, ring, sides=(side,))[side]
@@ -1222,41 +1241,71 @@ def draw_bias(canvas, units, rails, plates):
         canvas.vias("via1", contacts.left, level, contacts.right, level + 400, draw_metals=False)
         to_track(canvas, contacts.center().x, level + 400, tracks[net])
 
-    # fast chain: six 2.85 um units, joined bottom and top in turn
+    # fast chain: five 2.85 um units and the last in two halves, joined bottom and top in turn
     fast = []
-    for index in range(6):
-        shapes = placed(canvas, units, "zt_fast_resistor", -10750 + 4300 * index, upper)
+    for index in range(7):
+        name = "zt_fast_resistor" if index < 5 else "zt_fast_half"
+        shapes = placed(canvas, units, name, -10750 + 4300 * index, upper)
         fast.append(sorted(shapes(MET1), key=lambda box: box.center().y))
-    for index in range(5):
+    for index in range(6):
         side = 0 if index % 2 == 0 else 1
         first_end, second_end = fast[index][side], fast[index + 1][side]
-        canvas.box(MET1, first_end.left, first_end.bottom, second_end.right, first_end.top)
+        canvas.box(MET1, first_end.left, max(first_end.bottom, second_end.bottom), second_end.right,
+                   min(first_end.top, second_end.top))
     canvas.vias("via1", -12055, upper + 800, -11300, upper + 2200, draw_metals=False)
     canvas.vias("via1", -4600, upper + 900, -4000, upper + 2100, draw_metals=False)
     to_track(canvas, -4300, upper + 2100, tracks["fast_vb"], width=600)
-    canvas.vias("via1", 10400, upper + 900, 11100, upper + 2100, draw_metals=False)
     # fast_mid goes down to the mid-rail switch, under the tracks and on met3 below them
     canvas.vias("via1", 1700, upper - 2100, 2300, upper - 900, draw_metals=False)
     jog = small - 4000
     canvas.box(MET2, 1700, jog - 300, 2300, upper - 900)
 
-    # bias chain: six 100 um units in a row, joined at their ends
+    # LOW switch right of the settle inverter: gate down to settle, source to the LOW track and
+    # p-tap ring to VSS
+    strips, pads, ring = device_terminals(canvas, units, "zt_precharge_low", low_x, upper, PRECHARGE_LOW_WIDTH)
+    x, y = pad_via(canvas, min(pads, key=lambda box: box.center().y), upward=False)
+    wire(canvas, MET2, [(x, y), (x, gate_level)], 320)
+    canvas.vias("via2", x - 200, gate_level - 300, x + 200, gate_level + 300)
+    pad_patch(canvas, max(pads, key=lambda box: box.center().y))
+    strip_via(canvas, strips[1], upper - 1200, upper - 300)
+    wire(canvas, MET2, [(strips[1].center().x, upper - 750), (low_x + 1500, upper - 750)], 400)
+    to_track(canvas, low_x + 1500, upper - 750, tracks["LOW"])
+    contacts = ring_contacts(canvas, ring, sides=("left",))["left"]
+    level = contacts.bottom + 400
+    canvas.vias("via1", contacts.left, level, contacts.right, level + 400, draw_metals=False)
+    to_track(canvas, contacts.center().x, level + 400, tracks["VSS"])
+
+    # fast_low from the top joint of the two halves to the switch's drain, on met3 over the foot
+    # and the settle inverter
+    fast_low = upper + 5500
+    drain_x = strips[0].center().x
+    canvas.vias("via1", 12600, upper + 900, 13200, upper + 2100, draw_metals=False)
+    canvas.box(MET2, 12600, upper + 900, 13200, fast_low + 300)
+    canvas.vias("via2", 12600, fast_low - 300, 13200, fast_low + 300)
+    canvas.box(MET3, 12600, fast_low - 300, drain_x + 200, fast_low + 300)
+    strip_via(canvas, strips[0], upper + 300, upper + 1500)
+    canvas.box(MET2, drain_x - 200, upper + 300, drain_x + 200, fast_low + 300)
+    canvas.vias("via2", drain_x - 200, fast_low - 300, drain_x + 200, fast_low + 300, draw_metals=False)
+    text(canvas, MET3, "fast_low", 24000, fast_low)
+
+    # bias chain: five 100 um units and the last in two halves for LOW, in a row, joined at their ends
     chain = []
-    for index in range(6):
-        shapes = placed(canvas, units, "zt_chain_resistor", -12000 + 4800 * index, lower)
+    for index in range(7):
+        name = "zt_chain_resistor" if index < 5 else "zt_chain_half"
+        shapes = placed(canvas, units, name, -12000 + 4800 * index, lower)
         ends = sorted(shapes(LI), key=lambda box: box.center().x)
         for end in ends:
             contact_li(canvas, end)
         chain.append(ends)
-    for index in range(5):
+    for index in range(6):
         first_end, second_end = chain[index][1], chain[index + 1][0]
         canvas.box(MET1, first_end.left, first_end.bottom, second_end.right, first_end.top)
-    for index, net in ((1, "VB"), (2, "MID")):
+    for index, net in ((1, "VB"), (2, "MID"), (5, "LOW")):
         end = chain[index][1]
         x = -12000 + 4800 * index + 2400
         canvas.vias("via1", x - 300, end.bottom + 300, x + 300, end.top - 300, draw_metals=False)
         to_track(canvas, x, end.bottom + 300, tracks[net], width=600)
-    end = chain[5][1]
+    end = chain[6][1]
     end_via(canvas, end)
     to_track(canvas, end.center().x, end.bottom + 300, tracks["VSS"])
     top_end = chain[0][0]

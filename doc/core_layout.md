@@ -35,7 +35,7 @@ with AP and AN exchanged.
 
 ## zt_tank
 
-zt_tank is 151.6 by 225.6 um (34196 um2). From the top down it holds the top strip,
+zt_tank is 151.6 by 227.2 um (34439 um2). From the top down it holds the top strip,
 the coupling capacitors with the varactor array under them, the gate buses, the
 band bank with its drivers on the left, and the bias block.
 
@@ -75,8 +75,8 @@ GN bus on the right.
 
 ### Band bank
 
-The bank is unchanged: two rows of eight unit sites on either side of the nine
-control tracks, in this floor plan (bit of each site, D for a dummy):
+The bank has two rows of eight unit sites on either side of the nine control
+tracks, in this floor plan (bit of each site, D for a dummy):
 
 | Row | Sites |
 | --- | --- |
@@ -89,44 +89,70 @@ above and below the array. Every dummy has its plates shorted and tied to VSS. I
 each unit the P plate is above the switch and the N plate below, with the two
 bias resistors under the plates. The lower row is the upper one mirrored about the
 tracks, and its OFF drops step 0.6 um inwards so that they never share a column
-with the upper row's. The four bit drivers sit on the left, with their MID, VDD
-and VSS rails on met3. The plate nets of the first unit of each bit in the upper
+with the upper row's. The plate nets of the first unit of each bit in the upper
 row carry labels with the schematic's names (xu3_0_bp and so on), so that a bench
 can probe them after extraction.
 
+The four bit drivers sit left of the bank, each a pull-up with its source on the
+MID rail and a pull-down with its source on the LOW rail, so an on bit's plates
+sit at LOW (1/12 of VDD) rather than at 0 V. The rails run down on met3 beside the
+drivers. The pull-up's n-well goes to the VDD rail at the left edge, and MID runs
+next to it. The pull-down's source leaves on met1 over the bare right side of its
+p-tap ring and drops below the output wire before it climbs to the LOW rail on the
+right. Its ring goes to a VSS rail between the two devices, and the bank's VSS
+track reaches the same rail.
+
 ### Bias block
 
-Below the bank, seven met3 tracks cross the tank (VSS, MID, VDD, SETTLE_N,
-fast_vb, VB and EN), and the drivers' three rails come down onto the first three
-at their left ends. Above the tracks are the two precharge switches with their
-3 kohm resistors on the outer sides and the fast chain between them, and above
-them the fast chain's head in a row of its own. Below the tracks are the two
-1 Mohm serpentines on the outer sides, the six bias-chain units, the enable
-inverter with the chain's head, the MID switch and the MID capacitor. GP and GN
-come down the tank's outer edges on met4 from their top plates to the 1 Mohm and
-3 kohm resistors.
+Below the bank, eight met3 tracks cross the tank (LOW, VSS, MID, VDD, SETTLE_N,
+fast_vb, VB and EN), and the drivers' four rails come down onto the first four at
+their left ends. LOW comes first because its rail is the rightmost. Every other
+rail lies left of where the tracks above its own begin, so no rail crosses a
+track. The LOW track added 1.6 um to the tank's height. Above the tracks are the
+two precharge switches with their 3 kohm resistors on the outer sides and, between
+them, the fast chain, its foot, the settle inverter and the LOW switch. The fast
+chain's head is above them in a row of its own. Below the tracks are the two
+1 Mohm serpentines on the outer sides, the bias chain, the enable inverter with
+the chain's head, the MID switch and the MID capacitor. GP and GN come down the
+tank's outer edges on met4 from their top plates to the 1 Mohm and 3 kohm
+resistors.
+
+The bias chain is one row of five 100 um units and two 50 um halves, joined at
+their lower ends. Each half is a serpentine of two segments where a full unit has
+four. VB, MID and LOW rise to their tracks from the joints after the second unit,
+the third unit and the first half.
 
 The fast chain's current enters at its head and flows from left to right through
-the six 2.85 um units and the 30 um foot (six fingers of 5 um, sources on VSS) to
-the settle inverter. The head is 600 um at L = 0.35 um, one cell of 120 fingers of
-5 um and 78.5 um wide. The row has 37 um free between the left 3 kohm resistor
-and the chain, so the head is placed above it, 8.5 um higher than the chain and
-centred at x = -29 um. Its sources go down to the VDD track on met2 at x = -45.7 um and
-its gate to the SETTLE_N track at x = -29 um, through the free space left of the
-chain. Its drain comes down on met3 to the first unit's top end, and the foot's
-drain bar lands on the last unit's, which is the net fast_foot. The head's row
-added 5.6 um to the tank's height. The settle inverter uses the same two cells as
-the enable inverter, and its output (settle) reaches the foot's gate on a met3
-line just above the VSS track. Its gates and sources drop to the tracks at
-x = 26 to 32 um, because the MID switch's columns rise to the MID, VDD and SETTLE_N
-tracks at x = 21 to 23 um.
+five 2.85 um units of L = 1.5 um, two halves of L = 0.75 um and the 30 um foot
+(six fingers of 5 um, sources on VSS) to the settle inverter. The head is 600 um
+at L = 0.35 um, one cell of 120 fingers of 5 um and 78.5 um wide. The row has
+37 um free between the left 3 kohm resistor and the chain, so the head is placed
+above it, 8.5 um higher than the chain and centred at x = -29 um. Its sources go
+down to the VDD track on met2 at x = -45.7 um and its gate to the SETTLE_N track
+at x = -29 um, through the free space left of the chain. Its drain comes down on
+met3 to the first unit's top end. The units are joined at their lower and upper
+ends in turn, so the second half ends at the bottom, and a met2 strap brings the
+foot's drain bar down to that end (the net fast_foot). The extra half moved the
+foot 4.3 um to the right, to x = 20.3 um. The head's row added 5.6 um to the
+tank's height. The settle inverter uses the same two cells as the enable inverter,
+and its output (settle) reaches the foot's gate on a met3 line just above the LOW
+track. Its gates and sources drop to the tracks at x = 26 to 32 um, because the
+MID switch's columns rise to the MID, VDD and SETTLE_N tracks at x = 21 to 23 um.
+
+The LOW switch (a 4 um NMOS) sits right of the settle inverter at x = 35.5 um. The
+settle line continues to its gate, its source drops to the LOW track and its
+p-tap ring to the VSS track. Its drain is fast_low, which leaves the upper joint of
+the two halves on met2 and crosses over the foot and the settle inverter on met3,
+5.5 um above the chain. There it clears the top of the foot's gate column by
+0.7 um.
 
 The generator contacts a 0.15 um finger at one end only, top and bottom in turn,
 so the foot's upper gate pads climb over the ring and come down on met3 to the
 lower ones. The head's 0.35 um fingers are contacted at both ends, and its gate
 leaves from the lower pads alone. The serpentines' segments (24.97 um for forty
-segments, 25.855 um for four) were set by trial so that Magic's extraction reads
-999.7 um and 100 um; the generator's bends do not come to a fixed length a bend.
+segments, 25.855 um for four and 27.02 um for two) were set by trial so that
+Magic's extraction reads 999.7 um, 100 um and 50.01 um. The generator's bends do
+not come to a fixed length a bend.
 
 ### Pins and labels
 
@@ -139,9 +165,10 @@ segments, 25.855 um for four) were set by trial so that Magic's extraction reads
 | EN, SETTLE_N | met3 | left edge, on their tracks |
 | VDD, VSS | met3 | left ends of their tracks |
 
-GP and GN (on their buses), VB, MID and fast_vb (on their tracks), fast_foot (on
-the foot's drain bar) and settle (on its met3 line) carry labels with the
-schematic's names, so that benches can probe or nodeset them after extraction.
+GP and GN (on their buses), VB, MID, LOW and fast_vb (on their tracks), fast_foot
+(on the foot's drain bar), and settle and fast_low (on their met3 lines) carry
+labels with the schematic's names, so that benches can probe or nodeset them after
+extraction.
 
 ## Route to the inductor
 
@@ -202,32 +229,34 @@ same tank loss as the merged one.
 
 | Figure | Schematic | Extracted | Corner |
 | --- | --- | --- | --- |
-| tank capacitance, code 0, VTUNE 0.9 V | 760 fF | 1160 fF | tt |
-| tank capacitance, code 15, VTUNE 0.9 V | 1153 fF | 1512 fF | tt |
-| tank Q, code 0 | 11.4 | 19.4 | tt |
-| tank Q, code 15 | 19.7 | 26.1 | tt |
-| tank capacitance, code 0 and code 15 | | 1367 and 1663 fF | ff |
-| tank Q, code 0 and code 15 | | 23.0 and 30.1 | ff |
-| tank capacitance, code 0 and code 15 | | 919 and 1332 fF | ss |
-| tank Q, code 0 and code 15 | | 41.6 and 56.5 | ss |
+| tank capacitance, code 0, VTUNE 0.9 V | 761 fF | 1207 fF | tt |
+| tank capacitance, code 15, VTUNE 0.9 V | 1155 fF | 1558 fF | tt |
+| tank Q, code 0 | 11.4 | 20.2 | tt |
+| tank Q, code 15 | 19.3 | 26.3 | tt |
+| tank capacitance, code 0 and code 15 | | 1413 and 1708 fF | ff |
+| tank Q, code 0 and code 15 | | 23.9 and 30.6 | ff |
+| tank capacitance, code 0 and code 15 | | 965 and 1378 fF | ss |
+| tank Q, code 0 and code 15 | | 43.8 and 53.4 | ss |
 | pair conductance at the tank nodes | 20.02 mS | 20.04 mS | tt |
 | pair conductance at the tank nodes | 17.21 mS | 16.92 mS | ss |
 | pair capacitance at the tank nodes, differential | 598 fF | 780 fF | tt |
 
 The tank figures come from `signoff sim signoff/zt_tank.toml tank --corner tt`
 (with and without `--schematic`), `--corner ff` and `--corner ss`, on commit
-df4f2d2, and the ff figures again on commit 6c5a515, once the head was drawn at L
-= 0.35 um. The tt and ss figures read the same there. The schematic column is the
-typed-out LVS copy, without the well junction. The pair figures come from `signoff
-sim signoff/zt_pair.toml pair --corner tt` (and `--corner ss`) on commit 09df394;
-the pair has not changed since.
+980341a, once LOW was drawn. On commit d7b740b, before LOW, the layout read 1412.5
+and 1708 fF with a Q of 23.8 and 30.9 at ff. LOW cost 0.3 of Q at code 15, where
+every bit is on, and nothing at code 0. The schematic column is the typed-out LVS
+copy, without the well junction. The pair figures come from `signoff sim
+signoff/zt_pair.toml pair --corner tt` (and `--corner ss`) on commit 09df394; the
+pair has not changed since.
 
-The tank bench holds SETTLE_N high, so the head and the foot are both off. At ff
-and 85 C a 300 um head at L = 0.15 um leaked more than the foot, so the idle chain
-floated near VDD and the precharge switches' leakage lifted GP and GN 66 mV above
-VB, which raised the tank's capacitance and Q at ff. At L = 0.35 um the foot holds
-the idle chain low (fast_vb at 0.35 V with VDD at 1.98 V), and GP and GN sit on VB
-(1.316 V) in an operating point of the extracted tank.
+The tank bench holds SETTLE_N high, so the head, the foot and the LOW switch are
+all off. At ff and 85 C a 300 um head at L = 0.15 um leaked more than the foot, so
+the idle chain floated near VDD and the precharge switches' leakage lifted GP and
+GN 66 mV above VB, which raised the tank's capacitance and Q at ff. At L = 0.35 um
+the foot holds the idle chain low (fast_vb at 0.36 V with VDD at 1.98 V), GP and
+GN sit on VB (1.318 V) and LOW is at 0.166 V in an operating point of the
+extracted tank.
 
 Across the tank the extraction adds about 0.4 pF in zt_tank. The largest single
 parts are the wiring between each gate and VTUNE (322 fF on GP, 310 fF on GN, from

@@ -22,7 +22,7 @@ STOP = tuning.STOP
 SETTLE = tuning.SETTLE
 
 # ngspice runs at once
-WORKERS = 3
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 
 # The model bench takes the most CPU of sign-off and nothing waits on it, so it runs at a lower
 # priority, and the one-core runs beside it (the mixed-signal count) keep their core.
@@ -30,10 +30,6 @@ NICENESS = 5
 
 # any LO outside this is no oscillation of this tank
 FREQUENCY_RANGE_MHZ = (1500.0, 3500.0)
-
-
-def deck(name, code, vtune, temp, vdd):
-    return tuning.DECK.format(circuit=spice_run.vco(code, vtune, temp, vdd), stop=STOP, name=name)
 
 
 def frequency_mhz(folder, name):
@@ -75,7 +71,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cases = [(code, vtune) for vtune in VTUNES for code in CODES]
     names = [f"code{code}_vtune{vtune:g}" for code, vtune in cases]
-    transistor_decks = [(name, deck(name, code, vtune, temp, vdd)) for name, (code, vtune) in zip(names, cases)]
+    transistor_decks = [(name, tuning.deck(name, code, vtune, temp, vdd)) for name, (code, vtune) in zip(names, cases)]
 
     # the model's one transient goes first, beside two of the comparison runs
     reference_name = "model_reference"
@@ -107,9 +103,8 @@ def main():
     error, (code, vtune), model, transistor = worst_case(cases, model_mhz, transistor_mhz)
     print(f"reference_mhz = {reference['frequency'] / 1e6:.3f}")
     print(f"reference_gate_v = {reference['gate_mean']:.4f}")
+    print(f"reference_vb_v = {reference['bias']:.4f}")
     print(f"model_gate_v = {model_gate:.4f}")
-    print(f"rest_cm_v = {reference['rest_cm']:.4f}")
-    print(f"model_rest_cm_v = {params['rest_cm']:.4f}")
     print(f"coupling_cap_pf = {params['coupling_cap'] * 1e12:.4f}")
     print(f"inductor_resistance_ohm = {params['inductor_resistance']:.4f}")
     print(f"pair_extra_cond_ms = {extra_cond * 1e3:.4f}")
@@ -119,19 +114,6 @@ def main():
     print(f"worst_vtune_v = {vtune:g}")
     print(f"worst_model_mhz = {model:.3f}")
     print(f"worst_transistor_mhz = {transistor:.3f}")
-
-    # The transistor runs keep the gates' charge from the operating point, and in use the 1 Mohm
-    # brings their mean to VB within microseconds, so the model prints that case beside them.
-    settled = dict(params, gate_hold=0)
-    settled_path = os.path.join(folder, "settled.params")
-    model_params.write(settled_path, settled)
-    settled_cases = [(code, vtune) for code in (0, 8, 15) for vtune in VTUNES]
-    settled_runs = model_params.evaluate(folder, settled_path, [(code, vtune, vdd, temp) for code, vtune in settled_cases],
-                                         "settled")
-    for (code, vtune), (hz, _, gate) in zip(settled_cases, settled_runs):
-        held = model_mhz[cases.index((code, vtune))]
-        print(f"# gates settled at VB ({gate:.4f} V): code {code:2d}, VTUNE {vtune:.1f} V: model {hz / 1e6:8.2f} MHz, "
-              f"{100.0 * (hz / 1e6 / held - 1.0):+.3f}% from the held gates")
 
     # tuning curves at the corner, model only
     curve_cases = [(code, vtune) for code in CODES for vtune in CURVE_VTUNES]

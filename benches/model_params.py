@@ -45,15 +45,15 @@ TEST_TEMP = 27.0
 VDD_STEP = 0.18
 TEMP_STEP = 58.0
 
-# the same 4 ps steps as the transistor runs that the model is compared with
+# the same 4 ps steps and settled slow nodes as the transistor runs that the model is compared with
 TRANSIENT = """* zantank oscillator for the model's reference: swing, common mode and frequency
 {circuit}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)
+{presettle}save v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.vb)
 tran 4p {stop} 0 4p
-wrdata {name}.dat v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)
+wrdata {name}.dat v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.vb)
 .endc
 .end
 """
@@ -145,19 +145,18 @@ def grid(first, last, step):
 
 def transient_deck(name, temp=None, vdd=None):
     circuit = spice_run.vco(REFERENCE_CODE, REFERENCE_VTUNE, temp, vdd)
-    return TRANSIENT.format(circuit=circuit, stop=STOP, name=name)
+    return TRANSIENT.format(circuit=circuit, presettle=spice_run.presettle(), stop=STOP, name=name)
 
 
 def read_transient(folder, name):
-    """Frequency, fundamental differential amplitude and mean common mode over whole periods after SETTLE,
-    the common mode at rest (the operating point the run starts from), and the gates' mean."""
+    """Frequency, fundamental differential amplitude and mean common mode over whole periods after
+    SETTLE, and the means of the gates and of VB over the same periods."""
     table = waveform.read_table(os.path.join(folder, name + ".dat"))
     t = table["time"]
     p = waveform.column(table, "outp")
     n = waveform.column(table, "outn")
     gates = (waveform.column(table, "xvco.xtank.gp") + waveform.column(table, "xvco.xtank.gn")) / 2
-    if t[0] != 0.0:
-        raise ValueError(f"{name}: the run starts at {t[0]:g} s, not at its operating point")
+    bias = waveform.column(table, "xvco.xtank.vb")
     edges = waveform.rising_edges(t, p - n, 0.0, 0.05)
     edges = edges[edges >= SETTLE]
     if len(edges) < 10:
@@ -171,7 +170,7 @@ def read_transient(folder, name):
     phase = 2 * math.pi * frequency * (sample - edges[0])
     fundamental = 2 * np.mean((vp - vn) * np.exp(-1j * phase))
     return {"frequency": frequency, "amplitude": abs(fundamental), "common_mode": float(np.mean((vp + vn) / 2)),
-            "rest_cm": float((p[0] + n[0]) / 2), "gate_mean": float(np.mean(np.interp(sample, t, gates)))}
+            "gate_mean": float(np.mean(np.interp(sample, t, gates))), "bias": float(np.mean(np.interp(sample, t, bias)))}
 
 
 # tank deck
@@ -407,9 +406,6 @@ def pair_deck(vcm, amplitude, temp=None, vdd=None):
         steps.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
         steps.append("let y = (v(p_src)-v(ap)+v(n_src)-v(an))/((v(ap)+v(an))/2)\nlet yr = real(y)\nlet yi = imag(y)")
         steps.append(f"echo cm {frequency:.6g} $&yr $&yi\ndestroy")
-
-    # The tank has no DC path of its own, so at rest its nodes sit where the pair alone settles.
-    steps.append("alter RP = 1e12\nalter RN = 1e12\nop\nlet rest = (v(ap)+v(an))/2\necho rest_cm $&rest\ndestroy")
     return PAIR.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
                        steps="\n".join(steps))
 
@@ -474,8 +470,7 @@ def read_pair(log, vcm, amplitude):
     capacitance = admittance.imag / w0
     flipped = slice(None, None, -1)
     params = {"pair_x_first": xs[0], "pair_x_step": PAIR_X_STEP, "pair_x_points": len(xs),
-              "pair_cm_first": cms[0], "pair_cm_step": PAIR_CM_STEP, "pair_cm_points": len(cms),
-              "rest_cm": _scalar(log, "rest_cm", "pair run")}
+              "pair_cm_first": cms[0], "pair_cm_step": PAIR_CM_STEP, "pair_cm_points": len(cms)}
     self_current = (current[:, :, 0] + current[:, flipped, 1]) / 2
     self_cap = (capacitance[:, :, 0, 0] + capacitance[:, flipped, 1, 1]) / 2
     cross_cap = (capacitance[:, :, 0, 1] + capacitance[:, flipped, 1, 0]) / 2
@@ -530,13 +525,10 @@ def read_pair(log, vcm, amplitude):
 # the whole file
 
 def header_params(temp, vdd, reference):
-    # Every transient starts from the operating point, and over its 40 to 60 ns the gates keep the
-    # charge they had at rest, since the 1 Mohm to VB takes microseconds to move them. The file is
-    # fitted to such a transient, so its gates hold that charge until make() says otherwise.
     f = FREQUENCIES
     return {"vdd_ref": vdd, "temp_ref": temp,
             "start_amplitude": reference["amplitude"], "start_cm": reference["common_mode"],
-            "harmonics": HARMONICS, "pair_extra_cond": 0.0, "pair_extra_cap": 0.0, "gate_hold": 1,
+            "harmonics": HARMONICS, "pair_extra_cond": 0.0, "pair_extra_cap": 0.0,
             "freq_first": f[0], "freq_step": f[2], "freq_points": len(grid(*f))}
 
 
@@ -685,11 +677,8 @@ def evaluate(folder, params_path, cases, name="model"):
     return results
 
 
-def make(folder, path, temp=None, vdd=None, workers=4, prefix="model", settled=False):
-    """Run every simulation that the file needs at (temp, vdd), default the corner's own, and write it.
-
-    With settled set, the file puts the gates' mean at VB, as in use, once fitted with them held.
-    """
+def make(folder, path, temp=None, vdd=None, workers=4, prefix="model"):
+    """Run every simulation that the file needs at (temp, vdd), default the corner's own, and write it."""
     temp, vdd = condition(temp, vdd)
     name = f"{prefix}_reference"
     spice_run.run(folder, name, transient_deck(name, temp, vdd))
@@ -698,9 +687,6 @@ def make(folder, path, temp=None, vdd=None, workers=4, prefix="model", settled=F
     logs = dict(zip((n for n, _ in names_texts), spice_run.run_all(folder, names_texts, workers)))
     sets = assemble(logs, prefix, temp, vdd, reference)
     calibrate(folder, sets, temp, vdd, reference)
-    if settled:
-        for params in sets.values():
-            params["gate_hold"] = 0
     params = add_terms(folder, sets, temp, vdd)
     write(path, params)
     return params, reference

@@ -24,16 +24,15 @@ VTUNE_START = band_search.SLOW_VTUNE
 
 
 def model_files(folder, temp, vdd):
-    """Parameter files of the model at production test and at this corner's condition, with the
-    varactor gates settled at VB, as they are long after enable."""
+    """Parameter files of the model at production test and at this corner's condition."""
     import model_params
 
     test = os.path.join(folder, "test.params")
-    model_params.make(folder, test, TEST_TEMP, TEST_VDD, WORKERS, prefix="test", settled=True)
+    model_params.make(folder, test, TEST_TEMP, TEST_VDD, WORKERS, prefix="test")
     if (temp, vdd) == (TEST_TEMP, TEST_VDD):
         return test, test
     use = os.path.join(folder, "use.params")
-    model_params.make(folder, use, temp, vdd, WORKERS, prefix="use", settled=True)
+    model_params.make(folder, use, temp, vdd, WORKERS, prefix="use")
     return test, use
 
 

@@ -32,7 +32,7 @@ module zt_vco_model (
   localparam int MAX_UNKNOWNS = 4 + 4 * MAX_H;
 
   // scalar parameters
-  localparam int SCALARS = 31;
+  localparam int SCALARS = 29;
   string scalar_name [0:SCALARS-1];
   real   scalar_value [0:SCALARS-1];
   bit    scalar_seen [0:SCALARS-1];
@@ -46,8 +46,7 @@ module zt_vco_model (
   bit  res_bit_seen [0:3];
   bit  cm_cap_bit_seen [0:3];
   real start_amplitude, start_cm, vtune_cap, pair_extra_cond, pair_extra_cap;
-  real coupling_cap, gate_bias_ratio, rest_cm;
-  integer gate_hold;
+  real coupling_cap, gate_bias_ratio;
   integer harmonics;
   real u_first, u_step;
   integer u_points;
@@ -132,7 +131,6 @@ module zt_vco_model (
     scalar_name[24] = "tail_volt_first";   scalar_name[25] = "tail_volt_step";
     scalar_name[26] = "tail_points";
     scalar_name[27] = "coupling_cap";      scalar_name[28] = "gate_bias_ratio";
-    scalar_name[29] = "rest_cm";           scalar_name[30] = "gate_hold";
   endtask
 
   // Icarus orders strings wrongly with < and >, so digits are found by equality.
@@ -361,8 +359,6 @@ module zt_vco_model (
     if (vtune_cap < 0.0) $fatal(1, "zt_vco_model: vtune_cap must not be negative");
     coupling_cap = positive("coupling_cap");
     gate_bias_ratio = positive("gate_bias_ratio");
-    rest_cm = positive("rest_cm");
-    gate_hold = count_of("gate_hold", 1, 0);
 
     // bits
     for (index = 0; index < 4; index = index + 1) begin
@@ -571,15 +567,9 @@ module zt_vco_model (
   // float: the charge of each gate node (its coupling capacitor and varactor) and of the wells
   // with VTUNE's own capacitance stays the same through a cycle. At each sample the two gates and
   // VTUNE are found for the charges gate_charge and well_charge. VTUNE's mean is held at the pin's
-  // voltage. The gates' mean is held at VB when gate_hold is 0, as after the 1 Mohm has settled.
-  // With gate_hold 1 the gates keep the charge they had at rest (gates at VB, tank at rest_cm),
-  // which is what a transient started from the operating point sees for its first microseconds.
+  // voltage, and the gates' mean at VB, where the 1 Mohm leaves it.
   function automatic real bias_volt();
     return gate_bias_ratio * vdd;
-  endfunction
-
-  function automatic real resting_gate_charge(input real tune);
-    return coupling_cap * (bias_volt() - rest_cm) + varactor_charge_at(bias_volt() - tune);
   endfunction
 
   // gate_p, gate_n and well at sample k for the present charges, by Newton from where they were
@@ -608,12 +598,11 @@ module zt_vco_model (
     end
   endtask
 
-  // the two charges, so that VTUNE's mean is tune and the gates' mean is VB or their charge at rest
+  // the two charges, so that VTUNE's mean is tune and the gates' mean is VB
   task automatic solve_varactor(input real tune);
     integer k, pass;
     real cap_p, cap_n, total, well_per_gate, well_per_well, mean_gate, mean_well;
     real gate_by_gate, gate_by_well, well_by_gate, well_by_well, miss_gate, miss_well, det;
-    if (gate_hold) gate_charge = resting_gate_charge(tune);
     for (pass = 0; pass < 40; pass = pass + 1) begin
       mean_gate = 0.0; mean_well = 0.0;
       gate_by_gate = 0.0; gate_by_well = 0.0; well_by_gate = 0.0; well_by_well = 0.0;
@@ -642,15 +631,11 @@ module zt_vco_model (
       gate_mean = mean_gate;
 
       miss_well = tune - mean_well;
-      miss_gate = gate_hold ? 0.0 : bias_volt() - mean_gate;
+      miss_gate = bias_volt() - mean_gate;
       if (miss_well < 1e-10 && miss_well > -1e-10 && miss_gate < 1e-10 && miss_gate > -1e-10) break;
-      if (gate_hold || !(well_by_well > 0.0)) begin
-        if (well_by_well > 0.0) well_charge = well_charge + miss_well / well_by_well;
-        else begin
-          for (k = 0; k < N; k = k + 1) well[k] = tune;
-          if (gate_hold) break;
-          gate_charge = gate_charge + miss_gate / gate_by_gate;
-        end
+      if (!(well_by_well > 0.0)) begin
+        for (k = 0; k < N; k = k + 1) well[k] = tune;
+        gate_charge = gate_charge + miss_gate / gate_by_gate;
       end else begin
         det = gate_by_gate * well_by_well - gate_by_well * well_by_gate;
         gate_charge = gate_charge + (miss_gate * well_by_well - gate_by_well * miss_well) / det;

@@ -34,8 +34,7 @@ def lone_tank():
     params = {"vdd_ref": 1.8, "temp_ref": 27.0, "cap_per_volt": 0.0, "cap_per_kelvin": 0.0,
               "pair_extra_cond": 0.0, "pair_extra_cap": 0.0,
               "inductance": L, "inductor_resistance": R, "start_amplitude": 1.0, "start_cm": 0.5, "harmonics": 0,
-              "vtune_cap": 0.0, "coupling_cap": 9.8e-12, "gate_bias_ratio": 2.0 / 3.0, "rest_cm": 0.5,
-              "gate_hold": 0,
+              "vtune_cap": 0.0, "coupling_cap": 9.8e-12, "gate_bias_ratio": 2.0 / 3.0,
               "varactor_u_first": -1.0, "varactor_u_step": 0.1, "varactor_points": 31,
               "freq_first": 1.0e9, "freq_step": 1.0e9, "freq_points": 24,
               "pair_x_first": -1.0, "pair_x_step": 0.05, "pair_x_points": 41,
@@ -143,12 +142,9 @@ def test_constant_varactor_in_series_gives_the_lossy_resonance(tmp_path):
         params[f"varactor_cap_{index}"] = 1.0e-12
     for index in range(24):
         params[f"fixed_cap_{index}"] = C - series(CC, 1.0e-12) / 2
-    for hold in (0, 1):
-        params["gate_hold"] = hold
-        low, middle, high = frequencies(run_model(tmp_path, params, [(0, vtune, 1.8, 27.0) for vtune in (0.3, 0.9, 1.5)]))
-        for hz in (low, middle, high):
-            assert abs(hz / 1e6 - 2147.0) < 1.0
-            assert abs(hz / 1e6 - KNOWN_MHZ) < 0.05
+    for hz in frequencies(run_model(tmp_path, params, [(0, vtune, 1.8, 27.0) for vtune in (0.3, 0.9, 1.5)])):
+        assert abs(hz / 1e6 - 2147.0) < 1.0
+        assert abs(hz / 1e6 - KNOWN_MHZ) < 0.05
 
 
 def test_varactor_reads_vb_less_vtune_with_vb_from_the_supply(tmp_path):
@@ -166,21 +162,6 @@ def test_varactor_reads_vb_less_vtune_with_vb_from_the_supply(tmp_path):
     # at 3.0 V VB is 2.0 V, so VTUNE 0.8 V is on the high plateau; a VB held at 1.2 V would sit on the step
     assert abs(high_supply / 1e6 - lossy_mhz(C)) < 0.05
     assert gate_volts(run) == pytest.approx([1.2, 1.2, 2.0], abs=1e-6)
-
-
-def test_held_gates_keep_their_charge_from_rest(tmp_path):
-    # The tank rests 2 V above where it oscillates, so gates that keep their charge from rest sit
-    # about 1.8 V below VB, on the low plateau, while settled gates stay at VB on the high one.
-    params = stepped_varactor(lone_tank())
-    params["rest_cm"] = 2.5
-    low_total = C - (series(CC, VARACTOR_HIGH) - series(CC, VARACTOR_LOW)) / 2
-    for hold, total, gate_high in ((0, C, True), (1, low_total, False)):
-        params["gate_hold"] = hold
-        run = run_model(tmp_path, params, [(0, 0.0, 1.8, 27.0)])
-        (hz,) = frequencies(run)
-        (gate,) = gate_volts(run)
-        assert abs(hz / 1e6 - lossy_mhz(total)) < 0.05
-        assert (abs(gate - 1.2) < 1e-6) if gate_high else (gate < 1.2 - 1.5)
 
 
 def test_varactor_loss_lowers_the_swing(tmp_path):
@@ -287,7 +268,7 @@ def test_swapped_inductance_and_capacitance_fail(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["inductance", "harmonics", "cap_bit2", "fixed_cap_23", "pair_current_4_20",
-                                  "coupling_cap", "gate_bias_ratio", "rest_cm", "gate_hold"])
+                                  "coupling_cap", "gate_bias_ratio"])
 def test_missing_parameter_fails(tmp_path, name):
     params = lone_tank()
     del params[name]
@@ -306,7 +287,7 @@ def test_unknown_parameter_fails(tmp_path, line):
 
 @pytest.mark.parametrize("name, value", [("inductance", 0.0), ("fixed_cap_3", -1e-12), ("cap_bit1", 0.0),
                                          ("pair_x_step", -0.05), ("inductor_resistance", -1.0), ("coupling_cap", 0.0),
-                                         ("gate_bias_ratio", -0.5), ("gate_hold", 2), ("gate_hold", 0.5)])
+                                         ("gate_bias_ratio", -0.5)])
 def test_non_positive_parameter_fails(tmp_path, name, value):
     params = lone_tank()
     params[name] = value
@@ -323,27 +304,26 @@ def test_garbled_line_fails(tmp_path):
 
 # reference transient
 
-def sine_table(path, mhz=2400.0, amplitude=1.0, common=0.5, cycles=150, third=0.0, rest=None, gate=1.1, start=0.0,
-               columns="time v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)"):
-    """The tank's nodes and the gates; the first sample is the operating point at rest when given."""
-    t = start + np.arange(0, cycles / (mhz * 1e6), 2e-12)
+def sine_table(path, mhz=2400.0, amplitude=1.0, common=0.5, cycles=150, third=0.0, gate=1.1, bias=1.2,
+               columns="time v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.vb)"):
+    """The tank's nodes, the gates and VB, which ripples a little at the carrier."""
+    t = np.arange(0, cycles / (mhz * 1e6), 2e-12)
     phase = 2 * math.pi * mhz * 1e6 * t
     vd = amplitude * np.sin(phase) + third * np.sin(3 * phase)
     p, n = common + vd / 2, common - vd / 2
-    if rest is not None:
-        p[0] = n[0] = rest
-    table = np.column_stack([t, p, n, gate + 0.45 * vd, gate - 0.45 * vd])[:, :len(columns.split())]
+    vb = bias + 0.01 * np.sin(2 * phase)
+    table = np.column_stack([t, p, n, gate + 0.45 * vd, gate - 0.45 * vd, vb])[:, :len(columns.split())]
     np.savetxt(path, table, fmt="% .12e", header=columns, comments=" ")
 
 
 def test_reference_transient_reads_frequency_swing_and_common_mode(tmp_path):
-    sine_table(tmp_path / "ref.dat", mhz=2400.0, amplitude=0.9, common=0.52, third=0.05, rest=0.66, gate=1.07)
+    sine_table(tmp_path / "ref.dat", mhz=2400.0, amplitude=0.9, common=0.52, third=0.05, gate=1.07, bias=1.2)
     result = model_params.read_transient(str(tmp_path), "ref")
     assert abs(result["frequency"] / 2.4e9 - 1) < 1e-4
     assert abs(result["amplitude"] - 0.9) < 2e-3
     assert abs(result["common_mode"] - 0.52) < 1e-3
-    assert result["rest_cm"] == pytest.approx(0.66, abs=1e-9)
     assert result["gate_mean"] == pytest.approx(1.07, abs=1e-3)
+    assert result["bias"] == pytest.approx(1.2, abs=1e-4)
 
 
 def test_reference_transient_without_its_gates_fails(tmp_path):
@@ -352,9 +332,9 @@ def test_reference_transient_without_its_gates_fails(tmp_path):
         model_params.read_transient(str(tmp_path), "ref")
 
 
-def test_reference_transient_that_skips_its_operating_point_fails(tmp_path):
-    sine_table(tmp_path / "ref.dat", start=1e-9)
-    with pytest.raises(ValueError, match="operating point"):
+def test_reference_transient_without_vb_fails(tmp_path):
+    sine_table(tmp_path / "ref.dat", columns="time v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)")
+    with pytest.raises(ValueError, match="xvco.xtank.vb"):
         model_params.read_transient(str(tmp_path), "ref")
 
 

@@ -104,10 +104,7 @@ ILONE ln lp dc 0 ac 1
 RLONE ln 0 1meg
 
 .nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
-* Every operating point starts with gmin stepping (noopiter). Near the ends of the C-V sweep a
-* plain Newton step once overflowed the kit varactor's cosh, which ngspice reports as an error
-* even though gmin stepping then converges.
-.option reltol=1e-5 noopiter
+{slow_nodeset}.option reltol=1e-5
 .csparam vsup = {{vdd}}
 .csparam route = {{route_r}}
 .control
@@ -130,12 +127,25 @@ VN n_src 0 dc {vcm} ac 0
 RN n_src an 1
 
 .nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
-.option reltol=1e-5
+{slow_nodeset}.option reltol=1e-5
 .control
 {steps}
 .endc
 .end
 """
+
+
+def slow_nodeset(vdd):
+    """Nodesets of the gates, VB and MID at their share of the supply.
+
+    Started elsewhere, the extracted tank's operating point overflowed the kit varactor's cosh
+    at 1.98 V, even with gmin stepping first, and ngspice reports that as an error though it
+    then converges.
+    """
+    vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+    bias, middle = 2 * vdd / 3, vdd / 2
+    return (f".nodeset v(xvco.xtank.gp)={bias:.4f} v(xvco.xtank.gn)={bias:.4f} v(xvco.xtank.vb)={bias:.4f} "
+            f"v(xvco.xtank.mid)={middle:.4f}\n")
 
 
 def grid(first, last, step):
@@ -234,7 +244,7 @@ def tank_deck(vcm, temp=None, vdd=None):
     ac_then(2 * F_AC, ("vtune", "(v(vtune_src)-v(vtune))/2000/v(vtune)"), ("vtune gate", "v(xvco.xtank.gp)/v(vtune)"))
 
     return TANK.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
-                       steps="\n".join(steps))
+                       slow_nodeset=slow_nodeset(vdd), steps="\n".join(steps))
 
 
 def _values(log, label):
@@ -407,7 +417,7 @@ def pair_deck(vcm, amplitude, temp=None, vdd=None):
         steps.append("let y = (v(p_src)-v(ap)+v(n_src)-v(an))/((v(ap)+v(an))/2)\nlet yr = real(y)\nlet yi = imag(y)")
         steps.append(f"echo cm {frequency:.6g} $&yr $&yi\ndestroy")
     return PAIR.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
-                       steps="\n".join(steps))
+                       slow_nodeset=slow_nodeset(vdd), steps="\n".join(steps))
 
 
 def read_pair(log, vcm, amplitude):

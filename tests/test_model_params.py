@@ -182,3 +182,8 @@ def test_branch_that_is_no_series_capacitor_fails():
 def test_gates_that_do_not_move_fail():
     with pytest.raises(ValueError, match="does not move"):
         model_params.coupling(np.full(10, 1e-12), np.full(10, 0.9 + 0j))
+
+
+def test_slow_nodes_start_at_their_share_of_the_supply():
+    assert model_params.slow_nodeset(1.8) == (".nodeset v(xvco.xtank.gp)=1.2000 v(xvco.xtank.gn)=1.2000 "
+                                              "v(xvco.xtank.vb)=1.2000 v(xvco.xtank.mid)=0.9000\n")

@@ -23,9 +23,11 @@ REFERENCE_VTUNE = 0.9
 STOP = 60e-9
 SETTLE = 30e-9
 
-# frequency of the AC runs that give capacitances, and of the one that moves the tail node
+# frequency of the AC runs that give capacitances, of the one that moves the tail node, and of
+# the one that shows the gates' return to VB (time constant near 15 us)
 F_AC = 2.44e9
 F_TAIL = 1e6
+F_GATE = 10e3
 
 # grids
 # VTUNE runs past both ends of its range by the gates' swing, so that the C-V table covers every
@@ -243,6 +245,9 @@ def tank_deck(vcm, temp=None, vdd=None):
     steps.append(f"alter RTUNE = 2000\nalter VTUNE dc = {REFERENCE_VTUNE:.4f}\nalter VTUNE acmag = 1")
     ac_then(2 * F_AC, ("vtune", "(v(vtune_src)-v(vtune))/2000/v(vtune)"), ("vtune gate", "v(xvco.xtank.gp)/v(vtune)"))
 
+    # the gates following VTUNE slowly, with both moving as they do on a step of VTUNE
+    ac_then(F_GATE, ("gate recovery", "(v(xvco.xtank.gp)+v(xvco.xtank.gn))/2/v(vtune)"))
+
     return TANK.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
                        slow_nodeset=slow_nodeset(vdd), steps="\n".join(steps))
 
@@ -376,6 +381,15 @@ def read_tank(log):
     w2 = 2 * w0
     y_vtune = _values(log, "vtune") - 2j * w2 * cc * _values(log, "vtune gate")
     params["vtune_cap"] = y_vtune.imag / w2
+
+    # The gates follow VTUNE through their varactor against the coupling capacitor to the held
+    # tank and the bias resistance to VB, so 1/r = 1 + Cc/Cv + 1/(jw Cv R).
+    inverse = 1 / _values(log, "gate recovery")
+    if not (inverse.real > 1 and inverse.imag < 0):
+        raise ValueError(f"tank run: the gates follow VTUNE by {1 / inverse:.4g} at {F_GATE:g} Hz, "
+                         "which no varactor against a coupling capacitor and a resistance gives")
+    varactor_at_rest = cc / (inverse.real - 1)
+    params["gate_resistance"] = -1 / (2 * math.pi * F_GATE * varactor_at_rest * inverse.imag)
     return params
 
 

@@ -6,7 +6,9 @@
 // over their gates' swing and the pair averaged over the swing. The swing itself, its common mode
 // and its harmonics come from a harmonic balance of the quasi-static pair against the tank, so the
 // harmonics' shift is part of both averages. Each varactor hangs from a tank node through its
-// coupling capacitor, with its gate biased at VB from the supply and its well on VTUNE.
+// coupling capacitor, with its gate biased at VB from the supply and its well on VTUNE. The gates
+// sit at VB, or with +zt_gate_recovery they keep their charge when VTUNE or the band moves and
+// return to VB through their bias resistance.
 module zt_vco_model (
   input  real        vtune,    // V
   input  logic [3:0] band,
@@ -32,7 +34,7 @@ module zt_vco_model (
   localparam int MAX_UNKNOWNS = 4 + 4 * MAX_H;
 
   // scalar parameters
-  localparam int SCALARS = 29;
+  localparam int SCALARS = 30;
   string scalar_name [0:SCALARS-1];
   real   scalar_value [0:SCALARS-1];
   bit    scalar_seen [0:SCALARS-1];
@@ -46,7 +48,7 @@ module zt_vco_model (
   bit  res_bit_seen [0:3];
   bit  cm_cap_bit_seen [0:3];
   real start_amplitude, start_cm, vtune_cap, pair_extra_cond, pair_extra_cap;
-  real coupling_cap, gate_bias_ratio;
+  real coupling_cap, gate_bias_ratio, gate_resistance;
   integer harmonics;
   real u_first, u_step;
   integer u_points;
@@ -108,6 +110,12 @@ module zt_vco_model (
   bit  off_table;
   real cap_var_eff, res_var_eff, gate_mean;
 
+  // gates' recovery: with gates_held the next solve keeps gate_charge, and gate_cap is the charge
+  // per volt of the gates' mean with VTUNE's mean held
+  bit  recovery, gates_held;
+  real gate_cap, gate_time, gate_offset;
+  logic recovery_tick = 1'b0;
+
   bit loaded;
 
   // ---------------------------------------------------------------- parameter file
@@ -131,6 +139,7 @@ module zt_vco_model (
     scalar_name[24] = "tail_volt_first";   scalar_name[25] = "tail_volt_step";
     scalar_name[26] = "tail_points";
     scalar_name[27] = "coupling_cap";      scalar_name[28] = "gate_bias_ratio";
+    scalar_name[29] = "gate_resistance";
   endtask
 
   // Icarus orders strings wrongly with < and >, so digits are found by equality.
@@ -359,6 +368,7 @@ module zt_vco_model (
     if (vtune_cap < 0.0) $fatal(1, "zt_vco_model: vtune_cap must not be negative");
     coupling_cap = positive("coupling_cap");
     gate_bias_ratio = positive("gate_bias_ratio");
+    gate_resistance = positive("gate_resistance");
 
     // bits
     for (index = 0; index < 4; index = index + 1) begin
@@ -567,7 +577,8 @@ module zt_vco_model (
   // float: the charge of each gate node (its coupling capacitor and varactor) and of the wells
   // with VTUNE's own capacitance stays the same through a cycle. At each sample the two gates and
   // VTUNE are found for the charges gate_charge and well_charge. VTUNE's mean is held at the pin's
-  // voltage, and the gates' mean at VB, where the 1 Mohm leaves it.
+  // voltage, and the gates' mean at VB, where the 1 Mohm leaves it, unless gates_held keeps their
+  // charge from the last solve.
   function automatic real bias_volt();
     return gate_bias_ratio * vdd;
   endfunction
@@ -598,7 +609,7 @@ module zt_vco_model (
     end
   endtask
 
-  // the two charges, so that VTUNE's mean is tune and the gates' mean is VB
+  // the two charges, so that VTUNE's mean is tune and the gates' mean is VB or their charge held
   task automatic solve_varactor(input real tune);
     integer k, pass;
     real cap_p, cap_n, total, well_per_gate, well_per_well, mean_gate, mean_well;
@@ -629,12 +640,17 @@ module zt_vco_model (
                                        + (1.0 + cap_n * well_per_gate) / (coupling_cap + cap_n)) / (2.0 * N);
       end
       gate_mean = mean_gate;
+      if (well_by_well > 0.0) gate_cap = 1.0 / (gate_by_gate - gate_by_well * well_by_gate / well_by_well);
+      else gate_cap = 1.0 / gate_by_gate;
 
       miss_well = tune - mean_well;
-      miss_gate = bias_volt() - mean_gate;
+      miss_gate = gates_held ? 0.0 : bias_volt() - mean_gate;
       if (miss_well < 1e-10 && miss_well > -1e-10 && miss_gate < 1e-10 && miss_gate > -1e-10) break;
-      if (!(well_by_well > 0.0)) begin
+      if (gates_held && well_by_well > 0.0)
+        well_charge = well_charge + miss_well / well_by_well;
+      else if (!(well_by_well > 0.0)) begin
         for (k = 0; k < N; k = k + 1) well[k] = tune;
+        if (gates_held) break;
         gate_charge = gate_charge + miss_gate / gate_by_gate;
       end else begin
         det = gate_by_gate * well_by_well - gate_by_well * well_by_gate;
@@ -919,9 +935,18 @@ module zt_vco_model (
       gate_n[index] = bias_volt();
       well[index] = tune;
     end
-    gate_charge = coupling_cap * (bias_volt() - start_cm) + varactor_charge_at(bias_volt() - tune);
+    if (!gates_held) gate_charge = coupling_cap * (bias_volt() - start_cm) + varactor_charge_at(bias_volt() - tune);
     well_charge = vtune_cap * tune - 2.0 * varactor_charge_at(bias_volt() - tune);
     jacobian_valid = 0;
+  endtask
+
+  // The bias resistance carries (VB - gates' mean) / gate_resistance into each gate over a cycle,
+  // so the held charge decays towards the settled one with gate_resistance * gate_cap. Each step
+  // is exact for that linear decay, however long.
+  task automatic recover_gates();
+    real elapsed;
+    elapsed = $realtime * 1e-12 - gate_time;
+    gate_charge = gate_charge - (1.0 - $exp(-elapsed / (gate_resistance * gate_cap))) * gate_cap * (gate_mean - bias_volt());
   endtask
 
   // from the last solution when there is one for this band, else from the small-signal resonance
@@ -966,6 +991,9 @@ module zt_vco_model (
     if (!$value$plusargs("zt_params=%s", path)) $fatal(1, "zt_vco_model: no +zt_params=FILE");
     name_scalars();
     load(path);
+    recovery = $test$plusargs("zt_gate_recovery");
+    gates_held = 0;
+    gate_offset = 0.0;
     unknowns = 4 + 4 * harmonics;
     for (order = 0; order <= 2 * MAX_H + 1; order = order + 1)
       for (k = 0; k < N; k = k + 1) begin
@@ -975,12 +1003,19 @@ module zt_vco_model (
     loaded = 1;
   end
 
-  always @(vtune or band or vdd or temp_c or en or loaded) begin
+  // The first solve after enable finds the gates at VB, where the enable window leaves them.
+  always @(vtune or band or vdd or temp_c or en or loaded or recovery_tick) begin
     if (loaded) begin
-      if (en !== 1'b1) freq_hz = 0.0;
-      else if ($isunknown(band)) $fatal(1, "zt_vco_model: band is unknown while en is high");
+      if (en !== 1'b1) begin
+        freq_hz = 0.0;
+        gates_held = 0;
+      end else if ($isunknown(band)) $fatal(1, "zt_vco_model: band is unknown while en is high");
       else begin
+        if (gates_held) recover_gates();
         find_oscillation(vtune, band);
+        gates_held = recovery;
+        gate_time = $realtime * 1e-12;
+        gate_offset = gate_mean - bias_volt();
         freq_hz = state[0] * 1e10 / (2.0 * PI);
         if ($test$plusargs("zt_debug"))
           $display({"zt_vco_model: band %0d vtune %.3f: %.3f MHz, swing %.4f V, common mode %.4f V, varactor %.2f fF, ",
@@ -989,6 +1024,18 @@ module zt_vco_model (
                    peak_to_peak(1), state[unknowns - 1]);
       end
     end
+  end
+
+  // recovery steps, a small part of the gates' time constant, until they are within 10 uV of VB
+  localparam real RECOVERY_STEP_PS = 500.0e3;
+
+  initial begin : recovery_clock
+    wait (loaded);
+    if (recovery)
+      forever begin
+        #(RECOVERY_STEP_PS);
+        if (gates_held && en === 1'b1 && (gate_offset > 1e-5 || gate_offset < -1e-5)) recovery_tick = ~recovery_tick;
+      end
   end
 
   // ---------------------------------------------------------------- DIV4

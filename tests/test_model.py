@@ -34,7 +34,7 @@ def lone_tank():
     params = {"vdd_ref": 1.8, "temp_ref": 27.0, "cap_per_volt": 0.0, "cap_per_kelvin": 0.0,
               "pair_extra_cond": 0.0, "pair_extra_cap": 0.0,
               "inductance": L, "inductor_resistance": R, "start_amplitude": 1.0, "start_cm": 0.5, "harmonics": 0,
-              "vtune_cap": 0.0, "coupling_cap": 9.8e-12, "gate_bias_ratio": 2.0 / 3.0,
+              "vtune_cap": 0.0, "coupling_cap": 9.8e-12, "gate_bias_ratio": 2.0 / 3.0, "gate_resistance": 1.0e6,
               "varactor_u_first": -1.0, "varactor_u_step": 0.1, "varactor_points": 31,
               "freq_first": 1.0e9, "freq_step": 1.0e9, "freq_points": 24,
               "pair_x_first": -1.0, "pair_x_step": 0.05, "pair_x_points": 41,
@@ -164,6 +164,73 @@ def test_varactor_reads_vb_less_vtune_with_vb_from_the_supply(tmp_path):
     assert gate_volts(run) == pytest.approx([1.2, 1.2, 2.0], abs=1e-6)
 
 
+STEP_BENCH = """`timescale 1ps/1fs
+module step;
+  real vtune, vdd, temp_c, freq_hz;
+  logic [3:0] band;
+  logic en, div4;
+  zt_vco_model dut (.vtune(vtune), .band(band), .vdd(vdd), .temp_c(temp_c), .en(en), .freq_hz(freq_hz), .div4(div4));
+  initial begin
+    vtune = 0.3; vdd = 1.8; temp_c = 27.0; band = 0; en = 1;
+    #1200000;
+    vtune = 1.5;
+    #1;
+    $display("kick %.9e %.9e", dut.gate_time, dut.gate_offset);
+    repeat (3) begin
+      #10800000;
+      $display("later %.9e %.9e", dut.gate_time, dut.gate_offset);
+    end
+    en = 0;
+    #1000;
+    en = 1;
+    #1;
+    $display("enabled %.9e %.9e", dut.gate_time, dut.gate_offset);
+    $finish;
+  end
+endmodule
+"""
+
+
+def gate_steps(tmp_path, params, plusargs):
+    """The gates' offset from VB just after VTUNE steps from 0.3 to 1.5 V at 1.2 us, three times
+    10.8 us later, and after a new enable, each with the time of the solve it comes from."""
+    tools()
+    model_params.write(tmp_path / "model.params", params)
+    (tmp_path / "step.sv").write_text(STEP_BENCH)
+    binary = tmp_path / "step.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(tmp_path / "step.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(binary), f"+zt_params={tmp_path / 'model.params'}"] + plusargs,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return [(float(fields[1]), float(fields[2])) for fields in map(str.split, run.stdout.splitlines())
+            if fields and fields[0] in ("kick", "later", "enabled")]
+
+
+def test_gates_recover_with_their_time_constant(tmp_path):
+    # A constant 1.0 pF varactor behind 9.8 pF takes 1.2 / 10.8 of the VTUNE step onto the gates,
+    # which then return to VB with 1 Mohm times 10.8 pF.
+    params = lone_tank()
+    params["vtune_cap"] = 0.3e-12
+    for index in range(31):
+        params[f"varactor_cap_{index}"] = 1.0e-12
+    steps = gate_steps(tmp_path, params, ["+zt_gate_recovery"])
+    kick = 1.2 * 1.0 / 10.8
+    (start, first), *later, (_, enabled) = steps
+    assert start == pytest.approx(1.2e-6, abs=1e-12)
+    assert first == pytest.approx(kick, rel=1e-4)
+    for time, offset in later:
+        assert offset == pytest.approx(kick * math.exp(-(time - start) / 10.8e-6), rel=2e-3)
+    assert later[-1][0] - start > 3 * 10.8e-6 - 0.6e-6
+    assert abs(enabled) < 1e-9
+
+
+def test_gates_stay_at_vb_without_recovery(tmp_path):
+    params = lone_tank()
+    for index in range(31):
+        params[f"varactor_cap_{index}"] = 1.0e-12
+    assert all(abs(offset) < 1e-9 for _, offset in gate_steps(tmp_path, params, []))
+
+
 def test_varactor_loss_lowers_the_swing(tmp_path):
     params = stepped_varactor(lone_tank())
     swings = []
@@ -268,7 +335,7 @@ def test_swapped_inductance_and_capacitance_fail(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["inductance", "harmonics", "cap_bit2", "fixed_cap_23", "pair_current_4_20",
-                                  "coupling_cap", "gate_bias_ratio"])
+                                  "coupling_cap", "gate_bias_ratio", "gate_resistance"])
 def test_missing_parameter_fails(tmp_path, name):
     params = lone_tank()
     del params[name]
@@ -287,7 +354,7 @@ def test_unknown_parameter_fails(tmp_path, line):
 
 @pytest.mark.parametrize("name, value", [("inductance", 0.0), ("fixed_cap_3", -1e-12), ("cap_bit1", 0.0),
                                          ("pair_x_step", -0.05), ("inductor_resistance", -1.0), ("coupling_cap", 0.0),
-                                         ("gate_bias_ratio", -0.5)])
+                                         ("gate_bias_ratio", -0.5), ("gate_resistance", 0.0)])
 def test_non_positive_parameter_fails(tmp_path, name, value):
     params = lone_tank()
     params[name] = value

@@ -19,6 +19,7 @@ BITS = [(31e-15 * 2 ** bit, 4.0 / 2 ** bit) for bit in range(4)]
 CM_C, CM_G = 0.2e-12, 0.05e-3
 CM_BITS = [6e-15 * 2 ** bit for bit in range(4)]
 VTUNE_C = 75e-15
+GATE_R = 1.27e6
 
 
 def varactor(u):
@@ -44,7 +45,7 @@ def differential(frequency, u, extra=0.0, route=ROUTE_R):
     return 1 / y
 
 
-def tank_log(route=ROUTE_R, coupling=CC):
+def tank_log(route=ROUTE_R, coupling=CC, gate_r=GATE_R):
     """What tank_deck's control section echoes for this tank."""
     lines = [f"supply {VDD!r}", f"route_r {route!r}", f"gate_bias {VB!r}"]
 
@@ -85,6 +86,10 @@ def tank_log(route=ROUTE_R, coupling=CC):
     from_vtune = gate / (gate + 1j * w2 * CC)
     echo("vtune", 1j * w2 * VTUNE_C + 2 * 1j * w2 * CC * from_vtune)
     echo("vtune gate", from_vtune)
+
+    w = 2 * math.pi * model_params.F_GATE
+    cv = varactor(VB - model_params.REFERENCE_VTUNE)
+    echo("gate recovery", 1j * w * cv / (1j * w * (cv + CC) + 1 / gate_r))
     return "\n".join(lines) + "\n"
 
 
@@ -95,6 +100,7 @@ def test_tank_parameters_come_back():
     assert params["coupling_cap"] == pytest.approx(CC, rel=1e-6, abs=0)
     assert params["gate_bias_ratio"] == pytest.approx(VB / VDD, rel=1e-12, abs=0)
     assert params["vtune_cap"] == pytest.approx(VTUNE_C, rel=1e-6, abs=0)
+    assert params["gate_resistance"] == pytest.approx(GATE_R, rel=1e-6, abs=0)
 
     # the C-V runs up the gate-to-well voltage, VB less VTUNE, from the top of the sweep
     assert params["varactor_u_first"] == pytest.approx(VB - model_params.VTUNE_SWEEP[1])
@@ -135,6 +141,20 @@ def test_missing_or_garbled_route_fails(line):
 def test_route_given_twice_fails():
     with pytest.raises(ValueError, match="route_r"):
         model_params.read_tank(tank_log() + "route_r 0.3\n")
+
+
+@pytest.mark.parametrize("gate_r", [2.0e6, 0.5e6])
+def test_gate_resistance_comes_from_its_own_run(gate_r):
+    assert model_params.read_tank(tank_log(gate_r=gate_r))["gate_resistance"] == pytest.approx(gate_r, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("line", [None, "gate recovery 1.5 0.01", "gate recovery 0.1 -0.01", "gate recovery 0.1"])
+def test_gates_that_do_not_follow_vtune_as_a_divider_fail(line):
+    lines = [text for text in tank_log().splitlines() if not text.startswith("gate recovery ")]
+    if line is not None:
+        lines.append(line)
+    with pytest.raises(ValueError, match="gate"):
+        model_params.read_tank("\n".join(lines) + "\n")
 
 
 def test_gates_at_the_supply_fail():

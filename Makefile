@@ -44,13 +44,16 @@ crossings:
 
 # every band code at both tuning ends on transistors at tt, ss and ff, into tests/cases for the
 # logic bench, outside CI (32 transients a corner); BAND_CORE=schematic runs the schematic core
-# while the extraction is out of date, and the tables say which core they came from
+# while the extraction is out of date, and each table names its core, its command and the commit
+# it ran on ("-dirty" when the tree had changes)
 BAND_CORE ?= extracted
 band-tables:
-	@for corner in tt ss ff; do \
-	  signoff sim -j 1 $(CROSSINGS) bandtable --corner $$corner --samples 0 $(if $(filter schematic,$(BAND_CORE)),--schematic) \
-	    --out build/band_tables/$$corner || exit 1; \
-	  { echo "# $(BAND_CORE) core (make band-tables BAND_CORE=$(BAND_CORE))"; \
+	@commit=$$(git describe --always --dirty --abbrev=7); \
+	for corner in tt ss ff; do \
+	  command="signoff sim -j 1 $(CROSSINGS) bandtable --corner $$corner --samples 0$(if $(filter schematic,$(BAND_CORE)), --schematic)"; \
+	  $$command --out build/band_tables/$$corner || exit 1; \
+	  { echo "# $(BAND_CORE) core, commit $$commit (make band-tables BAND_CORE=$(BAND_CORE))"; \
+	    echo "# run: $$command"; \
 	    cat build/band_tables/$$corner/spec/bandtable/$$corner/band.table; } > tests/cases/band_$$corner.table; \
 	done
 

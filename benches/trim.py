@@ -2,6 +2,7 @@
 """zt_trim on the real-number model at production test, then the chosen code's tuning range at the corner's own supply and temperature."""
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -34,6 +35,35 @@ def model_files(folder, temp, vdd):
     use = os.path.join(folder, "use.params")
     model_params.make(folder, use, temp, vdd, WORKERS, prefix="use")
     return test, use
+
+
+WINDOW_LINE = re.compile(r"^window (\d+) at BAND (\d+) VTSEL (01|10): gates (-?\d+\.\d+) mV from VB, (\d+\.\d+) MHz$")
+
+
+def window_readings(lines, rows):
+    """(window, code, VTUNE, gates' offset in mV, MHz, MHz less the settled table's) of each window
+    that a trim printed, against the band table with the gates at VB."""
+    fast, slow = trim_sim.ends(rows)
+    readings = []
+    for line in lines:
+        if not line.startswith("window "):
+            continue
+        found = WINDOW_LINE.match(line)
+        if not found:
+            raise ValueError(f"unreadable window line {line!r}")
+        window, code, select, offset, mhz = found.groups()
+        code, mhz = int(code), float(mhz)
+        vtune, settled = ((band_search.FAST_VTUNE, fast[code]) if select == "10"
+                          else (band_search.SLOW_VTUNE, slow[code]))
+        readings.append((int(window), code, vtune, float(offset), mhz, mhz - settled))
+    if not readings:
+        raise ValueError("the trim printed no windows")
+    return readings
+
+
+def worst_reading(readings):
+    """The reading furthest from its settled frequency."""
+    return max(readings, key=lambda reading: abs(reading[5]))
 
 
 def tuning(lines):
@@ -75,15 +105,22 @@ def main():
     code, fail = trim_sim.mirror(rows)
     print(f"band_monotonic = {int(monotonic(rows))}")
 
-    # trim at test, VTUNE through the loop filter
-    figures, _, problems = trim_sim.simulate(
-        folder, vvp_file, "trim", at_test + [f"expect_code={code}", f"expect_fail={fail}", f"vtune_start={VTUNE_START:g}"])
+    # trim at test, VTUNE through the loop filter and the varactor gates kicked by each step of it
+    figures, lines, problems = trim_sim.simulate(
+        folder, vvp_file, "trim", at_test + [f"expect_code={code}", f"expect_fail={fail}", f"vtune_start={VTUNE_START:g}",
+                                             "zt_gate_recovery"])
+    readings = window_readings(lines, rows)
+    for window, trial, vtune, offset, mhz, error in readings:
+        print(f"# window {window}: code {trial} at VTUNE {vtune:g} V, gates {offset:+.2f} mV from VB, "
+              f"{mhz:.2f} MHz, {error:+.2f} MHz from the settled gates")
     for line in problems:
         print(f"# {line}")
     chosen = int(figures["code"])
     print(f"trim_code = {chosen}")
     print(f"trim_fail = {figures['fail']:.0f}")
     print(f"ref_cycles = {figures['ref_cycles']:.0f}")
+    print(f"gate_residual_mv = {figures['gate_residual_mv']:.2f}")
+    print(f"reading_error_mhz = {worst_reading(readings)[5]:.2f}")
     print(f"logic_failures = {figures['failures']:.0f}")
     _, test_fmin, test_fmax = rows[chosen]
     print(f"test_fmax_mhz = {test_fmax:.2f}")

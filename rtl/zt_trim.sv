@@ -10,7 +10,10 @@ module zt_trim #(
   parameter int LOW_GUARD_MHZ = 2348,
   parameter int FLOOR_MHZ = 2000,
   parameter int CODE_SETTLE = 16,
-  parameter int VTSEL_SETTLE = 320,
+  // A VTSEL step kicks the varactor gates by about 0.2 V through the varactors, and they return
+  // to VB through 1 Mohm and the bias chain with about 15 us. 36 us leaves a tenth of the kick,
+  // and it is the longest wait that keeps a trim of six windows within 4000 cycles.
+  parameter int VTSEL_SETTLE = 1152,
   parameter int READ_WAIT = 4
 ) (
   input  logic       CLK_REF,

@@ -107,10 +107,10 @@ module zt_trim_reset_tb;
     repeat (20) @(posedge clk_ref);
     trim(expect_code, expect_fail);
 
-    // reset again in the middle of a trim
+    // reset again in the middle of a trim, in the search's third window
     @(negedge clk_ref);
     start = 1'b1;
-    repeat (700) @(negedge clk_ref);
+    repeat (1800) @(negedge clk_ref);
     reset_with_unknown_inputs(4);
     repeat (20) @(posedge clk_ref);
     trim(expect_code, expect_fail);

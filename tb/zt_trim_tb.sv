@@ -5,10 +5,12 @@ module zt_trim_tb;
   parameter int WINDOW = 256;
 
   localparam int CODE_SETTLE = 16;
-  localparam int VTSEL_SETTLE = 320;
+  localparam int VTSEL_SETTLE = 1152;
   localparam int CYCLE_LIMIT = 4000;
   // the datasheet's settling of the loop filter before a window
   localparam real VTUNE_MARGIN = 3.0e-3;
+  // the varactor gates' distance from VB when a window opens, with the model's gate recovery
+  localparam real GATE_MARGIN = 10.0e-3;
   localparam int GIVE_UP = 2 * CYCLE_LIMIT;
 
   logic clk_ref = 1'b0;
@@ -76,6 +78,7 @@ module zt_trim_tb;
   logic window_live;
   int windows = 0;
   logic [1:0] window_vtsel [$];
+  real gate_residual = 0.0;
 
   // Port by port: on a concatenation, $isunknown in Icarus 13 was seen to return 1 with every
   // part of it known.
@@ -120,6 +123,14 @@ module zt_trim_tb;
         fault($sformatf("window opened with VTSEL %b", vtsel));
       else if (vtune > forced(vtsel) + VTUNE_MARGIN || vtune < forced(vtsel) - VTUNE_MARGIN)
         fault($sformatf("window opened with VTUNE at %.4f V for VTSEL %b", vtune, vtsel));
+`ifdef ZT_MODEL
+      $display("window %0d at BAND %0d VTSEL %b: gates %.2f mV from VB, %.3f MHz", windows, band, vtsel,
+               1.0e3 * vco.gate_offset, freq_hz / 1.0e6);
+      if (vco.gate_offset > gate_residual || -vco.gate_offset > gate_residual)
+        gate_residual = vco.gate_offset < 0.0 ? -vco.gate_offset : vco.gate_offset;
+      if (vco.gate_offset > GATE_MARGIN || vco.gate_offset < -GATE_MARGIN)
+        fault($sformatf("window opened with the varactor gates %.1f mV from VB", 1.0e3 * vco.gate_offset));
+`endif
       window_vtsel.push_back(vtsel);
       window_opened <= cycle;
       window_live <= en;
@@ -254,6 +265,9 @@ module zt_trim_tb;
     $display("fail = %0d", fail);
     $display("ref_cycles = %0d", ref_cycles);
     $display("windows = %0d", windows);
+`ifdef ZT_MODEL
+    $display("gate_residual_mv = %.2f", 1.0e3 * gate_residual);
+`endif
     $display("failures = %0d", failures);
     $display("finished");
     $finish;

@@ -48,3 +48,46 @@ def test_a_step_up_at_one_end_only_is_not_monotonic():
     code, low, high = rows[9]
     rows[9] = (code, low, rows[8][2] + 1.0)
     assert not trim.monotonic(rows)
+
+
+def trim_lines(first_error, last_error):
+    """Windows of a trim on a known band: code 8 and code 6 at 1.5 V, then code 6 at 0.3 V."""
+    rows = logic.placed(6, 2555.0, 2300.0)
+    return rows, [
+        "window 1 at BAND 8 VTSEL 10: gates 20.50 mV from VB, "
+        f"{rows[8][2] + first_error:.3f} MHz",
+        f"window 2 at BAND 6 VTSEL 10: gates 14.00 mV from VB, {rows[6][2] - 0.5:.3f} MHz",
+        "FAILED at reference cycle 1: an unrelated line",
+        f"window 3 at BAND 6 VTSEL 01: gates -22.00 mV from VB, {rows[6][1] + last_error:.3f} MHz",
+        "finished",
+    ]
+
+
+def test_window_readings_against_the_settled_band():
+    rows, lines = trim_lines(-1.8, 1.2)
+    readings = trim.window_readings(lines, rows)
+    assert [(window, code, vtune) for window, code, vtune, *_ in readings] == [(1, 8, 1.5), (2, 6, 1.5), (3, 6, 0.3)]
+    assert [offset for _, _, _, offset, _, _ in readings] == [20.5, 14.0, -22.0]
+    assert [error for *_, error in readings] == pytest.approx([-1.8, -0.5, 1.2], abs=1e-3)
+
+
+def test_worst_reading_in_either_order():
+    rows, lines = trim_lines(-1.8, 1.2)
+    assert trim.worst_reading(trim.window_readings(lines, rows))[5] == pytest.approx(-1.8, abs=1e-3)
+    rows, lines = trim_lines(-1.2, 1.8)
+    assert trim.worst_reading(trim.window_readings(lines, rows))[5] == pytest.approx(1.8, abs=1e-3)
+    rows, lines = trim_lines(-1.8, 1.2)
+    assert trim.worst_reading(trim.window_readings(lines[::-1], rows))[5] == pytest.approx(-1.8, abs=1e-3)
+
+
+def test_trim_without_windows_fails():
+    rows, _ = trim_lines(0.0, 0.0)
+    with pytest.raises(ValueError, match="no windows"):
+        trim.window_readings(["code = 6", "finished"], rows)
+
+
+def test_garbled_window_line_fails():
+    rows, lines = trim_lines(0.0, 0.0)
+    lines[0] = "window 1 at BAND 8 VTSEL 10: gates twenty mV from VB, 2600.000 MHz"
+    with pytest.raises(ValueError, match="unreadable window"):
+        trim.window_readings(lines, rows)

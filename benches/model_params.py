@@ -23,9 +23,11 @@ REFERENCE_VTUNE = 0.9
 STOP = 60e-9
 SETTLE = 30e-9
 
-# frequency of the AC runs that give capacitances, and of the one that moves the tail node
+# frequency of the AC runs that give capacitances, of the one that moves the tail node, and of
+# the one that shows the gates' return to VB (time constant near 15 us)
 F_AC = 2.44e9
 F_TAIL = 1e6
+F_GATE = 10e3
 
 # grids
 # VTUNE runs past both ends of its range by the gates' swing, so that the C-V table covers every
@@ -45,15 +47,15 @@ TEST_TEMP = 27.0
 VDD_STEP = 0.18
 TEMP_STEP = 58.0
 
-# the same 4 ps steps as the transistor runs that the model is compared with
+# the same 4 ps steps and settled slow nodes as the transistor runs that the model is compared with
 TRANSIENT = """* zantank oscillator for the model's reference: swing, common mode and frequency
 {circuit}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)
+{presettle}save v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.vb)
 tran 4p {stop} 0 4p
-wrdata {name}.dat v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn)
+wrdata {name}.dat v(outp) v(outn) v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.vb)
 .endc
 .end
 """
@@ -104,10 +106,7 @@ ILONE ln lp dc 0 ac 1
 RLONE ln 0 1meg
 
 .nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
-* Every operating point starts with gmin stepping (noopiter). Near the ends of the C-V sweep a
-* plain Newton step once overflowed the kit varactor's cosh, which ngspice reports as an error
-* even though gmin stepping then converges.
-.option reltol=1e-5 noopiter
+{slow_nodeset}.option reltol=1e-5
 .csparam vsup = {{vdd}}
 .csparam route = {{route_r}}
 .control
@@ -130,12 +129,25 @@ VN n_src 0 dc {vcm} ac 0
 RN n_src an 1
 
 .nodeset v(tp)={vcm} v(tn)={vcm} v(ap)={vcm} v(an)={vcm}
-.option reltol=1e-5
+{slow_nodeset}.option reltol=1e-5
 .control
 {steps}
 .endc
 .end
 """
+
+
+def slow_nodeset(vdd):
+    """Nodesets of the gates, VB and MID at their share of the supply.
+
+    Started elsewhere, the extracted tank's operating point overflowed the kit varactor's cosh
+    at 1.98 V, even with gmin stepping first, and ngspice reports that as an error though it
+    then converges.
+    """
+    vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+    bias, middle = 2 * vdd / 3, vdd / 2
+    return (f".nodeset v(xvco.xtank.gp)={bias:.4f} v(xvco.xtank.gn)={bias:.4f} v(xvco.xtank.vb)={bias:.4f} "
+            f"v(xvco.xtank.mid)={middle:.4f}\n")
 
 
 def grid(first, last, step):
@@ -145,19 +157,18 @@ def grid(first, last, step):
 
 def transient_deck(name, temp=None, vdd=None):
     circuit = spice_run.vco(REFERENCE_CODE, REFERENCE_VTUNE, temp, vdd)
-    return TRANSIENT.format(circuit=circuit, stop=STOP, name=name)
+    return TRANSIENT.format(circuit=circuit, presettle=spice_run.presettle(), stop=STOP, name=name)
 
 
 def read_transient(folder, name):
-    """Frequency, fundamental differential amplitude and mean common mode over whole periods after SETTLE,
-    the common mode at rest (the operating point the run starts from), and the gates' mean."""
+    """Frequency, fundamental differential amplitude and mean common mode over whole periods after
+    SETTLE, and the means of the gates and of VB over the same periods."""
     table = waveform.read_table(os.path.join(folder, name + ".dat"))
     t = table["time"]
     p = waveform.column(table, "outp")
     n = waveform.column(table, "outn")
     gates = (waveform.column(table, "xvco.xtank.gp") + waveform.column(table, "xvco.xtank.gn")) / 2
-    if t[0] != 0.0:
-        raise ValueError(f"{name}: the run starts at {t[0]:g} s, not at its operating point")
+    bias = waveform.column(table, "xvco.xtank.vb")
     edges = waveform.rising_edges(t, p - n, 0.0, 0.05)
     edges = edges[edges >= SETTLE]
     if len(edges) < 10:
@@ -171,7 +182,7 @@ def read_transient(folder, name):
     phase = 2 * math.pi * frequency * (sample - edges[0])
     fundamental = 2 * np.mean((vp - vn) * np.exp(-1j * phase))
     return {"frequency": frequency, "amplitude": abs(fundamental), "common_mode": float(np.mean((vp + vn) / 2)),
-            "rest_cm": float((p[0] + n[0]) / 2), "gate_mean": float(np.mean(np.interp(sample, t, gates)))}
+            "gate_mean": float(np.mean(np.interp(sample, t, gates))), "bias": float(np.mean(np.interp(sample, t, bias)))}
 
 
 # tank deck
@@ -234,8 +245,11 @@ def tank_deck(vcm, temp=None, vdd=None):
     steps.append(f"alter RTUNE = 2000\nalter VTUNE dc = {REFERENCE_VTUNE:.4f}\nalter VTUNE acmag = 1")
     ac_then(2 * F_AC, ("vtune", "(v(vtune_src)-v(vtune))/2000/v(vtune)"), ("vtune gate", "v(xvco.xtank.gp)/v(vtune)"))
 
+    # the gates following VTUNE slowly, with both moving as they do on a step of VTUNE
+    ac_then(F_GATE, ("gate recovery", "(v(xvco.xtank.gp)+v(xvco.xtank.gn))/2/v(vtune)"))
+
     return TANK.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
-                       steps="\n".join(steps))
+                       slow_nodeset=slow_nodeset(vdd), steps="\n".join(steps))
 
 
 def _values(log, label):
@@ -367,6 +381,15 @@ def read_tank(log):
     w2 = 2 * w0
     y_vtune = _values(log, "vtune") - 2j * w2 * cc * _values(log, "vtune gate")
     params["vtune_cap"] = y_vtune.imag / w2
+
+    # The gates follow VTUNE through their varactor against the coupling capacitor to the held
+    # tank and the bias resistance to VB, so 1/r = 1 + Cc/Cv + 1/(jw Cv R).
+    inverse = 1 / _values(log, "gate recovery")
+    if not (inverse.real > 1 and inverse.imag < 0):
+        raise ValueError(f"tank run: the gates follow VTUNE by {1 / inverse:.4g} at {F_GATE:g} Hz, "
+                         "which no varactor against a coupling capacitor and a resistance gives")
+    varactor_at_rest = cc / (inverse.real - 1)
+    params["gate_resistance"] = -1 / (2 * math.pi * F_GATE * varactor_at_rest * inverse.imag)
     return params
 
 
@@ -407,11 +430,8 @@ def pair_deck(vcm, amplitude, temp=None, vdd=None):
         steps.append(f"ac lin 1 {frequency:.6g} {frequency:.6g}")
         steps.append("let y = (v(p_src)-v(ap)+v(n_src)-v(an))/((v(ap)+v(an))/2)\nlet yr = real(y)\nlet yi = imag(y)")
         steps.append(f"echo cm {frequency:.6g} $&yr $&yi\ndestroy")
-
-    # The tank has no DC path of its own, so at rest its nodes sit where the pair alone settles.
-    steps.append("alter RP = 1e12\nalter RN = 1e12\nop\nlet rest = (v(ap)+v(an))/2\necho rest_cm $&rest\ndestroy")
     return PAIR.format(header=spice_run.header(temp, vdd), netlist=spice_run.netlist(), vcm=f"{vcm:.4f}",
-                       steps="\n".join(steps))
+                       slow_nodeset=slow_nodeset(vdd), steps="\n".join(steps))
 
 
 def read_pair(log, vcm, amplitude):
@@ -474,8 +494,7 @@ def read_pair(log, vcm, amplitude):
     capacitance = admittance.imag / w0
     flipped = slice(None, None, -1)
     params = {"pair_x_first": xs[0], "pair_x_step": PAIR_X_STEP, "pair_x_points": len(xs),
-              "pair_cm_first": cms[0], "pair_cm_step": PAIR_CM_STEP, "pair_cm_points": len(cms),
-              "rest_cm": _scalar(log, "rest_cm", "pair run")}
+              "pair_cm_first": cms[0], "pair_cm_step": PAIR_CM_STEP, "pair_cm_points": len(cms)}
     self_current = (current[:, :, 0] + current[:, flipped, 1]) / 2
     self_cap = (capacitance[:, :, 0, 0] + capacitance[:, flipped, 1, 1]) / 2
     cross_cap = (capacitance[:, :, 0, 1] + capacitance[:, flipped, 1, 0]) / 2
@@ -530,13 +549,10 @@ def read_pair(log, vcm, amplitude):
 # the whole file
 
 def header_params(temp, vdd, reference):
-    # Every transient starts from the operating point, and over its 40 to 60 ns the gates keep the
-    # charge they had at rest, since the 1 Mohm to VB takes microseconds to move them. The file is
-    # fitted to such a transient, so its gates hold that charge until make() says otherwise.
     f = FREQUENCIES
     return {"vdd_ref": vdd, "temp_ref": temp,
             "start_amplitude": reference["amplitude"], "start_cm": reference["common_mode"],
-            "harmonics": HARMONICS, "pair_extra_cond": 0.0, "pair_extra_cap": 0.0, "gate_hold": 1,
+            "harmonics": HARMONICS, "pair_extra_cond": 0.0, "pair_extra_cap": 0.0,
             "freq_first": f[0], "freq_step": f[2], "freq_points": len(grid(*f))}
 
 
@@ -685,11 +701,8 @@ def evaluate(folder, params_path, cases, name="model"):
     return results
 
 
-def make(folder, path, temp=None, vdd=None, workers=4, prefix="model", settled=False):
-    """Run every simulation that the file needs at (temp, vdd), default the corner's own, and write it.
-
-    With settled set, the file puts the gates' mean at VB, as in use, once fitted with them held.
-    """
+def make(folder, path, temp=None, vdd=None, workers=4, prefix="model"):
+    """Run every simulation that the file needs at (temp, vdd), default the corner's own, and write it."""
     temp, vdd = condition(temp, vdd)
     name = f"{prefix}_reference"
     spice_run.run(folder, name, transient_deck(name, temp, vdd))
@@ -698,9 +711,6 @@ def make(folder, path, temp=None, vdd=None, workers=4, prefix="model", settled=F
     logs = dict(zip((n for n, _ in names_texts), spice_run.run_all(folder, names_texts, workers)))
     sets = assemble(logs, prefix, temp, vdd, reference)
     calibrate(folder, sets, temp, vdd, reference)
-    if settled:
-        for params in sets.values():
-            params["gate_hold"] = 0
     params = add_terms(folder, sets, temp, vdd)
     write(path, params)
     return params, reference

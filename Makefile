@@ -43,19 +43,20 @@ crossings:
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
 
 # every band code at both tuning ends on transistors at tt, ss and ff, into tests/cases for the
-# logic bench, outside CI (32 transients a corner); BAND_CORE=schematic runs the schematic core
-# while the extraction is out of date, and each table names its core, its command and the commit
-# it ran on ("-dirty" when the tree had changes)
+# logic bench, outside CI (32 transients a corner, the three corners at once, each with its log);
+# BAND_CORE=schematic runs the schematic core while the extraction is out of date, and each table
+# names its core, its command and the commit it ran on ("-dirty" when the tree had changes)
 BAND_CORE ?= extracted
 band-tables:
-	@commit=$$(git describe --always --dirty --abbrev=7); \
+	@mkdir -p build/band_tables; commit=$$(git describe --always --dirty --abbrev=7); jobs=""; \
 	for corner in tt ss ff; do \
-	  command="signoff sim -j 1 $(CROSSINGS) bandtable --corner $$corner --samples 0$(if $(filter schematic,$(BAND_CORE)), --schematic)"; \
-	  $$command --out build/band_tables/$$corner || exit 1; \
-	  { echo "# $(BAND_CORE) core, commit $$commit (make band-tables BAND_CORE=$(BAND_CORE))"; \
-	    echo "# run: $$command"; \
-	    cat build/band_tables/$$corner/spec/bandtable/$$corner/band.table; } > tests/cases/band_$$corner.table; \
-	done
+	  ( command="signoff sim -j 1 $(CROSSINGS) bandtable --corner $$corner --samples 0$(if $(filter schematic,$(BAND_CORE)), --schematic)"; \
+	    $$command --out build/band_tables/$$corner > build/band_tables/$$corner.log 2>&1 || { echo "$$corner: failed, see build/band_tables/$$corner.log"; exit 1; }; \
+	    { echo "# $(BAND_CORE) core, commit $$commit (make band-tables BAND_CORE=$(BAND_CORE))"; \
+	      echo "# run: $$command"; \
+	      cat build/band_tables/$$corner/spec/bandtable/$$corner/band.table; } > tests/cases/band_$$corner.table ) & \
+	  jobs="$$jobs $$!"; \
+	done; status=0; for job in $$jobs; do wait $$job || status=1; done; exit $$status
 
 # phasenoise on a copy of the project with the vbp filter capacitor halved
 HALF_FILTER := build/half_filter

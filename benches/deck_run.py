@@ -17,10 +17,16 @@ FAILED_MEASURE = re.compile(r"^\s*(meas\S*\s.*failed|.*out of interval).*$", re.
 
 
 def deck_text(deck):
-    """The deck with its top-level include replaced by the sign-off header and the plain-junction netlist."""
+    """The deck with its top-level include replaced by the sign-off header and the plain-junction netlist.
+
+    A deck of one cell alone (the tank's) includes nothing, as sign-off adds its cell's netlist
+    itself; the header and netlist then go in under its title.
+    """
     title, _, body = deck.partition("\n")
     if not TOP_INCLUDE.search(body):
-        raise ValueError("the deck does not include cells/zantank.spice")
+        if re.search(r"^\.include\s", body, re.MULTILINE | re.IGNORECASE):
+            raise ValueError("the deck includes a netlist other than cells/zantank.spice")
+        return title + "\n" + spice_run.header() + spice_run.netlist() + body
     return title + "\n" + TOP_INCLUDE.sub(lambda _: spice_run.header() + spice_run.netlist(), body, count=1)
 
 

@@ -18,6 +18,10 @@ def header(temp=None, vdd=None):
         lines = handle.read().splitlines()
     kept = []
     for line in lines:
+        # a row's well_model is a word, which ngspice cannot take as a parameter; netlist() reads
+        # it from SIGNOFF_WELL_MODEL, which sign-off sets beside it
+        if re.match(r"\.param\s+well_model\s*=", line, re.IGNORECASE):
+            continue
         if temp is not None and line.lower().startswith(".temp"):
             line = f".temp {temp:g}"
         elif vdd is not None and re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):

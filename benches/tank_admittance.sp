@@ -26,6 +26,10 @@ RCMN cm tn 100k
 * differential test current, 1 A into tp and out of tn
 IIN tn tp dc 0 ac 1
 
+* the varactor gates and bias chain start near their values: at ss, 85 C the operating point
+* overflowed the kit varactor's cosh during gmin stepping from zero
+.nodeset v(xtank.gp)=1.2 v(xtank.gn)=1.2 v(xtank.vb)=1.2 v(xtank.mid)=0.9
+
 .option reltol=1e-5
 .csparam vsup = {vdd}
 

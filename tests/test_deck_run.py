@@ -48,9 +48,23 @@ def test_the_deck_gets_the_header_and_the_plain_netlist(tmp_path, monkeypatch):
     assert "diode_ps2nw_noresistor" in plain.read_text()
 
 
-def test_a_deck_without_the_top_level_fails():
-    with pytest.raises(ValueError, match="does not include"):
-        deck_run.deck_text("* title\nVDD vdd 0 1.8\n")
+def test_a_deck_of_one_cell_gets_the_header_and_netlist_under_its_title(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("XWELL VSS VTUNE sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=10 perim=20\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_WELL_MODEL", "plain")
+    lines = deck_run.deck_text("* tank alone\nVDD vdd 0 1.8\n").splitlines()
+    assert lines[0] == "* tank alone" and lines[-1] == "VDD vdd 0 1.8"
+    assert ".temp 27" in lines and any("cells_plain_well.spice" in line for line in lines)
+
+
+def test_a_deck_with_another_netlist_fails():
+    with pytest.raises(ValueError, match="other than cells/zantank.spice"):
+        deck_run.deck_text("* title\n.include cells/zt_tank.spice\nVDD vdd 0 1.8\n")
 
 
 def test_a_failed_measure_in_ngspice_reads_as_failed(tmp_path):

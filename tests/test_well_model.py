@@ -45,6 +45,15 @@ def test_netlist_writes_the_plain_copy(tmp_path, monkeypatch):
     assert spice_run.netlist().splitlines()[0].split()[1] == str(cells)
 
 
+def test_the_header_drops_the_rows_well_model_word(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss well_model=plain\n.temp 85\n.param vdd=1.62\n.param well_model=plain\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = spice_run.header()
+    assert ".param well_model=plain" not in text.splitlines()
+    assert ".param vdd=1.62" in text.splitlines() and text.startswith("* ss well_model=plain")
+
+
 def test_an_unknown_well_model_fails(tmp_path, monkeypatch):
     cells = tmp_path / "cells.spice"
     cells.write_text(TANK)

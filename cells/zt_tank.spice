@@ -94,34 +94,36 @@ XIP3 BANDB3 BAND3 MID VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as
 XIN3 BANDB3 BAND3 LOW VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * band bank, 2^k repeated units for bit k
-XU0_0 TP TN BAND0 BANDB0 VSS zt_bank_unit
-XU1_0 TP TN BAND1 BANDB1 VSS zt_bank_unit
-XU1_1 TP TN BAND1 BANDB1 VSS zt_bank_unit
-XU2_0 TP TN BAND2 BANDB2 VSS zt_bank_unit
-XU2_1 TP TN BAND2 BANDB2 VSS zt_bank_unit
-XU2_2 TP TN BAND2 BANDB2 VSS zt_bank_unit
-XU2_3 TP TN BAND2 BANDB2 VSS zt_bank_unit
-XU3_0 TP TN BAND3 BANDB3 VSS zt_bank_unit
-XU3_1 TP TN BAND3 BANDB3 VSS zt_bank_unit
-XU3_2 TP TN BAND3 BANDB3 VSS zt_bank_unit
-XU3_3 TP TN BAND3 BANDB3 VSS zt_bank_unit
-XU3_4 TP TN BAND3 BANDB3 VSS zt_bank_unit
-XU3_5 TP TN BAND3 BANDB3 VSS zt_bank_unit
-XU3_6 TP TN BAND3 BANDB3 VSS zt_bank_unit
-XU3_7 TP TN BAND3 BANDB3 VSS zt_bank_unit
+XU0_0 TP TN BAND0 BANDB0 LOW zt_bank_unit
+XU1_0 TP TN BAND1 BANDB1 LOW zt_bank_unit
+XU1_1 TP TN BAND1 BANDB1 LOW zt_bank_unit
+XU2_0 TP TN BAND2 BANDB2 LOW zt_bank_unit
+XU2_1 TP TN BAND2 BANDB2 LOW zt_bank_unit
+XU2_2 TP TN BAND2 BANDB2 LOW zt_bank_unit
+XU2_3 TP TN BAND2 BANDB2 LOW zt_bank_unit
+XU3_0 TP TN BAND3 BANDB3 LOW zt_bank_unit
+XU3_1 TP TN BAND3 BANDB3 LOW zt_bank_unit
+XU3_2 TP TN BAND3 BANDB3 LOW zt_bank_unit
+XU3_3 TP TN BAND3 BANDB3 LOW zt_bank_unit
+XU3_4 TP TN BAND3 BANDB3 LOW zt_bank_unit
+XU3_5 TP TN BAND3 BANDB3 LOW zt_bank_unit
+XU3_6 TP TN BAND3 BANDB3 LOW zt_bank_unit
+XU3_7 TP TN BAND3 BANDB3 LOW zt_bank_unit
 .ends zt_tank
 
 * one LSB: 31 fF on and 4.3 fF off, differential, at tt and 2.44 GHz, off plates at mid-rail
 * A 40 fF step moved code 15 down to where the inductor's loss is highest, which cost loop gain.
-.subckt zt_bank_unit TP TN ON OFF VSS
+.subckt zt_bank_unit TP TN ON OFF LOW
 * two 61 fF plates in series
 XCP TP bp sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4
 XCN TN bn sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4
 * floating switch between the plates, a Q of 54 when on
-XMS bp ON bn VSS sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
-* plates to VSS when on, to mid-rail when off so that the switch junctions are reverse biased
-* 20 kohm keeps them off the tank at 2.4 GHz
-XRP bp OFF VSS sky130_fd_pr__res_high_po W=0.35 L=20
-XRN bn OFF VSS sky130_fd_pr__res_high_po W=0.35 L=20
+* The switch sits in a p-well isolated by deep n-well and tied to LOW, because the plates' ripple
+* rides on its gate at VDD and over a bulk at VSS put more than 1.98 V across the oxide at ff.
+XMS bp ON bn LOW sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+* plates to LOW when on, to mid-rail when off so that the switch junctions are reverse biased
+* 20 kohm keeps them off the tank at 2.4 GHz. The resistors lie in the same p-well.
+XRP bp OFF LOW sky130_fd_pr__res_high_po W=0.35 L=20
+XRN bn OFF LOW sky130_fd_pr__res_high_po W=0.35 L=20
 .ends zt_bank_unit
 

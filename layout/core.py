@@ -63,6 +63,7 @@ UNITS = os.path.join(OUT, "units")
 
 # GDS layers of sky130
 NWELL = (64, 20)
+DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -430,13 +431,13 @@ def placed(canvas, units, name, x, y, mirror_x=False, mirror_y=False):
     return shapes
 
 
-def guard_ring(canvas, inside):
-    """p-tap ring around a box, as the kit's generators draw theirs; returns its outer edge"""
+def guard_ring(canvas, inside, implant=PSDM):
+    """tap ring around a box, as the kit's generators draw theirs; returns its outer edge"""
     outer = db.Box(inside.left - 170, inside.bottom - 170, inside.right + 170, inside.top + 170)
     ring = db.Region(outer) - db.Region(inside)
     for spec in (TAP, LI):
         canvas.cell.shapes(canvas.layer(spec)).insert(ring)
-    canvas.cell.shapes(canvas.layer(PSDM)).insert(db.Region(outer.enlarged(125, 125)) - db.Region(inside.enlarged(-125, -125)))
+    canvas.cell.shapes(canvas.layer(implant)).insert(db.Region(outer.enlarged(125, 125)) - db.Region(inside.enlarged(-125, -125)))
     for x0, x1, y0, y1 in ((outer.left, outer.right, outer.bottom, inside.bottom),
                            (outer.left, outer.right, inside.top, outer.top),
                            (outer.left, inside.left, outer.bottom, outer.top),
@@ -666,7 +667,7 @@ BANK_PLAN = ["32310323",
              "323D1323"]
 UNIT_PITCH = 9600
 TRACK_PITCH = 800
-TRACKS = ["BAND0", "BAND1", "BAND2", "BAND3", "VSS", "BANDB3", "BANDB2", "BANDB1", "BANDB0"]
+TRACKS = ["BAND0", "BAND1", "BAND2", "BAND3", "VSS", "BANDB3", "BANDB2", "BANDB1", "BANDB0", "LOW"]
 
 
 def bank_unit(canvas, units, x, y, flip, bit, tracks_y, name=None):
@@ -758,10 +759,10 @@ def bank_unit(canvas, units, x, y, flip, bit, tracks_y, name=None):
             canvas.box(MET1, min(centre, centre + step) - 145, knee - 145, max(centre, centre + step) + 145, knee + 145)
             drop(centre + step, knee, off_net)
 
-    # switch ring to the VSS track
+    # switch ring, a p-tap of the isolated p-well, to the LOW track
     ring_y = ring.bottom + 85 if not flip else ring.top - 85
     canvas.box(MCON, x + 1115, ring_y - 85, x + 1285, ring_y + 85)
-    drop(x + 1200, ring_y + 145 * sign, "VSS", width=350)
+    drop(x + 1200, ring_y + 145 * sign, "LOW", width=350)
     # named plate nets, so that benches can probe this unit after extraction
     if name:
         canvas.cell.shapes(canvas.layout.layer(MET2[0], LABEL_PURPOSE)).insert(
@@ -945,7 +946,7 @@ def draw_bank(canvas, units, row0, trunks, vss_strap, strap_top):
     # rail right of them, so that both reach their bias tracks without crossing another.
     vss_rail, low_rail = -60400, -55500
     for net, (y0, y1) in tracks.items():
-        left = risers[net] - 200 if net in risers else vss_rail - 500
+        left = risers[net] - 200 if net in risers else {"VSS": vss_rail, "LOW": low_rail}[net] - 500
         right = columns[9] + 3000 if net != "VSS" else vss_strap[1]
         canvas.box(MET2, left, y0, right, y1)
     canvas.box(MET2, vss_strap[0], tracks["VSS"][0], vss_strap[1], strap_top)
@@ -1018,11 +1019,32 @@ def draw_bank(canvas, units, row0, trunks, vss_strap, strap_top):
             canvas.box(MET3, x - 200, min(level, track[0]) - 200, x + 200, max(level, track[1]) + 200)
             canvas.vias("via2", x - 200, level - 185, x + 200, level + 185)
             canvas.vias("via2", x - 200, track[0], x + 200, track[1], draw_metals=False)
-    canvas.vias("via2", vss_rail - 500, tracks["VSS"][0], vss_rail + 500, tracks["VSS"][1], draw_metals=False)
+    for net, rail in (("VSS", vss_rail), ("LOW", low_rail)):
+        canvas.vias("via2", rail - 500, tracks[net][0], rail + 500, tracks[net][1], draw_metals=False)
+    isolate_switches(canvas, vdd_rail, bundle + 5300)
     top_driver = bundle + 16000
     return {"row1": row1, "edge": edge, "top_driver": top_driver,
             "VDD": (vdd_rail, top_driver + 950), "MID": (mid_rail, top_driver - 200),
             "VSS": (vss_rail, top_driver - 500), "LOW": (low_rail, top_driver - 500)}
+
+
+def isolate_switches(canvas, vdd_rail, level):
+    """deep n-well under the bank's switches and resistors, its n-well ring tied to VDD at level"""
+    devices = db.Box()
+    for instance in canvas.cell.each_inst():
+        if instance.cell.name in ("zt_bank_switch", "zt_bank_resistor"):
+            devices += instance.bbox()
+    hole = devices.enlarged(1000, 1000)
+    deep = hole.enlarged(1100, 1100)
+    canvas.box(DNWELL, deep.left, deep.bottom, deep.right, deep.top)
+    canvas.cell.shapes(canvas.layer(NWELL)).insert(db.Region(deep.enlarged(900, 900)) - db.Region(hole))
+
+    # n-tap ring in the middle of the n-well ring, contacted on the left side
+    ring = guard_ring(canvas, hole.enlarged(915, 915), implant=NSDM)
+    side = ring_contacts(canvas, ring, sides=("left",))["left"]
+    canvas.vias("via1", side.left, level - 300, side.right, level + 300, draw_metals=False)
+    wire(canvas, MET2, [(vdd_rail, level), (side.center().x, level)], 600)
+    canvas.vias("via2", vdd_rail - 500, level - 300, vdd_rail + 500, level + 300)
 
 
 BIAS_TRACKS = ["LOW", "VSS", "MID", "VDD", "SETTLE_N", "fast_vb", "VB", "EN"]

@@ -48,14 +48,14 @@ GSEEDN outn 0 seed 0 2u
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(vtune) v(b0) v(b3) v(xvco.vbp) v(xvco.xpair.tail)
-+ v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3)
++ v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.mid) v(xvco.xtank.low) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3)
 + v(xvco.xtank.xu0_0_bp) v(xvco.xtank.xu0_0_bn) v(xvco.xtank.xu3_0_bp) v(xvco.xtank.xu3_0_bn)
 
 * from power-down through the enable edge, past the end of the settling window, at VTUNE 0.3 V
 * where the varactor gates swing highest above their wells
 tran 10p 400n 0 10p
 wrdata stress_enable v(vdd) v(outp) v(outn) v(vtune) v(b0) v(b3) v(xvco.vbp) v(xvco.xpair.tail)
-+ v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3)
++ v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.mid) v(xvco.xtank.low) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3)
 + v(xvco.xtank.xu0_0_bp) v(xvco.xtank.xu0_0_bn) v(xvco.xtank.xu3_0_bp) v(xvco.xtank.xu3_0_bn)
 destroy all
 
@@ -66,7 +66,7 @@ reset
 alter VTUNE dc = 1.5
 tran 5p 100n 70n 5p
 wrdata stress_settled v(vdd) v(outp) v(outn) v(vtune) v(b0) v(b3) v(xvco.vbp) v(xvco.xpair.tail)
-+ v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.mid) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3)
++ v(xvco.xtank.gp) v(xvco.xtank.gn) v(xvco.xtank.mid) v(xvco.xtank.low) v(xvco.xtank.bandb0) v(xvco.xtank.bandb3)
 + v(xvco.xtank.xu0_0_bp) v(xvco.xtank.xu0_0_bn) v(xvco.xtank.xu3_0_bp) v(xvco.xtank.xu3_0_bn)
 .endc
 .end

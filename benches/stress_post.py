@@ -30,9 +30,10 @@ DEVICES = {
         "varactor_n": ("xvco.xtank.gn", "vtune"),
         "varactor_well": ("vtune", "0"),
     },
+    # the switches' bulk is their isolated p-well, on LOW
     "switch": {
-        "switch_bit0": ("xvco.xtank.xu0_0_bp", "b0", "xvco.xtank.xu0_0_bn", "0"),
-        "switch_bit3": ("xvco.xtank.xu3_0_bp", "b3", "xvco.xtank.xu3_0_bn", "0"),
+        "switch_bit0": ("xvco.xtank.xu0_0_bp", "b0", "xvco.xtank.xu0_0_bn", "xvco.xtank.low"),
+        "switch_bit3": ("xvco.xtank.xu3_0_bp", "b3", "xvco.xtank.xu3_0_bn", "xvco.xtank.low"),
     },
 }
 

@@ -13,24 +13,25 @@ sys.path.insert(0, str(ROOT / "benches"))
 import stress_post  # noqa: E402
 
 NETS = ["vdd", "outp", "outn", "vtune", "b0", "b3", "xvco.vbp", "xvco.xpair.tail", "xvco.xtank.gp",
-        "xvco.xtank.gn", "xvco.xtank.mid",
+        "xvco.xtank.gn", "xvco.xtank.mid", "xvco.xtank.low",
         "xvco.xtank.bandb0", "xvco.xtank.bandb3", "xvco.xtank.xu0_0_bp", "xvco.xtank.xu0_0_bn",
         "xvco.xtank.xu3_0_bp", "xvco.xtank.xu3_0_bn"]
 
 
-def core(t, plate_bias, vtune=0.3, swing=0.5):
+def core(t, plate_bias, vtune=0.3, swing=0.5, plate_gain=0.75):
     """Node voltages of a running core: tank nodes 0.6 V +- swing, plates following them."""
     phase = 2 * math.pi * 2.5e9 * t
     outp = 0.6 + swing * np.sin(phase)
     outn = 0.6 - swing * np.sin(phase)
     nodes = {net: np.zeros_like(t) for net in NETS}
     nodes.update({"vdd": np.full_like(t, 1.98), "outp": outp, "outn": outn, "vtune": np.full_like(t, vtune),
-                  "xvco.vbp": np.full_like(t, 1.5), "xvco.xpair.tail": np.full_like(t, 1.2)})
+                  "xvco.vbp": np.full_like(t, 1.5), "xvco.xpair.tail": np.full_like(t, 1.2),
+                  "xvco.xtank.low": np.full_like(t, 0.165)})
     nodes["xvco.xtank.gp"] = 1.2 + 0.9 * (outp - 0.6)
     nodes["xvco.xtank.gn"] = 1.2 + 0.9 * (outn - 0.6)
     for unit in ("xu0_0", "xu3_0"):
-        nodes[f"xvco.xtank.{unit}_bp"] = plate_bias + 0.75 * (outp - 0.6)
-        nodes[f"xvco.xtank.{unit}_bn"] = plate_bias + 0.75 * (outn - 0.6)
+        nodes[f"xvco.xtank.{unit}_bp"] = plate_bias + plate_gain * (outp - 0.6)
+        nodes[f"xvco.xtank.{unit}_bn"] = plate_bias + plate_gain * (outn - 0.6)
     return nodes
 
 
@@ -112,6 +113,18 @@ def test_the_gate_against_a_low_well_is_read(tmp_path):
     values = figures(run(tmp_path))
     # gate at 1.2 V plus 0.9 of a 0.5 V swing, against a 0.3 V well
     assert values["stress_varactor_v"] == pytest.approx(1.2 + 0.45 - 0.3, abs=1e-3)
+
+
+def test_an_on_switch_is_judged_against_its_well_on_low(tmp_path):
+    t = np.arange(0, 30e-9, 5e-12)
+    for name in stress_post.RUNS:
+        nodes = core(t, 0.165, plate_gain=0.02)
+        for net in ("b0", "b3"):
+            nodes[net] = np.full_like(t, 1.98)
+        write(tmp_path / name, dict(nodes, time=t))
+    values = figures(run(tmp_path))
+    # gate at 1.98 V against plates 10 mV either side of LOW; a bulk at 0 V would read 1.98 V
+    assert values["stress_switch_v"] == pytest.approx(1.98 - 0.165 + 0.01, abs=1e-3)
 
 
 def test_an_enable_run_that_starts_quiet_is_judged_late(tmp_path):

@@ -35,7 +35,7 @@ with AP and AN exchanged.
 
 ## zt_tank
 
-zt_tank is 151.6 by 227.2 um (34439 um2). From the top down it holds the top strip,
+zt_tank is 151.6 by 227.2 um (34439 um2), the same as before the bank's deep n-well. From the top down it holds the top strip,
 the coupling capacitors with the varactor array under them, the gate buses, the
 band bank with its drivers on the left, and the bias block.
 
@@ -75,7 +75,7 @@ GN bus on the right.
 
 ### Band bank
 
-The bank has two rows of eight unit sites on either side of the nine control
+The bank has two rows of eight unit sites on either side of the ten control
 tracks, in this floor plan (bit of each site, D for a dummy):
 
 | Row | Sites |
@@ -92,6 +92,37 @@ tracks, and its OFF drops step 0.6 um inwards so that they never share a column
 with the upper row's. The plate nets of the first unit of each bit in the upper
 row carry labels with the schematic's names (xu3_0_bp and so on), so that a bench
 can probe them after extraction.
+
+The switches and their bias resistors sit in one isolated p-well, a deep n-well of
+79.4 by 62.4 um under both rows and the tracks between them. An on switch has its
+gate on VDD, and the tank's common-mode ripple at twice the oscillation frequency
+reaches its plates and, through the gate capacitance, its gate. With the bulk on
+VSS the gate-to-bulk voltage peaked over the 1.98 V limit at ff (1.98 V, 85 C).
+The p-well is tied to LOW, where an on bit's plates sit, so the gate
+sees VDD - LOW (about 1.82 V) and the plates stay close to their bulk. Each switch's
+own p-tap ring drops to a LOW track, the last of the ten, and the LOW track reaches
+the drivers' LOW rail. The deep n-well's ring is 2 um of n-well (1.1 um inside the
+deep n-well's edge, 0.9 um outside) with an n-tap ring along its middle, contacted
+on its left side and tied to the drivers' VDD rail on met2 between the bit 1 driver
+and the tracks. The ring lies under the dummy columns and rows, which are metal
+only, so the bank kept its size. Magic extracts the junctions as capacitance and
+no device, 566 fF from LOW to VDD and about 0.6 pF from VDD to the substrate, so
+the schematic carries no diode for them. Both are on supplies or LOW, off the tank.
+
+With the well on LOW, `signoff sim signoff/zantank.toml stress --corner ff --samples 0`
+on commit d2ab1b4 reads these peaks (V) on the extracted core:
+
+| Group | Code 0 | Code 15 |
+| --- | --- | --- |
+| pair | 1.1797 | 1.1444 |
+| tail | 1.7917 | 1.7917 |
+| varactor | 1.5360 | 1.5501 |
+| switch | 1.3640 | 1.9792 |
+
+While the oscillator runs, a bit-3 switch sees at most 1.875 V from its gate to its
+well. The code 15 peak is at the enable edge, where the bias chain has only begun to
+lift LOW from VSS and the gate is already on VDD. In power-down the switch holds
+exactly VDD from gate to bulk, like any core device with its gate high.
 
 The four bit drivers sit left of the bank, each a pull-up with its source on the
 MID rail and a pull-down with its source on the LOW rail, so an on bit's plates
@@ -245,7 +276,10 @@ The tank figures come from `signoff sim signoff/zt_tank.toml tank --corner tt`
 (with and without `--schematic`), `--corner ff` and `--corner ss`, on commit
 980341a, once LOW was drawn. On commit d7b740b, before LOW, the layout read 1412.5
 and 1708 fF with a Q of 23.8 and 30.9 at ff. LOW cost 0.3 of Q at code 15, where
-every bit is on, and nothing at code 0. The schematic column is the typed-out LVS
+every bit is on, and nothing at code 0. With the bank in its deep n-well, `signoff sim
+signoff/zt_tank.toml tank --corner ff` on commit d2ab1b4 reads 1414.8 and 1708.9 fF
+with a Q of 23.9 and 30.8, and a loop-gain run at ss and 85 C (`signoff sim
+signoff/zantank.toml loopgain --corner ss --at temp=85`) reads a gain_min of 2.085. The schematic column is the typed-out LVS
 copy, without the well junction. The pair figures come from `signoff sim
 signoff/zt_pair.toml pair --corner tt` (and `--corner ss`) on commit 09df394; the
 pair has not changed since.

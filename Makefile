@@ -38,8 +38,9 @@ JOBS ?= 2
 crossings:
 	@mkdir -p build/crossings && rm -f build/crossings/status
 	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P $(JOBS) -L 1 sh -c \
-	  'signoff sim -j 1 $(CROSSINGS) $$0 --corner $$1 $${2:+--at $$2} --samples 0 $$([ $$0 = headroom ] && echo --schematic) --out build/crossings/$$0.$$1 \
-	   > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?" >> build/crossings/status'
+	  'bench=$$0; corner=$$1; shift 2; settings=""; for setting in "$$@"; do settings="$$settings --at $$setting"; done; \
+	   signoff sim -j 1 $(CROSSINGS) $$bench --corner $$corner $$settings --samples 0 $$([ $$bench = headroom ] && echo --schematic) --out build/crossings/$$bench.$$corner \
+	   > build/crossings/$$bench.$$corner.log 2>&1; echo "$$bench $$corner: exit $$?" >> build/crossings/status'
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status
 
 # every band code at both tuning ends on transistors at tt, ss and ff, into tests/cases for the

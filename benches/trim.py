@@ -66,6 +66,17 @@ def worst_reading(readings):
     return max(readings, key=lambda reading: abs(reading[5]))
 
 
+# A window read low at 1.5 V or high at 0.3 V only makes the search stricter. The other way a
+# reading may err by a quarter of the counter's 2 MHz step, which the guards already carry.
+READING_SLACK_MHZ = 0.5
+
+
+def lenient_readings(readings):
+    """Readings whose error would let a code through that the settled gates would not."""
+    return [reading for reading in readings
+            if (reading[5] > READING_SLACK_MHZ if reading[2] == band_search.FAST_VTUNE else reading[5] < -READING_SLACK_MHZ)]
+
+
 def tuning(lines):
     """(VTUNE, MHz) points of a +tuning run."""
     points = []
@@ -121,6 +132,9 @@ def main():
     print(f"ref_cycles = {figures['ref_cycles']:.0f}")
     print(f"gate_residual_mv = {figures['gate_residual_mv']:.2f}")
     print(f"reading_error_mhz = {worst_reading(readings)[5]:.2f}")
+    lenient = lenient_readings(readings)
+    for window, trial, vtune, _, _, error in lenient:
+        print(f"# window {window} (code {trial}, VTUNE {vtune:g} V) read {error:+.2f} MHz the lenient way")
     print(f"logic_failures = {figures['failures']:.0f}")
     _, test_fmin, test_fmax = rows[chosen]
     print(f"test_fmax_mhz = {test_fmax:.2f}")
@@ -132,7 +146,7 @@ def main():
     fmax, fmin, spans = coverage(tuning(lines))
     print(f"fmax_mhz = {fmax:.2f}")
     print(f"fmin_mhz = {fmin:.2f}")
-    covers = spans and figures["fail"] == 0 and figures["failures"] == 0
+    covers = spans and figures["fail"] == 0 and figures["failures"] == 0 and not lenient
     print(f"covers = {int(covers)}")
 
 

@@ -311,7 +311,8 @@ names the part that is not built yet and will carry the check.
        and a low-resistance copy of the chain sets them in the enable window. The stress bench
        runs from the enable edge through the window and a settled cycle, at codes 0 and 15. It
        then found an on switch at 2.03 V (plates 80 mV below ground), so on bits' plates sit at
-       LOW, 1/12 of VDD.
+       LOW, 1/12 of VDD. The tank's common-mode ripple still rode on the on gates at VDD (2.025 V
+       to the substrate), so the switches sit in an isolated p-well on LOW inside a deep n-well.
      - device_stress (ff, codes 0 and 15, enable edge and settled cycle); tests/test_stress_post.py
    * - R23
      - tank_q ran on an extraction without the wells' loss, which the macro's netlist had.
@@ -323,9 +324,9 @@ names the part that is not built yet and will carry the check.
      - With 100 fF more on each tank node, code 0 read under the high guard at ff at
        production test.
      - medium
-     - The inductor is 2.08 nH with 6.245 ohm for the specified Q, which raised the band 6% with
-       no loss of loop gain, since at a fixed Q the inductor's conductance at resonance follows
-       the tank capacitance.
+     - The inductor is 2.04 nH with 6.125 ohm for the specified Q, which raised the band 7%.
+       At a fixed Q the inductor's conductance at resonance follows the tank capacitance, so the
+       loop gain lost only the capacitors' share, which grows with frequency.
      - row trim_loaded (tuning bench with tank_extra = 100f at every corner)
    * - R25
      - At ff, -40 C, 1.98 V the runs were void: an Error line from the varactor's cosh during

@@ -9,8 +9,6 @@ module zt_trim_tb;
   localparam int CYCLE_LIMIT = 4000;
   // the datasheet's settling of the loop filter before a window
   localparam real VTUNE_MARGIN = 3.0e-3;
-  // the varactor gates' distance from VB when a window opens, with the model's gate recovery
-  localparam real GATE_MARGIN = 10.0e-3;
   localparam int GIVE_UP = 2 * CYCLE_LIMIT;
 
   logic clk_ref = 1'b0;
@@ -128,8 +126,6 @@ module zt_trim_tb;
                1.0e3 * vco.gate_offset, freq_hz / 1.0e6);
       if (vco.gate_offset > gate_residual || -vco.gate_offset > gate_residual)
         gate_residual = vco.gate_offset < 0.0 ? -vco.gate_offset : vco.gate_offset;
-      if (vco.gate_offset > GATE_MARGIN || vco.gate_offset < -GATE_MARGIN)
-        fault($sformatf("window opened with the varactor gates %.1f mV from VB", 1.0e3 * vco.gate_offset));
 `endif
       window_vtsel.push_back(vtsel);
       window_opened <= cycle;

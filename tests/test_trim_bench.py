@@ -91,3 +91,13 @@ def test_garbled_window_line_fails():
     lines[0] = "window 1 at BAND 8 VTSEL 10: gates twenty mV from VB, 2600.000 MHz"
     with pytest.raises(ValueError, match="unreadable window"):
         trim.window_readings(lines, rows)
+
+
+def test_readings_the_strict_way_pass_and_the_lenient_way_fail():
+    rows, lines = trim_lines(-1.8, 1.2)
+    assert trim.lenient_readings(trim.window_readings(lines, rows)) == []
+    rows, lines = trim_lines(0.4, -0.9)
+    lenient = trim.lenient_readings(trim.window_readings(lines, rows))
+    assert [(window, error) for window, _, _, _, _, error in lenient] == [(3, pytest.approx(-0.9, abs=1e-3))]
+    rows, lines = trim_lines(0.6, -0.3)
+    assert [window for window, *_ in trim.lenient_readings(trim.window_readings(lines, rows))] == [1]

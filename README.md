@@ -2,7 +2,7 @@
 
 zantank is a 2.44 GHz LC VCO hard macro for the radio of a SKY130 wireless
 microcontroller. A complementary cross-coupled NMOS/PMOS pair, fed from a PMOS
-tail, drives a tank made of an off-core 2.08 nH inductor (Q of 5.65 at 2.7 GHz),
+tail, drives a tank made of an off-core 2.04 nH inductor (Q of 5.65 at 2.7 GHz),
 a pair of accumulation-mode MOS varactors and a 4-bit binary-weighted bank of
 switched cap_mim_m3_1 capacitors. The varactors' n-wells sit on VTUNE, off the tank, and
 their gates face the tank through MIM capacitors and are biased at 2/3 VDD through 1 Mohm,
@@ -47,10 +47,12 @@ The first drawn tank put each varactor's n-well on a tank node, and the kit has 
 of that junction that differ twentyfold on a well's edge. The varactors are now turned round,
 with their wells on VTUNE, and the rows that must hold with either model run with both. The
 coupling capacitors and the gates' fringe to VTUNE take part of the varactors' range, so there
-are 520 a side. The inductor is 2.08 nH with 6.245 ohm, which keeps the specified Q of 5.65
+are 520 a side. The inductor is 2.04 nH with 6.125 ohm, which keeps the specified Q of 5.65
 at 2.7 GHz and puts the top of the band above the high guard with 100 fF more on each tank
 node, and the tail runs at 5.3 mA. The route from the pair to the inductor ports, 0.33 ohm
-worst case from layout/route.py, is carried in series with the inductor in every row.
+worst case from layout/route.py, is carried in series with the inductor in every row. The
+bank's switches sit in an isolated p-well on LOW (1/12 of VDD) inside a deep n-well, so that
+an on switch's gate at VDD never sees more than the supply across its oxide.
 
 ## Results
 

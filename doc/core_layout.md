@@ -204,7 +204,7 @@ extraction.
 ## Route to the inductor
 
 The trunks are the whole width of their coupling capacitor (74.6 um) from the
-top edge down to the capacitors' bottom edge, then 20 um wide down to the bank's
+top edge down to the capacitors' bottom edge, then 50 um wide down to the bank's
 last tank line. layout/route.py reads build/gds/zt_tank.gds and takes each node's
 trunk as one series resistor over its full length, slab by slab, plus the run
 along the top slab from the pair's pad to the port and the via4 cuts under the
@@ -217,9 +217,11 @@ route_r.
 
 | Node | Met5 | Via4 under the pad | Resistance |
 | --- | --- | --- | --- |
-| TP | 5.44 squares | 28 cuts | 266.7 mohm |
-| TN | 4.74 squares | 28 cuts | 236.8 mohm |
-| route_r | | | 0.5035 ohm (0.314 ohm at the typical corner and 27 C) |
+| TP | 3.18 squares | 28 cuts | 170.3 mohm |
+| TN | 2.90 squares | 28 cuts | 158.4 mohm |
+| route_r | | | 0.3286 ohm (0.198 ohm at the typical corner and 27 C) |
+
+These are the figures that `make layout` printed on commit 58b0b2a.
 
 The plan's budget is about 0.75 ohm differential. TP's trunk is the longer because
 the bank's last tank line is a TP line.

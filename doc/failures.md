@@ -386,3 +386,31 @@ ff, 1.98 V, code 15: the plates of an on bit sat at 0 V and followed the tank's 
 ripple 80 mV below ground as the oscillation started (2.00 V in a settled cycle). The on
 plates now sit at LOW, 1/12 of VDD from the bias chain and precharged in the enable window,
 and the schematic reads 1.86 V settled and 1.98 V, the supply itself, at the enable edge.
+
+## On gates rode the common-mode ripple over the supply
+With the plates at LOW the extracted core at ff, 1.98 V, code 15 still read 2.025 V, now from
+an on switch's gate to the substrate. The BAND pins sit at VDD through their source's 1 kohm,
+and the tank's common-mode ripple at twice the frequency (about 17 mV on the plates) reached
+the gates through the channel. An NMOS capacitor of 85 fF a unit on each BAND line cut the
+ripple to 7 mV and the peak to 1.998 V, but any ripple on a gate held at the supply breaks a
+1.98 V limit over a bulk at VSS. The switches now sit in an isolated p-well on LOW inside a
+deep n-well on VDD, so their gates see VDD less LOW once the bias chain is up. The stress
+row reads 1.979 V at the enable edge, before LOW has risen, and at most 1.88 V once running.
+
+## Loaded top of the band 4 MHz short at ff
+On the drawn tank with 100 fF more on each node, code 0 read 2531.6 MHz at production test at
+ff against the 2536 MHz high guard (trim_loaded at ff and ff_cold_high). A 2.00 nH inductor at
+the same Q put it well above, but cost 1.8% of loop gain at ss, 85 C, the capacitors' losses
+growing with frequency. The inductor is 2.04 nH with 6.125 ohm, between the two.
+
+## A shunt to every node moved the loop gain
+To let the operating point at ff, -40 C, 1.98 V converge, sign-off's options gave every node
+1 Tohm to ground. That pulled the idle fast chain, which only leakage holds, from 0.165 to
+0.121 V and lowered the loop gain at ss, 85 C from 2.181 to 2.153 in a single-point run. At
+1e15 ohm the chain stays put, the gain moves by 0.001%, and ff, -40 C, 1.98 V still converges.
+
+## Plain-junction rows void on a word parameter
+Sign-off writes a row's at-values into the header as parameters, and ngspice cannot read
+`.param well_model=plain`, so every tuning run with the plain junction stopped before it began.
+spice_run drops that line and reads the model from SIGNOFF_WELL_MODEL, which sign-off sets
+beside it.

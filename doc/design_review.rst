@@ -9,8 +9,9 @@ mismatch seeds and against an oscillator whose phase noise is known in closed fo
 R10 to R20 and the headroom case H1. Once the core was drawn, the change of inductor and tail
 current that its extraction forced was reviewed the same way, by reading and hand calculation on
 the run logs, which gave C1 to C5. The drawn macro was then run from a clean clone and read
-again, which gave R21 to R27; the table lists those that are fixed (R26 and R27). "Comes with"
-names the part that is not built yet and will carry the check.
+again, which gave R21 to R32. R21 to R28 and R31 are fixed, R30 is answered without a change,
+and R29 and R32 come with the low-current mode. "Comes with" names the part that is not built
+yet and will carry the check.
 
 .. list-table::
    :header-rows: 1
@@ -299,9 +300,10 @@ names the part that is not built yet and will carry the check.
        of edge, gates coupled to the tank through 9.8 pF of MIM and biased at 2/3 VDD through
        1 Mohm. The rows that must hold with either model run again with the plain junction
        swapped in (benches/spice_run.py, benches/deck_run.py).
-     - rows startup_gain_plain_well, trim_at_test_plain_well, tuning_low_plain_well,
-       tuning_high_plain_well and trim_covers_plain_well; tests/test_well_model.py (81.6 fF
-       against 1953 fF for the first tank's node, the review's figures)
+     - rows startup_gain_plain_well, trim_at_test_plain_well, guard_high_plain_well,
+       guard_low_plain_well, tuning_low_plain_well, tuning_high_plain_well, tank_q_plain_well
+       and trim_covers_plain_well; tests/test_well_model.py (81.6 fF against 1953 fF for the
+       first tank's node, the review's figures)
    * - R22
      - MID, cut in power-down, floated to VDD and took 1.5 us to come down after EN, so an off
        switch saw 2.51 V for 27 ns after every enable at ff; the stress row read a settled cycle
@@ -319,7 +321,7 @@ names the part that is not built yet and will carry the check.
      - medium
      - The wells are off the tank, so zt_tank's own extraction carries every element on the
        tank nodes that the macro's does; the junction on VTUNE sees only the common mode.
-     - tank_q (signoff/zt_tank.toml)
+     - tank_q (signoff/zt_tank.toml) and tank_q_plain_well (the macro's netlist of the tank)
    * - R24
      - With 100 fF more on each tank node, code 0 read under the high guard at ff at
        production test.
@@ -332,9 +334,10 @@ names the part that is not built yet and will carry the check.
      - At ff, -40 C, 1.98 V the runs were void: an Error line from the varactor's cosh during
        gmin stepping.
      - medium
-     - The benches start the varactor gates, VB and MID at their typical values, which let the
-       operating point converge there, and ff_cold_high is a corner of signoff/zantank.toml, so
-       every row without a corner list runs there and its drift is measured.
+     - The benches start the varactor gates, VB and MID at their typical values, and sign-off's
+       options give every node 1e15 ohm to ground, which lets the operating point converge
+       there. ff_cold_high is a corner of signoff/zantank.toml, so every row without a corner
+       list runs there and its drift is measured.
      - every unlisted row at ff_cold_high
    * - R28
      - The met5 trunks (3 um wide, 200 um long) added about 2.4 ohm to the inductor's 7.00 ohm

@@ -75,13 +75,13 @@ Over one period (64 samples) the currents are:
   cycle. The two gates and VTUNE are solved at every sample for those charges. The gates see
   about nine tenths of the tank's swing, and VTUNE ripples at twice the carrier (0.20 V peak to
   peak at mid-tune in the model at tt on the schematic, 0.18 V in the transistor run).
-- The gates' mean. VTUNE's mean is the pin's voltage. The 1 Mohm takes microseconds to move the
-  gates, so a transient started from the operating point keeps the gates' charge from rest
-  (gates at VB, tank at its resting common mode) for its whole length, and when the oscillation
-  pulls the tank's common mode down by about 0.13 V the gates follow it. The model does the same
-  when the file sets gate_hold to 1, which is how the model bench compares it with the
-  transistors. With gate_hold at 0 the gates' mean sits at VB, as it will in use once the
-  1 Mohm has settled, and the trim bench runs it that way (see Results).
+- The gates' mean. VTUNE's mean is the pin's voltage, and the gates' mean sits at VB, as it
+  does in a part once its enable window has precharged them, and as it does in the transistor
+  runs, which start their slow nodes where that window leaves them (`spice_run.presettle`).
+  With `+zt_gate_recovery` the gates instead keep their charge when VTUNE or the band steps,
+  and their mean returns to VB through gate_resistance with the gate node's own capacitance.
+  The trim bench runs the model this way, so that each window of a trim reads the band as
+  the gates leave it after VTSEL's last step.
 - The fixed part, the bits and the inductor are linear, at each harmonic's own frequency.
 
 What the tables still miss of the pair's fundamental current is taken up by one conductance
@@ -106,8 +106,7 @@ because the last solution and its Jacobian are kept.
 | coupling_cap | each gate's coupling capacitor | straight-line fit of the tank's capacitance against the gates' share of the swing over the VTUNE sweep |
 | varactor_cap_i, varactor_res_i | one gate's capacitance to the wells against u, the gate-to-well voltage, and its series resistance | the same sweep, from the gates' share of the swing |
 | gate_bias_ratio | VB over the supply | the gates' voltage at the operating point |
-| rest_cm | the tank's common mode at rest | the pair alone at its operating point, with its nodes left open |
-| gate_hold | 1 holds the gates' charge from rest, 0 puts their mean at VB | 1 for the benches |
+| gate_resistance | what returns the gates' mean to VB | a 10 kHz AC run of the gates' mean against VTUNE, with the varactors' capacitance at rest |
 | vtune_cap | VTUNE's own capacitance to ground at twice the carrier | AC of VTUNE with the tank nodes held, less the two branches |
 | cm_cap_i, cm_cond_i, cm_cap_bitK | the tank's common-mode admittance without the varactor branches, and what each bit adds | AC of the common mode with VTUNE held |
 | pair_current_i_j, pair_cap_self_i_j, pair_cap_cross_i_j | the pair's tables | DC and two AC runs at each point of the grid |
@@ -133,7 +132,7 @@ reachable as xvco.xtank.gp and xvco.xtank.gn, as they are for the benches' nodes
 
 Inside a command bench, `model_params.make(folder, path)` runs the transient and the AC runs at
 the corner and writes the file; `make(folder, path, temp=27, vdd=1.8)` makes one at production
-test, and `settled=True` puts the gates' mean at VB once the file is fitted (see Results). From
+test. From
 the command line, `python3 benches/model_params.py FILE` does the same with
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set. A file is exact at its own condition.
 Its supply and temperature terms are steps from it to production test, so a file made at a

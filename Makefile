@@ -38,7 +38,7 @@ JOBS ?= 2
 crossings:
 	@mkdir -p build/crossings && rm -f build/crossings/status
 	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P $(JOBS) -L 1 sh -c \
-	  'bench=$$0; corner=$$1; shift 2; settings=""; for setting in "$$@"; do settings="$$settings --at $$setting"; done; \
+	  'bench=$$0; corner=$$1; shift; settings=""; for setting in "$$@"; do settings="$$settings --at $$setting"; done; \
 	   signoff sim -j 1 $(CROSSINGS) $$bench --corner $$corner $$settings --samples 0 $$([ $$bench = headroom ] && echo --schematic) --out build/crossings/$$bench.$$corner \
 	   > build/crossings/$$bench.$$corner.log 2>&1; echo "$$bench $$corner: exit $$?" >> build/crossings/status'
 	@grep -h -e '^row' -e ': error' build/crossings/*.log; cat build/crossings/status

@@ -3,9 +3,8 @@
 * multipliers that its ngspice corners set, but the combined library that the benches load has
 * no n-well junction and no such parameters. Both stay at the kit's tt values at every corner.
 * The kit's ss corner would give the wells 14% more capacitance and 14% less resistance
-* (1.1178), its ff corner 14% less and 14% more (0.84794): keeping tt lowers the band at ff and
-* raises it at ss, against the tuning rows, and at ss leaves about 11% of the wells' loss out,
-* near 0.6% of the loop gain.
+* (1.1178), its ff corner 14% less and 14% more (0.84794). The wells sit on VTUNE, off the tank,
+* so their junction loads only the loop filter and neither corner moves the tank's Q.
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult=0.98286
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult=0.98954
 

@@ -73,15 +73,20 @@ flow:
 
 # runs for the datasheet's plots, outside CI, into build/datasheet, and the plots into doc/
 DATASHEET := build/datasheet
-datasheet: layout
+# the plots take matplotlib, which goes into CI's Python environment here
+$(VENV)/plots: $(VENV)/installed
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	touch $@
+
+datasheet: layout $(VENV)/plots
 	signoff sim -j 1 $(CONFIG) startup --corner tt --at temp=27 --samples 0 --out $(DATASHEET)/startup
 	signoff sim -j 1 $(CONFIG) phasenoise --corner tt --samples 0 --out $(DATASHEET)/phasenoise
 	@for corner in tt ss ff; do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(DATASHEET)/model-$$corner || exit 1; \
 	done
-	$(PYTHON) doc/plots/startup.py $(DATASHEET)/startup/spec/startup/tt_temp_27.0 doc/startup.png
-	$(PYTHON) doc/plots/phase_noise.py $(DATASHEET)/phasenoise/spec/phasenoise/tt/command.log doc/phase_noise.png
-	$(PYTHON) doc/plots/tuning.py doc/tuning.png $(foreach corner,tt ss ff,$(corner)=$(DATASHEET)/model-$(corner)/spec/model/$(corner)/tuning.dat)
+	$(VENV)/bin/python3 doc/plots/startup.py $(DATASHEET)/startup/spec/startup/tt_temp_27.0 doc/startup.png
+	$(VENV)/bin/python3 doc/plots/phase_noise.py $(DATASHEET)/phasenoise/spec/phasenoise/tt/command.log doc/phase_noise.png
+	$(VENV)/bin/python3 doc/plots/tuning.py doc/tuning.png $(foreach corner,tt ss ff,$(corner)=$(DATASHEET)/model-$(corner)/spec/model/$(corner)/tuning.dat)
 	klayout -zz -r layout/picture.py
 
 unit:

@@ -414,3 +414,20 @@ Sign-off writes a row's at-values into the header as parameters, and ngspice can
 `.param well_model=plain`, so every tuning run with the plain junction stopped before it began.
 spice_run drops that line and reads the model from SIGNOFF_WELL_MODEL, which sign-off sets
 beside it.
+
+## Switch stress at the enable edge over the crossings
+With the switches in their isolated p-well, the stress row reads 1.979 V at ff, code 15, and
+`make crossings` read 1.982 to 1.988 V at code 15 at ss and ff at -40 C and at ss and tt at
+85 C, all with a 1.98 V supply. In power-down an on switch's gate sits at VDD over plates and
+a well at VSS, exactly the supply, and within a nanosecond of the enable edge the tank's
+common mode lifts the BAND pin through its source's 1 kohm, or dips a plate, by 2 to 26 mV
+before LOW has risen. A capacitor on each BAND line would cut the pin's share by about four,
+as it cut the ripple at ff, but not the plates' dip. This stays listed as
+crossing-stress-enable, after the three attempts above (plates at LOW, a capacitor on BAND,
+the isolated p-well).
+
+## Operating point at -40 C and 1.98 V
+At tt, -40 C, 1.98 V the top and stress runs stopped on a cosh overflow in the kit varactor
+during gmin stepping, where the ff corner had met a singular matrix in source stepping. The
+operating point now goes straight to source stepping (`gminsteps=0`) with the 1e15 ohm shunts,
+which converges at both and leaves the loop gain at ss, 85 C as it was.

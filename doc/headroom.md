@@ -22,7 +22,9 @@ at commit 3fe4e45.
 The sum margin is the supply less the plan's sum, so it is negative where the sum is missed.
 
 At ss and -40 C the tail is in triode and gives about 2.6 mA, where the mirror asks for
-5.0 mA, and the headroom sum is missed by 84 mV. The narrower NMOS pair and the larger tail
+5.0 mA, and the headroom sum is missed by 84 mV. With the tail at 5.3 mA and the turned-round
+tank, the crossing ss_cold_rc_low of `make crossings` on commit 90a287c read 2.72 mA and
+92 mV short, and ss at 85 C, 1.62 V read 3.97 mA and 50 mV short. The narrower NMOS pair and the larger tail
 current, which the drawn core's capacitance forced, took 40 mV more than the first cut's
 -44 mV. The rows still hold there, because gm per milliamp is high when cold and in
 oscillation the tank's common mode lifts the tail node. The current is set by headroom rather

@@ -417,7 +417,7 @@ beside it.
 
 ## Switch stress at the enable edge over the crossings
 With the switches in their isolated p-well, the stress row reads 1.979 V at ff, code 15, and
-`make crossings` read 1.982 to 1.988 V at code 15 at ss and ff at -40 C and at ss and tt at
+`make crossings` read 1.982 to 1.988 V at code 15 at ss, tt and ff at -40 C and at ss and tt at
 85 C, all with a 1.98 V supply. In power-down an on switch's gate sits at VDD over plates and
 a well at VSS, exactly the supply, and within a nanosecond of the enable edge the tank's
 common mode lifts the BAND pin through its source's 1 kohm, or dips a plate, by 2 to 26 mV

@@ -31,13 +31,14 @@ top loopgain startup tuning phasenoise powerdown stress logic trim:
 headroom:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0 --schematic
 
-# each case of crossings/cases once, JOBS at a time, outside CI
+# each case of crossings/cases (or of CASES) once, JOBS at a time, outside CI
 # A case's log keeps everything its bench printed, and its exit status is listed at the end.
 CROSSINGS := crossings/zantank.crossings.toml
 JOBS ?= 2
+CASES ?= crossings/cases
 crossings:
 	@mkdir -p build/crossings && rm -f build/crossings/status
-	@grep -v -e '^#' -e '^$$' crossings/cases | xargs -P $(JOBS) -L 1 sh -c \
+	@grep -v -e '^#' -e '^$$' $(CASES) | xargs -P $(JOBS) -L 1 sh -c \
 	  'bench=$$0; corner=$$1; shift; settings=""; for setting in "$$@"; do settings="$$settings --at $$setting"; done; \
 	   signoff sim -j 1 $(CROSSINGS) $$bench --corner $$corner $$settings --samples 0 $$([ $$bench = headroom ] && echo --schematic) --out build/crossings/$$bench.$$corner \
 	   > build/crossings/$$bench.$$corner.log 2>&1; echo "$$bench $$corner: exit $$?" >> build/crossings/status'

@@ -18,8 +18,8 @@ RIREF ibias_on ibias 1
 RIBIAS ibias 0 1meg
 CIBIAS ibias 0 500f
 
-* band code 15 and VTUNE 1.5 V: the smallest tank resistance
-VTUNE vtune_src 0 1.5
+* band code 15 and VTUNE 0.3 V: the smallest tank resistance, where the loop gain is lowest
+VTUNE vtune_src 0 0.3
 RTUNE vtune_src vtune 2k
 VB0 b0 0 {vdd}
 VB1 b1 0 {vdd}

@@ -17,7 +17,7 @@ IREF ibias 0 50u
 RIBIAS ibias 0 1meg
 CIBIAS ibias 0 500f
 
-VTUNE vtune_src 0 0.3
+VTUNE vtune_src 0 1.5
 RTUNE vtune_src vtune 2k
 VB0 b0_src 0 0
 VB1 b1_src 0 0
@@ -57,10 +57,10 @@ set wr_singlescale
 set wr_vecnames
 save v(lo_p) v(div4) i(vdd) i(vbias) i(vpair) i(vtank) i(vbuf) i(vcml) i(vbuf2) i(vtspc)
 
-* code 0 at VTUNE 0.3 V (fastest) and code 15 at 1.5 V (slowest)
+* code 0 at VTUNE 1.5 V (fastest) and code 15 at 0.3 V (slowest)
 foreach case 0 15
   if $case = 15
-    alter VTUNE dc = 1.5
+    alter VTUNE dc = 0.3
     alter VB0 dc = vsup
     alter VB1 dc = vsup
     alter VB2 dc = vsup

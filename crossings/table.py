@@ -27,11 +27,12 @@ TABLES = {
                                     ("fmin_mhz", "fmin (MHz)", "{:.1f}"), ("drift_fmax_mhz", "Drift 1.5 V (MHz)", "{:+.1f}"),
                                     ("drift_fmin_mhz", "Drift 0.3 V (MHz)", "{:+.1f}")]),
     "stress": ("Device stress", [("stress_max_v", "Largest (V)", "{:.3f}"), ("stress_switch_v", "Bank switch (V)", "{:.3f}"),
+                                 ("stress_tail_v", "Tail (V)", "{:.3f}"),
                                  ("stress_varactor_v", "Varactor (V)", "{:.3f}"), ("stress_pair_v", "Pair (V)", "{:.3f}")]),
 }
 
 # the larger end of a range printed over several runs
-WORST_HIGH = {"idd_ma", "idd_ua", "stress_max_v", "stress_switch_v", "stress_varactor_v", "stress_pair_v", "t90_ns",
+WORST_HIGH = {"idd_ma", "idd_ua", "stress_max_v", "stress_switch_v", "stress_tail_v", "stress_varactor_v", "stress_pair_v", "t90_ns",
               "tail_t90_ns"}
 
 
@@ -42,19 +43,38 @@ def value(text, figure):
     return float(text.split("(")[0])
 
 
+FIGURE_LINE = re.compile(r"^(\w+) (\S+)((?: [^:=\s]+=\S+)*): (.*)$")
+
+
 def read(path):
+    """(bench, crossing, settings, figures) of every figure line of a case's log."""
     with open(path) as handle:
-        first = handle.readline().strip()
-    match = re.match(r"^(\w+) (\S+)(?: [^:]*)?: (.*)$", first)
-    if not match:
-        raise ValueError(f"{path}: no figures on the first line ({first[:80]!r})")
-    figures = {}
-    for item in match.group(3).split(", "):
-        name, equals, text = item.partition("=")
-        if not equals or not text.strip():
-            raise ValueError(f"{path}: {item[:40]!r} is no figure")
-        figures[name.strip()] = text.strip()
-    return match.group(1), match.group(2), figures
+        lines = [line.strip() for line in handle]
+    runs = []
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) == "row":
+            continue
+        figures = {}
+        for item in match.group(4).split(", "):
+            name, equals, text = item.partition("=")
+            if not equals or not text.strip():
+                raise ValueError(f"{path}: {item[:40]!r} is no figure")
+            figures[name.strip()] = text.strip()
+        runs.append((match.group(1), match.group(2), tuple(match.group(3).split()), figures))
+    if not runs:
+        raise ValueError(f"{path}: no figures ({lines[0][:80] if lines else 'empty'!r})")
+    return runs
+
+
+def labels(runs):
+    """The crossing, with the settings that differ between the bench's runs."""
+    varying = set()
+    for settings in {settings for _, settings, _ in runs}:
+        for other in {settings for _, settings, _ in runs}:
+            varying |= set(settings) ^ set(other)
+    return [(" ".join([crossing] + [item for item in settings if item in varying]), figures)
+            for crossing, settings, figures in runs]
 
 
 def main():
@@ -65,14 +85,16 @@ def main():
     failed = []
     for path in logs:
         try:
-            bench, crossing, figures = read(path)
+            runs = read(path)
         except ValueError as error:
             failed.append(str(error))
             continue
-        cases.setdefault(bench, []).append((crossing, figures))
+        for bench, crossing, settings, figures in runs:
+            cases.setdefault(bench, []).append((crossing, settings, figures))
     for bench, (title, columns) in TABLES.items():
         if bench not in cases:
             continue
+        cases[bench] = labels(cases[bench])
         print(f"### {title}\n")
         print("| Crossing | " + " | ".join(heading for _, heading, _ in columns) + " |")
         print("| --- " * (len(columns) + 1) + "|")

@@ -23,10 +23,20 @@ def test_a_single_value_and_a_sigma_note():
     assert table.value("2.2203..2.3211(sigma 0.0231)", "gain_min") == pytest.approx(2.2203)
 
 
-def test_first_line_of_a_log(tmp_path):
-    path = tmp_path / "startup.ss.log"
-    path.write_text("startup ss temp=85.0: t90_ns=35.08, swing_pk_v=0.8105\nrow startup_time, met\n")
-    assert table.read(str(path)) == ("startup", "ss", {"t90_ns": "35.08", "swing_pk_v": "0.8105"})
+def test_every_figure_line_of_a_log(tmp_path):
+    path = tmp_path / "stress.ss.log"
+    path.write_text("stress ss stress_code=0: stress_max_v=1.90\nstress ss stress_code=15: stress_max_v=1.98\n"
+                    "row device_stress, met\n")
+    assert table.read(str(path)) == [("stress", "ss", ("stress_code=0",), {"stress_max_v": "1.90"}),
+                                     ("stress", "ss", ("stress_code=15",), {"stress_max_v": "1.98"})]
+
+
+def test_labels_keep_only_the_settings_that_vary():
+    runs = [("ss", ("tank_extra=0.0", "well_model=rf"), {"fmax_mhz": "2500"}),
+            ("tt", ("tank_extra=0.0", "well_model=rf"), {"fmax_mhz": "2510"})]
+    assert [label for label, _ in table.labels(runs)] == ["ss", "tt"]
+    runs = [("ss", ("stress_code=0",), {}), ("ss", ("stress_code=15",), {})]
+    assert [label for label, _ in table.labels(runs)] == ["ss stress_code=0", "ss stress_code=15"]
 
 
 @pytest.mark.parametrize("first", ["", "SIGNOFF ERROR: another run is using build/x", "startup ss no figures"])

@@ -33,140 +33,164 @@ sign-off configuration, so CI holds it.
 | ff_hot_low | ff | 1.62 V | 85 C | low |
 | ff_hot_rc_high | ff | 1.98 V | 85 C | high |
 | ff_hot_low_rc_high | ff | 1.62 V | 85 C | high |
-| ss_hot_low_inductor_hot | ss | 1.62 V | 85 C | high, inductor 8.40 ohm |
+| ss_hot_low_inductor_hot | ss | 1.62 V | 85 C | high, inductor 7.37 ohm |
 
-The inductor's 7.00 ohm holds at 27 C. Top metal rises by about 0.35 %/K, so it is near
-8.40 ohm at 85 C. The rows keep the specified Q, and only this crossing heats it, through
+The inductor's 6.125 ohm holds at 27 C. Top metal rises by about 0.35 %/K, so it is near
+7.37 ohm at 85 C. The rows keep the specified Q, and only this crossing heats it, through
 the `inductor_r` parameter. Note that the hot value reaches the decks only. signoff writes a
-corner's parameters into $SIGNOFF_HEADER ahead of the include that sets the 7.00 ohm default,
-so a command bench (tuning, for example) would still read 7.00 ohm at that crossing, and no
+corner's parameters into $SIGNOFF_HEADER ahead of the include that sets the 6.125 ohm default,
+so a command bench (tuning, for example) would still read 6.125 ohm at that crossing, and no
 tuning case heats the inductor.
+
+ff, -40 C, 1.98 V (ff_cold_high) is now a corner of the sign-off configuration, so every row
+without a corner list runs there in CI. Its cases stay in crossings/cases for the benches
+whose rows hold fewer corners.
 
 ## Results
 
-Every case below comes from one `make crossings JOBS=5` on commit 274ed43: the extracted core
-with the varactor wells' RF junctions, the 2.33 nH inductor and the 5.0 mA tail.
-crossings/table.py printed the tables from the run's logs. Where a bench has a row, every
-figure met it except where the text says otherwise. The three cases at ff_cold_high gave no
-figures (see below).
+Every case below comes from one `make crossings JOBS=6` on commit 90a287c: the extracted core
+with the varactor wells on VTUNE in their RF junction, the bank's switches in their isolated
+p-well, the 2.04 nH inductor and the 5.3 mA tail. The tuning cases run with the netlists' own
+junction and no added load (their other variants run in CI). crossings/table.py printed the
+tables from the run's logs. Where a bench has a row, every figure met it except where the text
+says otherwise. The two cases at tt_cold_high gave no figures in that run (see below), and
+their rows here come from runs on commit 2fc3d4b.
 
 ### Start-up
 
 | Crossing | t90 (ns) | Swing (V peak) | Tail t90 (ns) | Tail current (mA) | Frequency (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| ff_cold_low | 26.0 | 0.854 | 26.7 | 4.48 | 2145.0 |
-| ff_hot_low | 26.6 | 0.715 | 26.1 | 4.68 | 2111.4 |
-| ss_cold_high | 29.4 | 0.963 | 30.2 | 4.62 | 2213.0 |
-| ss_cold_rc_low | 47.9 | 0.911 | 56.3 | 3.93 | 2293.2 |
-| ss_hot_low | 35.2 | 0.787 | 36.6 | 4.40 | 2176.1 |
-| ss_hot_low_inductor_hot | 37.3 | 0.660 | 36.7 | 4.35 | 2161.8 |
-| tt_cold_low | 35.3 | 0.864 | 38.5 | 4.20 | 2188.0 |
-| tt_hot_low | 27.9 | 0.773 | 28.2 | 4.64 | 2144.4 |
+| ff_cold_low temp=-40.0 | 23.5 | 0.967 | 25.7 | 4.66 | 2462.9 |
+| ff_hot_low temp=85.0 | 24.5 | 0.847 | 25.0 | 4.88 | 2424.9 |
+| ss_cold_high temp=-40.0 | 27.4 | 1.050 | 28.9 | 4.84 | 2441.2 |
+| ss_cold_rc_low temp=-40.0 | 40.1 | 1.002 | 49.3 | 4.12 | 2551.4 |
+| ss_hot_low temp=85.0 | 31.9 | 0.892 | 34.9 | 4.61 | 2408.1 |
+| ss_hot_low_inductor_hot temp=85.0 | 33.0 | 0.778 | 34.8 | 4.60 | 2402.7 |
+| tt_cold_low temp=-40.0 | 32.0 | 0.967 | 36.0 | 4.39 | 2467.4 |
+| tt_hot_low temp=85.0 | 25.5 | 0.891 | 27.1 | 4.84 | 2415.6 |
 
 ### Loop gain
 
 | Crossing | Loop gain | Worst code | VTUNE (V) | Frequency (MHz) |
 | --- | --- | --- | --- | --- |
-| ss_cold_rc_low | 2.63 | 15 | 1.5 | 2231 |
-| ss_hot_low | 2.23 | 15 | 1.5 | 2135 |
-| ss_hot_low_inductor_hot | 1.91 | 15 | 1.5 | 2111 |
+| ss_cold_rc_low | 2.45 | 15 | 0.3 | 2276 |
+| ss_hot_low | 2.08 | 15 | 0.3 | 2172 |
+| ss_hot_low_inductor_hot | 1.77 | 15 | 0.3 | 2147 |
 
 ### Whole circuit
 
 | Crossing | Divide ratio | Code 0 (MHz) | Code 15 (MHz) | Supply current (mA) |
 | --- | --- | --- | --- | --- |
-| ff_cold_low | 4.000 | 2608.6 | 2145.4 | 6.56 |
-| ff_hot_low | 4.000 | 2561.3 | 2111.5 | 6.91 |
-| ff_hot_low_rc_high | 4.000 | 2556.0 | 2058.3 | 6.87 |
-| ff_hot_rc_high | 4.000 | 2533.6 | 2051.2 | 8.15 |
-| ss_cold_high | 4.000 | 2723.9 | 2213.8 | 7.14 |
-| ss_cold_rc_low | 4.000 | 2774.9 | 2293.8 | 5.95 |
-| ss_hot_high | 4.000 | 2654.6 | 2168.8 | 7.67 |
-| ss_hot_low | 4.000 | 2682.4 | 2176.7 | 6.45 |
-| tt_cold_high | 4.000 | 2655.6 | 2175.1 | 7.43 |
-| tt_cold_low | 4.000 | 2694.4 | 2188.6 | 6.27 |
-| tt_hot_high | 4.000 | 2597.3 | 2135.1 | 8.00 |
-| tt_hot_low | 4.000 | 2623.3 | 2144.7 | 6.76 |
+| ff_cold_high | 4.000 | 2345.5 | 2430.4 | 8.00 |
+| ff_cold_low | 4.000 | 2371.3 | 2464.5 | 6.72 |
+| ff_hot_low | 4.000 | 2331.0 | 2425.5 | 7.09 |
+| ff_hot_low_rc_high | 4.000 | 2305.7 | 2348.2 | 7.03 |
+| ff_hot_rc_high | 4.000 | 2289.1 | 2327.6 | 8.34 |
+| ss_cold_high | 4.000 | 2469.3 | 2442.7 | 7.26 |
+| ss_cold_rc_low | 4.000 | 2553.4 | 2552.6 | 6.08 |
+| ss_hot_high | 4.000 | 2414.4 | 2393.0 | 7.84 |
+| ss_hot_low | 4.000 | 2461.7 | 2408.8 | 6.60 |
+| tt_cold_low | 4.000 | 2440.7 | 2468.7 | 6.39 |
+| tt_hot_high | 4.000 | 2356.4 | 2397.5 | 8.19 |
+| tt_hot_low | 4.000 | 2383.3 | 2416.3 | 6.93 |
 
 ### Power-down
 
 | Crossing | Supply current (uA) |
 | --- | --- |
-| ff_cold_high | 0.04 |
-| ff_hot_rc_high | 5.33 |
-| tt_hot_high | 0.81 |
+| ff_cold_high | 0.08 |
+| ff_hot_rc_high | 5.47 |
+| tt_hot_high | 0.80 |
 
 ### Headroom
 
 | Crossing | NMOS Vgs (V) | PMOS Vsg (V) | Tail Vsd (V) | Tail Vdsat (V) | Tail current (mA) | Margin (V) |
 | --- | --- | --- | --- | --- | --- | --- |
-| ff_cold_low | 0.640 | 0.658 | 0.318 | 0.180 | 3.97 | +0.088 |
-| ss_cold_rc_low | 0.714 | 0.778 | 0.125 | 0.158 | 2.65 | -0.084 |
-| ss_hot_low | 0.672 | 0.690 | 0.254 | 0.239 | 3.82 | -0.035 |
-| ss_hot_low_inductor_hot | 0.672 | 0.690 | 0.254 | 0.239 | 3.82 | -0.035 |
-| tt_cold_low | 0.682 | 0.722 | 0.212 | 0.168 | 3.42 | -0.006 |
+| ff_cold_low | 0.642 | 0.665 | 0.309 | 0.184 | 4.15 | +0.075 |
+| ss_cold_rc_low | 0.715 | 0.782 | 0.120 | 0.162 | 2.72 | -0.092 |
+| ss_hot_low | 0.674 | 0.697 | 0.245 | 0.245 | 3.97 | -0.050 |
+| ss_hot_low_inductor_hot | 0.674 | 0.697 | 0.245 | 0.245 | 3.97 | -0.050 |
+| tt_cold_low | 0.684 | 0.728 | 0.205 | 0.172 | 3.56 | -0.017 |
 
 ### Tuning and drift
 
-| Crossing | Code | Test 0.3 V (MHz) | Test 1.5 V (MHz) | fmax (MHz) | fmin (MHz) | Drift 0.3 V (MHz) | Drift 1.5 V (MHz) |
+| Crossing | Code | Test 1.5 V (MHz) | Test 0.3 V (MHz) | fmax (MHz) | fmin (MHz) | Drift 1.5 V (MHz) | Drift 0.3 V (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff | 1 | 2542.8 | 2246.2 | 2524.1 | 2231.2 | -18.8 | -15.0 |
-| ff_cold_low | 1 | 2542.8 | 2246.2 | 2592.7 | 2281.9 | +49.8 | +35.7 |
-| ff_hot_low | 1 | 2542.8 | 2246.2 | 2546.6 | 2243.1 | +3.7 | -3.0 |
-| ff_hot_low_rc_high | 0 | 2551.7 | 2256.4 | 2555.6 | 2253.2 | +3.9 | -3.2 |
-| ff_hot_rc_high | 0 | 2551.7 | 2256.4 | 2533.1 | 2241.9 | -18.6 | -14.4 |
-| ss | 7 | 2548.6 | 2308.7 | 2603.6 | 2345.8 | +55.0 | +37.1 |
-| ss_cold_high | 7 | 2548.6 | 2308.7 | 2570.1 | 2332.1 | +21.4 | +23.4 |
-| ss_cold_rc_low | 11 | 2540.2 | 2300.3 | 2594.9 | 2338.4 | +54.6 | +38.1 |
-| ss_hot_high | 7 | 2548.6 | 2308.7 | 2509.8 | 2281.4 | -38.8 | -27.3 |
-| ss_hot_low | 7 | 2548.6 | 2308.7 | 2533.3 | 2291.8 | -15.3 | -16.9 |
-| tt_cold_high | 5 | 2546.1 | 2272.9 | 2564.9 | 2293.0 | +18.8 | +20.1 |
-| tt_cold_low | 5 | 2546.1 | 2272.9 | 2600.4 | 2310.9 | +54.3 | +38.0 |
-| tt_hot_high | 5 | 2546.1 | 2272.9 | 2511.7 | 2248.3 | -34.4 | -24.6 |
-| tt_hot_low | 5 | 2546.1 | 2272.9 | 2535.7 | 2260.4 | -10.5 | -12.5 |
+| ff | 4 | 2540.4 | 2291.4 | 2508.7 | 2276.4 | -31.7 | -15.0 |
+| ff_cold_high | 4 | 2540.4 | 2291.4 | 2536.0 | 2305.6 | -4.4 | +14.3 |
+| ff_cold_low | 4 | 2540.4 | 2291.4 | 2592.9 | 2326.1 | +52.5 | +34.7 |
+| ff_hot_low | 4 | 2540.4 | 2291.4 | 2549.8 | 2289.8 | +9.4 | -1.5 |
+| ff_hot_low_rc_high | 2 | 2536.6 | 2277.0 | 2546.5 | 2275.4 | +9.9 | -1.7 |
+| ff_hot_rc_high | 2 | 2536.6 | 2277.0 | 2505.3 | 2262.4 | -31.3 | -14.6 |
+| ss | 7 | 2550.1 | 2336.8 | 2598.6 | 2377.7 | +48.5 | +40.9 |
+| ss_cold_high | 7 | 2550.1 | 2336.8 | 2568.0 | 2354.1 | +17.8 | +17.2 |
+| ss_cold_rc_low | 12 | 2541.2 | 2338.7 | 2589.3 | 2380.5 | +48.1 | +41.8 |
+| ss_hot_high | 7 | 2550.1 | 2336.8 | 2513.4 | 2308.5 | -36.7 | -28.3 |
+| ss_hot_low | 7 | 2550.1 | 2336.8 | 2536.1 | 2329.4 | -14.0 | -7.4 |
+| tt_cold_high | 6 | 2545.0 | 2309.9 | 2554.8 | 2327.0 | +9.8 | +17.1 |
+| tt_cold_low | 6 | 2545.0 | 2309.9 | 2595.7 | 2348.1 | +50.6 | +38.2 |
+| tt_hot_high | 6 | 2545.0 | 2309.9 | 2507.1 | 2285.6 | -37.9 | -24.3 |
+| tt_hot_low | 6 | 2545.0 | 2309.9 | 2536.7 | 2301.9 | -8.4 | -7.9 |
 
 ### Device stress
 
-| Crossing | Largest (V) | Bank switch (V) | Varactor (V) | Pair (V) |
-| --- | --- | --- | --- | --- |
-| ff_hot_rc_high | 1.561 | 1.317 | 1.561 | 1.115 |
-| ss_cold_high | 1.550 | 1.385 | 1.550 | 1.312 |
-| ss_hot_high | 1.554 | 1.367 | 1.554 | 1.278 |
-| tt_cold_high | 1.554 | 1.379 | 1.554 | 1.260 |
-| tt_hot_high | 1.556 | 1.351 | 1.556 | 1.216 |
+| Crossing | Largest (V) | Bank switch (V) | Tail (V) | Varactor (V) | Pair (V) |
+| --- | --- | --- | --- | --- | --- |
+| ff_cold_high stress_code=0 | 1.977 | 1.414 | 1.977 | 1.564 | 1.221 |
+| ff_cold_high stress_code=15 | 1.986 | 1.986 | 1.977 | 1.544 | 1.192 |
+| ff_hot_rc_high stress_code=0 | 1.792 | 1.367 | 1.792 | 1.537 | 1.161 |
+| ff_hot_rc_high stress_code=15 | 1.978 | 1.978 | 1.792 | 1.557 | 1.109 |
+| ss_cold_high stress_code=0 | 1.904 | 1.454 | 1.904 | 1.548 | 1.308 |
+| ss_cold_high stress_code=15 | 1.988 | 1.988 | 1.904 | 1.556 | 1.260 |
+| ss_hot_high stress_code=0 | 1.859 | 1.424 | 1.859 | 1.540 | 1.278 |
+| ss_hot_high stress_code=15 | 1.982 | 1.982 | 1.859 | 1.559 | 1.225 |
+| tt_hot_high stress_code=0 | 1.825 | 1.398 | 1.825 | 1.538 | 1.231 |
+| tt_hot_high stress_code=15 | 1.982 | 1.982 | 1.825 | 1.556 | 1.188 |
+
+The two cases at tt, -40 C, 1.98 V, from `signoff sim crossings/zantank.crossings.toml top`
+(and `stress`) `--corner tt_cold_high --samples 0` on commit 2fc3d4b:
+
+| Case | Figures |
+| --- | --- |
+| top | divide ratio 4.000, supply current 7.58 mA |
+| stress, code 0 | largest 1.966 V (tail), bank switch 1.435 V |
+| stress, code 15 | largest 1.988 V (bank switch), tail 1.966 V |
 
 ## Reading the results
 
-Every case at ff, -40 C, 1.98 V broke again. The enabled macro's operating point fails there
-(the kit varactor's inner node goes singular or its cosh overflows during gmin and source
-stepping), so the top, tuning and stress runs at that crossing are void. The power-down bench,
-which starts with EN low, ran there. The case is listed in signoff/pending as
-crossing-ff-cold-high, and doc/failures.md keeps the attempts.
+Two cases broke on the operating point. At tt, -40 C, 1.98 V the top and stress runs stopped
+on a cosh overflow in the kit varactor during gmin stepping. The operating point now goes
+straight to source stepping, with 1e15 ohm from every node to ground (sign-off's options in
+signoff/zantank.toml), and both ran (commit 2fc3d4b, above). ff, -40 C, 1.98 V, which broke
+the same way before, ran clean.
 
-The hot inductor takes the loop gain at ss, 85 C from 2.23 to 1.91, under the 2 that the
-start-up row asks, and the swing from 0.79 to 0.66 V. The oscillator still starts there in
-37 ns. The rows keep the specified inductor, whose Q is given at 27 C, so this stays listed as
+The stress row broke at code 15 at every crossing with a 1.98 V supply except ff, 85 C with R
+and C high (1.978 V): 1.982 to 1.988 V, within a nanosecond of the enable edge. In power-down
+an on switch's gate sits at VDD over plates and a well at VSS, and the enable edge moves them
+by a few millivolts before LOW has risen. Once running the switches see at most about 1.88 V.
+This stays listed as crossing-stress-enable, with its attempts in doc/failures.md. The tail's
+gate-to-source reaches 1.977 V at ff, -40 C, as the filter starts from VSS, within the row.
+
+The hot inductor takes the loop gain at ss, 85 C from 2.08 to 1.77, under the 2 that the
+start-up row asks, and the swing from 0.89 to 0.78 V. The oscillator still starts there in
+33 ns. The rows keep the specified inductor, whose Q is given at 27 C, so this stays listed as
 crossing-inductor-hot, with three attempts in doc/failures.md.
 
-The divider toggled at every case, from 2051 MHz (ff, 85 C, R and C high, code 15) to
-2775 MHz (ss, -40 C, R and C low, code 0). The device stress stays at or under 1.56 V at every
-crossing with a 1.98 V supply, and the varactor (gate at VTUNE 1.5 V against the substrate)
-is the largest. The power-down current is largest at ff, 85 C with R and C high (5.33 uA).
+The divider toggled at every case, from 2289 MHz (ff, 85 C, R and C high, code 0) to
+2553 MHz (ss, -40 C, R and C low, code 0). The power-down current is largest at ff, 85 C with
+R and C high (5.47 uA).
 
-The headroom sum of the plan is missed at ss, -40 C with R and C low (-84 mV), at ss, 85 C,
-1.62 V (-35 mV) and just at tt, -40 C, 1.62 V (-6 mV). Only the first leaves the tail in triode,
-and every start-up and loop-gain case there still meets its row.
+The headroom sum of the plan is missed at ss, -40 C with R and C low (-92 mV), at ss, 85 C,
+1.62 V (-50 mV) and just at tt, -40 C, 1.62 V (-17 mV). Only the first leaves the tail in
+triode (2.72 mA), and every start-up and loop-gain case there still meets its row.
 
 ### Drift from production test
 
 The tuning bench trims at 27 C and 1.8 V at the crossing's process and then reads the held
-code at the crossing's own supply and temperature. On the extracted core the 0.3 V edge falls
-by at most 38.8 MHz (ss, 85 C, 1.98 V) and the 1.5 V edge rises by at most 38.1 MHz (ss,
--40 C, 1.62 V with R and C low). The 0.3 V edge rises by up to 55 MHz when cold at 1.62 V,
-which only widens the band. The trim guards carry 50 MHz each way, set from an earlier
-sweep of the twelve process, supply and temperature crossings on the schematic (3.0 nH, 4.0 mA,
-`signoff sim signoff/zantank.toml tuning --corner tt,ss,ff --at temp=-40,85 --at vdd=1.62,1.98`
-on commit 6597418), whose worst were -48.3 MHz (ss, 85 C, 1.98 V) and +47.6 MHz (ss and tt,
--40 C, 1.62 V), and +48.7 MHz on the code that the ss corner chose once the guards moved, so
-they hold about 11 MHz more than the drawn core needs. The drift at ff, -40 C, 1.98 V is not
-measured (see above), and a hot inductor's drift is not in the guards.
+code at the crossing's own supply and temperature. The 1.5 V edge, where the band's top is
+judged, falls by at most 37.9 MHz (tt, 85 C, 1.98 V), and the 0.3 V edge rises by at most
+41.8 MHz (ss, -40 C, 1.62 V with R and C low). The 1.5 V edge rises by up to 52.5 MHz when
+cold at 1.62 V, and the 0.3 V edge falls by up to 28.3 MHz when hot at 1.98 V, which only
+widen the band. The trim guards carry 50 MHz each way, so they hold 12.1 MHz more than the
+drawn core needs at the top and 8.2 MHz at the bottom, and were kept. ff, -40 C, 1.98 V moves
+the edges by -4.4 and +14.3 MHz. A hot inductor's drift is not in the guards.

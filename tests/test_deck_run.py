@@ -32,7 +32,9 @@ def test_a_failed_measure_fails():
         deck_run.figures(log, ["gain_min"])
 
 
-def test_the_deck_gets_the_header_and_the_plain_netlist(tmp_path, monkeypatch):
+@pytest.fixture
+def plain_run(tmp_path, monkeypatch):
+    """A sign-off header and a netlist with one RF well junction, to be run on the plain one."""
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     cells = tmp_path / "cells.spice"
@@ -41,6 +43,9 @@ def test_the_deck_gets_the_header_and_the_plain_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_WELL_MODEL", "plain")
+
+
+def test_the_deck_gets_the_header_and_the_plain_netlist(plain_run):
     text = deck_run.deck_text("* title\n.include cells/zantank.spice\nVDD vdd 0 {vdd}\n")
     lines = text.splitlines()
     assert lines[0] == "* title" and ".temp 27" in lines
@@ -48,15 +53,7 @@ def test_the_deck_gets_the_header_and_the_plain_netlist(tmp_path, monkeypatch):
     assert "diode_ps2nw_noresistor" in plain.read_text()
 
 
-def test_a_deck_of_one_cell_gets_the_header_and_netlist_under_its_title(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("XWELL VSS VTUNE sky130_fd_pr__model__parasitic__rf_diode_ps2nw area=10 perim=20\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_WELL_MODEL", "plain")
+def test_a_deck_of_one_cell_gets_the_header_and_netlist_under_its_title(plain_run):
     lines = deck_run.deck_text("* tank alone\nVDD vdd 0 1.8\n").splitlines()
     assert lines[0] == "* tank alone" and lines[-1] == "VDD vdd 0 1.8"
     assert ".temp 27" in lines and any("cells_plain_well.spice" in line for line in lines)

@@ -150,7 +150,7 @@ build/gds/, types out the LVS copy of zt_tank, extracts both cells and writes th
 route's resistance to build/extracted/route.spice, and `make picture` draws
 doc/core_layout.png. `make flow` takes zt_trim through the kit's stock OpenROAD flow
 into build/flow. `make crossings` runs every case of crossings/cases once, outside CI
-(`JOBS=4` runs four at a time), `make band-tables` makes the logic bench's band tables from
+(`JOBS=4` runs four at a time, and `CASES=FILE` runs the lines of another list), `make band-tables` makes the logic bench's band tables from
 transistor runs at tt, ss and ff, and `make phasenoise-half-filter` runs the phase-noise
 bench on a copy with the vbp filter capacitor halved. `make datasheet` makes the start-up,
 phase-noise and model runs of the datasheet into build/datasheet and draws its plots into
@@ -165,7 +165,7 @@ The project needs these tools, which are installed on the project's machines:
 ngspice, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, KLayout with the Python
 in `$PYTHON_EXE` that has its klayout module, Icarus Verilog (with ngspice's d_cosim for the
 mixed-signal run), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
-Python 3 with NumPy and pytest (and matplotlib for `make datasheet`), and
+Python 3 with NumPy and pytest (`make datasheet` adds matplotlib to CI's environment), and
 `signoff`, the sign-off command. `signoff run` simulates every bench at the
 specification's corners, with mismatch where a row asks for it, and holds each
 figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is

@@ -48,26 +48,29 @@ whose rows hold fewer corners.
 
 ## Results
 
-Every case below comes from one `make crossings JOBS=6` on commit 90a287c: the extracted core
-with the varactor wells on VTUNE in their RF junction, the bank's switches in their isolated
+The cases come from one `make crossings JOBS=6` on commit 90a287c: the extracted core with
+the varactor wells on VTUNE in their RF junction, the bank's switches in their isolated
 p-well, the 2.04 nH inductor and the 5.3 mA tail. The tuning cases run with the netlists' own
-junction and no added load (their other variants run in CI). crossings/table.py printed the
-tables from the run's logs. Where a bench has a row, every figure met it except where the text
-says otherwise. The two cases at tt_cold_high gave no figures in that run (see below), and
-their rows here come from runs on commit 2fc3d4b.
+junction and no added load (their other variants run in CI). The start-up and top benches then
+followed the rising tuning (code 15 at 0.3 V for start-up, and code 0 at 1.5 V with code 15 at
+0.3 V for the divider's ends), so their 21 cases ran again in `make crossings JOBS=7` with
+CASES holding those lines of crossings/cases, on commit 16b2e2c. crossings/table.py printed
+the tables from the runs' logs. Where a bench has a row, every figure met it except where the
+text says otherwise. The stress case at tt_cold_high gave no figures in the first run (see
+below), and its figures here come from a run on commit 2fc3d4b.
 
 ### Start-up
 
 | Crossing | t90 (ns) | Swing (V peak) | Tail t90 (ns) | Tail current (mA) | Frequency (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| ff_cold_low temp=-40.0 | 23.5 | 0.967 | 25.7 | 4.66 | 2462.9 |
-| ff_hot_low temp=85.0 | 24.5 | 0.847 | 25.0 | 4.88 | 2424.9 |
-| ss_cold_high temp=-40.0 | 27.4 | 1.050 | 28.9 | 4.84 | 2441.2 |
-| ss_cold_rc_low temp=-40.0 | 40.1 | 1.002 | 49.3 | 4.12 | 2551.4 |
-| ss_hot_low temp=85.0 | 31.9 | 0.892 | 34.9 | 4.61 | 2408.1 |
-| ss_hot_low_inductor_hot temp=85.0 | 33.0 | 0.778 | 34.8 | 4.60 | 2402.7 |
-| tt_cold_low temp=-40.0 | 32.0 | 0.967 | 36.0 | 4.39 | 2467.4 |
-| tt_hot_low temp=85.0 | 25.5 | 0.891 | 27.1 | 4.84 | 2415.6 |
+| ff_cold_low temp=-40.0 | 24.2 | 0.839 | 25.6 | 4.68 | 2229.1 |
+| ff_hot_low temp=85.0 | 25.1 | 0.699 | 25.4 | 4.90 | 2194.9 |
+| ss_cold_high temp=-40.0 | 27.6 | 0.927 | 28.9 | 4.82 | 2253.8 |
+| ss_cold_rc_low temp=-40.0 | 39.4 | 0.901 | 48.1 | 4.09 | 2377.9 |
+| ss_hot_low temp=85.0 | 30.6 | 0.751 | 34.6 | 4.59 | 2239.6 |
+| ss_hot_low_inductor_hot temp=85.0 | 31.6 | 0.600 | 34.2 | 4.50 | 2212.9 |
+| tt_cold_low temp=-40.0 | 32.1 | 0.838 | 35.8 | 4.39 | 2257.3 |
+| tt_hot_low temp=85.0 | 25.0 | 0.743 | 27.2 | 4.86 | 2212.0 |
 
 ### Loop gain
 
@@ -81,18 +84,19 @@ their rows here come from runs on commit 2fc3d4b.
 
 | Crossing | Divide ratio | Code 0 (MHz) | Code 15 (MHz) | Supply current (mA) |
 | --- | --- | --- | --- | --- |
-| ff_cold_high | 4.000 | 2345.5 | 2430.4 | 8.00 |
-| ff_cold_low | 4.000 | 2371.3 | 2464.5 | 6.72 |
-| ff_hot_low | 4.000 | 2331.0 | 2425.5 | 7.09 |
-| ff_hot_low_rc_high | 4.000 | 2305.7 | 2348.2 | 7.03 |
-| ff_hot_rc_high | 4.000 | 2289.1 | 2327.6 | 8.34 |
-| ss_cold_high | 4.000 | 2469.3 | 2442.7 | 7.26 |
-| ss_cold_rc_low | 4.000 | 2553.4 | 2552.6 | 6.08 |
-| ss_hot_high | 4.000 | 2414.4 | 2393.0 | 7.84 |
-| ss_hot_low | 4.000 | 2461.7 | 2408.8 | 6.60 |
-| tt_cold_low | 4.000 | 2440.7 | 2468.7 | 6.39 |
-| tt_hot_high | 4.000 | 2356.4 | 2397.5 | 8.19 |
-| tt_hot_low | 4.000 | 2383.3 | 2416.3 | 6.93 |
+| ff_cold_high | 4.000 | 2604.4 | 2209.7 | 8.06 |
+| ff_cold_low | 4.000 | 2649.5 | 2229.5 | 6.77 |
+| ff_hot_low | 4.000 | 2602.1 | 2194.6 | 7.13 |
+| ff_hot_low_rc_high | 4.000 | 2583.4 | 2120.9 | 7.09 |
+| ff_hot_rc_high | 4.000 | 2551.8 | 2111.4 | 8.40 |
+| ss_cold_high | 4.000 | 2702.9 | 2254.5 | 7.36 |
+| ss_cold_rc_low | 4.000 | 2756.5 | 2378.4 | 6.13 |
+| ss_hot_high | 4.000 | 2639.9 | 2211.0 | 7.91 |
+| ss_hot_low | 4.000 | 2663.5 | 2239.6 | 6.65 |
+| tt_cold_high | 4.000 | 2657.8 | 2232.5 | 7.66 |
+| tt_cold_low | 4.000 | 2693.5 | 2257.8 | 6.46 |
+| tt_hot_high | 4.000 | 2602.1 | 2193.6 | 8.25 |
+| tt_hot_low | 4.000 | 2628.1 | 2211.9 | 6.98 |
 
 ### Power-down
 
@@ -147,22 +151,21 @@ their rows here come from runs on commit 2fc3d4b.
 | tt_hot_high stress_code=0 | 1.825 | 1.398 | 1.825 | 1.538 | 1.231 |
 | tt_hot_high stress_code=15 | 1.982 | 1.982 | 1.825 | 1.556 | 1.188 |
 
-The two cases at tt, -40 C, 1.98 V, from `signoff sim crossings/zantank.crossings.toml top`
-(and `stress`) `--corner tt_cold_high --samples 0` on commit 2fc3d4b:
+The stress case at tt, -40 C, 1.98 V, from `signoff sim crossings/zantank.crossings.toml
+stress --corner tt_cold_high --samples 0` on commit 2fc3d4b:
 
-| Case | Figures |
-| --- | --- |
-| top | divide ratio 4.000, supply current 7.58 mA |
-| stress, code 0 | largest 1.966 V (tail), bank switch 1.435 V |
-| stress, code 15 | largest 1.988 V (bank switch), tail 1.966 V |
+| Code | Largest (V) | Bank switch (V) | Tail (V) | Varactor (V) | Pair (V) |
+| --- | --- | --- | --- | --- | --- |
+| 0 | 1.966 | 1.435 | 1.966 | 1.553 | 1.258 |
+| 15 | 1.988 | 1.988 | 1.966 | 1.553 | 1.219 |
 
 ## Reading the results
 
 Two cases broke on the operating point. At tt, -40 C, 1.98 V the top and stress runs stopped
 on a cosh overflow in the kit varactor during gmin stepping. The operating point now goes
 straight to source stepping, with 1e15 ohm from every node to ground (sign-off's options in
-signoff/zantank.toml), and both ran (commit 2fc3d4b, above). ff, -40 C, 1.98 V, which broke
-the same way before, ran clean.
+signoff/zantank.toml, from commit 2fc3d4b), and both ran: the stress case above, and the top
+case in the second run. ff, -40 C, 1.98 V, which broke the same way before, ran clean.
 
 The stress row broke at code 15 at every crossing with a 1.98 V supply except ff, 85 C with R
 and C high (1.978 V): 1.982 to 1.988 V, within a nanosecond of the enable edge. In power-down
@@ -172,12 +175,12 @@ This stays listed as crossing-stress-enable, with its attempts in doc/failures.m
 gate-to-source reaches 1.977 V at ff, -40 C, as the filter starts from VSS, within the row.
 
 The hot inductor takes the loop gain at ss, 85 C from 2.08 to 1.77, under the 2 that the
-start-up row asks, and the swing from 0.89 to 0.78 V. The oscillator still starts there in
-33 ns. The rows keep the specified inductor, whose Q is given at 27 C, so this stays listed as
+start-up row asks, and the swing from 0.75 to 0.60 V. The oscillator still starts there in
+32 ns. The rows keep the specified inductor, whose Q is given at 27 C, so this stays listed as
 crossing-inductor-hot, with three attempts in doc/failures.md.
 
-The divider toggled at every case, from 2289 MHz (ff, 85 C, R and C high, code 0) to
-2553 MHz (ss, -40 C, R and C low, code 0). The power-down current is largest at ff, 85 C with
+The divider toggled at every case, from 2111 MHz (ff, 85 C, R and C high, code 15) to
+2757 MHz (ss, -40 C, R and C low, code 0). The power-down current is largest at ff, 85 C with
 R and C high (5.47 uA).
 
 The headroom sum of the plan is missed at ss, -40 C with R and C low (-92 mV), at ss, 85 C,

@@ -145,55 +145,46 @@ the carrier.
 ## Results
 
 The model bench (`signoff sim signoff/zantank.toml model --corner CORNER`) prints freq_err_pct,
-the worst error of the 48 cases. The drawn tank is out of date for the turned-round varactors, so
-the figures below are from the schematic core (`--schematic`, with `.param route_r = 0.3` in
-build/extracted/route.spice), on commit 32b99f2. Each bench used three ngspice processes at once
-and took 8 to 9 minutes of wall time. On the schematic the band sits higher than it will on the
-extraction.
+the worst error of the 48 cases. The figures below are from the model runs that `make
+datasheet` makes, on the extracted core with the route's resistance, on commit af46138. Each
+bench used three ngspice processes at once and took about 10 minutes of wall time beside
+`make crossings`.
 
 | Corner | freq_err_pct | Worst case | Model | Transistors |
 | --- | --- | --- | --- | --- |
-| tt | 0.481% | code 0, VTUNE 1.5 V | 3052.4 MHz | 3037.8 MHz |
-| ss | 0.322% | code 0, VTUNE 1.5 V | 3234.9 MHz | 3224.5 MHz |
-| ff | 0.358% | code 10, VTUNE 1.5 V | 2695.7 MHz | 2686.1 MHz |
+| tt | 0.157% | code 6, VTUNE 1.5 V | 2549.0 MHz | 2545.0 MHz |
+| ss | 0.178% | code 0, VTUNE 1.5 V | 2739.9 MHz | 2735.0 MHz |
+| ff | 0.044% | code 15, VTUNE 0.9 V | 2213.2 MHz | 2212.3 MHz |
 
-The specification's limit is 1%. At tt and ff the model reads 0.2 to 0.5% high at both ends of
-VTUNE and within 0.08% at 0.9 V, where it is fitted. At ss it reads up to 0.24% low at 0.3 V and
-up to 0.32% high at 1.5 V. The fitted pair terms were:
+The specification's limit is 1%. The fitted terms were:
 
-| Corner | pair_extra_cond | pair_extra_cap | Reference transient | Gates' mean, transient and model |
-| --- | --- | --- | --- | --- |
-| tt | 0.149 mS | -22.9 fF | 2694.2 MHz | 1.0679 and 1.0680 V |
-| ss | 0.245 mS | -11.0 fF | 2892.2 MHz | 0.9111 and 0.9026 V |
-| ff | -0.092 mS | -22.3 fF | 2495.8 MHz | 1.2213 and 1.2240 V |
+| Corner | pair_extra_cond | pair_extra_cap | coupling_cap | Reference transient | Gates' mean, transient and model |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.176 mS | -17.8 fF | 10.64 pF | 2397.5 MHz | 1.2013 and 1.1976 V |
+| ss | 0.171 mS | -14.4 fF | 11.80 pF | 2530.4 MHz | 1.0762 and 1.0772 V |
+| ff | 0.060 mS | -12.4 fF | 9.53 pF | 2276.2 MHz | 1.3217 and 1.3176 V |
 
-The reference transient runs 60 ns at 4 ps steps and is read from 30 ns on. The 48
-comparison runs are the tuning bench's: 40 ns at 4 ps steps, read from 25 ns on.
+The coupling capacitor is fitted, not read, and it takes up the gate wiring's share that moves
+with the gates, so it reads above the drawn 9.8 pF at ss (capacitors high) and under it at ff.
+The inductor's resistance is 6.4536 ohm at every corner, the 6.125 ohm of the inductor and the
+route's 0.3286 ohm. The reference transient runs 60 ns at 4 ps steps and is read from 30 ns
+on. The 48 comparison runs are the tuning bench's: 40 ns at 4 ps steps, read from 25 ns on,
+with the slow nodes started where a part's enable window leaves them.
 
-### Gates held and gates settled
+### Gates after a VTUNE step
 
-Every transistor run above starts from its operating point, and the gates keep the charge they
-had there. When the oscillation pulls the tank's common mode down (from 0.66 to 0.53 V at tt),
-the gates follow it and stay about 0.13 V below VB (0.17 V at ss) for the whole run. In use, the
-1 Mohm brings their mean back to VB within a few tens of microseconds. The model bench prints the
-model with the gates settled beside the held ones, at codes 0, 8 and 15:
-
-| Corner | VTUNE 0.3 V | VTUNE 0.9 V | VTUNE 1.5 V |
-| --- | --- | --- | --- |
-| tt | -0.31 to -0.42% | -2.04 to -2.15% | -0.19 to -0.27% |
-| ss | -1.93 to -2.31% | -1.73 to -2.04% | -0.02 to -0.04% |
-| ff | -0.04 to -0.05% | -1.57 to -1.67% | -0.67 to -0.71% |
-
-So a part in use runs up to 2.3% lower than the transient benches read, most where the C-V is
-steep. The trim bench therefore runs the model with the gates settled (`make(..., settled=True)`),
-both at production test and at the corner, while the model bench compares held gates with the
-transistors.
+The trim bench runs the model with `+zt_gate_recovery`, so each window reads the band with
+the gates where the last VTSEL step left them. At tt on commit d83388f (`signoff sim
+signoff/zantank.toml trim --corner tt`) the gates sat 20.8 mV above VB at the first window,
+1152 cycles after the step to 1.5 V, and 22.6 mV below it at the last, 1152 cycles after the
+step to 0.3 V. The first read 0.78 MHz low and the last 0.56 MHz high against the model with
+the gates at VB, so both erred the strict way, and the search chose the same code.
 
 ## Tuning curves
 
 The model bench also writes tuning.dat into its run folder (for example
 build/signoff/zantank/spec/model/tt/tuning.dat). It holds the model's frequency at the corner for
 every code and VTUNE from 0 to 1.8 V in 0.1 V steps, one line per point with the code, VTUNE in V
-and the frequency in MHz (`8 0.9 2694.188` at tt on the schematic core, 32b99f2), with the gates
-held as in the transistor runs. No transistor run is made for it. At tt the curves run from
-2352.7 MHz (code 15, VTUNE 0 V) up to 3058.0 MHz (code 0, VTUNE 1.8 V).
+and the frequency in MHz (`8 0.9 2397.542` at tt in the run named above), with the gates at
+VB. No transistor run is made for it. At tt the curves run from 2211.8 MHz (code 15, VTUNE
+0 V) up to 2644.0 MHz (code 0, VTUNE 1.8 V).

@@ -201,8 +201,8 @@ yet and will carry the check.
      - The lumped inductor's 9.0 ohm has no temperature coefficient; near 10.8 ohm at 85 C the
        loop gain at ss falls by about 15%.
      - medium
-     - The rows keep the specified inductor (now 7.00 ohm at 2.33 nH); loop gain and start-up
-       with its hot 8.40 ohm are recorded among the crossings.
+     - The rows keep the specified inductor (now 6.125 ohm at 2.04 nH); loop gain and start-up
+       with its hot 7.37 ohm are recorded among the crossings.
      - doc/crossings.md (ss_hot_low_inductor_hot)
    * - R19
      - .ci/run installed its Python packages into the first python3 on PATH, which a Debian
@@ -234,7 +234,9 @@ yet and will carry the check.
      - high
      - None yet. The rows keep the specified inductor. The tail was raised from 4.0 to 5.0 mA;
        5.3 and 5.7 mA gave 1.996 and 2.011 without mismatch, because the tail leaves saturation
-       at 1.62 V, and 5.7 mA slowed the bias start past its row, so the tail stays at 5.0 mA.
+       at 1.62 V, and 5.7 mA slowed the bias start past its row, so the tail stayed at 5.0 mA.
+       On the turned-round tank with a 5.3 mA tail the crossing reads 1.77 (7.37 ohm, make
+       crossings on commit 90a287c).
      - doc/crossings.md (loopgain ss_hot_low_inductor_hot); signoff/pending crossing-inductor-hot
    * - C2
      - The extraction carried the wells' capacitance but not their substrate loss, so every
@@ -289,8 +291,8 @@ yet and will carry the check.
      - The default target makes CI's Python environment with .ci/run --install-only where it
        is missing, then draws and extracts the core, and runs the top bench with that
        environment first on PATH. make test makes the environment the same way.
-     - make on a fresh clone of commit 78cfe3b (2 min 15 s): 2634.2 and 2156 MHz at codes 0
-       and 15, ratio 4, 6.97 to 7.15 mA
+     - make on a fresh clone of commit e7ac3ec with an empty HOME (2 min 8 s): 2639.8 MHz at
+       code 0 and VTUNE 1.5 V, 2217.4 MHz at code 15 and 0.3 V, ratio 4, 7.22 to 7.37 mA
    * - R21
      - Each of 800 varactors had its own n-well on a tank node. The kit's RF junction, which the
        netlists carried, gives a well's edge no capacitance; its plain junction puts about

@@ -57,69 +57,82 @@ an on switch's gate at VDD never sees more than the supply across its oxide.
 ## Results
 
 Every row of the specification and of the project, with its limit, from the sign-off run of
-`.ci/run` on a clean clone of commit fcca804 (2026-12-25). In every zantank row the pair,
+`.ci/run` on a clean clone of commit e7ac3ec (2026-12-26). In every zantank row the pair,
 tail, varactors and bank are Magic's extraction of the drawn core ("extracted"), and the
 bias, buffer and divider are transistor schematics with estimated wire loads; sign-off's own
 table calls such a mix "schematic", since not every cell is drawn. The worst figure is over
-the row's corners (tt, ss, ff and ss_hot_rc_low, which is ss at 85 C and 1.62 V with
-resistors and capacitors low) and its mismatch samples.
+the row's corners (tt, ss, ff, ss_hot_rc_low, which is ss at 85 C and 1.62 V with resistors
+and capacitors low, and ff_cold_high, which is ff at -40 C and 1.98 V) and its mismatch
+samples. The varactor wells are in the kit's RF junction model except in the rows marked
+"plain junction", which swap in the kit's plain n-well junction of the same area and edge.
 
 | Row | Limit | Worst figure | Where | From | Status |
 | --- | --- | --- | --- | --- | --- |
-| startup_gain | at least 2 at every code, 30 mismatch samples | 2.18 | ss, 85 C, sample 18 (60 values from 2.18 to 2.49) | extracted | met |
-| startup_time | at most 200 ns | 66.8 ns | ss, -40 C (35.5 ns at 85 C) | extracted | met |
-| tuning_low | at most 2400 MHz | 2345.5 MHz | ss (2272.5 at tt, 2230.7 at ff) | extracted | met |
-| tuning_high | at least 2484 MHz | 2523.4 MHz | ff (2545.4 at tt, 2602.8 at ss) | extracted | met |
+| startup_gain | at least 2 at every code, 30 mismatch samples | 2.03 | ss, 85 C, sample 18 (60 values from 2.03 to 2.28) | extracted | met |
+| startup_time | at most 200 ns | 46.2 ns | ss, -40 C (30.6 ns at 85 C) | extracted | met |
+| tuning_low | at most 2400 MHz | 2377.7 MHz | ss (2309.9 at tt, 2276.4 at ff) | extracted | met |
+| tuning_high | at least 2484 MHz | 2508.7 MHz | ff (2545.0 at tt, 2598.6 at ss) | extracted | met |
 | trim_covers | the chosen code covers 2400 to 2484 MHz | 1 | every corner | model | met |
-| trim_cycles | at most 4000 cycles | 1995 cycles | every corner | model | met |
-| swing | at least 0.5 V peak | 0.790 V | ss, 85 C | extracted | met |
-| phase_noise | at most -110 dBc/Hz (estimate) | -119.2 dBc/Hz | tt | extracted | met |
-| phase_noise_stretch | at most -116 dBc/Hz | -119.2 dBc/Hz | tt | extracted | met (stretch, gates nothing) |
-| supply_current | at most 10 mA | 7.15 mA | tt, code 0 (6.97 at code 15) | extracted | met |
+| trim_cycles | at most 4000 cycles | 3659 cycles | every corner | model | met |
+| swing | at least 0.5 V peak | 0.751 V | ss, 85 C | extracted | met |
+| phase_noise | at most -110 dBc/Hz (estimate) | -117.8 dBc/Hz | tt | extracted | met |
+| phase_noise_stretch | at most -116 dBc/Hz | -117.8 dBc/Hz | tt | extracted | met (stretch, gates nothing) |
+| supply_current | at most 10 mA | 7.37 mA | tt, code 0 (7.22 at code 15) | extracted | met |
 | function_tt | ratio 3.998 to 4.002 | 4.000 | tt | extracted | met |
 | function | ratio 3.998 to 4.002 | 4.000 | every corner | extracted | met |
-| model_error | at most 1% | 0.281% | ss, code 0, VTUNE 0.3 V (0.245% tt, 0.148% ff, 0.067% ss_hot_rc_low) | model against extracted | met |
+| model_error | at most 1% | 0.178% | ss, code 0, VTUNE 1.5 V (0.157% tt, 0.044% ff, 0.110% ss_hot_rc_low and ff_cold_high) | model against extracted | met |
 | logic_bench | no failures | 0 | Icarus | logic | met |
 | logic_reset | no unknown output after reset | 0 | Icarus | logic | met |
-| flow_setup_slow | at least 0 ns | 0.143 ns | sky130hd slow corner, 5% derate | flow | met |
-| flow_hold_slow | at least 0 ns | 0.624 ns | slow corner | flow | met |
-| flow_setup_fast | at least 0 ns | 0.975 ns | fast corner | flow | met |
-| flow_hold_fast | at least 0 ns | 0.184 ns | fast corner | flow | met |
+| flow_setup_slow | at least 0 ns | 0.162 ns | sky130hd slow corner, 5% derate | flow | met |
+| flow_hold_slow | at least 0 ns | 0.605 ns | slow corner | flow | met |
+| flow_setup_fast | at least 0 ns | 0.982 ns | fast corner | flow | met |
+| flow_hold_fast | at least 0 ns | 0.177 ns | fast corner | flow | met |
 | flow_route | no violations | 0 | detailed route | flow | met |
-| cosim_count (project) | count less LO/8 within 1 | -0.31 | tt (2338.5 MHz, 292 counts) and ss (2458.5 MHz, 307 counts) | mixed-signal on extracted | met |
-| bias_start (project) | at most 100 ns | 89.1 ns | ss, -40 C (36.6 at 85 C, 17.8 and 20.3 at ff) | extracted | met |
+| cosim_count (project) | count less LO/8 within 1 | +0.38 | tt (and +0.10 at ss) | mixed-signal on extracted | met |
+| bias_start (project) | at most 100 ns | 56.6 ns | ss, -40 C (34.6 at 85 C, 17.2 and 20.0 at ff) | extracted | met |
 | function_mismatch (project) | ratio 3.998 to 4.002, 3 samples | 4.000 | ff and ss_hot_rc_low, every sample | extracted | met |
-| swing_cold (project) | at least 0.5 V peak | 0.856 V | ss, -40 C | extracted | met |
-| powerdown_current (project) | at most 10 uA, IBIAS included | 5.32 uA | ff | extracted | met |
-| device_stress (project) | at most 1.98 V | 1.56 V | ff | extracted | met |
-| trim_at_test (project) | the search finds a code inside both guards | 1 | every corner (codes 5, 7, 1 and 11) | extracted | met |
-| guard_high (project) | at least 2484 MHz | 2517.3 MHz | ff | extracted | met |
-| guard_low (project) | at most 2400 MHz | 2385.1 MHz | ss | extracted | met |
+| swing_cold (project) | at least 0.5 V peak | 0.824 V | ss, -40 C | extracted | met |
+| powerdown_current (project) | at most 10 uA, IBIAS included | 5.46 uA | ff | extracted | met |
+| device_stress (project) | at most 1.98 V | 1.979 V | ff, code 15, at the enable edge (1.792 V at code 0) | extracted | met |
+| trim_at_test (project) | the search finds a code inside both guards | 1 | every corner (codes 6, 7, 4, 12 and 4) | extracted | met |
+| guard_high (project) | at least 2484 MHz | 2504.3 MHz | ff | extracted | met |
+| guard_low (project) | at most 2400 MHz | 2388.9 MHz | ss | extracted | met |
 | trim_band_monotonic (project) | the band falls with every code | 1 | tt | model | met |
+| startup_gain_plain_well (project) | at least 2, plain junction | 2.079 | ss, 85 C (2.233 at -40 C) | extracted | met |
+| trim_at_test_plain_well (project) | as trim_at_test, plain junction | 1 | every corner | extracted | met |
+| tuning_low_plain_well (project) | at most 2400 MHz, plain junction | 2375.3 MHz | ss | extracted | met |
+| tuning_high_plain_well (project) | at least 2484 MHz, plain junction | 2505.8 MHz | ff | extracted | met |
+| guard_high_plain_well (project) | at least 2484 MHz, plain junction | 2504.5 MHz | ff | extracted | met |
+| guard_low_plain_well (project) | at most 2400 MHz, plain junction | 2388.9 MHz | ss | extracted | met |
+| tank_q_plain_well (project) | at least 20 at code 15, plain junction | 25.7 | tt (30.0 at ff) | extracted | met |
+| trim_covers_plain_well (project) | as trim_covers, plain junction | 1 | ss | model | met |
+| trim_loaded (project) | the search finds a code with 100 fF more on each tank node | 1 | tt, ss, ff and ss_hot_rc_low (codes 4, 5, 1 and 9) | extracted | met |
 | pair_conductance (zt_pair alone) | at least 16 mS | 18.27 mS | ss | extracted | met |
-| tank_q (zt_tank alone) | at least 20 at code 15 | 21.4 | ff | extracted | met |
+| tank_q (zt_tank alone) | at least 20 at code 15 | 26.4 | tt | extracted | met |
 
 The planted faults are caught: the trim search keeping the lower code on a tie (logic_bench,
 3 failures), bit 3 of the bank with four units in the schematic and the layout
-(trim_band_monotonic), a crossed divider latch (function_tt, ratio 105) and a second buffer
+(trim_band_monotonic), a crossed divider latch (function_tt, ratio 106) and a second buffer
 fed from the LO (function_tt, ratio 2), and in zt_tank one bank site wired to the wrong bit
 (LVS). zantank and zt_pair sign off with SIGNOFF PASS. zt_tank passes the KLayout deck and
 LVS, and is SIGNOFF OPEN on one tool row: Magic's full rules flag every varactor gate
 (licon.16), as they do on the kit generator's own cell.
 
-`.ci/run` on fcca804 took 25 min 33 s of wall time on the eight cores (10969 core-seconds):
-1492 s for signoff/zantank.toml, with signoff/zt_pair.toml (6 s) and signoff/zt_tank.toml
-(31 s) run beside it, and about a minute for the packages, unit tests and layout. On a clean
-clone of 8222403, which changes only comments and documents, it gave the same figures in
-26 min 49 s, and on fe14f80, whose Makefile lists the configurations once, in 26 min 8 s
-(1527 s for signoff/zantank.toml). doc/failures.md ("CI over its 30 minutes") says how it came down from over 70
-minutes.
+`.ci/run` on e7ac3ec took 64 min 9 s of wall time on the eight cores (about 26500
+core-seconds): 3769 s for signoff/zantank.toml, with signoff/zt_pair.toml (9 s) and
+signoff/zt_tank.toml (90 s) beside it, and about two minutes for the packages, unit tests and
+layout. That is over the 30-minute aim. The fifth corner, the rows with the plain junction and
+the added load, the enable-edge stress runs and the 25 ns run that starts every tuning and model
+transient's slow nodes more than doubled the work of the run on fcca804 (25 min 33 s, 10969
+core-seconds), and the model bench at five corners, 48 transients each, is the largest share.
+doc/failures.md ("Model bench stopped by its time limit in CI") has the run before it.
 
-Three design items stay open and listed, each with its attempts recorded. With the inductor
-at its hot resistance the loop gain at ss, 85 C is 1.91. At ff, -40 C, 1.98 V the enabled
-macro's operating point does not converge (the kit varactor model's inner node), so that
-crossing's runs are void. The tail is in triode at ss, -40 C, 1.62 V with R and C low
-([doc/headroom.md](doc/headroom.md)). The datasheet lists them with their best figures.
+Four items stay open and listed, each with its attempts recorded. With the inductor at its hot
+resistance the loop gain at ss, 85 C is 1.77. At four crossings with a 1.98 V supply an on
+bank switch reads 1.982 to 1.988 V within a nanosecond of the enable edge (1.979 V at ff, the
+row's corner). The tail is in triode at ss, -40 C, 1.62 V with R and C low
+([doc/headroom.md](doc/headroom.md)). Magic's full rules flag every varactor gate of zt_tank
+(a tool row). The datasheet lists them with their best figures.
 
 ## Ports
 

@@ -431,3 +431,15 @@ At tt, -40 C, 1.98 V the top and stress runs stopped on a cosh overflow in the k
 during gmin stepping, where the ff corner had met a singular matrix in source stepping. The
 operating point now goes straight to source stepping (`gminsteps=0`) with the 1e15 ohm shunts,
 which converges at both and leaves the loop gain at ss, 85 C as it was.
+
+## Model bench stopped by its time limit in CI
+`.ci/run` on a clean clone of d0d007a ran every bench at five corners, with the plain-junction
+and loaded variants of the tuning and trim rows, and the machine's load stood near 18 on its 8
+cores. The model bench, which runs at a lower priority, reached its 30-minute limit at every
+corner with 45 to 48 of its 48 comparison runs done, so CI failed after about 47 minutes. The
+model bench may now run 60 minutes, and trim_covers_plain_well runs at ss alone. The model
+bench's 48 transients a corner, each with the 25 ns run that starts its slow nodes, remain the
+largest share of CI's time.
+With those two changes `.ci/run` on a clean clone of e7ac3ec passed in 64 min 9 s, the model
+bench taking up to about 50 minutes at ff, -40 C, 1.98 V, where every operating point of its
+pair grid now goes through source stepping.

@@ -407,7 +407,7 @@ growing with frequency. The inductor is 2.04 nH with 6.125 ohm, between the two.
 To let the operating point at ff, -40 C, 1.98 V converge, sign-off's options gave every node
 1 Tohm to ground. That pulled the idle fast chain, which only leakage holds, from 0.165 to
 0.121 V and lowered the loop gain at ss, 85 C from 2.181 to 2.153 in a single-point run. At
-1e15 ohm the chain stays put, the gain moves by 0.001%, and ff, -40 C, 1.98 V still converges.
+1e15 ohm the chain stays put, the gain reads 2.18072, and ff, -40 C, 1.98 V still converges.
 
 ## Plain-junction rows void on a word parameter
 Sign-off writes a row's at-values into the header as parameters, and ngspice cannot read
@@ -443,3 +443,25 @@ largest share of CI's time.
 With those two changes `.ci/run` on a clean clone of e7ac3ec passed in 64 min 9 s, the model
 bench taking up to about 50 minutes at ff, -40 C, 1.98 V, where every operating point of its
 pair grid now goes through source stepping.
+
+## Trim windows failed on the gates' residual
+The first trim bench with the model's gate recovery faulted every window that opened with the
+varactor gates more than 10 mV from VB, so trim_covers read 0 at tt: after the 1152-cycle
+waits the gates still sat 20.8 mV above VB at the first window and 22.6 mV below it at the last.
+Those offsets read the band 0.78 MHz low at 1.5 V and 0.56 MHz high at 0.3 V, both the strict
+way, and the search chose the same code as with the gates at VB. The bench now compares each
+window's reading with the band at VB and fails a reading that errs the lenient way by more than
+a quarter of the counter's 2 MHz step, in place of a bound on the gates' voltage.
+
+## Top and start-up benches at the old slope's ends
+Once the frequency rose with VTUNE, the top bench still ran code 0 at 0.3 V and code 15 at
+1.5 V, which are no longer the band's ends, and the start-up bench ran code 15 at 1.5 V, not at
+0.3 V where the loop gain is lowest. The first crossings of the new tank ran them that way. The
+top bench now runs code 0 at 1.5 V and code 15 at 0.3 V, the start-up bench code 15 at 0.3 V,
+and their 21 crossing cases ran again.
+
+## Crossing cases lost their settings
+make crossings took a case's extra settings after `shift 2` in sh, which fails on a case with
+only a bench and a corner and, on a case with one setting, dropped it. Every case without a
+setting stopped, and the start-up cases ran both temperatures. The recipe now shifts the corner
+alone, and the whole list ran again.

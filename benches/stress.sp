@@ -1,4 +1,5 @@
-* zantank core device stress: largest terminal-to-terminal voltage over the enable edge and a settled cycle
+* zantank core stress: largest terminal-to-terminal voltage of the pair, tail, varactors and two bank
+* switches over the enable edge and a settled cycle; no other device is read
 .include cells/zantank.spice
 
 * band code 0 (every bank switch off, the largest swing) or 15 (every switch on)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Largest terminal-to-terminal voltage of the core devices, from both runs of benches/stress.sp."""
+"""Largest terminal-to-terminal voltage of the pair, tail, varactors and two bank switches, from both
+runs of benches/stress.sp. No other device is read."""
 import itertools
 import os
 import sys

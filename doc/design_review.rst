@@ -373,3 +373,9 @@ yet and will carry the check.
      - medium
      - comes with the low-current mode: the model takes the tail current as an input
      - comes with the low-current mode
+   * - R33
+     - The stress figures claimed every core device; the fast chain's head PMOS exceeds 1.98 V
+       at the enable edge, 85 C.
+     - medium
+     - Datasheet and README name the devices read; the specification sets no rating.
+     - no row reads the head

@@ -68,7 +68,7 @@ samples. The varactor wells are in the kit's RF junction model except in the row
 
 | Row | Limit | Worst figure | Where | From | Status |
 | --- | --- | --- | --- | --- | --- |
-| startup_gain | at least 2 at every code, 30 mismatch samples | 2.03 | ss, 85 C, sample 18 (60 values from 2.03 to 2.28) | extracted | met |
+| startup_gain | at least 2 at every code, 30 mismatch samples (zt_pair's negative conductance over the conductance of the rest of the tank, at zero susceptance) | 2.03 | ss, 85 C, sample 18 (60 values from 2.03 to 2.28) | extracted | met |
 | startup_time | at most 200 ns | 46.2 ns | ss, -40 C (30.6 ns at 85 C) | extracted | met |
 | tuning_low | at most 2400 MHz | 2377.7 MHz | ss (2309.9 at tt, 2276.4 at ff) | extracted | met |
 | tuning_high | at least 2484 MHz | 2508.7 MHz | ff (2545.0 at tt, 2598.6 at ss) | extracted | met |
@@ -93,7 +93,7 @@ samples. The varactor wells are in the kit's RF junction model except in the row
 | function_mismatch (project) | ratio 3.998 to 4.002, 3 samples | 4.000 | ff and ss_hot_rc_low, every sample | extracted | met |
 | swing_cold (project) | at least 0.5 V peak | 0.824 V | ss, -40 C | extracted | met |
 | powerdown_current (project) | at most 10 uA, IBIAS included | 5.46 uA | ff | extracted | met |
-| device_stress (project) | at most 1.98 V | 1.979 V | ff, code 15, at the enable edge (1.792 V at code 0) | extracted | met |
+| device_stress (project) | at most 1.98 V | 1.979 V | ff, code 15, at the enable edge (1.792 V at code 0) | extracted | met on the pair, tail, varactors and bank switches; the fast chain's head exceeds it at the enable edge |
 | trim_at_test (project) | the search finds a code inside both guards | 1 | every corner (codes 6, 7, 4, 12 and 4) | extracted | met |
 | guard_high (project) | at least 2484 MHz | 2504.3 MHz | ff | extracted | met |
 | guard_low (project) | at most 2400 MHz | 2388.9 MHz | ss | extracted | met |

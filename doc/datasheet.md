@@ -75,14 +75,14 @@ bias, buffer and divider as schematics. A blank min or max has no figure of its 
 | Start-up time | EN to 90% of the final amplitude, code 15, VTUNE 0.3 V | 16.8 (ff, -40 C) | 22.3 (tt) | 46.2 (ss, -40 C) | ns | extracted, CI; tt from the datasheet run |
 | Tail start-up | EN to 90% of the tail current, filter empty | 17.2 (ff, -40 C) | 23.6 (tt) | 56.6 (ss, -40 C) | ns | extracted, CI |
 | Differential swing | peak, code 15, VTUNE 0.3 V | 0.699 (crossing ff, 85 C, 1.62 V); 0.751 at ss, 85 C | 0.841 (tt) | 0.927 (crossing ss, -40 C, 1.98 V) | V | extracted, CI and crossings |
-| Small-signal loop gain | worst code and VTUNE, 30 mismatch samples | 2.03 (ss, 85 C, sample 18) | | 2.28 (ss, -40 C) | V/V | extracted, CI |
+| Small-signal loop gain | worst code and VTUNE, 30 mismatch samples; zt_pair's negative conductance over the conductance of the rest of the tank, at zero susceptance | 2.03 (ss, 85 C, sample 18) | | 2.28 (ss, -40 C) | V/V | extracted, CI |
 | Trimmed code, top of its range | VTUNE 1.5 V, at the use condition | 2508.7 (ff) | 2545.0 (tt) | 2598.6 (ss) | MHz | extracted, CI |
 | Trimmed code, bottom of its range | VTUNE 0.3 V, at the use condition | 2276.4 (ff) | 2309.9 (tt) | 2377.7 (ss) | MHz | extracted, CI |
 | Code on the high guard, top of its range | moved by the corner's drift | 2504.3 (ff) | 2536.0 (tt) | 2584.5 (ss) | MHz | extracted, CI |
 | Code on the low guard, bottom of its range | moved by the corner's drift | 2333.0 (ff) | 2348.0 (tt) | 2388.9 (ss) | MHz | extracted, CI |
 | Phase noise | 1 MHz offset, tt, code 5, VTUNE 0.9 V (estimate) | | -117.8 | | dBc/Hz | extracted, CI and the datasheet run |
 | Divide ratio LO/DIV4 | every corner, 3 mismatch samples at ff and ss_hot_rc_low, every crossing | 4.000 | 4.000 | 4.000 | | extracted, CI and crossings |
-| Largest voltage across a core device | 1.98 V, from the enable edge to a settled cycle, codes 0 and 15 | | | 1.979 (ff, code 15, at the enable edge); 1.988 at crossings (see Limits not met) | V | extracted, CI and crossings |
+| Largest voltage across the pair, tail, varactors and bank switches | 1.98 V, from the enable edge to a settled cycle, codes 0 and 15. The fast bias chain's head PMOS in zt_tank exceeds 1.98 V from drain to source just after the enable edge at a 1.98 V supply and 85 C. | | | 1.979 (ff, code 15, at the enable edge); 1.988 at crossings (see Limits not met) | V | extracted, CI and crossings |
 | Tank Q | code 15, VTUNE 0.9 V, 2.44 GHz, zt_tank alone | 25.7 (tt, plain junction); 26.4 (tt, zt_tank alone) | | | | extracted, CI |
 | Model against transistors | every code at VTUNE 0.3, 0.9 and 1.5 V | | 0.157 (tt) | 0.178 (ss) | % | model and extracted, CI |
 | Trim time | START to DONE | | 3659 | 3659 | reference cycles | model, CI |
